@@ -37,11 +37,11 @@ SCHEMATIC_SCRIPTS := $(filter-out %/schgen.py,$(wildcard tools/schematics/*.py))
 schematics:
 	@for script in $(SCHEMATIC_SCRIPTS); do echo "python3 $$script"; PDK_ROOT=$(PDK_ROOT) python3 $$script || exit 1; done
 
-# the kit's standard cells as transistors, for decks with digital parts
-build/corners/stdcells.spice:
+# the kit's standard cells as transistors, with the junction areas that the kit leaves out
+STDCELLS_KIT := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+build/corners/stdcells.spice: tools/stdcell_areas.py
 	@mkdir -p $(@D)
-	test -f $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-	echo ".include $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
+	python3 tools/stdcell_areas.py $(STDCELLS_KIT) $@
 
 # kit sections inlined, which avoids the slow .lib call
 build/corners/%.spice: tools/corner_header.sh
@@ -51,7 +51,7 @@ build/corners/%.spice: tools/corner_header.sh
 test: netlist headers
 	python3 -m pytest -q tests
 
-lane: netlist
+lane: netlist headers
 	signoff sim signoff/ancor.toml lane --corner tt
 
 clean:

@@ -1,13 +1,12 @@
 """Decks and figures of the transistor lane: offset search, clock placement and bit recovery."""
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from ancor import measure
+from ancor import measure, ngspice
 from ancor.pattern import UI, Pattern, spice_pwl
 from ancor.waves import read_wrdata
 
@@ -74,18 +73,10 @@ class Setup:
 
 def run_ngspice(deck_text, name, setup):
     """Run one deck in the bench folder; a failed run raises with the log's tail."""
-    deck = setup.folder / f"{name}.sp"
-    log = setup.folder / f"{name}.log"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
-                            cwd=setup.folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = log.read_text() if log.is_file() else result.stdout
-    if result.returncode != 0 or re.search(r"^\s*Error|fatal|Timestep too small", text,
-                                           re.IGNORECASE | re.MULTILINE):
-        tail = "\n".join(text.splitlines()[-15:])
-        raise LaneError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
-    return text
+    try:
+        return ngspice.run(deck_text, name, setup.folder)
+    except ngspice.NgspiceError as error:
+        raise LaneError(str(error)) from None
 
 
 def includes(setup):

@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ancor import eyeplot, lane, measure  # noqa: E402
 from ancor.pattern import UI, Pattern, pwl_points  # noqa: E402
 
-STDCELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-            / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+# the kit's standard cells with junction areas, made by make
+STDCELLS = Path(__file__).resolve().parent.parent / "build/corners/stdcells.spice"
 
 # bursts start on 16-bit word boundaries of the pattern (8 mod 16)
 WORD_PHASE = 8

@@ -1,0 +1,51 @@
+import pytest
+
+from ancor import ngspice
+
+CLEAN = """Circuit: * ok
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+v(a) = 1.000000e+00
+"""
+
+
+def test_clean_log_shows_no_failure():
+    assert ngspice.failures(CLEAN) == []
+
+
+@pytest.mark.parametrize("line, name", [
+    ("Warning: Dynamic gmin stepping failed", "failed gmin stepping"),
+    ("Warning: source stepping failed", "failed source stepping"),
+    ("Note: Transient op started", "transient operating point"),
+    ("Transient op finished successfully", "transient operating point"),
+    ("Error: LU Decomposition Failed - SINGULAR", "singular matrix"),
+    ("1 simulation(s) aborted", "aborted analysis"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9", "time step too small"),
+    ("Error: no such vector v(x)", "error"),
+    ("Could not find a valid modelname for nfet", "missing model bin"),
+])
+def test_each_failure_is_named(line, name):
+    assert name in ngspice.failures(CLEAN + line + "\n")
+
+
+def test_value_after_transient_op_fails_the_run(tmp_path, monkeypatch):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\n"
+                    "printf 'Note: Transient op started\\nTransient op finished successfully\\n"
+                    "v(a) = 1.0\\n' > \"$3\"\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:" + __import__("os").environ["PATH"])
+    with pytest.raises(ngspice.NgspiceError, match="transient operating point"):
+        ngspice.run("* deck\n.end\n", "fallback", tmp_path)
+
+
+def test_real_run_returns_its_log(tmp_path):
+    deck = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    log = ngspice.run(deck, "divider", tmp_path)
+    assert "v(b) = 7.500000e-01" in log
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises((ngspice.NgspiceError, FileNotFoundError)):
+        ngspice.run("* deck\n.end\n", "none", tmp_path)
