@@ -56,3 +56,21 @@ lane: netlist headers
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the locked corners and the crossings, outside CI. One
+# signoff sim a corner, so that signoff's own verdict names each corner's status.
+CROSSING_CORNERS := tt ss ff ss_m40_1v89_hi ss_m40_1v71_hi ff_95_1v71_hi ff_95_1v71_lo \
+  sf_95_1v71_hi fs_m40_1v89_lo fs_95_1v71_hi tt_27_1v8_hi tt_27_1v8_lo
+CROSSING_BENCHES :=
+
+.PHONY: crossings
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.done)
+	python3 tools/crossings_table.py build/crossings doc/crossings.md $(CROSSING_BENCHES)
+
+build/crossings/%.done: all
+	@mkdir -p $(@D)
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
+	  echo "exit $$?" >> build/crossings/$*.$$corner.log; \
+	done
+	touch $@

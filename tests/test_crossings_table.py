@@ -1,0 +1,57 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import crossings_table as ct  # noqa: E402
+
+MET = ("loop ss_m40_1v89_hi: pm_high_deg=52.1 pm_low_deg=61.3\n"
+       "row pm_high, met on the schematic: 52.1 deg (at least 50) at ss_m40_1v89_hi\n"
+       "row pm_low, met on the schematic: 61.3 deg (at least 50) at ss_m40_1v89_hi\nexit 0\n")
+MISSED = ("loop ss: pm_high_deg=43.1 pm_low_deg=61.3\n"
+          "row pm_high, missed on the schematic: 43.1 deg (at least 50) at ss\n"
+          "row pm_low, met on the schematic: 61.3 deg (at least 50) at ss\nexit 0\n")
+
+
+def test_corner_words():
+    assert ct.corner_words("ss_m40_1v89_hi") == "ss, −40 °C, 1.89 V, high R and C"
+    assert ct.corner_words("ff_95_1v71_lo") == "ff, 95 °C, 1.71 V, low R and C"
+    assert ct.corner_words("tt") == "tt (locked)"
+    with pytest.raises(ct.TableError):
+        ct.corner_words("ss-40")
+
+
+def test_met_and_missed_rows(tmp_path):
+    (tmp_path / "log").write_text(MET)
+    assert ct.cell(*ct.read_log(tmp_path / "log", "loop", "ss_m40_1v89_hi"))[1] == "passed"
+    (tmp_path / "log").write_text(MISSED)
+    text, result = ct.cell(*ct.read_log(tmp_path / "log", "loop", "ss"))
+    assert result == "missed"
+    assert "pm_high missed on the schematic (43.1 deg (at least 50))" in text
+
+
+def test_run_without_figures_or_with_an_error_fails(tmp_path):
+    (tmp_path / "log").write_text("SIGNOFF ERROR: no such bench\nexit 2\n")
+    text, result = ct.cell(*ct.read_log(tmp_path / "log", "loop", "ss"))
+    assert result == "failed" and "no such bench" in text
+    (tmp_path / "log").write_text(MISSED.replace("exit 0", "exit 1"))
+    assert ct.cell(*ct.read_log(tmp_path / "log", "loop", "ss"))[1] == "failed"
+
+
+def test_missing_or_cut_log_fails(tmp_path):
+    with pytest.raises(ct.TableError, match="missing"):
+        ct.read_log(tmp_path / "none.log", "loop", "ss")
+    (tmp_path / "log").write_text(MISSED.replace("exit 0\n", ""))
+    with pytest.raises(ct.TableError, match="exit"):
+        ct.read_log(tmp_path / "log", "loop", "ss")
+
+
+def test_table_counts_every_corner(tmp_path):
+    for corner in ct.CORNERS:
+        (tmp_path / f"loop.{corner}.log").write_text(MET.replace("ss_m40_1v89_hi", corner))
+    (tmp_path / "loop.ss.log").write_text(MISSED)
+    head, body = ct.table(tmp_path, ["loop"])
+    assert head.startswith("11 runs passed every row they hold, 1 missed a row and 0 failed")
+    assert body.count("\n| ") == 13
