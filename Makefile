@@ -41,7 +41,7 @@ schematics:
 STDCELLS_KIT := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 build/corners/stdcells.spice: tools/stdcell_areas.py
 	@mkdir -p $(@D)
-	python3 tools/stdcell_areas.py $(STDCELLS_KIT) $@
+	python3 tools/stdcell_areas.py $(STDCELLS_KIT) $@ build/stdcells
 
 # kit sections inlined, which avoids the slow .lib call
 build/corners/%.spice: tools/corner_header.sh

@@ -32,6 +32,12 @@ def test_netlist_without_transistors_fails(tmp_path):
     source = tmp_path / "empty.spice"
     source.write_text(".subckt none a\n.ends\n")
     result = subprocess.run([sys.executable, str(ROOT / "tools/stdcell_areas.py"), str(source),
-                             str(tmp_path / "out.spice")], capture_output=True, text=True)
+                             str(tmp_path / "out.spice"), str(tmp_path / "cells")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "transistors" in result.stderr
+
+
+def test_cells_are_split_whole():
+    cells = stdcell_areas.split_cells([".subckt a x y", "X0 x y z", ".ends", "* gap",
+                                       ".subckt b p", "R1 p 0 1", ".ends b"])
+    assert cells == {"a": [".subckt a x y", "X0 x y z", ".ends"], "b": [".subckt b p", "R1 p 0 1", ".ends b"]}

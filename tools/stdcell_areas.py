@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Kit standard-cell netlist with drain and source junctions, by the leaves' own rule."""
 
+import os
 import re
 import sys
 
@@ -28,7 +29,23 @@ def with_areas(line):
             f"pd={perimeter:.6g} ps={perimeter:.6g}")
 
 
-def main(source, target):
+def split_cells(lines):
+    """{cell name: its .subckt to .ends lines}."""
+    cells = {}
+    name = None
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            name = fields[1]
+            cells[name] = []
+        if name:
+            cells[name].append(line)
+        if fields and fields[0].lower() == ".ends":
+            name = None
+    return cells
+
+
+def main(source, target, folder):
     lines = open(source).read().splitlines()
     out = [f"* {source} with junction areas added by tools/stdcell_areas.py"]
     changed = 0
@@ -41,8 +58,15 @@ def main(source, target):
     with open(target, "w") as handle:
         handle.write("\n".join(out) + "\n")
 
+    # one file a cell, for the cell entries of the sign-off configuration
+    os.makedirs(folder, exist_ok=True)
+    for name, body in split_cells(out).items():
+        with open(os.path.join(folder, f"{name}.spice"), "w") as handle:
+            handle.write(f"* {name} from {source} with junction areas, by tools/stdcell_areas.py\n")
+            handle.write("\n".join(body) + "\n")
+
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: stdcell_areas.py KIT_NETLIST OUTPUT")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: stdcell_areas.py KIT_NETLIST OUTPUT CELL_FOLDER")
+    main(*sys.argv[1:])
