@@ -27,39 +27,160 @@ class LaneError(RuntimeError):
     pass
 
 
-# behavioural elements: B, E, F, G, H sources, S and W switches, XSPICE models
-BEHAVIOURAL = re.compile(r"^\s*[befghswa][^\s]*\s", re.IGNORECASE)
+# kit devices the IP may place, as X lines
+KIT_DEVICES = frozenset("sky130_fd_pr__" + name for name in [
+    "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt",
+    "cap_mim_m3_1", "cap_mim_m3_2",
+    "res_high_po", "res_high_po_0p35", "res_high_po_0p69", "res_high_po_1p41",
+    "res_high_po_2p85", "res_high_po_5p73",
+    "res_xhigh_po", "res_xhigh_po_0p35", "res_xhigh_po_0p69", "res_xhigh_po_1p41",
+    "res_xhigh_po_2p85", "res_xhigh_po_5p73",
+    "res_generic_po", "res_generic_nd", "res_generic_pd",
+    "diode_pd2nw_05v5", "diode_pd2nw_05v5_lvt", "diode_pd2nw_05v5_hvt", "diode_pd2nw_05v5_esd",
+    "diode_pw2nd_05v5", "diode_pw2nd_05v5_lvt", "diode_pw2nd_05v5_nvt", "diode_pw2nd_05v5_esd"])
+STDCELL_PREFIX = "sky130_fd_sc_hd__"
+
+# Estimated wire loads are the only plain capacitors allowed in the IP. They are
+# recognised by name (Cw1 or CW1 in a leaf, CDW1 on the TIA's dummy half, Cw_net in
+# a parent), and each must run from a net to the cell's ground and stay below
+# WIRE_LOAD_MAX, so that a renamed filter or hold capacitor is still refused.
+WIRE_LOAD_NAME = re.compile(r"^c(d?w)", re.IGNORECASE)
+WIRE_LOAD_MAX = 500e-15
+GROUNDS = {"vss", "0", "gnd"}
+ALLOWED_CARDS = {".subckt", ".ends", ".param"}
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
 
 
-def behavioural_lines(text):
-    """Element lines of a netlist that are not kit devices, subcircuits or passives."""
-    found = []
-    for line in text.splitlines():
-        if line.lstrip().startswith(("*", ".", "+")) or not line.strip():
+def spice_number(text):
+    """Value of a SPICE number such as 20f, 1.5meg or 3e-15F; None when it is not one."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def netlist_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
             continue
-        if BEHAVIOURAL.match(line):
-            found.append(line.strip())
-    return found
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
 
 
-def check_sources(netlist):
-    """Every leaf is in the netlist, and neither it nor a parent holds a behavioural element."""
+def instance_target(fields):
+    """Subcircuit name of an X line: the last field ahead of the first parameter."""
+    names = []
+    for field in fields[1:]:
+        if "=" in field:
+            break
+        names.append(field)
+    return names[-1] if len(names) >= 2 else None
+
+
+def wire_load(fields):
+    if len(fields) < 4 or not WIRE_LOAD_NAME.match(fields[0]):
+        return False
+    if fields[1].lower() not in GROUNDS and fields[2].lower() not in GROUNDS:
+        return False
+    value = spice_number(fields[3])
+    if value is None or not 0 < value <= WIRE_LOAD_MAX:
+        return False
+    return all("=" in field for field in fields[4:])
+
+
+def refused_lines(text, subcircuits, stdcells):
+    """Lines of the IP that are not kit devices, kit standard cells, project cells or wire loads.
+
+    subcircuits holds the names the netlist and parents define, stdcells the
+    standard cells of the junction-area netlist. Returns "cell: line" strings.
+    """
+    refused = []
+    cell = "(top)"
+    shadowed = False
+    for line in netlist_lines(text):
+        fields = line.split()
+        head = fields[0].lower()
+        if head.startswith("."):
+            if head not in ALLOWED_CARDS:
+                refused.append(f"{cell}: {line}")
+            elif head == ".subckt" and len(fields) > 1:
+                cell = fields[1]
+                # signoff's netlist carries the kit's own standard cells, which the
+                # junction-area netlist shadows; one it lacks would be simulated as written
+                if cell.lower().startswith(STDCELL_PREFIX):
+                    shadowed = cell.lower() in stdcells
+                    if not shadowed:
+                        refused.append(f"{cell}: {line}")
+            elif head == ".ends":
+                cell = "(top)"
+                shadowed = False
+            continue
+        if shadowed:
+            continue
+
+        if head.startswith("x"):
+            target = instance_target(fields)
+            if target is None:
+                allowed = False
+            elif target.lower().startswith("sky130_fd_pr__"):
+                allowed = target.lower() in KIT_DEVICES
+            elif target.lower().startswith(STDCELL_PREFIX):
+                allowed = target.lower() in stdcells
+            else:
+                allowed = target.lower() in subcircuits
+        elif head.startswith("c"):
+            allowed = wire_load(fields)
+        else:
+            allowed = False
+        if not allowed:
+            refused.append(f"{cell}: {line}")
+    return refused
+
+
+def defined_subcircuits(text):
+    return {name.lower() for name in
+            re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+
+
+def check_sources(netlist, stdcells):
+    """Every leaf is in the netlist, and it and the parents hold only allowed parts."""
     netlist = Path(netlist)
+    stdcells = Path(stdcells)
     if not netlist.is_file():
         raise LaneError(f"netlist {netlist} is missing")
+    if not stdcells.is_file():
+        raise LaneError(f"standard-cell netlist {stdcells} is missing")
     text = netlist.read_text()
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
-    missing = [cell for cell in LEAVES if cell not in defined]
+    defined = defined_subcircuits(text)
+    missing = [cell for cell in LEAVES if cell.lower() not in defined]
     if missing:
         raise LaneError(f"netlist {netlist} lacks cells: {', '.join(missing)}")
     for parent in PARENTS:
         if not parent.is_file():
             raise LaneError(f"parent netlist {parent} is missing")
-    bad = behavioural_lines(text)
-    for parent in PARENTS:
-        bad += behavioural_lines(parent.read_text())
-    if bad:
-        raise LaneError("behavioural elements in the IP: " + "; ".join(bad[:5]))
+
+    parents = [parent.read_text() for parent in PARENTS]
+    for parent in parents:
+        defined |= defined_subcircuits(parent)
+    cells = {name for name in defined_subcircuits(stdcells.read_text())
+             if name.startswith(STDCELL_PREFIX)}
+    if not cells:
+        raise LaneError(f"standard-cell netlist {stdcells} defines no {STDCELL_PREFIX} cell")
+    refused = []
+    for source in [text] + parents:
+        refused += refused_lines(source, defined, cells)
+    if refused:
+        raise LaneError(f"{len(refused)} parts in the IP are neither kit devices, standard "
+                        "cells, project cells nor wire loads: " + "; ".join(refused[:8]))
 
 
 @dataclass
@@ -80,6 +201,9 @@ def run_ngspice(deck_text, name, setup):
 
 
 def includes(setup):
+    # The standard cells with junction areas go ahead of the signoff netlist, which
+    # carries the kit's own copies without them: ngspice keeps the first definition
+    # of a subcircuit and ignores a later one with a warning.
     lines = [f".include {setup.header}", f".include {setup.stdcells}", f".include {setup.netlist}"]
     lines += [f".include {parent}" for parent in PARENTS]
     return "\n".join(lines)
@@ -369,9 +493,27 @@ def word_starts(words, ck_rises, sample_lag, t0, delay, ui=UI):
 
 
 def map_captures(words, ck_rises, sample_lag, t0, delay, ui=UI):
-    """Pad bit index of each captured bit, d[i] lying i UI after d[0]: {pad index: bit}."""
+    """Pad bit index of each captured bit, d[i] lying i UI after d[0]: {pad index: bit}.
+
+    No pad bit may be captured twice and consecutive words must start 8 UI apart,
+    so a runt lclk edge that captures a second word cannot hide the first.
+    """
+    starts = word_starts(words, ck_rises, sample_lag, t0, delay, ui)
     mapped = {}
-    for _, _, first, bits in word_starts(words, ck_rises, sample_lag, t0, delay, ui):
+    twice = []
+    for _, _, first, bits in starts:
         for offset, bit in enumerate(bits):
+            if first + offset in mapped:
+                twice.append(first + offset)
             mapped[first + offset] = bit
+    if twice:
+        raise LaneError(f"{len(twice)} pad bits captured twice: {', '.join(map(str, twice[:16]))}")
+
+    steps = [(earlier, later) for earlier, later in zip(starts, starts[1:])
+             if later[2] - earlier[2] != 8]
+    if steps:
+        described = "; ".join(f"pad bit {earlier[2]} at {earlier[0]:.4g} s, then pad bit "
+                              f"{later[2]} at {later[0]:.4g} s" for earlier, later in steps[:4])
+        raise LaneError(f"{len(steps)} captured words do not start 8 UI after the word "
+                        f"before: {described}")
     return mapped

@@ -38,7 +38,7 @@ def environment():
         raise lane.LaneError(f"model header {header} is missing")
     if not STDCELLS.is_file():
         raise lane.LaneError(f"standard-cell netlist {STDCELLS} is missing")
-    lane.check_sources(os.environ["SIGNOFF_NETLIST"])
+    lane.check_sources(os.environ["SIGNOFF_NETLIST"], STDCELLS)
     return lane.Setup(header=header, netlist=Path(os.environ["SIGNOFF_NETLIST"]),
                       stdcells=STDCELLS, folder=Path(os.environ["SIGNOFF_DIR"]),
                       vdd=float(os.environ["SIGNOFF_VDD"]))
@@ -95,8 +95,16 @@ def main():
     return 0
 
 
+ANALYSED = (["time", "v(lclk)", "v(xlane.ck_e)", "v(xlane.xafe.la_p)", "v(xlane.xafe.la_n)",
+             "v(burst_rst)", "i(vdd)"]
+            + [f"v(qr{i})" for i in range(8)] + [f"v(qf{i})" for i in range(8)])
+
+
 def analyse(wave, pattern, delay, vdd, eye_path, corner):
     """Figures of one lane run from its waveforms."""
+    missing = [name for name in ANALYSED if name not in wave]
+    if missing:
+        raise lane.LaneError("lane waveforms lack " + ", ".join(missing))
     t0 = lane.T0
     t = wave["time"]
 
@@ -120,8 +128,9 @@ def analyse(wave, pattern, delay, vdd, eye_path, corner):
         raise lane.LaneError(f"word alignment lost: {preamble_errors} of 32 preamble bits differ")
     word_offsets = {(first - WORD_PHASE) % 16 for _, kind, first, _ in starts if kind == "rise"}
 
-    received = [mapped[index] for index in pattern.payload]
-    errors = measure.count_errors(pattern.payload_bits, received)
+    compared = sorted(set(pattern.payload) & set(mapped))
+    received = [mapped[index] for index in compared]
+    errors = measure.count_errors([pattern.bits[index] for index in compared], received)
 
     # eye at the limiting-amplifier input, quiet burst
     quiet = pattern.bursts[-1]
@@ -139,7 +148,9 @@ def analyse(wave, pattern, delay, vdd, eye_path, corner):
     energy = measure.energy_per_bit_pj(t, wave["i(vdd)"], vdd, t0 + loud.first * UI,
                                        t0 + (quiet.last + 1) * UI, UI)
 
-    # burst_rst against the pad's burst grid
+    # burst_rst against the pad's burst grid. The bench drives burst_rst from its own
+    # PWL through a kit buffer, so these three figures check the stimulus, not the
+    # design, until the logic drives burst_rst.
     rst_rises = measure.crossings(t, wave["v(burst_rst)"], vdd / 2, "rise")
     rst_falls = measure.crossings(t, wave["v(burst_rst)"], vdd / 2, "fall")
     if rst_falls.size != 2 or rst_rises.size != 1:
@@ -162,7 +173,7 @@ def analyse(wave, pattern, delay, vdd, eye_path, corner):
         "rst_rise_guard_ui": measure.edge_offset_ui(rst_rises[0], t0 + (loud.last + 1) * UI, UI),
         "rst_fall_quiet_ui": measure.edge_offset_ui(rst_falls[1], t0 + quiet.first * UI, UI),
         "energy_pj": energy,
-        "payload_bits": len(received),
+        "payload_bits": len(compared),
         "payload_errors": errors,
     }
 

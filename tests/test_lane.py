@@ -1,43 +1,128 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from ancor import lane
 from ancor.pattern import UI
 
-NETLIST_HEAD = "".join(f".subckt {cell} a b\nR1 a b 1k\n.ends\n" for cell in lane.LEAVES)
+STDCELLS = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+NETLIST_HEAD = "".join(f".subckt {cell} a b\nXR1 a b vss sky130_fd_pr__res_high_po_0p35 L=39 mult=1 m=1\n.ends\n"
+                       for cell in lane.LEAVES)
+CELLS = {cell for cell in lane.LEAVES} | {"afe", "rx_lane"}
+KIT_CELLS = {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_1"}
 
 
-# behavioural elements
-
-def test_kit_devices_and_passives_pass():
-    text = "XM1 d g s b sky130_fd_pr__nfet_01v8 W=1 L=0.15\nR1 a b 10\nC1 a 0 1f\n* B1 comment\n"
-    assert lane.behavioural_lines(text) == []
+def refused(line):
+    return lane.refused_lines(".subckt leaf a b vdd vss\n" + line + "\n.ends\n", CELLS, KIT_CELLS)
 
 
-@pytest.mark.parametrize("line", ["B1 out 0 V = v(a) > 1 ? 1.8 : 0", "E1 o 0 a b 10", "G1 o 0 a b 1m",
-                                  "F1 o 0 V1 2", "H1 o 0 V1 1k", "S1 a b c d sw", "W1 a b V1 sw",
-                                  "a1 [d] [q] dff"])
-def test_behavioural_elements_are_found(line):
-    assert lane.behavioural_lines("R1 a b 1\n" + line + "\n") == [line]
+# allowed parts, in the forms xschem and the parents write them
+
+@pytest.mark.parametrize("line", [
+    "XM3 na na vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' "
+    "as='int((nf+2)/2) * W/nf * 0.29'\n+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' mult=2 m=2",
+    "XM8 hold pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=1 mult=5 m=5",
+    "XR1 vrefp vdd vss sky130_fd_pr__res_high_po_0p35 L=39 mult=1 m=1",
+    "XR1 core pad sky130_fd_pr__res_generic_po W=5 L=1.0 m=1",
+    "XC1 nbias_ld vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1",
+    "XD1 vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=40 perim=26",
+    "x6 ck_e lclk_next rst_b vss vss vdd vdd lclk_state sky130_fd_sc_hd__dfrtp_1",
+    "Xtia core ta td g_low g_low_b vdd vss tia",
+    "Cw1 pad vss 120f m=1",
+    "CW2 x1 vss 5f m=1",
+    "CDW3 td vss 10f m=1",
+    "Cw_lop lo_p vss 15f",
+    "* B1 out 0 V=1 in a comment",
+])
+def test_allowed_parts_pass(line):
+    assert refused(line) == []
+
+
+# refused parts: ideal elements, plain devices and passives, unknown cells, cards
+
+@pytest.mark.parametrize("line", [
+    "B1 out 0 V = v(a) > 1 ? 1.8 : 0", "E1 o 0 a b 10", "G1 o 0 a b 1m", "F1 o 0 V1 2",
+    "H1 o 0 V1 1k", "S1 a b c d sw", "W1 a b V1 sw", "a1 [d] [q] dff",
+    "T1 a 0 b 0 Z0=50 TD=100p", "O1 a 0 b 0 lossy", "U1 a b 0 rcline L=1m N=4",
+    "L1 a b 1n", "K1 L1 L2 0.9", "V1 a 0 DC 0.9", "I1 vdd a 10u",
+    "D1 a 0 dmodel", "D1 a vss sky130_fd_pr__diode_pw2nd_05v5 area=1",
+    "M1 d g s b nch W=1u L=0.15u", "M1 d g vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15",
+    "Q1 c b e npn", "J1 d g s jfet",
+    "R1 a b 10k", "Rw1 a vss 100",
+    "C1 a b 1p", "C1 g_low vss 20f m=1", "Chold held vss 100f", "Cw1 a b 10f m=1",
+    "Cw1 a vss 2p m=1", "Cw1 a vss big",
+    "X1 a b ideal_delay", "XM1 d g s b sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u",
+    "XM1 d g s b sky130_fd_pr__nfet_20v0 W=1 L=0.5", "x1 a vss vss vdd vdd y sky130_fd_sc_hd__buf_16",
+    "X1 a b",
+    ".model nch nmos level=1", ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+    ".lib models.spice tt",
+])
+def test_refused_parts_are_found(line):
+    found = refused(line)
+    assert len(found) == 1 and found[0].startswith("leaf: ")
+
+
+def test_device_on_its_own_model_is_refused():
+    text = (".subckt leaf d g s\n.model sky130_fd_pr__nfet_01v8 nmos level=1\n"
+            "M1 d g s s sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends\n")
+    assert len(lane.refused_lines(text, CELLS, KIT_CELLS)) == 2
+
+
+def test_kit_standard_cell_copy_is_shadowed_or_refused():
+    copy = (".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+            "X0 VGND A Y VNB sky130_fd_pr__special_nfet_01v8 w=650000u l=150000u\n.ends\n")
+    assert lane.refused_lines(copy, CELLS, KIT_CELLS) == []
+    found = lane.refused_lines(copy.replace("inv_1", "inv_8"), CELLS, KIT_CELLS)
+    assert len(found) == 2
+
+
+def test_spice_number():
+    assert lane.spice_number("20f") == pytest.approx(20e-15)
+    assert lane.spice_number("1.5MEG") == pytest.approx(1.5e6)
+    assert lane.spice_number("3e-15F") == pytest.approx(3e-15)
+    assert lane.spice_number("big") is None
+
+
+def write_sources(tmp_path, extra=""):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST_HEAD + extra)
+    stdcells = tmp_path / "stdcells.spice"
+    stdcells.write_text(STDCELLS)
+    return netlist, stdcells
+
+
+def test_clean_sources_pass(tmp_path):
+    lane.check_sources(*write_sources(tmp_path))
 
 
 def test_missing_leaf_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
+    netlist, stdcells = write_sources(tmp_path)
     netlist.write_text(NETLIST_HEAD.replace(".subckt tia ", ".subckt other "))
     with pytest.raises(lane.LaneError, match="tia"):
-        lane.check_sources(netlist)
+        lane.check_sources(netlist, stdcells)
 
 
-def test_behavioural_leaf_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST_HEAD + ".subckt extra a b\nBx a b V=1\n.ends\n")
-    with pytest.raises(lane.LaneError, match="behavioural"):
-        lane.check_sources(netlist)
+def test_refused_leaf_line_fails(tmp_path):
+    netlist, stdcells = write_sources(tmp_path, ".subckt extra a b\nTd a 0 b 0 Z0=50 TD=1n\n.ends\n")
+    with pytest.raises(lane.LaneError, match="extra: Td a 0 b 0"):
+        lane.check_sources(netlist, stdcells)
 
 
-def test_absent_netlist_fails(tmp_path):
+def test_absent_netlist_or_stdcells_fails(tmp_path):
+    netlist, stdcells = write_sources(tmp_path)
     with pytest.raises(lane.LaneError, match="missing"):
-        lane.check_sources(tmp_path / "none.spice")
+        lane.check_sources(tmp_path / "none.spice", stdcells)
+    with pytest.raises(lane.LaneError, match="missing"):
+        lane.check_sources(netlist, tmp_path / "none.spice")
+
+
+def test_stdcells_ahead_of_netlist(tmp_path):
+    setup = lane.Setup(header=Path("h.spice"), netlist=Path("cells.spice"),
+                       stdcells=Path("stdcells.spice"), folder=tmp_path, vdd=1.8)
+    lines = lane.includes(setup).splitlines()
+    assert lines.index(".include stdcells.spice") < lines.index(".include cells.spice")
+    assert "sky130_fd_sc_hd.spice" not in lane.includes(setup)
 
 
 # offset search
@@ -164,10 +249,33 @@ def test_map_captures_off_centre_fails():
         lane.map_captures([word], ck_rises, 6, 4e-9, 0.0)
 
 
-def test_built_cells_are_kit_devices(tmp_path):
-    # needs `make netlist`, which `make test` runs first
-    from pathlib import Path
-    folder = Path(__file__).resolve().parent.parent / "build" / "subckt"
+def word_train(ck_rises, firsts, lag=0.3e-9):
+    """Words captured lag after the ck_e rise that launches each first pad bit (sample lag 6)."""
+    return [(ck_rises[first // 2 + 6] + lag, "rise" if (first - 8) % 16 == 0 else "fall",
+             [first % 2] * 8) for first in firsts]
+
+
+def test_map_captures_runt_word_fails():
+    # a runt lclk edge after the same ck_e rise captures a second word over the first
+    ck_rises = np.array([4e-9 + 0.7e-9 + 2 * k * UI for k in range(60)])
+    words = word_train(ck_rises, [0, 8, 16, 24])
+    runt = (words[1][0] + 0.1e-9, "fall", [1] * 8)
+    with pytest.raises(lane.LaneError, match="captured twice: 8, 9, 10"):
+        lane.map_captures(words[:2] + [runt] + words[2:], ck_rises, 6, 4e-9, 0.7e-9)
+    assert sorted(lane.map_captures(words, ck_rises, 6, 4e-9, 0.7e-9)) == list(range(32))
+
+
+def test_map_captures_gap_fails():
+    ck_rises = np.array([4e-9 + 0.7e-9 + 2 * k * UI for k in range(60)])
+    words = word_train(ck_rises, [0, 8, 24, 32])
+    with pytest.raises(lane.LaneError, match="pad bit 8 at .* then pad bit 24"):
+        lane.map_captures(words, ck_rises, 6, 4e-9, 0.7e-9)
+
+
+def test_built_cells_hold_only_allowed_parts(tmp_path):
+    # needs `make netlist headers`, which `make test` runs first
+    root = Path(__file__).resolve().parent.parent
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((folder / f"{cell}.spice").read_text() for cell in lane.LEAVES))
-    lane.check_sources(netlist)
+    netlist.write_text("".join((root / "build" / "subckt" / f"{cell}.spice").read_text()
+                               for cell in lane.LEAVES))
+    lane.check_sources(netlist, root / "build" / "corners" / "stdcells.spice")

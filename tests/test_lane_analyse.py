@@ -1,0 +1,185 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ancor import lane
+from ancor.pattern import UI, Pattern
+
+SPEC = importlib.util.spec_from_file_location(
+    "lane_bench", Path(__file__).resolve().parent.parent / "benches" / "lane.py")
+BENCH = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(BENCH)
+
+VDD = 1.8
+DELAY = 0.9e-9
+CAPTURE_LAG = 0.3e-9
+LA_LAG = 0.3 * UI
+LOUD_MV = 300.0
+QUIET_MV = 30.0
+WEAK_ONE_MV = 20.0
+INSIDE_MA = 10.0
+OUTSIDE_MA = 5.0
+STEP = 5e-12
+
+
+def logic(t, edges, start=0):
+    """Logic wave with 20 ps edges at (mid-edge time, level) pairs."""
+    times, values = [0.0], [start * VDD]
+    level = start
+    for time, new in edges:
+        times += [time - 10e-12, time + 10e-12]
+        values += [level * VDD, new * VDD]
+        level = new
+    return np.interp(t, times, values)
+
+
+def synthetic_lane(pattern, flip=(), shift=0, last_first=200, invert_burst_rst=False,
+                   swap_ck_e=False, swap_flops=False):
+    """Waveforms of an ideal lane run: sampled at DELAY, captured CAPTURE_LAG after ck_e.
+
+    The LA input swings QUIET_MV outside the loud burst, with one quiet payload "1"
+    at WEAK_ONE_MV, so the quiet eye is QUIET_MV + WEAK_ONE_MV. The supply draws
+    INSIDE_MA from the loud burst's start to the quiet burst's end, OUTSIDE_MA elsewhere.
+    """
+    t0 = lane.T0
+    stop = t0 + len(pattern) * UI
+    t = np.arange(0.0, stop + STEP / 2, STEP)
+    wave = {"time": t}
+
+    ck_rises = t0 + DELAY + 2 * UI * np.arange(len(pattern) // 2)
+    phase = UI if swap_ck_e else 0.0
+    wave["v(xlane.ck_e)"] = logic(t, [(rise + phase + half * UI, 1 - half)
+                                      for rise in ck_rises for half in (0, 1)
+                                      if rise + phase + half * UI < stop - UI])
+
+    firsts = list(range(0, last_first + 1, 8))
+    kinds = ["rise" if (first - 8) % 16 == 0 else "fall" for first in firsts]
+    edges = [ck_rises[first // 2 + BENCH.SAMPLE_LAG] + CAPTURE_LAG for first in firsts]
+    wave["v(lclk)"] = logic(t, [(time, int(kind == "rise")) for time, kind in zip(edges, kinds)],
+                            start=int(kinds[0] == "fall"))
+
+    flops = {"rise": [[] for _ in range(8)], "fall": [[] for _ in range(8)]}
+    for time, kind, first in zip(edges, kinds, firsts):
+        for offset in range(8):
+            index = first + offset + shift
+            bit = pattern.bits[index] ^ (index in flip)
+            flops[kind][offset].append((time + 0.15e-9, bit))
+    banks = ("fall", "rise") if swap_flops else ("rise", "fall")
+    for prefix, kind in zip(("qr", "qf"), banks):
+        for offset in range(8):
+            wave[f"v({prefix}{offset})"] = logic(t, flops[kind][offset])
+
+    loud, quiet = pattern.bursts
+    weak = next(index for index in quiet.payload if pattern.bits[index])
+    levels = []
+    for index, bit in enumerate(pattern.bits):
+        size = LOUD_MV if index in range(loud.first, loud.last + 1) else QUIET_MV
+        if index == weak:
+            size = WEAK_ONE_MV
+        levels.append((-size if bit else size) * 1e-3)
+    boundaries = t0 + np.arange(len(levels)) * UI + LA_LAG
+    times = np.concatenate([[0.0], np.repeat(boundaries, 2) + np.tile([-0.1 * UI, 0.1 * UI],
+                                                                       len(levels))])
+    values = np.concatenate([[levels[0]]] + [[before, after] for before, after
+                                              in zip([levels[0]] + levels[:-1], levels)])
+    wave["v(xlane.xafe.la_n)"] = np.full_like(t, 0.9)
+    wave["v(xlane.xafe.la_p)"] = 0.9 + np.interp(t, times, values)
+
+    rises, falls = pattern.burst_rst_times(rise_after_last_ui=2, fall_after_first_ui=2, t0=t0)
+    rst_edges = lane.burst_rst_edges(rises, falls)
+    if invert_burst_rst:
+        rst_edges = [(time, 1 - level) for time, level in rst_edges]
+    wave["v(burst_rst)"] = logic(t, rst_edges, start=0 if invert_burst_rst else 1)
+
+    start, end = t0 + loud.first * UI, t0 + (quiet.last + 1) * UI
+    wave["i(vdd)"] = -1e-3 * np.where((t > start) & (t < end), INSIDE_MA, OUTSIDE_MA)
+    return wave
+
+
+@pytest.fixture(scope="module")
+def pattern():
+    return Pattern(lead=24, tail=BENCH.TAIL_BITS)
+
+
+@pytest.fixture(scope="module")
+def clean(pattern, tmp_path_factory):
+    wave = synthetic_lane(pattern)
+    return BENCH.analyse(wave, pattern, DELAY, VDD,
+                         tmp_path_factory.mktemp("eye") / "eye.png", "test")
+
+
+def analyse(wave, pattern, tmp_path):
+    return BENCH.analyse(wave, pattern, DELAY, VDD, tmp_path / "eye.png", "test")
+
+
+def test_clean_run_known_figures(clean):
+    assert clean["payload_errors"] == 0
+    assert clean["payload_bits"] == 96
+    assert clean["preamble_errors"] == 0
+    assert clean["word_offset_ui"] == 0
+    assert clean["eye_tran_mv"] == pytest.approx(QUIET_MV + WEAK_ONE_MV, abs=0.5)
+    assert clean["energy_pj"] == pytest.approx(INSIDE_MA * 1e-3 * VDD * UI * 1e12, rel=0.01)
+    # the loud burst's first bit is sampled 12 ck_e rises before its word is captured
+    assert clean["latency_ns"] == pytest.approx((DELAY + 12 * UI + CAPTURE_LAG) * 1e9, abs=0.01)
+    for name in ("rst_fall_loud_ui", "rst_rise_guard_ui", "rst_fall_quiet_ui"):
+        assert clean[name] == pytest.approx(2.0, abs=0.01)
+
+
+def test_one_flipped_payload_bit_is_one_error(pattern, tmp_path):
+    flipped = pattern.bursts[1].payload[5]
+    figures = analyse(synthetic_lane(pattern, flip={flipped}), pattern, tmp_path)
+    assert figures["payload_errors"] == 1
+    assert figures["payload_bits"] == 96
+    assert figures["preamble_errors"] == 0
+
+
+def test_flipped_preamble_bit_is_no_payload_error(pattern, tmp_path):
+    flipped = pattern.bursts[0].first + 20
+    figures = analyse(synthetic_lane(pattern, flip={flipped}), pattern, tmp_path)
+    assert figures["preamble_errors"] == 1
+    assert figures["payload_errors"] == 0
+
+
+def test_inverted_la_input_closes_the_eye(pattern, tmp_path):
+    wave = synthetic_lane(pattern)
+    wave["v(xlane.xafe.la_p)"], wave["v(xlane.xafe.la_n)"] = (wave["v(xlane.xafe.la_n)"],
+                                                              wave["v(xlane.xafe.la_p)"])
+    assert analyse(wave, pattern, tmp_path)["eye_tran_mv"] < 0
+
+
+def test_inverted_burst_rst_fails(pattern, tmp_path):
+    with pytest.raises(lane.LaneError, match="burst_rst shows 1 falls and 2 rises"):
+        analyse(synthetic_lane(pattern, invert_burst_rst=True), pattern, tmp_path)
+
+
+def test_sampling_on_the_odd_bits_loses_alignment(pattern, tmp_path):
+    # one more word, so that the payload is still captured one bit early
+    with pytest.raises(lane.LaneError, match="alignment lost: 32 of 32"):
+        analyse(synthetic_lane(pattern, swap_ck_e=True, last_first=208), pattern, tmp_path)
+
+
+def test_swapped_flop_banks_shift_the_payload(pattern, tmp_path):
+    # each edge reads the word before it: the preamble repeats every 8 bits, the PRBS does not
+    figures = analyse(synthetic_lane(pattern, swap_flops=True), pattern, tmp_path)
+    assert figures["preamble_errors"] == 0
+    assert figures["payload_errors"] > 30
+
+
+def test_words_one_bit_late_lose_alignment(pattern, tmp_path):
+    with pytest.raises(lane.LaneError, match="alignment lost: 32 of 32"):
+        analyse(synthetic_lane(pattern, shift=1), pattern, tmp_path)
+
+
+def test_uncaptured_payload_fails(pattern, tmp_path):
+    with pytest.raises(lane.LaneError, match="16 payload bits were never captured .* pad bit 184"):
+        analyse(synthetic_lane(pattern, last_first=184), pattern, tmp_path)
+
+
+@pytest.mark.parametrize("name", ["i(vdd)", "v(qf3)", "v(xlane.ck_e)"])
+def test_missing_vector_fails(pattern, tmp_path, name):
+    wave = synthetic_lane(pattern)
+    del wave[name]
+    with pytest.raises(lane.LaneError, match="lack " + name.replace("(", r"\(").replace(")", r"\)")):
+        analyse(wave, pattern, tmp_path)
