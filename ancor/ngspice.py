@@ -12,8 +12,6 @@ class NgspiceError(RuntimeError):
 # ngspice that fails gmin and source stepping falls back to a transient operating point,
 # prints a value and exits 0, so the log is read as well as the exit code
 FAILURES = [
-    (re.compile(r"gmin stepping failed", re.IGNORECASE), "failed gmin stepping"),
-    (re.compile(r"source stepping failed", re.IGNORECASE), "failed source stepping"),
     (re.compile(r"transient op (started|finished|failed)", re.IGNORECASE), "transient operating point"),
     (re.compile(r"singular", re.IGNORECASE), "singular matrix"),
     (re.compile(r"aborted", re.IGNORECASE), "aborted analysis"),
@@ -25,9 +23,32 @@ FAILURES = [
 ]
 
 
+# ngspice tries dynamic gmin, true gmin and then source stepping in turn, so a failed
+# step is a failure only when no later one of the same operating point completes
+STEPPING = re.compile(r"(gmin|source) stepping (failed|completed)", re.IGNORECASE)
+OPERATING_POINT_END = re.compile(r"initial transient solution|transient op started|"
+                                 r"starting dynamic gmin stepping", re.IGNORECASE)
+
+
+def stepping_failures(log):
+    found = []
+    failed = None
+    for line in log.splitlines():
+        if OPERATING_POINT_END.search(line) and failed:
+            found.append(failed)
+            failed = None
+        match = STEPPING.search(line)
+        if match:
+            failed = f"failed {match.group(1).lower()} stepping" if match.group(2).lower() == "failed" else None
+    if failed:
+        found.append(failed)
+    return found
+
+
 def failures(log):
-    """Names of the failures that a log shows, in the order of FAILURES."""
-    return [name for pattern, name in FAILURES if pattern.search(log)]
+    """Names of the failures that a log shows: stepping first, then in the order of FAILURES."""
+    found = list(dict.fromkeys(stepping_failures(log)))
+    return found + [name for pattern, name in FAILURES if pattern.search(log)]
 
 
 def run(deck_text, name, folder):

@@ -28,6 +28,39 @@ def test_each_failure_is_named(line, name):
     assert name in ngspice.failures(CLEAN + line + "\n")
 
 
+GMIN_RESCUED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+
+Initial Transient Solution
+"""
+
+
+def test_stepping_completed_after_a_failed_one_passes():
+    assert ngspice.failures(CLEAN + GMIN_RESCUED) == []
+    source = GMIN_RESCUED.replace("Note: True gmin stepping completed",
+                                  "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+                                  "Note: Source stepping completed")
+    assert ngspice.failures(CLEAN + source) == []
+
+
+@pytest.mark.parametrize("ending, name", [
+    ("Warning: True gmin stepping failed\nInitial Transient Solution", "failed gmin stepping"),
+    ("Warning: True gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started",
+     "failed source stepping"),
+])
+def test_stepping_that_ends_in_failure_fails(ending, name):
+    log = CLEAN + GMIN_RESCUED.replace("Note: True gmin stepping completed\n\nInitial Transient Solution",
+                                       ending)
+    assert name in ngspice.failures(log)
+
+
+def test_failure_in_an_earlier_operating_point_is_kept():
+    failed = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    assert "failed gmin stepping" in ngspice.failures(CLEAN + failed + GMIN_RESCUED)
+
+
 def test_value_after_transient_op_fails_the_run(tmp_path, monkeypatch):
     fake = tmp_path / "ngspice"
     fake.write_text("#!/bin/sh\n"
