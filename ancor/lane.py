@@ -114,8 +114,8 @@ def refused_lines(text, subcircuits, stdcells):
                 refused.append(f"{cell}: {line}")
             elif head == ".subckt" and len(fields) > 1:
                 cell = fields[1]
-                # signoff's netlist carries the kit's own standard cells, which the
-                # junction-area netlist shadows; one it lacks would be simulated as written
+                # Signoff's netlist carries the kit's own standard cells. The junction-area
+                # netlist shadows each of them, and one that it lacks would run as written.
                 if cell.lower().startswith(STDCELL_PREFIX):
                     shadowed = cell.lower() in stdcells
                     if not shadowed:
