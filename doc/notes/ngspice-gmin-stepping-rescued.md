@@ -20,3 +20,5 @@ True gmin stepping ends with gmin at its normal value, so the operating point it
 ## Fix
 
 A failed stepping now counts only when no later stepping of the same operating point completes. ngspice's fallback to a transient operating point, which it takes when every stepping has failed, is still refused on its own. tests/test_ngspice.py covers the rescued case, a source stepping that completes after both gmin steppings fail, and the three cases that must still fail.
+
+With the fix, the same ss prerun and the ss lane run both pass the log reader. Each still starts its operating point with a failed dynamic gmin stepping that true gmin stepping completes.
