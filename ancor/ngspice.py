@@ -12,7 +12,6 @@ class NgspiceError(RuntimeError):
 # ngspice that fails gmin and source stepping falls back to a transient operating point,
 # prints a value and exits 0, so the log is read as well as the exit code
 FAILURES = [
-    (re.compile(r"gmin stepping failed", re.IGNORECASE), "failed gmin stepping"),
     (re.compile(r"source stepping failed", re.IGNORECASE), "failed source stepping"),
     (re.compile(r"transient op (started|finished|failed)", re.IGNORECASE), "transient operating point"),
     (re.compile(r"singular", re.IGNORECASE), "singular matrix"),
@@ -25,9 +24,27 @@ FAILURES = [
 ]
 
 
+# ngspice tries dynamic gmin, then true gmin, then source stepping; a step that fails
+# is harmless only when a later method of the same operating point completes
+STEPPING = re.compile(r"(gmin|source) stepping (failed|completed)|^Doing analysis", re.IGNORECASE | re.MULTILINE)
+
+
+def unrecovered_stepping(log):
+    """True when some operating point's last stepping method failed."""
+    pending = False
+    for match in STEPPING.finditer(log):
+        if match.group(0).lower().startswith("doing analysis"):
+            if pending:
+                return True
+            continue
+        pending = match.group(2).lower() == "failed"
+    return pending
+
+
 def failures(log):
     """Names of the failures that a log shows, in the order of FAILURES."""
-    return [name for pattern, name in FAILURES if pattern.search(log)]
+    found = ["failed gmin stepping"] if unrecovered_stepping(log) else []
+    return found + [name for pattern, name in FAILURES if pattern.search(log)]
 
 
 def run(deck_text, name, folder):

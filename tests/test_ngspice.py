@@ -28,6 +28,24 @@ def test_each_failure_is_named(line, name):
     assert name in ngspice.failures(CLEAN + line + "\n")
 
 
+def test_gmin_failure_recovered_by_true_gmin_passes():
+    log = CLEAN + ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                   "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert ngspice.failures(log) == []
+
+
+def test_gmin_failure_recovered_by_source_stepping_passes():
+    log = CLEAN + ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                   "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert ngspice.failures(log) == []
+
+
+def test_unrecovered_gmin_failure_before_a_later_analysis_fails():
+    log = (CLEAN + "Warning: Dynamic gmin stepping failed\n" + CLEAN
+           + "Note: Dynamic gmin stepping completed\n")
+    assert ngspice.failures(log) == ["failed gmin stepping"]
+
+
 def test_value_after_transient_op_fails_the_run(tmp_path, monkeypatch):
     fake = tmp_path / "ngspice"
     fake.write_text("#!/bin/sh\n"
