@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 HELD_CURRENT = 40e-6
 DARK_SPAN = 5e-6
 UNTRIMMED_SPAN = 40e-6
-MAX_STEP = 50e-12
+MAX_STEP = 100e-12
 SETTLED = 1e-3
 NS = 1e-9
 
@@ -28,21 +28,21 @@ NS = 1e-9
 def schedule():
     """Photocurrent points, enable and burst_rst edges, and the windows of each phase."""
     dark, wide, held = DARK_SPAN, UNTRIMMED_SPAN, HELD_CURRENT
-    times = [0, 1, 1.5, 3, 5, 6.5, 8.5, 9,
-             10, 11.5, 19.5, 21, 29, 30,
-             30.5, 33, 37, 43, 46, 52, 53]
+    times = [0, 1, 1.3, 2, 4, 4.7, 6.7, 7,
+             7.8, 8.5, 13.5, 14.2, 19.2, 19.9,
+             20.4, 26.5, 31.5, 33.5, 38.5, 39]
     currents = [0, 0, -dark, -dark, dark, dark, -dark, 0,
                 -wide, -wide, wide, wide, -wide, 0,
-                held, held, held, 0, 0, held, held]
+                held, held, 0, 0, held, held]
     points = [(time * NS, current) for time, current in zip(times, currents)]
     windows = {name: (start * NS, stop * NS) for name, (start, stop) in {
         "dark_level": (0.5, 1),
-        "dark_rise": (3, 5), "dark_fall": (6.5, 8.5),
-        "untrimmed_rise": (11.5, 19.5), "untrimmed_fall": (21, 29),
-        "one": (36, 37), "zero": (45, 46),
-        "held_fall": (37, 43), "held_rise": (46, 52),
+        "dark_rise": (2, 4), "dark_fall": (4.7, 6.7),
+        "untrimmed_rise": (8.5, 13.5), "untrimmed_fall": (14.2, 19.2),
+        "one": (25.5, 26.5), "zero": (32.5, 33.5),
+        "held_fall": (26.5, 31.5), "held_rise": (33.5, 38.5),
     }.items()}
-    edges = {"enable_fall": 9.2 * NS, "enable_rise": 30 * NS, "rst_fall": 33 * NS}
+    edges = {"enable_fall": 7.1 * NS, "enable_rise": 20 * NS, "rst_fall": 22.5 * NS}
     return points, windows, edges, points[-1][0]
 
 
@@ -229,6 +229,9 @@ Lbond pd_a pad {lane.BOND_WIRE}
 
 Xafe pad burst_rst ck_e os5 os4 os3 os2 os1 os0 lo_p lo_n vdd 0 afe
 
+* every operating point here needs gmin stepping, so skip the first plain Newton attempt
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -240,6 +243,7 @@ save {probes}
 * the three phases at the found code
 tran 5p {stop:.6g} 0 {MAX_STEP:.6g}
 wrdata offset.txt {probes}
+rusage everything
 .endc
 .end
 """
@@ -309,7 +313,16 @@ def figures(wave, windows, vdd):
     result["held"] = (one + zero) / 2 - decision_level(t, la_p, lo, windows["held_rise"],
                                                          windows["held_fall"], "held")
     result["held_swing"] = zero - one
+    result["hold_error"] = window_mean(t, wave["v(xafe.hold)"], windows["one"], "the hold", settled=np.inf) - one
     return result
+
+
+def trimmed(dark, held):
+    """The trimmed figure: the larger magnitude of the dark and the held offset."""
+    values = [dark, held]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        raise OffsetError(f"a trimmed offset is not a number: dark {dark!r}, held {held!r}")
+    return max(abs(dark), abs(held))
 
 
 def check_states(wave, vdd, windows):

@@ -41,10 +41,10 @@ def main():
     _, windows, _, _ = offset.schedule()
     wave = offset.read_run(bench.folder / "offset.txt")
     figures = offset.figures(wave, windows, bench.vdd)
-    trimmed = max(abs(figures["dark"]), abs(figures["held"]))
+    trimmed = offset.trimmed(figures["dark"], figures["held"])
 
     print(f"os_code = {code}")
-    for name in ("untrimmed", "dark", "held", "held_swing"):
+    for name in ("untrimmed", "dark", "held", "held_swing", "hold_error"):
         print(f"{name}_mv = {figures[name] * 1e3:.4f}")
     print(f"trimmed_mv = {trimmed * 1e3:.4f}")
     return 0
