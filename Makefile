@@ -13,7 +13,7 @@ SUBCKTS := $(CELLS:%=build/subckt/%.spice)
 CORNERS := tt ss ff
 HEADERS := $(CORNERS:%=build/corners/%.spice) build/corners/stdcells.spice
 
-.PHONY: all netlist headers schematics test lane clean
+.PHONY: all netlist headers schematics test lane offset clean
 all: netlist headers
 
 netlist: $(NETLISTS) $(SUBCKTS)
@@ -53,6 +53,10 @@ test: netlist headers
 
 lane: netlist headers
 	signoff sim signoff/ancor.toml lane --corner tt
+
+# 30 mismatch samples at tt, two at a time
+offset: netlist headers
+	signoff sim signoff/ancor.toml offset --corner tt -j 2
 
 clean:
 	rm -rf build
