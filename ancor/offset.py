@@ -270,11 +270,14 @@ def crossings(t, v):
 
 
 def decision_level(t, la, lo, rising, falling, what):
-    """LA input where its output crosses zero, averaged over a rising and a falling ramp.
+    """LA input where its output crosses zero, from one rising and one falling ramp.
 
-    Each window must hold exactly one crossing of the LA output.
+    Each window must hold exactly one crossing of the LA output. The LA output lags
+    its input by a delay, so the input read at a crossing is off by slope times delay.
+    The two crossings give both unknowns, so unequal slopes do not bias the level.
     """
-    levels = []
+    levels, slopes = [], []
+    rate = np.gradient(la, t)
     for window in (rising, falling):
         inside = (t >= window[0]) & (t <= window[1])
         if np.count_nonzero(inside) < 3:
@@ -283,7 +286,10 @@ def decision_level(t, la, lo, rising, falling, what):
         if times.size != 1:
             raise OffsetError(f"{what}: the LA output crosses zero {times.size} times on one ramp, not once")
         levels.append(float(np.interp(times[0], t, la)))
-    return sum(levels) / 2
+        slopes.append(float(np.interp(times[0], t, rate)))
+    if not slopes[0] * slopes[1] < 0:
+        raise OffsetError(f"{what}: the LA input does not move both ways at the two crossings")
+    return (levels[0] * slopes[1] - levels[1] * slopes[0]) / (slopes[1] - slopes[0])
 
 
 def figures(wave, windows, vdd):

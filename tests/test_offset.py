@@ -139,6 +139,22 @@ def test_amplifier_delay_cancels():
         assert slow[name] == pytest.approx(fast[name], abs=0.1e-3)
 
 
+def test_unequal_slopes_do_not_bias_the_decision():
+    # rising at 20 mV/ns, falling at 5 mV/ns, output 0.3 ns late, decision at 2 mV
+    t = np.arange(0, 20e-9, 5e-12)
+    la = np.where(t < 10e-9, -0.1 + 20e6 * t, 0.03 - 5e6 * (t - 10e-9))
+    lo = np.interp(t - 0.3e-9, t, la) - 2e-3
+    level = offset.decision_level(t, la, lo, (0, 10e-9), (10e-9, 20e-9), "test")
+    assert level == pytest.approx(2e-3, abs=0.02e-3)
+
+
+def test_crossings_on_one_direction_fail():
+    t = np.arange(0, 20e-9, 5e-12)
+    la = np.where(t < 10e-9, -0.1 + 20e6 * t, -0.1 + 20e6 * (t - 10e-9))
+    with pytest.raises(offset.OffsetError, match="both ways"):
+        offset.decision_level(t, la, la - 2e-3, (0, 9.9e-9), (10.5e-9, 20e-9), "test")
+
+
 def test_decision_beyond_a_ramp_fails():
     wave, windows, _ = synthetic_run(12e-3, 5e-3, 0.0)
     with pytest.raises(offset.OffsetError, match="dark: the LA output crosses zero 0 times"):
