@@ -12,8 +12,8 @@ from ancor.waves import read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 
 # One transient after the search, in three phases. A bench current at the pad moves the
-# LA input through the decision on a rising and on a falling ramp of equal slope, and the
-# input is read where the LA output crosses zero, so the amplifier's delay cancels.
+# LA input through the decision on a rising and on a falling ramp, and the input is read
+# where the LA output crosses zero on each, which with the two slopes removes the LA's delay.
 # dark: found code, hold tracking ta, +-5 uA (about +-7 mV at the LA input)
 # untrimmed: os_code 0 through the enable, +-40 uA, the offset DAC's range
 # held: found code, 40 uA held after burst_rst falls, ramps to the dark level and back

@@ -2,11 +2,11 @@
 
 ## What failed
 
-The offset bench at tt with its 30 mismatch samples (`signoff sim signoff/ancor.toml offset --corner tt -j 2`) gave a trimmed offset of up to 17.8 mV against the specification's 6 mV, and 9 of the 30 samples were over the limit. The dark state is not the problem there. After the search its residual stays within 2.2 mV in every sample, and the worst dark figure is 2.15 mV. Every miss comes from the held 40 µApp bottom.
+The offset bench at tt with its 30 mismatch samples (`signoff sim signoff/ancor.toml offset --corner tt -j 2`) gave a trimmed offset of up to 17.8 mV against the specification's 6 mV, and 9 of the 30 samples were over the limit. The dark state is not the problem there. After the search its residual is at most 2.19 mV in every sample. Every miss comes from the held 40 µApp bottom.
 
 ## Cause
 
-In the failing samples the hold settles well below the "1" level. The bench prints the difference between the hold and la_p at the end of the acquisition (hold_error_mv). Both are followers of ta-level nodes, so they would agree in a perfect hold. The figure goes from +2.7 mV down to −31.3 mV over the samples. The held offset tracks about minus half of it, because the hold enters the threshold through a divider of two equal resistors. Sample 15, for example, reads a hold error of −31.3 mV and a held offset of 16.7 mV. A typical-corner run without mismatch reads about 1.4 mV. The bottom-hold loop of level_det has no correction for the offset of its PMOS pair and its mirror, and it goes on sinking current once it has reached the bottom (see the level_det note on the hold overshoot). Mismatch therefore turns straight into a threshold error that the dark calibration cannot see.
+In the failing samples the hold settles well below the "1" level. The bench prints the difference between the hold and la_p at the end of the acquisition (hold_error_mv). Both are followers of ta-level nodes, so they would agree in a perfect hold. The figure goes from +2.7 mV down to −31.3 mV over the samples. The held offset follows roughly minus half of it, because the hold enters the threshold through a divider of two equal resistors, and the hold goes on drifting down during the ramps. Sample 15, for example, reads a hold error of −31.3 mV and a held offset of 16.7 mV. The same bench without mismatch reads at most 5.4 mV over the nine crossings, where ss at −40 °C and 1.71 V shows a hold error of −11 mV. The bottom-hold loop of level_det has no correction for the offset of its PMOS pair and its mirror, and it goes on sinking current once it has reached the bottom (see the level_det note on the hold overshoot). Mismatch therefore turns straight into a threshold error that the dark calibration cannot see.
 
 ## Fix
 
