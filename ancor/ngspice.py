@@ -27,7 +27,8 @@ FAILURES = [
 # step is a failure only when no later one of the same operating point completes
 STEPPING = re.compile(r"(gmin|source) stepping (failed|completed)", re.IGNORECASE)
 OPERATING_POINT_END = re.compile(r"initial transient solution|transient op started|"
-                                 r"starting dynamic gmin stepping", re.IGNORECASE)
+                                 r"starting dynamic gmin stepping|^doing analysis",
+                                 re.IGNORECASE)
 
 
 def stepping_failures(log):
