@@ -1,4 +1,4 @@
-from schgen import NFET, PFET, PFET_LVT, Schematic
+from schgen import NFET, NFET_LVT, PFET, PFET_LVT, Schematic
 
 RES = "res_high_po_0p35"
 
@@ -8,46 +8,60 @@ for net, kind in [("hold", "ipin"), ("td_f", "ipin"), ("burst_rst", "ipin"), ("c
                   ("vdd", "iopin"), ("vss", "iopin"), ("nbias", "ipin")]:
     sheet.port(net, kind)
 
-# trip reference from the supply
-sheet.res("R1", RES, "vdd", "vrefp", l=39, note="L 39 u: 40 kOhm, 10 uA divider")
-sheet.res("R2", RES, "vrefp", "vhyst", l=0.9,
-          note="about 1.8 kOhm with heads, shorted by M1 once tripped: the hysteresis")
-sheet.res("R3", RES, "vhyst", "vrefn", l=35.5, note="vrefp - vrefn = 0.4 V at 1.8 V")
-sheet.res("R4", RES, "vrefn", "vss", l=99, note="L 99 u: 100 kOhm, vrefn about 1.0 V")
-sheet.mos("M1", PFET, 4, 0.15, "vhyst", "calm", "vrefp", "vdd", "W 4 u: Ron well under R2")
+# trip current: 2/9 of vdd forced across RB, so the current scales as 1 / R
+for i in range(7):
+    sheet.res(f"RD{i + 1}", RES, "vdd" if i == 0 else f"div{i}", f"div{i + 1}" if i < 6 else "vset", l=19,
+              note="divider unit, about 20 kOhm" if i == 0 else None)
+sheet.res("RD8", RES, "vset", "div8", l=19)
+sheet.res("RD9", RES, "div8", "vss", l=19, note="vset = 2 vdd / 9, 0.40 V at 1.8 V")
+sheet.mos("M1", NFET, 1, 0.5, "pbias", "nbias", "vss", "vss", "10 uA")
+sheet.mos("M2", PFET, 2, 0.5, "pbias", "pbias", "vdd", "vdd")
+sheet.mos("M3", PFET, 2, 0.5, "ota_tail", "pbias", "vdd", "vdd", "10 uA tail")
+sheet.mos("M4", PFET, 2, 1, "ota_d", "vset", "ota_tail", "vdd", "pmos pair: inputs near 0.4 V")
+sheet.mos("M5", PFET, 2, 1, "ota_out", "sense", "ota_tail", "vdd", "twin of M4")
+sheet.mos("M6", NFET, 1, 1, "ota_d", "ota_d", "vss", "vss", "L 1 u: gain keeps sense within 1 % of vset")
+sheet.mos("M7", NFET, 1, 1, "ota_out", "ota_d", "vss", "vss")
+sheet.mim("C4", "ota_out", "vss", 5, 5, "dominant pole of the current loop")
+sheet.mos("M8", NFET, 4, 0.5, "vref", "ota_out", "sense", "vss", "W 4 u: Vds sat about 0.1 V at 10 uA")
+for i in range(10):
+    sheet.res(f"RB{i + 1}", RES, "sense" if i == 0 else f"rb{i}", f"rb{i + 1}" if i < 9 else "rh", l=3.8,
+              note="unit of RB and RT, about 4 kOhm" if i == 0 else None)
 
-# degenerated pairs, A on the signal and B on the reference
-sheet.mos("M2", NFET, 4, 0.5, "src_a1", "nbias", "vss", "vss", "40 uA tail")
-sheet.mos("M3", NFET, 4, 0.5, "src_a2", "nbias", "vss", "vss", "40 uA tail")
-sheet.mos("M4", NFET, 4, 0.5, "src_b1", "nbias", "vss", "vss", "40 uA tail")
-sheet.mos("M5", NFET, 4, 0.5, "src_b2", "nbias", "vss", "vss", "40 uA tail")
-sheet.mos("M6", NFET, 4, 0.15, "load", "td_f", "src_a1", "vss", "W 4 u: gm far above 1 / R5")
-sheet.mos("M7", NFET, 4, 0.15, "out", "hold", "src_a2", "vss", "twin of M6")
-sheet.mos("M8", NFET, 4, 0.15, "out", "vrefp", "src_b1", "vss", "twin of M6")
-sheet.mos("M9", NFET, 4, 0.15, "load", "vrefn", "src_b2", "vss", "twin of M6")
-sheet.res("R5", RES, "src_a1", "src_a2", l=24, note="25 kOhm: linear to 1.0 V differential at 40 uA")
-sheet.res("R6", RES, "src_b1", "src_b2", l=24, note="twin of R5, so the Vgs terms cancel at the trip")
-sheet.mos("M10", PFET_LVT, 8, 0.5, "load", "load", "vdd", "vdd", "lvt diode, 80 uA")
-sheet.mos("M11", PFET_LVT, 8, 0.5, "out", "load", "vdd", "vdd", "1:1 mirror: out rises past the trip")
+# hysteresis: RH adds 2.5 % to RB once tripped
+for i in range(4):
+    sheet.res(f"RH{i + 1}", RES, "rh", "vss", l=3.8, note="four units in parallel: 9 mV" if i == 0 else None)
+sheet.mos("M9", NFET, 8, 0.15, "rh", "calm", "vss", "vss", "W 8 u: Ron well under RH, 1 kOhm")
 
-# threshold at the balance point of the mirror
-sheet.mos("M12", PFET_LVT, 2, 0.5, "calm", "out", "vdd", "vdd", "quarter of M10 against a 20 uA sink")
-sheet.mos("M13", NFET, 2, 0.5, "calm", "nbias", "vss", "vss", "20 uA")
-sheet.cell("x1", "inv_1", {"A": "calm", "Y": "trip"})
+# reference ladder hung from td_f: RT equals RB, so the drop is vset
+for i in range(10):
+    sheet.res(f"RT{i + 1}", RES, "td_f" if i == 0 else f"rt{i}", f"rt{i + 1}" if i < 9 else "vref", l=3.8)
+sheet.mim("C5", "vref", "td_f", 10, 10, "200 fF across RT: vref follows td_f and shrugs off the pair's kick")
+
+# comparator, hold against vref at the same common mode
+sheet.mos("M11", NFET, 10, 0.5, "tail", "nbias", "vss", "vss", "100 uA tail: latch delay")
+sheet.mos("M12", NFET_LVT, 4, 0.35, "load", "hold", "tail", "vss", "lvt pair: works down to hold = 0.7 V")
+sheet.mos("M13", NFET_LVT, 4, 0.35, "out", "vref", "tail", "vss", "twin of M12")
+sheet.mos("M14", PFET_LVT, 5, 0.35, "load", "load", "vdd", "vdd", "lvt diode, 50 uA")
+sheet.mos("M15", PFET_LVT, 5, 0.35, "out", "load", "vdd", "vdd", "out falls as hold drops below vref")
+sheet.mos("M16", PFET_LVT, 5, 0.35, "rise", "out", "vdd", "vdd", "twin of M14 against a 50 uA sink")
+sheet.mos("M17", NFET, 5, 0.5, "rise", "nbias", "vss", "vss", "50 uA")
+sheet.cell("x1", "inv_1", {"A": "rise", "Y": "calm"})
+sheet.cell("x20", "inv_1", {"A": "calm", "Y": "trip"})
 
 # arming window, three ck_e edges after burst_rst falls
 sheet.cell("x2", "inv_1", {"A": "burst_rst", "Y": "run"})
 sheet.cell("x3", "dfrtp_1", {"CLK": "ck_e", "D": "vdd", "RESET_B": "run", "Q": "window1"})
 sheet.cell("x4", "dfrtp_1", {"CLK": "ck_e", "D": "window1", "RESET_B": "run", "Q": "window2"})
 sheet.cell("x5", "dfrtp_1", {"CLK": "ck_e", "D": "window2", "RESET_B": "run", "Q": "closed"})
-sheet.cell("x6", "nor2_1", {"A": "burst_rst", "B": "closed", "Y": "armed"})
-sheet.cell("x7", "and2_1", {"A": "trip", "B": "armed", "X": "set"})
+sheet.cell("x6", "or2_1", {"A": "burst_rst", "B": "closed", "X": "disarmed"})
+# one gate from calm to the latch, for the latch delay
+sheet.cell("x7", "nor2_1", {"A": "calm", "B": "disarmed", "Y": "set"})
 
 # gain latch
 sheet.cell("x8", "nor2_1", {"A": "burst_rst", "B": "latch_b", "Y": "latch"})
-sheet.cell("x9", "nor2_1", {"A": "set", "B": "latch", "Y": "latch_b"})
+sheet.cell("x9", "nor2_2", {"A": "set", "B": "latch", "Y": "latch_b"})
 # g_low is taken from latch_b, which moves first on a set
-sheet.cell("x10", "inv_4", {"A": "latch_b", "Y": "g_low"})
+sheet.cell("x10", "inv_8", {"A": "latch_b", "Y": "g_low"})
 sheet.cell("x11", "inv_4", {"A": "latch", "Y": "g_low_b"})
 
 # hold_rst for six ck_e edges after the latch sets
