@@ -2,7 +2,7 @@
 * signoff supplies the corner, the cells and, through benches/crossings.toml, the standard cells with junction areas
 
 * photocurrent: ramps through i1 to i4 at t1 to t4, or a 1010 burst of i_burst from t_burst
-.param i1=100u i2=190u i3=190u i4=100u t1=10n t2=70n t3=71n t4=131n i_burst=0 t_burst=1
+.param i1=100u i2=280u i3=280u i4=100u t1=10n t2=70n t3=71n t4=131n i_burst=0 t_burst=1
 .param ck_amp=0 rst_fall=1 rst_low=1 rst_period=2
 
 Vdd vdd 0 {vdd}
@@ -60,35 +60,35 @@ if (t_on < 0) or (t_off < 0)
   echo "gain_det_trip: the comparator did not trip and release on the triangle"
   quit 1
 end
-let i_on = 100u + 90u * (t_on - 10n) / 60n
-let i_off = 190u - 90u * (t_off - 71n) / 60n
-let i1 = i_on - 4u
-let i2 = i_on + 1u
-let i3 = i_off + 4u
-let i4 = i_off - 1u
+let i_on = 100u + 180u * (t_on - 10n) / 60n
+let i_off = 280u - 180u * (t_off - 71n) / 60n
+let i1 = i_on - 12u
+let i2 = i_on + 2u
+let i3 = i_off + 12u
+let i4 = i_off - 2u
 alterparam i1 = $&i1
 alterparam i2 = $&i2
 alterparam i3 = $&i3
 alterparam i4 = $&i4
 set slow_start = $&i1
 set slow_step = $&i2
-alterparam t2 = 110n
-alterparam t3 = 120n
-alterparam t4 = 220n
+alterparam t2 = 210n
+alterparam t3 = 220n
+alterparam t4 = 420n
 reset
-tran 50p 220n
+tran 50p 420n
 let diff = v(td_f) - v(hold)
 let t_on = -1
 let t_off = -1
 meas tran t_on when v(xgain.trip)=0.9 rise=1
 meas tran t_off when v(xgain.trip)=0.9 fall=1
-if (t_on < 0) or (t_off < 0) or (t_off < 110n)
+if (t_on < 15n) or (t_on > 210n) or (t_off < 220n)
   echo "gain_det_trip: the comparator did not trip and release on the slow ramps"
   quit 1
 end
 meas tran comparator_trip find diff at=t_on
 meas tran comparator_release find diff at=t_off
-let i_trip = $slow_start + ($slow_step - $slow_start) * (t_on - 10n) / 100n
+let i_trip = $slow_start + ($slow_step - $slow_start) * (t_on - 10n) / 200n
 let hysteresis_mv = (comparator_trip - comparator_release) * 1000
 set comparator_trip = $&comparator_trip
 set comparator_release = $&comparator_release
