@@ -72,8 +72,8 @@ sheet.cell("x18", "inv_1", {"A": "blanked", "Y": "blanking"})
 sheet.cell("x19", "a21o_2", {"A1": "latch", "A2": "blanking", "B1": "burst_rst", "X": "hold_rst"})
 
 # wire loads
-sheet.wire_load("C1", "g_low", "20f", "est. wire load, route to the TIA switches")
-sheet.wire_load("C2", "g_low_b", "20f", "est. wire load, route to the TIA switches")
-sheet.wire_load("C3", "hold_rst", "10f", "est. wire load, route to level_det")
+sheet.wire_load("Cw1", "g_low", "20f", "est. wire load, route to the TIA switches")
+sheet.wire_load("Cw2", "g_low_b", "20f", "est. wire load, route to the TIA switches")
+sheet.wire_load("Cw3", "hold_rst", "10f", "est. wire load, route to level_det")
 
 sheet.write()
