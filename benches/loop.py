@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""TIA loop gain at both gains by Tian's method, opened at the gate of the input device."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ancor import loopgain, ngspice  # noqa: E402
+
+# level detector followers and hold switch on ta, follower on td
+LOAD_TA = "50f"
+LOAD_TD = "50f"
+
+GAINS = (("high", 0), ("low", 1))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def subcircuit(netlist_text, name):
+    """Lines of one .subckt of a netlist, from its .subckt line to its .ends."""
+    lines = netlist_text.splitlines()
+    start = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line, re.I)]
+    if len(start) != 1:
+        raise BenchError(f"expected one .subckt {name} in the netlist, found {len(start)}")
+    for k in range(start[0] + 1, len(lines)):
+        if re.match(r"\.ends\b", lines[k], re.I):
+            return lines[start[0]:k + 1]
+        if re.match(r"\.subckt\s", lines[k], re.I):
+            break
+    raise BenchError(f".subckt {name} has no .ends")
+
+
+def open_loop(tia_lines):
+    """The tia subcircuit as tia_open, with the input device's gate on its own port in_gate."""
+    header = tia_lines[0].split()
+    if header[:3] != [".subckt", "tia", "in"]:
+        raise BenchError(f"unexpected tia header: {tia_lines[0]}")
+    lines = [" ".join([".subckt", "tia_open", "in", "in_gate"] + header[3:])]
+    opened = 0
+    for line in tia_lines[1:]:
+        fields = line.split()
+        if fields and fields[0].upper() == "XM1":
+            if len(fields) < 3 or fields[2] != "in":
+                raise BenchError(f"the input device's gate is not on in: {line}")
+            fields[2] = "in_gate"
+            line = " ".join(fields)
+            opened += 1
+        lines.append(line)
+    if opened != 1:
+        raise BenchError(f"expected one input device XM1 in tia, found {opened}")
+    return lines
+
+
+def deck(header, netlist, open_file, vdd):
+    text = f"""ANCOR tia loop gain by Tian's method at both gains
+.include {header}
+.include {netlist}
+.include {open_file}
+
+Vdd vdd 0 {vdd}
+Vg g_low 0 0
+Vgb g_low_b 0 {vdd}
+
+* photodiode, bond wire and pad
+Ipd 0 pd 0
+Cpd pd 0 0.8p
+Lbw pd pad 1n
+Xpad pad in vdd 0 rx_pad
+
+Xtia in in_gate ta td g_low g_low_b vdd 0 tia_open
+Cta ta 0 {LOAD_TA}
+Ctd td 0 {LOAD_TD}
+
+* probe: voltage source in the loop, current source into the amplifier side
+Vi in_gate in dc 0 ac 0
+Ii 0 in_gate dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+"""
+    for gain, low in GAINS:
+        if low:
+            text += f"alter Vg dc = {vdd}\nalter Vgb dc = 0\n"
+        text += f"""
+* {gain} gain: voltage injection, then current injection
+alter Vi acmag = 1
+alter Ii acmag = 0
+ac dec 100 1e6 2e10
+set volt_plot = $curplot
+alter Vi acmag = 0
+alter Ii acmag = 1
+ac dec 100 1e6 2e10
+let vv = {{$volt_plot}}.v(in_gate)
+let iv = {{$volt_plot}}.i(Vi)
+let vc = v(in_gate)
+let ic = i(Vi)
+let vv_re = real(vv)
+let vv_im = imag(vv)
+let iv_re = real(iv)
+let iv_im = imag(iv)
+let vc_re = real(vc)
+let vc_im = imag(vc)
+let ic_re = real(ic)
+let ic_im = imag(ic)
+wrdata loop_{gain}.txt vv_re vv_im iv_re iv_im vc_re vc_im ic_re ic_im
+"""
+    text += ".endc\n.end\n"
+    return text
+
+
+def environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def main():
+    header, netlist, folder, vdd = environment()
+    open_file = folder / "tia_open.spice"
+    open_file.write_text("\n".join(open_loop(subcircuit(netlist.read_text(), "tia"))) + "\n")
+    ngspice.run(deck(header.resolve(), netlist.resolve(), open_file.name, vdd), "loop", folder)
+
+    for gain, _ in GAINS:
+        frequency, vectors = loopgain.read_probe(folder / f"loop_{gain}.txt")
+        result = loopgain.margins(frequency, loopgain.tian(*vectors))
+        print(f"pm_{gain}_deg = {result.phase_margin_deg:.2f}")
+        print(f"fc_{gain}_ghz = {result.crossover_hz / 1e9:.4f}")
+        print(f"loop_peak_{gain} = {result.loop_peak:.4f}")
+        if result.loop_peak_hz is not None:
+            print(f"loop_peak_{gain}_ghz = {result.loop_peak_hz / 1e9:.3f}")
+        if result.gain_margin_db is None:
+            print(f"{gain} gain: the phase does not reach -180 deg below 20 GHz, no gain margin")
+        else:
+            print(f"gm_{gain}_db = {result.gain_margin_db:.2f}")
+            print(f"f180_{gain}_ghz = {result.phase_crossover_hz / 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, loopgain.LoopError, ngspice.NgspiceError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
