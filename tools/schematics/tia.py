@@ -11,7 +11,7 @@ def amplifier(dummy):
     """The main TIA, or its dummy with D in every instance name and d on every inner net."""
     input_net, output_net = ("din", "td") if dummy else ("in", "ta")
     inner = "d" if dummy else ""
-    x1, x2, fs, nb, c2, g2, g3, l3 = (inner + net for net in ("x1", "x2", "fs", "nb", "c2", "g2", "g3", "l3"))
+    x1, x2, s2, d2, u1, fs, nb, c2 = (inner + net for net in ("x1", "x2", "s2", "d2", "u1", "fs", "nb", "c2"))
 
     def name(base):
         return base[0] + inner.upper() + base[1:]
@@ -24,10 +24,16 @@ def amplifier(dummy):
     sheet.mos(name("M1"), NFET, 160, 0.2, x1, input_net, "vss", "vss",
               why("W 160 u L 0.2 u: gm 28 mS for noise, its Miller cap damps the bond-wire mode"), nf=16)
 
-    # stage 2
+    # stage 2, degenerated at low gain
     sheet.res(name("R2"), HPO, "vdd", x2, w=2, l=2.5,
-              note=why("600 ohm: 1.7 mA, x2 can rise to 1.0 V under overload"))
-    sheet.mos(name("M2"), NFET_LVT, 14, 0.15, x2, x1, "vss", "vss", why("lvt W 14 u: gm 6.4 mS"), nf=2)
+              note=why("600 ohm: 1.6 mA, x2 free to rise when M2 turns off"))
+    sheet.mos(name("M2"), NFET_LVT, 14, 0.15, x2, x1, s2, "vss", why("lvt W 14 u"), nf=2)
+    sheet.res(name("RS2"), HPO, s2, d2, w=10, l=0.65,
+              note=why("60 ohm at both gains: less gain spread with temperature, margin at -40 C"))
+    sheet.res(name("RT2"), HPO, d2, "vss", w=16, l=1.76,
+              note=why("60 ohm more at low gain, small enough to keep M2 saturated at ff, 95 C"))
+    sheet.mos(name("MS2"), NFET_LVT, 30, 0.15, d2, "g_low_b", "vss", "vss",
+              why("lvt W 30 u: shorts RT2 at high gain"), nf=2)
     sheet.res(name("RP2"), HPO, x2, x1, w=1, l=25, note=why("8.5 kohm local shunt: trims stage gain, widens x2"))
 
     # stage 3
@@ -35,26 +41,20 @@ def amplifier(dummy):
               note=why("683 ohm: 1.5 mA, less for M3 to sink when ta is low"))
     sheet.mos(name("M3"), NFET_LVT, 28, 0.15, output_net, x2, "vss", "vss",
               why("lvt W 28 u: sinks 4 mA at ta 0.27 V under a 1.6 mA burst"), nf=2)
-    sheet.res(name("RP3"), HPO, output_net, x2, w=1, l=4.8,
-              note=why("1.9 kohm local shunt: sets most of the open-loop gain, crossover 1.3 GHz at ss, -40 C"))
+    sheet.res(name("RP3"), HPO, output_net, x2, w=1, l=12.7,
+              note=why("4.5 kohm local shunt: pole splitting, bandwidth 1.2 GHz at ss"))
 
-    # shunt loads on stages 2 and 3 at low gain. Each switch sits at x2, the lowest node,
-    # so that it keeps its gate drive when the input is overloaded.
-    sheet.res(name("RG2"), HPO, x1, g2, w=1, l=6.5, note=why("2.5 kohm from x1 at low gain"))
-    sheet.mos(name("MG2"), NFET_LVT, 10, 0.15, x2, "g_low", g2, "vss", why("lvt W 10 u: 60 ohm switch"), nf=2)
-    sheet.res(name("RG3"), HPO, output_net, g3, w=1, l=4.4, note=why("1.8 kohm from ta at low gain"))
-    sheet.mos(name("MG3"), NFET_LVT, 10, 0.15, x2, "g_low", g3, "vss", why("lvt W 10 u: 60 ohm switch"), nf=2)
-
-    # The low-gain bleed is drawn from ta through the feedback, so RL3 feeds ta to keep M3
-    # above 0.3 mA in the dark at ss, -40 C, 1.71 V.
-    sheet.res(name("RL3"), HPO, output_net, l3, w=1, l=6.5, note=why("2.5 kohm from vdd at low gain"))
-    sheet.mos(name("ML3"), PFET, 6, 0.15, l3, "g_low_b", "vdd", "vdd", why("W 6 u: switch at vdd"))
+    # stage 1 load at low gain
+    sheet.mos(name("MU1"), PFET, 20, 0.15, u1, "g_low_b", "vdd", "vdd", why("W 20 u: 160 ohm switch to vdd"))
+    sheet.res(name("RU1"), HPO, u1, x1, w=4, l=1.27,
+              note=why("200 ohm: x1 load 130 ohm at low gain, also feeds M1 while M2 is degenerated"))
 
     # feedback, RF always and the switched branch at low gain
     sheet.res(name("RF"), HPO, output_net, input_net, w=1, l=8.06, note=why("RF 3.0 kohm"))
-    sheet.res(name("RSW"), HPO, output_net, fs, w=2, l=1.75,
-              note=why("480 ohm, about 530 ohm with the switch: Zt 385 ohm closed loop at tt"))
-    sheet.mim(name("CSW"), output_net, fs, 6.2, 6.2, why("80 fF across RSW: phase lead at the low-gain crossover"))
+    sheet.res(name("RSW"), HPO, output_net, fs, w=2, l=2.0,
+              note=why("520 ohm, with the switch about 570 ohm: Zt 0.14 of the high-gain Zt"))
+    sheet.mim(name("CSW"), output_net, fs, 9.3, 9.3,
+              why("180 fF across RSW: phase lead at the low-gain crossover, 52 deg at ss, -40 C"))
     sheet.mos(name("MSWN"), NFET_LVT, 40, 0.15, fs, "g_low", input_net, "vss",
               why("lvt W 40 u: a small share of the branch even at ss, -40 C"), nf=4)
     sheet.mos(name("MSWP"), PFET_LVT, 8, 0.35, fs, "g_low_b", input_net, "vdd",
