@@ -67,7 +67,7 @@ def _log_interpolate(f0, f1, y0, y1, target_y0, target_y1):
 
 
 def margins(frequency, loop):
-    """Phase margin at the first unity crossing, gain margin and largest loop-gain peak above it."""
+    """Phase margin (worst unity crossing), gain margin and largest loop-gain peak above the first."""
     frequency = np.asarray(frequency, dtype=float)
     loop = _complex("loop gain", loop)
     if frequency.ndim != 1 or frequency.size != loop.size:
@@ -96,6 +96,14 @@ def margins(frequency, loop):
     crossover, phase_at = _log_interpolate(frequency[k - 1], frequency[k], phase[k - 1], phase[k],
                                            log_magnitude[k - 1], log_magnitude[k])
     phase_margin = 180 + phase_at
+
+    # A resonance that lifts the loop gain above unity again crosses it twice more, and
+    # the margin is the worst over every crossing, wrapped into (-180, 180].
+    for j in range(k + 1, frequency.size):
+        if (magnitude[j] >= 1) != (magnitude[j - 1] >= 1):
+            _, phase_again = _log_interpolate(frequency[j - 1], frequency[j], phase[j - 1], phase[j],
+                                              log_magnitude[j - 1], log_magnitude[j])
+            phase_margin = min(phase_margin, (phase_again + 360) % 360 - 180)
 
     # first -180 deg crossing above the unity crossing
     gain_margin = phase_crossover = None

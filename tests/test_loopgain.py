@@ -159,3 +159,18 @@ def test_empty_probe_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(loopgain.LoopError, match="no data"):
         loopgain.read_probe(path)
+
+
+def test_resonance_above_unity_sets_the_margin():
+    # a peak of 3 near 9 GHz crosses unity twice more, where the phase is far from -180 + 50
+    loop = resonant([9e9], [3.0])
+    result = loopgain.margins(FREQUENCY, loop)
+    assert result.crossover_hz < 2e9
+    assert result.loop_peak > 2
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    above = np.nonzero((FREQUENCY > 4e9) & (magnitude >= 1))[0]
+    worst = min((phase[i] + 360) % 360 - 180 for i in (above[0], above[-1]))
+    assert result.phase_margin_deg == pytest.approx(worst, abs=3)
+    first = loopgain.margins(FREQUENCY, resonant([9e9], [0.3])).phase_margin_deg
+    assert result.phase_margin_deg < first - 20
