@@ -20,13 +20,13 @@ def amplifier(dummy):
         return "same as main" if dummy else reason
 
     # stage 1
-    sheet.res(name("R1"), HPO, "vdd", x1, w=4.4, l=3.5, note=why("353 ohm: M1 at 2.2 mA with x1 near 1.0 V"))
+    sheet.res(name("R1"), HPO, "vdd", x1, w=4.4, l=3.5, note=why("353 ohm: M1 at 1.8 mA with x1 near 1.15 V"))
     sheet.mos(name("M1"), NFET, 160, 0.2, x1, input_net, "vss", "vss",
               why("W 160 u L 0.2 u: gm 28 mS for noise, its Miller cap damps the bond-wire mode"), nf=16)
 
     # stage 2, degenerated at low gain
     sheet.res(name("R2"), HPO, "vdd", x2, w=2, l=2.5,
-              note=why("600 ohm: 1.6 mA, x2 free to rise when M2 turns off"))
+              note=why("600 ohm: 1.7 mA, x2 free to rise when M2 turns off"))
     sheet.mos(name("M2"), NFET_LVT, 14, 0.15, x2, x1, s2, "vss", why("lvt W 14 u"), nf=2)
     sheet.res(name("RS2"), HPO, s2, d2, w=10, l=0.65,
               note=why("60 ohm at both gains: less gain spread with temperature, margin at -40 C"))
@@ -38,9 +38,9 @@ def amplifier(dummy):
 
     # stage 3
     sheet.res(name("R3"), HPO, "vdd", output_net, w=2, l=3.0,
-              note=why("683 ohm: 1.5 mA, less for M3 to sink when ta is low"))
+              note=why("683 ohm: 1.4 mA, less for M3 to sink when ta is low"))
     sheet.mos(name("M3"), NFET_LVT, 28, 0.15, output_net, x2, "vss", "vss",
-              why("lvt W 28 u: sinks 4 mA at ta 0.27 V under a 1.6 mA burst"), nf=2)
+              why("lvt W 28 u: sinks 3.4 mA at ta 0.31 V under a 1.6 mA burst at tt"), nf=2)
     sheet.res(name("RP3"), HPO, output_net, x2, w=1, l=12.7,
               note=why("4.5 kohm local shunt: pole splitting, bandwidth 1.2 GHz at ss"))
 
@@ -56,7 +56,7 @@ def amplifier(dummy):
     sheet.mim(name("CSW"), output_net, fs, 9.3, 9.3,
               why("180 fF across RSW: phase lead at the low-gain crossover, 52 deg at ss, -40 C"))
     sheet.mos(name("MSWN"), NFET_LVT, 40, 0.15, fs, "g_low", input_net, "vss",
-              why("lvt W 40 u: a small share of the branch even at ss, -40 C"), nf=4)
+              why("lvt W 40 u: 47 ohm at tt, at most 16 % of the branch under a 1.6 mA burst"), nf=4)
     sheet.mos(name("MSWP"), PFET_LVT, 8, 0.35, fs, "g_low_b", input_net, "vdd",
               why("lvt W 8 u: carries the branch while in is high after an overload"))
 
