@@ -2,7 +2,7 @@
 
 ## What failed
 
-The loop bench at ss, −40 °C, 1.89 V with high R and C gave 44.5° at high gain and 45.7° at low gain, against the specification's 50°. Cold raises gm, and the crossover moved to 1.70 GHz, onto the poles at x2 and ta that the high passive corner keeps low. At low gain the landed design also depended on device state. At ff, 95 °C, 1.71 V the 195 Ω degeneration put M2 in triode, Zt_low fell to 285 Ω and the low-gain bandwidth to 0.77 GHz. At ss, −40 °C, 1.71 V the 10 µm feedback switch reached about 850 Ω with its source near 0.8 V. The smallest low-gain swing at the trip level was 32 mV at ff, 95 °C with high R and C. The TIA alone gave 0.367 µA rms at ss (output noise over the midband Zt, `noise v(ta)` to 1.25 GHz). M1 carried 72 % of the noise power, M2, RF and Rd most of the rest.
+The loop bench at ss, −40 °C, 1.89 V with high R and C gave 44.5° at high gain and 45.7° at low gain, against the specification's 50°. Cold raises gm, and the crossover moved to 1.70 GHz, onto the poles at x2 and ta that the high passive corner keeps low. At low gain the landed design also depended on device state. At ff, 95 °C, 1.71 V the 195 Ω degeneration put M2 in triode, Zt_low fell to 285 Ω and the low-gain bandwidth to 0.77 GHz. At ss, −40 °C, 1.71 V the 10 µm feedback switch reached about 850 Ω with its source near 0.8 V. The smallest low-gain swing at the trip level was 32 mV at ff, 95 °C with high R and C. The TIA alone gave 0.374 µA rms at ss in `benches/blocks/tia_noise.sp` (output noise over the midband Zt, integrated to 1.25 GHz). M1 carried 72 % of the noise power, M2, RF and Rd most of the rest.
 
 ## A first fix that failed on overload
 
@@ -17,7 +17,7 @@ Switched shunts across stages 2 and 3 (2.5 kΩ x1 to x2, 1.8 kΩ ta to x2), a 1.
 - A 180 fF MIM across RSW adds phase lead at the low-gain crossover only, because the switch is in series with it. The low-gain MIM at x2 grew to 350 fF to hold the loop gain near the bond-wire mode below 0.5.
 - The low-gain input bleed is 1.6 kΩ, which lifts the low-gain dark level to 0.92 to 1.10 V.
 
-The TIA draws 9.83 mA for main and dummy at tt. The loop bench and `tia_dc` give, over tt, ss, ff and the nine crossings, at least 57.7° at high gain and 52.0° at low gain (both at ss, −40 °C, 1.89 V), loop peaks of at most 0.26 and 0.38, and a smallest low-gain swing at the trip level of 41.4 mV. The TIA alone gives 0.325 µA rms at ss. The gain step settles in 2.6 UI at tt, ss, ss at −40 °C and 1.71 V, and ff at 95 °C and 1.71 V.
+The TIA draws 9.83 mA for main and dummy at tt. The loop bench and `tia_dc` give, over tt, ss, ff and the nine crossings, at least 57.7° at high gain and 52.0° at low gain (both at ss, −40 °C, 1.89 V), loop peaks of at most 0.26 and 0.38, and a smallest low-gain swing at the trip level of 41.4 mV. The TIA alone gives 0.329 µA rms at ss in the same noise deck. The gain step settles in 2.6 UI at tt, ss, ss at −40 °C and 1.71 V, and ff at 95 °C and 1.71 V.
 
 ## Still missed
 

@@ -11,4 +11,4 @@ We now lower the open-loop gain with parts that keep each stage inverting over i
 - M3 grew to 28 µm and R3 to 683 Ω, so that stage 3 can sink 4 mA with ta near 0.27 V.
 - A 2.0 kΩ resistor from the input to vss is switched in at low gain. Its 0.3 mA lifts the low-gain dark level, so the "1" level of a 1.6 mA burst stays where M3 can still hold it. Its noise does not matter at low gain.
 
-The 360 Ω shunts are gone. At tt, `benches/blocks/tia_dc.sp` now shows ta falling monotonically to 2 mA at low gain, by 630 mV at 1.6 mA, while the input rises by only 77 mV. The gain-step bench settles in 0.6 UI towards low gain and 1.6 UI towards high gain. At ss, with Zt 490 Ω at low gain, ta reaches the limit of M3 near 1.55 mA. From there to 2 mA it rises by 20 mV and the input climbs to 0.6 V above its dark level, so the ss sweep is not monotonic. The gain step at ss still settles in 2.6 UI with a 736 mV swing.
+The 360 Ω shunts are gone. At tt, the DC deck (now the `tia_dc` bench of the crossings) showed ta falling monotonically to 2 mA at low gain, by 630 mV at 1.6 mA, while the input rises by only 77 mV. The gain-step bench settles in 0.6 UI towards low gain and 1.6 UI towards high gain. At ss, with Zt 490 Ω at low gain, ta reaches the limit of M3 near 1.55 mA. From there to 2 mA it rises by 20 mV and the input climbs to 0.6 V above its dark level, so the ss sweep is not monotonic. The gain step at ss still settles in 2.6 UI with a 736 mV swing.
