@@ -11,7 +11,7 @@ def amplifier(dummy):
     """The main TIA, or its dummy with D in every instance name and d on every inner net."""
     input_net, output_net = ("din", "td") if dummy else ("in", "ta")
     inner = "d" if dummy else ""
-    x1, x2, s2, d2, u1, fs, nb, c2 = (inner + net for net in ("x1", "x2", "s2", "d2", "u1", "fs", "nb", "c2"))
+    x1, x2, s2, d2, u1, fs, nb, c2, nc = (inner + net for net in ("x1", "x2", "s2", "d2", "u1", "fs", "nb", "c2", "nc"))
 
     def name(base):
         return base[0] + inner.upper() + base[1:]
@@ -67,6 +67,13 @@ def amplifier(dummy):
               note=why("1.6 kohm at low gain: 0.45 mA bleed lifts the 1 level of a 1.6 mA burst"))
     sheet.mos(name("MB"), NFET, 4, 0.15, nb, "g_low", "vss", "vss",
               why("W 4 u: 200 ohm switch, noise at low gain does not matter"))
+
+    # compression of a strong "1", low gain only
+    sheet.mos(name("MCS"), NFET_LVT, 40, 0.15, input_net, "g_low", nc, "vss",
+              why("lvt W 40 u switch: keeps the diode off RF at high gain"), nf=4)
+    sheet.mos(name("MC"), NFET_LVT, 160, 0.15, nc, nc, output_net, "vss",
+              why("lvt W 160 u diode: off below about 0.45 V of in over ta, above it carries "
+                  "the burst so M3 keeps headroom to 2 mA"), nf=16)
 
     # compensation at x2, low gain only
     sheet.mim(name("CL2"), x2, c2, 13, 13, why("350 fF at x2 in low gain only: loop gain at 9 GHz below 0.5"))
