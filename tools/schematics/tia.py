@@ -69,11 +69,11 @@ def amplifier(dummy):
               why("W 4 u: 200 ohm switch, noise at low gain does not matter"))
 
     # compression of a strong "1", low gain only
-    sheet.mos(name("MCS"), NFET_LVT, 40, 0.15, input_net, "g_low", nc, "vss",
-              why("lvt W 40 u switch: keeps the diode off RF at high gain"), nf=4)
-    sheet.mos(name("MC"), NFET_LVT, 160, 0.15, nc, nc, output_net, "vss",
-              why("lvt W 160 u diode: off below about 0.45 V of in over ta, above it carries "
-                  "the burst so M3 keeps headroom to 2 mA"), nf=16)
+    sheet.mos(name("MCS"), NFET_LVT, 20, 0.15, input_net, "g_low", nc, "vss",
+              why("lvt W 20 u switch"), nf=2)
+    sheet.mos(name("MC"), NFET_LVT, 5, 0.15, nc, x2, output_net, "vss",
+              why("lvt W 5 u: off while x2 is below in and ta, carries the burst from in to ta as x2 "
+                  "rises above it, so M3 keeps headroom to 2 mA"))
 
     # compensation at x2, low gain only
     sheet.mim(name("CL2"), x2, c2, 13, 13, why("350 fF at x2 in low gain only: loop gain at 9 GHz below 0.5"))
