@@ -11,7 +11,7 @@ def amplifier(dummy):
     """The main TIA, or its dummy with D in every instance name and d on every inner net."""
     input_net, output_net = ("din", "td") if dummy else ("in", "ta")
     inner = "d" if dummy else ""
-    x1, x2, s2, d2, u1, fs, nb, c2, nc = (inner + net for net in ("x1", "x2", "s2", "d2", "u1", "fs", "nb", "c2", "nc"))
+    x1, x2, s2, d2, u1, fs, nb, c2, ng = (inner + net for net in ("x1", "x2", "s2", "d2", "u1", "fs", "nb", "c2", "ng"))
 
     def name(base):
         return base[0] + inner.upper() + base[1:]
@@ -69,11 +69,12 @@ def amplifier(dummy):
               why("W 4 u: 200 ohm switch, noise at low gain does not matter"))
 
     # compression of a strong "1", low gain only
-    sheet.mos(name("MCS"), NFET_LVT, 20, 0.15, input_net, "g_low", nc, "vss",
-              why("lvt W 20 u switch"), nf=2)
-    sheet.mos(name("MC"), NFET_LVT, 5, 0.15, nc, x2, output_net, "vss",
-              why("lvt W 5 u: off while x2 is below in and ta, carries the burst from in to ta as x2 "
+    sheet.mos(name("MC"), NFET_LVT, 4, 0.15, input_net, ng, output_net, "vss",
+              why("lvt W 4 u: off while x2 is below in and ta, carries the burst from in to ta as x2 "
                   "rises above it, so M3 keeps headroom to 2 mA"))
+    sheet.mos(name("MCP"), PFET_LVT, 2, 0.35, ng, "g_low_b", x2, "vdd",
+              why("passes x2 at low gain, so the gate of MC puts no Miller load across stage 3 at high gain"))
+    sheet.mos(name("MCD"), NFET, 1, 0.15, ng, "g_low_b", "vss", "vss", why("holds MC off at high gain"))
 
     # compensation at x2, low gain only
     sheet.mim(name("CL2"), x2, c2, 13, 13, why("350 fF at x2 in low gain only: loop gain at 9 GHz below 0.5"))
