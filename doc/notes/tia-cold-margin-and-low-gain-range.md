@@ -21,7 +21,7 @@ The TIA draws 9.83 mA for main and dummy at tt. The loop bench and `tia_dc` give
 
 ## Still missed
 
-The turn-back below was mended later with a switched compression diode, described in the note on the low-gain transfer turning back above 1.6 mA.
+The turn-back below was mended later with a compression device switched in at low gain, described in the note on the low-gain transfer turning back above 1.6 mA.
 
 At six corners the low-gain DC transfer turns back between 1.65 and 1.87 mA instead of staying monotonic to 2 mA: ss, ss at −40 °C and 1.71 V, tt with high R and C, and the 95 °C corners with high R and C. At five of them M3 leaves saturation at the "1" of a 1.6 mA burst, with ta between 0.16 and 0.22 V. The trip level needs Zt_low of at least 0.118 of Zt_high at the weakest corner, so a high-R corner swings 760 to 850 mV at 1.6 mA from a dark level near 1.0 V. Three attempts, each run with the loop and DC decks at all twelve corners and with the gain step at four:
 

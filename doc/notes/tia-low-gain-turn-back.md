@@ -10,15 +10,15 @@ A scratch sweep of the same circuit at ss (0 to 2 mA in 50 µA steps, node volta
 
 ## Fix
 
-A 5 µm lvt device (MC) from in to ta with its gate on x2, in series with a 20 µm lvt switch (MCS) on g_low, compresses a strong "1". While x2 stays below in and ta it is off, which covers the dark level and the trip level (the low-gain swing at the trip level did not move at any corner). As a strong "1" drives x2 up towards its ceiling, MC turns on and carries part of the feedback current from in to ta. Then ta stays higher for the same photocurrent, and M3 keeps enough drain voltage to sink the burst to 2 mA. Because x2 swings by more than 0.6 V there, a small device is enough, and at high gain the switch keeps it out of the loop.
+A 4 µm lvt device (MC) from in to ta compresses a strong "1" at low gain. At low gain a small lvt PMOS (MCP) passes x2 to its gate. At high gain MCP is off and an NMOS (MCD) holds the gate at ground, so MC is off and puts no Miller capacitance across stage 3. MC stays off while x2 is below in and ta, which covers the dark level and the trip level (the low-gain swing at the trip level did not move at any corner). As a strong "1" drives x2 up towards its ceiling, MC turns on and carries part of the feedback current from in to ta. Then ta stays higher for the same photocurrent, and M3 keeps enough drain voltage to sink the burst to 2 mA. Because x2 swings by more than 0.6 V there, a 4 µm device is enough.
 
 | Corner | ta at 1.6 mA, before | after |
 |---|---|---|
 | ss | 0.19 V | 0.27 V |
-| ss, −40 °C, 1.71 V | 0.23 V | 0.27 V |
-| ff, 95 °C, 1.71 V, high R and C | 0.22 V | 0.26 V |
+| ss, −40 °C, 1.71 V | 0.23 V | 0.26 V |
+| sf, 95 °C, 1.71 V, high R and C | 0.16 V | 0.25 V |
 
-Over the twelve corners `tia_dc` counts no rising step. The loop bench gives at least 56.6° at high gain and 51.4° at low gain (both at ss, −40 °C, 1.89 V) with loop peaks of at most 0.24 and 0.35. In `benches/blocks/tia_ac.sp` at ss the bandwidth is 1.24 GHz at high gain and 1.13 GHz at low gain, and the low-gain bandwidth is at least 0.86 GHz at every corner. The gain step in `benches/blocks/tia_gainstep.sp` at ss settles in 2.6 UI to low gain and 1.6 UI back. The TIA alone gives 0.334 µA rms at ss in `benches/blocks/tia_noise.sp`.
+Over the twelve corners `tia_dc` counts no rising step. The loop bench gives at least 57.4° at high gain and 51.9° at low gain (both at ss, −40 °C, 1.89 V) with loop peaks of at most 0.25 and 0.37. In `benches/blocks/tia_ac.sp` at ss the bandwidth is 1.24 GHz at high gain and 1.14 GHz at low gain, and the low-gain bandwidth is at least 0.87 GHz at every corner. The gain step in `benches/blocks/tia_gainstep.sp` settles within 2.6 UI in both directions at tt, ss, ff, ss at −40 °C and 1.71 V, and ff at 95 °C and 1.71 V with high R and C. The TIA alone gives 0.331 µA rms at ss in `benches/blocks/tia_noise.sp`.
 
 ## Attempts
 
@@ -29,11 +29,12 @@ Each line was run with `tia_dc` at the corners named and, where it got that far,
 | 80 µm diode from in to ta, not switched | monotonic at all twelve | high-gain crossover fell to 0.67 GHz at ss, loop peak 0.63 at ff |
 | 80 and 200 µm diode across RSW only (fs to ta) | 53 and 35 rising steps at ss | the diode sees only the RSW drop, about 0.5 V at 1.6 mA |
 | 160 µm diode from in to ta behind a 40 µm switch on the in side | monotonic at all twelve | noise 0.351 µA at ss, low-gain bandwidth 0.79 GHz at ff, 95 °C, 1.71 V, high R and C |
-| 160 µm diode between two 40 µm switches | monotonic | low-gain margin 47.4° at ss, −40 °C, 1.89 V. A larger CL2 brought it to 51.5° but the gain step stuck at 125 mV of swing |
-| 10 µm device gated by x2, 40 µm switch on the in side | monotonic at all twelve | noise 0.338 µA |
-| 5 µm device gated by x2, 10 µm switch on the ta side | monotonic | low-gain margin 49.98° at ss, −40 °C, 1.89 V |
-| 5 µm device gated by x2, 20 µm switch on the in side (kept) | monotonic at all twelve | noise 0.334 µA |
+| 160 µm diode between two 40 µm switches | monotonic | low-gain margin 47.4° at ss, −40 °C, 1.89 V. A larger CL2 brought it to 51.5°, but the gain step then stuck at 125 mV of swing |
+| 10 µm device with its gate on x2, 40 µm switch on the in side | monotonic at all twelve | noise 0.338 µA |
+| 5 µm device with its gate on x2, 10 µm switch on the ta side | monotonic | low-gain margin 49.98° at ss, −40 °C, 1.89 V |
+| 5 µm device with its gate on x2, 20 µm switch on the in side | monotonic at all twelve | noise 0.334 µA. The gate's overlap between x2 and ta is a Miller capacitance across stage 3 |
+| 4 µm device with its gate passed from x2 (kept) | monotonic at all twelve | noise 0.331 µA |
 
 ## Still missed
 
-The noise of the TIA alone at ss is 0.334 µA rms, against 0.329 µA before the compression branch. The switch on in and the device's overlap capacitance between x2 and ta each add about half of the rise.
+The noise of the TIA alone at ss is 0.331 µA rms, against 0.329 µA before the compression branch. The remaining rise comes from the junctions of MC on in and ta and of MCP on x2.
