@@ -35,6 +35,10 @@ Each line was run with `tia_dc` at the corners named and, where it got that far,
 | 5 µm device with its gate on x2, 20 µm switch on the in side | monotonic at all twelve | noise 0.334 µA. The gate's overlap between x2 and ta is a Miller capacitance across stage 3 |
 | 4 µm device with its gate passed from x2 (kept) | monotonic at all twelve | noise 0.331 µA |
 
+## Arrangement of the low-gain loads
+
+The architecture lowers the open-loop gain at low gain with loads switched onto stages 2 and 3. The cell keeps the switched x1 pull-up and the switched degeneration of M2 instead. The switched shunts on stages 2 and 3 stuck after a switch to low gain under a 1.6 mApp burst at ss, because each shunt pulls x2 towards a node that falls under overload (see the note on the TIA's stuck state at low gain). The compression branch lowers what M3 has to sink at the bottom of a "1", so it may also free the shunt arrangement, but the shunts were not rebuilt and run with it in this pass.
+
 ## Still missed
 
 The noise of the TIA alone at ss is 0.331 µA rms, against 0.329 µA before the compression branch. The remaining rise comes from the junctions of MC on in and ta and of MCP on x2.
