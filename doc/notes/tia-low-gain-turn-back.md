@@ -37,7 +37,7 @@ Each line was run with `tia_dc` at the corners named and, where it got that far,
 
 ## Arrangement of the low-gain loads
 
-The architecture lowers the open-loop gain at low gain with loads switched onto stages 2 and 3. The cell keeps the switched x1 pull-up and the switched degeneration of M2 instead. The switched shunts on stages 2 and 3 stuck after a switch to low gain under a 1.6 mApp burst at ss, because each shunt pulls x2 towards a node that falls under overload (see the note on the TIA's stuck state at low gain). The compression branch lowers what M3 has to sink at the bottom of a "1", so it may also free the shunt arrangement, but the shunts were not rebuilt and run with it in this pass.
+The architecture lowers the open-loop gain at low gain with loads switched onto stages 2 and 3. The cell keeps the switched x1 pull-up and the switched degeneration of M2 instead. The switched shunts on stages 2 and 3 stuck after a switch to low gain under a 1.6 mApp burst at ss, because each shunt pulls x2 towards a node that falls under overload (see the note on the stuck state after switching to low gain under a loud burst). The compression branch lowers what M3 has to sink at the bottom of a "1", so it may also free the shunt arrangement, but the shunts were not rebuilt and run with it in this pass.
 
 ## Still missed
 
