@@ -9,10 +9,11 @@ class WaveError(ValueError):
     pass
 
 
-def read_wrdata(path, names):
-    """Return {name: array} for the requested vectors, plus 'time' from the first column.
+def read_wrdata(path, names, scale="time"):
+    """Return {name: array} for the requested vectors, plus the scale from the first column.
 
-    Names are matched without regard to case, as ngspice treats them.
+    The scale is "time" for a transient and "frequency" for ac or noise. Names are
+    matched without regard to case, as ngspice treats them.
     """
     if isinstance(names, str):
         raise TypeError("read_wrdata: names must be a list of vector names, not one string")
@@ -24,8 +25,8 @@ def read_wrdata(path, names):
         raise WaveError(f"{path}: empty file")
 
     header = lines[0].split()
-    if header[0].lower() != "time" or len(header) < 2:
-        raise WaveError(f"{path}: header does not start with time and a vector: {lines[0]!r}")
+    if header[0].lower() != scale or len(header) < 2:
+        raise WaveError(f"{path}: header does not start with {scale} and a vector: {lines[0]!r}")
     columns = [name.lower() for name in header]
     if len(set(columns)) != len(columns):
         raise WaveError(f"{path}: repeated name in header {header}")
@@ -50,13 +51,13 @@ def read_wrdata(path, names):
     if bad.size:
         row, column = bad[0]
         raise WaveError(f"{path}:{row + 2}: {header[column]} is {data[row, column]}")
-    time = data[:, 0]
-    steps = np.flatnonzero(np.diff(time) <= 0)
+    axis = data[:, 0]
+    steps = np.flatnonzero(np.diff(axis) <= 0)
     if steps.size:
-        raise WaveError(f"{path}:{steps[0] + 3}: time does not increase ({time[steps[0] + 1]:g} "
-                        f"after {time[steps[0]]:g})")
+        raise WaveError(f"{path}:{steps[0] + 3}: {scale} does not increase ({axis[steps[0] + 1]:g} "
+                        f"after {axis[steps[0]]:g})")
 
-    waves = {"time": time}
+    waves = {scale: axis}
     for name in names:
         waves[name] = data[:, columns.index(name.lower())]
     return waves
