@@ -51,11 +51,11 @@ Cw_glow g_low 0 15f
 Cw_glowb g_low_b 0 15f
 Cw_hrst hold_rst 0 10f
 
-* slicers as the amplifier's load, one clock phase each
+* Slicers as the amplifier's load, both in reset. With its clock high, a slicer's
+* fully-on tail has no valid thermal noise at ff (NaN in .noise).
 Xslice_even lo_n lo_p ck_low q_even qb_even vdd 0 slicer
-Xslice_odd lo_n lo_p ck_high q_odd qb_odd vdd 0 slicer
+Xslice_odd lo_n lo_p ck_low q_odd qb_odd vdd 0 slicer
 Vck_low ck_low 0 0
-Vck_high ck_high 0 {vdd}
 Cw_lop lo_p 0 15f
 Cw_lon lo_n 0 15f
 
