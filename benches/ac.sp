@@ -9,8 +9,6 @@ ANCOR front end ac: transimpedance at ta and bandwidth at the limiting-amplifier
 .include build/subckt/bias.spice
 .include build/subckt/slicer.spice
 
-.param gain_low=0
-
 Vdd vdd 0 {vdd}
 
 * photodiode and bond wire
@@ -20,8 +18,8 @@ Cpd pd_a pd_k 0.8p
 Lbond pd_a pad 1n
 
 * gain set on the TIA's control pins
-Vglow g_low 0 {gain_low*vdd}
-Vglowb g_low_b 0 {(1-gain_low)*vdd}
+Vglow g_low 0 0
+Vglowb g_low_b 0 {vdd}
 
 * hold tracking ta, for the dark operating point
 Vhrst hold_rst 0 {vdd}
@@ -66,6 +64,8 @@ set num_threads=1
 
 * high gain
 op
+let supply = v(vdd)
+set vsup = "$&supply"
 let ta_v = v(ta)
 let lo_mv = 1000*(v(lo_p) - v(lo_n))
 echo "ta_dark_high_v = $&ta_v"
@@ -90,6 +90,18 @@ if (zt_ref < 0) or (zlo_ref < 0) or (f_lo < 0) or (f_ta < 0) or (peak_lo < 0)
   echo "ac: a high-gain measurement failed"
   quit 1
 end
+let zla = abs(v(la_p) - v(la_n))
+let zla_ref = -1
+let f_la = -1
+meas ac zla_ref find zla at=1e7
+let zla_norm = zla/zla_ref
+meas ac f_la when zla_norm=0.70711 fall=1
+if (zla_ref < 0) or (f_la < 0)
+  echo "ac: no bandwidth at the amplifier input"
+  quit 1
+end
+let bw_la_high_ghz = f_la/1e9
+echo "bw_la_high_ghz = $&bw_la_high_ghz"
 let zt_high_kohm = zt_ref/1000
 let zlo_high_kohm = zlo_ref/1000
 let bw_ghz = f_lo/1e9
@@ -102,8 +114,7 @@ echo "bw_ta_high_ghz = $&bw_ta_high_ghz"
 echo "peaking_high_db = $&peaking_high_db"
 
 * low gain
-let supply = v(vdd)
-alter Vglow dc = $&supply
+alter Vglow dc = $vsup
 alter Vglowb dc = 0
 op
 let ta_v = v(ta)

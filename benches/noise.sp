@@ -12,8 +12,6 @@ ANCOR front end noise at the limiting-amplifier output, high gain
 * KLU gives wrong .noise results
 .options sparse
 
-.param gain_low=0
-
 Vdd vdd 0 {vdd}
 
 * photodiode and bond wire
@@ -23,8 +21,8 @@ Cpd pd_a pd_k 0.8p
 Lbond pd_a pad 1n
 
 * gain set on the TIA's control pins
-Vglow g_low 0 {gain_low*vdd}
-Vglowb g_low_b 0 {(1-gain_low)*vdd}
+Vglow g_low 0 0
+Vglowb g_low_b 0 {vdd}
 
 * hold tracking ta, for the dark operating point
 Vhrst hold_rst 0 {vdd}
