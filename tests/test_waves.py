@@ -66,3 +66,13 @@ def test_names_as_one_string_raise():
 def test_garbled_file_raises(tmp_path, edit, message):
     with pytest.raises(WaveError, match=message):
         read_wrdata(garbled(tmp_path, edit), ["v(out)"])
+
+
+def test_frequency_scale(tmp_path):
+    path = tmp_path / "spectrum.txt"
+    path.write_text(" frequency onoise_spectrum\n 1e6 2e-9\n 1e7 3e-9\n")
+    waves = read_wrdata(path, ["onoise_spectrum"], scale="frequency")
+    assert list(waves["frequency"]) == [1e6, 1e7]
+    assert list(waves["onoise_spectrum"]) == [2e-9, 3e-9]
+    with pytest.raises(WaveError, match="header"):
+        read_wrdata(path, ["onoise_spectrum"])
