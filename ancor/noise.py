@@ -163,16 +163,28 @@ def eye_slope(bandwidth, ui):
     return 0.5 * math.exp(-ui / (2 * tau)) / tau
 
 
-def sensitivity_pp(noise_rms, q, jitter_rms, slope):
-    """Smallest peak-to-peak signal with its eye half-height Q noise sigmas wide.
+ELECTRON = 1.602176634e-19
 
-    Noise is taken equal on both levels. Jitter moves the sample along the slope,
-    which adds slope x jitter x swing in quadrature:
-    pp / 2 = Q sqrt(noise^2 + (pp slope jitter)^2).
+
+def sensitivity_pp(noise_rms, q, jitter_rms, slope, shot_bandwidth=0.0):
+    """Smallest peak-to-peak signal whose levels lie Q sigmas from the best threshold.
+
+    Full extinction: the 0 level is dark. Both levels carry the circuit's noise and a
+    jitter term, the sample moving along the slope (swings per second), and the 1 level
+    adds the signal's own shot noise over shot_bandwidth:
+    pp = Q (sigma_0 + sigma_1), solved by iteration.
     """
     if noise_rms <= 0:
         raise NoiseError(f"noise {noise_rms} must be positive")
-    penalty = (2 * q * slope * jitter_rms) ** 2
-    if penalty >= 1:
+    if (2 * q * slope * jitter_rms) ** 2 >= 1:
         raise NoiseError("jitter alone closes the eye at this Q")
-    return 2 * q * noise_rms / math.sqrt(1 - penalty)
+    signal = 2 * q * noise_rms
+    for _ in range(200):
+        jitter = (signal * slope * jitter_rms) ** 2
+        zero = math.sqrt(noise_rms ** 2 + jitter)
+        one = math.sqrt(noise_rms ** 2 + jitter + 2 * ELECTRON * signal * shot_bandwidth)
+        updated = q * (zero + one)
+        if abs(updated - signal) <= 1e-12 * updated:
+            return updated
+        signal = updated
+    raise NoiseError("sensitivity did not converge")

@@ -62,13 +62,14 @@ def main():
     # sensitivity estimate
     q = noise.q_for_ber(BER)
     slope = noise.eye_slope(gain["bw_lo_hz"], UI)
-    sensitivity = noise.sensitivity_pp(input_rms, q, JITTER_RMS, slope)
+    sensitivity = noise.sensitivity_pp(input_rms, q, JITTER_RMS, slope, F_STOP)
     print(f"Sensitivity estimate at BER {BER:g}: Q {q:.3f}, full extinction (the 0 level is dark), "
-          f"the same noise on both levels, threshold at the midpoint and an ideal slicer. "
+          f"the circuit's noise on both levels, the threshold where their error rates meet and an "
+          f"ideal slicer. "
           f"Jitter of {JITTER_RMS * 1e12:g} ps rms moves the sample along the slope of a lone edge "
           f"through one pole at the measured {gain['bw_lo_hz'] / 1e9:.3g} GHz, sampled half a UI "
           f"after its midpoint ({slope * JITTER_RMS * 100:.3g} % of the swing rms), added in "
-          f"quadrature. Shot noise of the signal is left out.")
+          f"quadrature. The 1 level adds the signal's shot noise to {F_STOP / 1e9:g} GHz.")
     print(f"budget_in_rms_ua = {input_rms * 1e6:.5g}")
     print(f"q_ber = {q:.5g}")
     print(f"sens_uapp = {sensitivity * 1e6:.5g}")

@@ -165,6 +165,12 @@ def test_jitter_adds_in_quadrature():
     assert noise.sensitivity_pp(1e-6, 7, 1e-11, slope) > noise.sensitivity_pp(1e-6, 7, 1e-11, 0)
 
 
+def test_shot_noise_known_answer():
+    # with no jitter, pp = Q (sigma + sqrt(sigma^2 + 2 q pp B)) gives pp = 2 Q sigma + 2 q B Q^2
+    expected = 2 * 7 * 0.3e-6 + 2 * noise.ELECTRON * 1.25e9 * 49
+    assert noise.sensitivity_pp(0.3e-6, 7, 0.0, 0.0, 1.25e9) == pytest.approx(expected, rel=1e-9)
+
+
 def test_jitter_that_closes_the_eye_fails():
     with pytest.raises(noise.NoiseError, match="closes"):
         noise.sensitivity_pp(1e-6, 7, 1e-11, 1 / 1e-11)
@@ -211,7 +217,11 @@ def test_post_prints_budget_and_sensitivity(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["budget_in_rms_ua"]) == pytest.approx(0.67082, rel=1e-4)
-    assert float(figures["sens_uapp"]) == pytest.approx(2 * 7.0345 * 0.67082, rel=1e-3)
+    # 2 Q sigma, plus 0.3 % for jitter and shot noise at this bandwidth
+    assert float(figures["sens_uapp"]) == pytest.approx(2 * 7.0345 * 0.67082, rel=0.01)
+    expected = noise.sensitivity_pp(0.67082e-6, noise.q_for_ber(1e-12), 10e-12,
+                                    noise.eye_slope(1e9, 800e-12), 1.25e9)
+    assert float(figures["sens_uapp"]) == pytest.approx(expected * 1e6, rel=1e-4)
     assert "level_det" in result.stdout and "estimate" in result.stdout.lower()
 
 
