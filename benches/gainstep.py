@@ -76,6 +76,12 @@ def environment():
                       folder=Path(os.environ["SIGNOFF_DIR"]), vdd=float(os.environ["SIGNOFF_VDD"]))
 
 
+def code_sources(setup):
+    bits = lane.code_bits(MID_CODE)
+    return "\n".join(f"Vos{index} os{index} 0 {bit * setup.vdd}"
+                     for index, bit in zip(range(5, -1, -1), bits))
+
+
 def deck(title, setup, currents, rst_edges, data_file):
     stop = T0 + len(currents) * UI
     clock, _ = lane.clock_sources(T0 + 0.25 * UI, setup, stop)
@@ -96,9 +102,9 @@ Vbench vbench 0 {setup.vdd}
 {clock}
 Xclk ck_p ck_n ck_e ck_o vdd 0 clk_buf
 
-* logic drivers
+* burst_rst from a kit buffer, offset code on plain DC sources
 {lane.driver_lines("rst", "burst_rst", rst, setup)}
-{lane.static_code_drivers(MID_CODE, setup)}
+{code_sources(setup)}
 
 Xafe pad burst_rst ck_e os5 os4 os3 os2 os1 os0 lo_p lo_n vdd 0 afe
 
