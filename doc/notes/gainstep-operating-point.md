@@ -1,0 +1,17 @@
+# gainstep: operating point of the front end with slicers and code buffers
+
+## What failed
+
+The first gainstep deck placed the two slicers on the amplifier's output, clocked from the clock buffer, and drove the offset code through kit buffers as the lane does. At ss and ff the transient's operating point went through "Dynamic gmin stepping failed" before true gmin stepping converged, and `ancor.ngspice.run` refused the run. At ff the solution it found had the evaluating slicer balanced at its metastable point (set_b and reset_b both at 0.78 V) and the other slicer's SR latch with q and qb both at 0.82 V.
+
+## Cause
+
+Both slicers hold bistable latches, and in the dark the amplifier's outputs are equal to within a microvolt, so the operating point has no unique solution. Each slicer alone converged, and so did the pair with the code on plain DC sources, so the failure is a matter of Newton's path rather than of one block. A `.nodeset` or `.ic` on the latch nodes, a one-LSB offset code and `gminsteps = 10` did not help.
+
+## Fix
+
+The gainstep deck leaves the slicers off (nothing it measures lies behind the amplifier's output, which keeps its wire loads) and sets the offset code with plain DC sources. burst_rst still comes through a kit buffer and ck_e through the clock buffer. The ac and noise decks keep the slicers as the amplifier's load, with static clocks, and reach their operating points without stepping failures. The lane has the same latches and the same code buffers, so its operating point can fail in the same way at a crossing.
+
+## Runs
+
+`signoff sim signoff/ancor.toml gainstep --corner ss,ff,tt -j 1 --out build/signoff/gainstep_all` at commit 970b138 (failed at ss and ff) and at the commit that adds this note.
