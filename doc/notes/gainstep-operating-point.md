@@ -6,7 +6,7 @@ The first gainstep deck placed the two slicers on the amplifier's output, clocke
 
 ## Cause
 
-Both slicers hold bistable latches, and in the dark the amplifier's outputs are equal to within a microvolt, so the operating point has no unique solution. Each slicer alone converged, and so did the pair with the code on plain DC sources, so the failure is a matter of Newton's path rather than of one block. A `.nodeset` or `.ic` on the latch nodes, a one-LSB offset code and `gminsteps = 10` did not help.
+Both slicers hold bistable latches, and in the dark the amplifier's outputs are equal to within a microvolt, so the operating point has no unique solution. At ff, either slicer alone converged. With the slicers off, ss still failed while the code came through kit buffers, and converged once the code sat on plain DC sources, or with burst_rst on a plain source instead. The failure is therefore a matter of Newton's path rather than of one block. A `.nodeset` or `.ic` on the latch nodes, a one-LSB offset code and `gminsteps = 10` did not help.
 
 ## Fix
 
@@ -14,4 +14,4 @@ The gainstep deck leaves the slicers off (nothing it measures lies behind the am
 
 ## Runs
 
-`signoff sim signoff/ancor.toml gainstep --corner ss,ff,tt -j 1 --out build/signoff/gainstep_all` at commit 970b138 (failed at ss and ff) and at the commit that adds this note.
+`signoff sim signoff/ancor.toml gainstep --corner ss,ff,tt -j 1 --out build/signoff/gainstep_all` failed at ff at commit 970b138 and at ss at commit 27a3ce4, and passed both from the commit that adds this note.
