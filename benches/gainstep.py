@@ -82,7 +82,27 @@ def code_sources(setup):
                      for index, bit in zip(range(5, -1, -1), bits))
 
 
-def deck(title, setup, currents, rst_edges, data_file):
+# Some corners reach the dark operating point only after dynamic gmin stepping has failed,
+# which ancor.ngspice refuses. An operating point alone picks the first of these that
+# converges cleanly, and every transient of the corner then uses it.
+OP_OPTIONS = ["", ".options gminsteps=0"]
+
+
+def operating_point(setup):
+    """The options line under which the dark operating point converges without a failed step."""
+    currents = [0.0] * (LEAD + 4)
+    errors = []
+    for index, options in enumerate(OP_OPTIONS):
+        text = deck("dark operating point", setup, currents, [], None, options)
+        try:
+            ngspice.run(text, f"op_{index}", setup.folder)
+            return options
+        except ngspice.NgspiceError as error:
+            errors.append(f"{options or 'default options'}: {str(error).splitlines()[0]}")
+    raise BenchError("no clean dark operating point: " + "; ".join(errors))
+
+
+def deck(title, setup, currents, rst_edges, data_file, options):
     stop = T0 + len(currents) * UI
     clock, _ = lane.clock_sources(T0 + 0.25 * UI, setup, stop)
     rst = lane.step_pwl(1, rst_edges, setup.vdd)
@@ -116,22 +136,22 @@ Cw_lon lo_n 0 15f
 Cw_cke ck_e 0 20f
 Cw_cko ck_o 0 20f
 
-.save {probes}
-.tran 5p {stop:.6g} 0 25p
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {data_file} {probes}
-.endc
-.end
+{options}
+{analysis(probes, stop, data_file)}
 """
+
+
+def analysis(probes, stop, data_file):
+    if data_file is None:
+        return ".control\nset num_threads=1\nop\n.endc\n.end"
+    return (f".save {probes}\n.tran 5p {stop:.6g} 0 25p\n.control\nset num_threads=1\n"
+            f"set wr_singlescale\nset wr_vecnames\nrun\nwrdata {data_file} {probes}\n.endc\n.end")
 
 
 def simulate(title, setup, currents, rst_edges, name):
     try:
-        ngspice.run(deck(title, setup, currents, rst_edges, f"{name}.txt"), name, setup.folder)
+        text = deck(title, setup, currents, rst_edges, f"{name}.txt", setup.op_options)
+        ngspice.run(text, name, setup.folder)
         return read_wrdata(setup.folder / f"{name}.txt", PROBES)
     except (ngspice.NgspiceError, WaveError) as error:
         raise BenchError(str(error)) from None
@@ -227,6 +247,8 @@ def trip_search(setup):
 
 def main():
     setup = environment()
+    setup.op_options = operating_point(setup)
+    print(f"operating point: {setup.op_options or 'default options'}")
     figures = main_run(setup)
     figures.update(trip_search(setup))
     for name, value in figures.items():
