@@ -10,8 +10,12 @@ Both slicers hold bistable latches, and in the dark the amplifier's outputs are 
 
 ## Fix
 
-The gainstep deck leaves the slicers off (nothing it measures lies behind the amplifier's output, which keeps its wire loads) and sets the offset code with plain DC sources. burst_rst still comes through a kit buffer and ck_e through the clock buffer. The ac and noise decks keep the slicers as the amplifier's load, with static clocks, and reach their operating points without stepping failures. The lane has the same latches and the same code buffers, so its operating point can fail in the same way at a crossing.
+The gainstep deck leaves the slicers off (nothing it measures lies behind the amplifier's output, which keeps its wire loads) and sets the offset code with plain DC sources. burst_rst still comes through a kit buffer and ck_e through the clock buffer. That passed at ss and ff, but tt then failed the dynamic step instead. The bench therefore first solves the dark operating point alone, with the default options and then with `.options gminsteps=0` (source stepping only), and runs every transient of the corner with the first that converges without a failed step. At tt the default failed and source stepping converged. It is printed as the bench's first line.
+
+A start from 0 V with a 5 ns supply ramp was tried as well and dropped: 10 ns after the ramp the followers' bias had not come up (la_p sat 60 mV above ta instead of about 550 mV).
+
+The ac and noise decks keep the slicers as the amplifier's load, with static clocks, and reach their operating points without stepping failures. The lane has the same latches and the same code buffers, so its operating point can fail in the same way at a crossing.
 
 ## Runs
 
-`signoff sim signoff/ancor.toml gainstep --corner ss,ff,tt -j 1 --out build/signoff/gainstep_all` failed at ff at commit 970b138 and at ss at commit 27a3ce4, and passed both from the commit that adds this note.
+`signoff sim signoff/ancor.toml gainstep --corner ss,ff,tt -j 1 --out build/signoff/gainstep_all` failed at ff at commit 970b138, at ss at commit 27a3ce4 and at tt at commit 7e2aff3 (code on DC sources). The figures in the results come from commit 73b96d8.
