@@ -6,8 +6,8 @@ The ac bench measures the -3 dB point at the limiting-amplifier output with the 
 
 | Corner | ta (GHz) | la_p − la_n (GHz) | lo_p − lo_n (GHz) |
 |---|---|---|---|
-| tt | 2.68 | | 1.36 |
-| ss | 2.10 | | 1.42 |
+| tt | 2.68 | 1.82 | 1.36 |
+| ss | 2.10 | 1.63 | 1.42 |
 | ff | 2.98 | 1.14 | 0.864 |
 | tt, 27 °C, 1.8 V, low R and C | 2.45 | 0.975 | 0.764 |
 | ff, 95 °C, 1.71 V, low R and C | 1.35 | 0.530 | 0.502 |
@@ -23,4 +23,4 @@ Not made here, because the level detector and limiting amplifier are mended sepa
 
 ## Runs
 
-`signoff sim signoff/ancor.toml ac --corner tt,ss,ff -j 1 --out build/signoff/ac_all` and `signoff sim benches/crossings.toml ac noise --corner ss_m40_1v89_hi,ss_m40_1v71_hi,ff_95_1v71_hi,ff_95_1v71_lo,sf_95_1v71_hi,fs_m40_1v89_lo,fs_95_1v71_hi,tt_27_1v8_hi,tt_27_1v8_lo -j 1 --out build/signoff/cross_acnoise`, on the block schematics at commit 54a0a60.
+`signoff sim signoff/ancor.toml ac --corner tt,ss,ff -j 1 --out build/signoff/ac_all` and `signoff sim benches/crossings.toml ac noise --corner ss_m40_1v89_hi,ss_m40_1v71_hi,ff_95_1v71_hi,ff_95_1v71_lo,sf_95_1v71_hi,fs_m40_1v89_lo,fs_95_1v71_hi,tt_27_1v8_hi,tt_27_1v8_lo -j 1 --out build/signoff/cross_acnoise`, on the block schematics, with the ac deck of commit 54a0a60.
