@@ -1,6 +1,5 @@
 * lim_amp: output swing, common mode and eye on a PRBS7 pattern at 1.25 Gb/s
-.include build/corners/tt.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/corners/stdcells.spice
 .include build/subckt/bias.spice
 .include build/subckt/lim_amp.spice
 .include build/subckt/os_dac.spice

@@ -1,5 +1,4 @@
 * slicer: capacitance at lo_p seen by the limiting amplifier, clock held low and high
-.include build/corners/tt.spice
 .include build/corners/stdcells.spice
 .include build/subckt/slicer.spice
 

@@ -1,5 +1,4 @@
 * demux_flop_timing: setup and hold of the demux's dfxtp_1 with the slews of ck2 and wclk at its D
-.include build/corners/tt.spice
 .include build/corners/stdcells.spice
 
 * 20-80 % slews of shift_ck, and of ck2 and wclk at the demux: the slow ss edges for setup,

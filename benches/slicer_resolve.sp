@@ -1,5 +1,4 @@
 * slicer: clock-to-q for a 10 mV input, alternating sign every cycle
-.include build/corners/tt.spice
 .include build/corners/stdcells.spice
 .include build/subckt/clk_buf.spice
 .include build/subckt/slicer.spice
@@ -42,8 +41,8 @@ cgain_det ck_e 0 10f
 set num_threads=1
 let worst = 0
 let missing = 0
-foreach level 1.1 1.3 1.5
-  alterparam cm=$level
+foreach level 110 130 150
+  alterparam cm={$level/100}
   reset
   run
   let half = v(vdd)[0]/2

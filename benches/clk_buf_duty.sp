@@ -1,5 +1,4 @@
 * clk_buf: duty cycle and phase of ck_e and ck_o with their real loads
-.include build/corners/tt.spice
 .include build/corners/stdcells.spice
 .include build/subckt/clk_buf.spice
 .include build/subckt/slicer.spice

@@ -1,5 +1,4 @@
 * clk_div: which ck_e edge is counted first, against the time of the rst_b release
-.include build/corners/tt.spice
 .include build/corners/stdcells.spice
 .include build/subckt/clk_buf.spice
 .include build/subckt/clk_div.spice

@@ -1,5 +1,4 @@
 * demux_latency: slicers, demultiplexers and divider against the word latency rule, PRBS7 input
-.include build/corners/tt.spice
 .include build/corners/stdcells.spice
 .include build/subckt/clk_buf.spice
 .include build/subckt/slicer.spice

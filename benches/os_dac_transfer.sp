@@ -1,23 +1,22 @@
 * os_dac: DC transfer of all 64 codes through lim_amp, referred to the LA input
-.include build/corners/tt.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/corners/stdcells.spice
 .include build/subckt/bias.spice
 .include build/subckt/lim_amp.spice
 .include build/subckt/os_dac.spice
 
-.param vcm=1.2 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
+.param vcm=1.2
 Vdd vdd 0 {vdd}
 Xbias vdd 0 nbias_ld nbias_gd nbias_la nbias_dac bias
 Xla la_p la_n dac_p dac_n lo_p lo_n vdd 0 nbias_la lim_amp
 Xdac os5 os4 os3 os2 os1 os0 dac_p dac_n vdd 0 nbias_dac os_dac
 
 * code bits from logic drivers, about 1 k source impedance
-V5 d5 0 {c5 * vdd}
-V4 d4 0 {c4 * vdd}
-V3 d3 0 {c3 * vdd}
-V2 d2 0 {c2 * vdd}
-V1 d1 0 {c1 * vdd}
-V0 d0 0 {c0 * vdd}
+V5 d5 0 0
+V4 d4 0 0
+V3 d3 0 0
+V2 d2 0 0
+V1 d1 0 0
+V0 d0 0 0
 R5 d5 os5 1k
 R4 d4 os4 1k
 R3 d3 os3 1k
@@ -26,6 +25,8 @@ R1 d1 os1 1k
 R0 d0 os0 1k
 
 * follower outputs, 100 ohm each; la_p is swept about la_n
+* Every sweep point needs gmin stepping here, so each code after the first sweeps only
+* 6 mV either side of the null that its neighbours predict
 Vcm src_n 0 {vcm}
 Vid src_p src_n 0
 Rsp src_p la_p 100
@@ -37,6 +38,10 @@ Csln lo_n 0 30f
 
 .control
 set num_threads=1
+op
+setplot const
+let vdd_now = op1.vdd
+destroy all
 let null = vector(64)
 let code = 0
 while code < 64
@@ -46,19 +51,40 @@ while code < 64
   let b2 = floor(code / 4) - 2 * floor(code / 8)
   let b1 = floor(code / 2) - 2 * floor(code / 4)
   let b0 = code - 2 * floor(code / 2)
-  alterparam c5 = $&b5
-  alterparam c4 = $&b4
-  alterparam c3 = $&b3
-  alterparam c2 = $&b2
-  alterparam c1 = $&b1
-  alterparam c0 = $&b0
-  reset
-  dc Vid -0.1 0.1 0.5m
+  let level5 = b5 * vdd_now
+  let level4 = b4 * vdd_now
+  let level3 = b3 * vdd_now
+  let level2 = b2 * vdd_now
+  let level1 = b1 * vdd_now
+  let level0 = b0 * vdd_now
+  alter V5 dc = $&level5
+  alter V4 dc = $&level4
+  alter V3 dc = $&level3
+  alter V2 dc = $&level2
+  alter V1 dc = $&level1
+  alter V0 dc = $&level0
+  let guess = const.null[0]
+  if code = 1
+    let guess = const.null[0] - 2m
+  end
+  if code = 33
+    let guess = const.null[32] + 2m
+  end
+  if code > 1 and code <> 32 and code <> 33
+    let guess = 2 * const.null[code - 1] - const.null[code - 2]
+  end
+  let low = guess - 6m
+  let high = guess + 6m
+  if code = 0
+    dc Vid -0.1 0.1 2m
+  else
+    dc Vid $&low $&high 1m
+  end
   let vout = v(lo_p) - v(lo_n)
   meas dc vnull when vout=0
   let const.null[const.code] = vnull
   setplot const
-  destroy dc1
+  destroy all
   let code = code + 1
 end
 

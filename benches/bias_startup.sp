@@ -1,5 +1,4 @@
 * bias: start-up from a 10 us supply ramp and the mirrored reference currents
-.include build/corners/tt.spice
 .include build/subckt/bias.spice
 
 Vdd vdd 0 pwl(0 0 10u {vdd})
