@@ -63,12 +63,16 @@ foreach node ck_e ck_o
   end
   let duty = 100*high/cycle
   let error = abs(duty - 50)
-  echo "duty_pct_$node = $&duty"
+  if missing = 0
+    echo "duty_pct_$node = $&duty"
+  end
   if error > worst
     let worst = error
   end
 end
-echo "duty_error_pct = $&worst"
+if missing = 0
+  echo "duty_error_pct = $&worst"
+end
 
 * odd clock against the even one, both edges
 let t_even = -1
@@ -89,23 +93,32 @@ if t_even < 0 or t_odd < 0
   let missing = missing + 1
 end
 let skew_fall = (t_odd - t_even)*1e12
-echo "skew_ck_o_fall_vs_ck_e_rise_ps = $&skew_rise"
-echo "skew_ck_o_rise_vs_ck_e_fall_ps = $&skew_fall"
+if missing = 0
+  echo "skew_ck_o_fall_vs_ck_e_rise_ps = $&skew_rise"
+  echo "skew_ck_o_rise_vs_ck_e_fall_ps = $&skew_fall"
+end
 
 * delay from the pad clock
 let t_in = -1
 let t_out = -1
 meas tran t_in when v(ck_p)=half rise=8
 meas tran t_out when v(ck_e)=half rise=1 from=$&t_in
+if t_in < 0 or t_out < 0
+  let missing = missing + 1
+end
 let delay = (t_out - t_in)*1e12
-echo "delay_ck_p_to_ck_e_ps = $&delay"
+if missing = 0
+  echo "delay_ck_p_to_ck_e_ps = $&delay"
+end
 
 * supply current of the buffer alone, over 5 whole cycles
 meas tran i_buffer avg i(vbuffer) from=8n to=16n
 let p_buffer = -i_buffer*v(vdd)[0]*1e3
 let i_buffer_ma = -i_buffer*1e3
-echo "clk_buf_current_ma = $&i_buffer_ma"
-echo "clk_buf_power_mw = $&p_buffer"
+if missing = 0
+  echo "clk_buf_current_ma = $&i_buffer_ma"
+  echo "clk_buf_power_mw = $&p_buffer"
+end
 echo "missed_edges = $&missing"
 .endc
 .end

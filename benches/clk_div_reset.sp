@@ -53,7 +53,9 @@ foreach lead 1760p 1610p 1560p 1520p 1490p 1460p 1430p 1400p 1360p 1310p 1160p
   * counted is 0 when the ck_e edge nearest the release is the first one counted
   let counted = floor((t_ck2 - t_edge)/period)
   let setup_ps = (t_edge - t_rst)*1e12
-  echo "release_before_edge_ps = $&setup_ps first_counted = E$&counted"
+  if missing = 0
+    echo "release_before_edge_ps = $&setup_ps first_counted = E$&counted"
+  end
   if counted = 0 and setup_ps < min_counted*1e12
     let min_counted = setup_ps*1e-12
   end
@@ -63,8 +65,10 @@ foreach lead 1760p 1610p 1560p 1520p 1490p 1460p 1430p 1400p 1360p 1310p 1160p
 end
 let counted_ps = min_counted*1e12
 let skipped_ps = max_skipped*1e12
-echo "min_release_counted_ps = $&counted_ps"
-echo "max_release_skipped_ps = $&skipped_ps"
+if missing = 0
+  echo "min_release_counted_ps = $&counted_ps"
+  echo "max_release_skipped_ps = $&skipped_ps"
+end
 echo "missed_edges = $&missing"
 .endc
 .end

@@ -54,6 +54,8 @@ foreach case 1 2 3
   tran 2p 32n
   let vd = v(lo_p) - v(lo_n)
   let vi = v(la_p) - v(la_n)
+  let t_in = -1
+  let t_out = -1
   meas tran t_in when vi=0 cross=1
   meas tran t_out when vd=0 cross=1
   let delay_ps = (t_out - t_in) * 1e12
@@ -73,7 +75,11 @@ foreach case 1 2 3
   let out_cm_v = mean((v(lo_p) + v(lo_n)) / 2)
   let eye_mv = 1000 * eye
   echo "case $case"
-  print delay_ps out_vppd out_cm_v eye_mv
+  if t_in < 0 or t_out < 0
+    echo "no zero crossing found, figures withheld"
+  else
+    print delay_ps out_vppd out_cm_v eye_mv
+  end
 end
 .endc
 .end

@@ -43,6 +43,7 @@ setplot const
 let vdd_now = op1.vdd
 destroy all
 let null = vector(64)
+let missing = 0
 let code = 0
 while code < 64
   let b5 = floor(code / 32)
@@ -81,7 +82,11 @@ while code < 64
     dc Vid $&low $&high 1m
   end
   let vout = v(lo_p) - v(lo_n)
+  let vnull = 1
   meas dc vnull when vout=0
+  if vnull = 1
+    let const.missing = const.missing + 1
+  end
   let const.null[const.code] = vnull
   setplot const
   destroy all
@@ -111,7 +116,11 @@ let step_min_mv = vecmin(steps)
 let monotonic = step_min_mv gt 0
 let inl = (corr - lsb_mv * (vector(63) - 31)) / lsb_mv
 let inl_max_lsb = vecmax(abs(inl))
-print lsb_mv range_pos_mv range_neg_mv zero_split_mv dnl_max_lsb inl_max_lsb step_min_mv monotonic
-print corr
+if missing = 0
+  print lsb_mv range_pos_mv range_neg_mv zero_split_mv dnl_max_lsb inl_max_lsb step_min_mv monotonic
+  print corr
+else
+  echo "$&missing nulls not found, figures withheld"
+end
 .endc
 .end

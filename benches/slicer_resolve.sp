@@ -6,7 +6,7 @@
 .include build/subckt/clk_div.spice
 
 .param period=1.6n edge=60p
-.param cm=1.3 step=10m
+.param cm_mv=1300 step=10m
 
 vsupply vdd 0 {vdd}
 
@@ -19,8 +19,8 @@ xbuf ck_p ck_n ck_e ck_o vdd 0 clk_buf
 
 * input: +-step/2 each side, sign flips at every falling ck_e edge
 vin sign 0 pulse(-1 1 {period} 20p 20p {period-20p} {2*period})
-bp lo_p_src 0 v={cm} + v(sign)*{step/2}
-bn lo_n_src 0 v={cm} - v(sign)*{step/2}
+bp lo_p_src 0 v={cm_mv/1000} + v(sign)*{step/2}
+bn lo_n_src 0 v={cm_mv/1000} - v(sign)*{step/2}
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 
@@ -41,8 +41,8 @@ cgain_det ck_e 0 10f
 set num_threads=1
 let worst = 0
 let missing = 0
-foreach level 110 130 150
-  alterparam cm={$level/100}
+foreach level 1100 1300 1500
+  alterparam cm_mv = $level
   reset
   run
   let half = v(vdd)[0]/2
@@ -73,8 +73,10 @@ foreach level 110 130 150
   end
   let rise_ps = rise_worst*1e12
   let fall_ps = fall_worst*1e12
-  echo "resolve_rise_ps_cm$level = $&rise_ps"
-  echo "resolve_fall_ps_cm$level = $&fall_ps"
+  if missing = 0
+    echo "resolve_rise_ps_cm$level = $&rise_ps"
+    echo "resolve_fall_ps_cm$level = $&fall_ps"
+  end
   if rise_worst > worst
     let worst = rise_worst
   end
@@ -83,7 +85,9 @@ foreach level 110 130 150
   end
 end
 let worst_ps = worst*1e12
-echo "resolve_time_ps = $&worst_ps"
+if missing = 0
+  echo "resolve_time_ps = $&worst_ps"
+end
 echo "missed_edges = $&missing"
 .endc
 .end
