@@ -84,6 +84,10 @@ foreach test 0 1
     end
     let result_ps = pass*1e12
     let nominal_ps = nominal*1e12
+    if nominal = 1
+      echo "no clock-to-q edge at the wide margin, figures withheld"
+      quit
+    end
     if $test = 0
       if $value = 1
         echo "dfxtp_setup_rise_ps = $&result_ps"

@@ -128,7 +128,8 @@ let t_first = -1
 meas tran t_rst when v(rst_b)=half rise=1
 meas tran t_first when v(ck_e)=half rise=1 from=$&t_rst
 if t_rst < 0 or t_first < 0
-  echo "reset release or first counted edge not found"
+  echo "reset release or first counted edge not found, figures withheld"
+  quit
 end
 let e_zero = t_first - period
 
