@@ -37,6 +37,9 @@ sheet.cell("x6", "nand2_2", {"A": "reset_l", "B": "q", "Y": "qb"}, "reset_l low 
 sheet.mos("M12", NFET, 2, 0.15, "q", "reset", "vss", "vss",
           "W 2 u: overpowers the nand pull-up, q falls without waiting for qb")
 sheet.mos("M13", NFET, 2, 0.15, "qb", "set", "vss", "vss")
+sheet.mos("M14", PFET, 4, 0.15, "q", "set_l", "vdd", "vdd",
+          "W 4 u: q rises with set_l, not a gate later through the hvt nand pull-up")
+sheet.mos("M15", PFET, 4, 0.15, "qb", "reset_l", "vdd", "vdd")
 
 # wire loads
 sheet.wire_load("Cw1", "q", "5f")
