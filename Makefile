@@ -13,7 +13,7 @@ SUBCKTS := $(CELLS:%=build/subckt/%.spice)
 CORNERS := tt ss ff
 HEADERS := $(CORNERS:%=build/corners/%.spice) build/corners/stdcells.spice
 
-.PHONY: all netlist headers schematics test lane clean
+.PHONY: all netlist headers schematics test lane crossings clean
 all: netlist headers
 
 netlist: $(NETLISTS) $(SUBCKTS)
@@ -53,6 +53,15 @@ test: netlist headers
 
 lane: netlist headers
 	signoff sim signoff/ancor.toml lane --corner tt
+
+# each block's shortest bench at the locked corners and the crossings, outside CI
+CROSSING_BENCHES := rx_pad_load bias_startup lim_amp_ac os_dac_transfer slicer_resolve clk_buf_duty \
+  clk_div_reset demux_latency
+CROSSING_CORNERS := tt ss ff ss_m40_1v89_hi ss_m40_1v71_hi ff_95_1v71_hi ff_95_1v71_lo sf_95_1v71_hi \
+  fs_m40_1v89_lo fs_95_1v71_hi tt_27_1v8_hi tt_27_1v8_lo
+crossings: netlist headers
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner || status=1; done; done; exit $$status
 
 clean:
 	rm -rf build
