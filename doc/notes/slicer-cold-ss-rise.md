@@ -25,4 +25,23 @@ A falling q is pulled down by M12 one gate after the latch. A rising q has to wa
 
 A PMOS of W 4 u on q is driven by set_l, and its twin on qb by reset_l. Both are off while the slicer precharges, because set_l and reset_l are then high, and only the winning side's device turns on during a decision. q now rises with set_l. At ss_m40_1v71_hi the rising q takes 332 ps with W 4 u and 336 ps with W 2 u (same probe).
 
-The results over every corner and crossing are in the crossings table of the report that goes with this change. The data timing into the demultiplexers only gains from this. The shift register samples q at the falling edge of the delayed ck, about 975 ps after ck_e rises at ss, and q now settles earlier.
+With the pull-ups in place, slicer_resolve.sp gives the following (`signoff sim benches/crossings.toml slicer_resolve --corner NAME`). The common mode is the limiting amplifier's own output at that corner, and the input is the least differential voltage at a sampling edge.
+
+| Corner | Common mode | Input | Rising q | Falling q |
+|---|---|---|---|---|
+| tt | 1.34 V | 10.0 mV | 233 ps | 211 ps |
+| ss | 1.21 V | 10.1 mV | 306 ps | 277 ps |
+| ff | 1.48 V | 9.7 mV | 176 ps | 160 ps |
+| ss_m40_1v89_hi | 1.51 V | 10.1 mV | 253 ps | 224 ps |
+| ss_m40_1v71_hi | 1.35 V | 10.2 mV | 332 ps | 293 ps |
+| ff_95_1v71_hi | 1.21 V | 10.0 mV | 226 ps | 211 ps |
+| ff_95_1v71_lo | 1.17 V | 10.0 mV | 227 ps | 211 ps |
+| sf_95_1v71_hi | 1.21 V | 9.9 mV | 256 ps | 234 ps |
+| fs_m40_1v89_lo | 1.48 V | 10.0 mV | 216 ps | 195 ps |
+| fs_95_1v71_hi | 1.22 V | 10.2 mV | 254 ps | 235 ps |
+| tt_27_1v8_hi | 1.36 V | 10.0 mV | 234 ps | 212 ps |
+| tt_27_1v8_lo | 1.31 V | 10.0 mV | 233 ps | 211 ps |
+
+The case is kept as the row slicer_resolve_cold of the project's configuration, at ss with −40 °C and 1.71 V.
+
+The two slicers draw 0.195 mA at ss_m40_1v71_hi against 0.185 mA before. demux_latency.sp at that corner reads the same word timing before and after (even enable setup 353 ps, odd enable hold 354 ps, DE setup 1017 ps, DE hold 553 ps) and 0 bit errors of 80 both times. It does not measure the data setup at the shift register, which only gains, because q settles earlier while the register still samples on the falling edge of the delayed ck.
