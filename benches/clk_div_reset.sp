@@ -33,8 +33,9 @@ let missing = 0
 let min_counted = 1
 let max_skipped = -1
 
-* release from 300 ps before to 300 ps after a ck_e rising edge (about 140 ps after ck_p)
-foreach lead 1760p 1610p 1560p 1520p 1490p 1460p 1430p 1400p 1360p 1310p 1160p
+* release from 300 ps before to 300 ps after a ck_e rising edge (about 140 ps after ck_p).
+* The latest release runs first. Run last, after ten resets, its transient stalled at tt.
+foreach lead 1160p 1760p 1610p 1560p 1520p 1490p 1460p 1430p 1400p 1360p 1310p
   alterparam lead=$lead
   reset
   run
