@@ -9,12 +9,17 @@ os_dac_transfer.sp, run through the corner headers of the crossings, gives a ran
 | tt | 2.15 mV | +66.8 / −66.3 mV | 1.77 mV | 0.384 mA |
 | ss | 2.19 mV | +68.1 / −67.5 mV | 1.77 mV | 0.333 mA |
 | ff | 2.17 mV | +67.4 / −66.9 mV | 1.79 mV | 0.449 mA |
+| ss_m40_1v89_hi | 1.54 mV | +48.1 / −47.7 mV | | 0.255 mA |
 | ss_m40_1v71_hi | 1.49 mV | +46.5 / −46.2 mV | 1.35 mV | 0.239 mA |
 | fs_m40_1v89_lo | 1.66 mV | +51.8 / −51.4 mV | 1.52 mV | 0.357 mA |
 | ff_95_1v71_hi | 2.62 mV | +81.4 / −80.9 mV | 2.01 mV | 0.388 mA |
 | ff_95_1v71_lo | 2.83 mV | +88.1 / −87.6 mV | 1.92 mV | 0.549 mA |
+| sf_95_1v71_hi | 2.68 mV | +83.5 / −82.9 mV | | 0.398 mA |
+| fs_95_1v71_hi | 2.12 mV | +66.0 / −65.5 mV | | 0.323 mA |
+| tt_27_1v8_hi | 2.06 mV | +64.2 / −63.7 mV | | 0.327 mA |
+| tt_27_1v8_lo | 2.27 mV | +70.7 / −70.1 mV | | 0.471 mA |
 
-The DAC current is the `i_dac_ma` figure of lim_amp_ac.sp at the same corner.
+The DAC current is the `i_dac_ma` figure of lim_amp_ac.sp at the same corner. Each row comes from `signoff sim benches/crossings.toml os_dac_transfer --corner NAME`.
 
 ## Cause
 
