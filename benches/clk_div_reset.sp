@@ -1,5 +1,4 @@
 * clk_div: which ck_e edge is counted first, against the time of the rst_b release
-.include build/corners/tt.spice
 .include build/corners/stdcells.spice
 .include build/subckt/clk_buf.spice
 .include build/subckt/clk_div.spice
@@ -34,8 +33,9 @@ let missing = 0
 let min_counted = 1
 let max_skipped = -1
 
-* release from 300 ps before to 300 ps after a ck_e rising edge (about 140 ps after ck_p)
-foreach lead 1760p 1610p 1560p 1520p 1490p 1460p 1430p 1400p 1360p 1310p 1160p
+* release from 300 ps before to 300 ps after a ck_e rising edge (about 140 ps after ck_p).
+* The latest release runs first. Run last, after ten resets, its transient stalled at tt.
+foreach lead 1160p 1760p 1610p 1560p 1520p 1490p 1460p 1430p 1400p 1360p 1310p
   alterparam lead=$lead
   reset
   run
@@ -54,7 +54,9 @@ foreach lead 1760p 1610p 1560p 1520p 1490p 1460p 1430p 1400p 1360p 1310p 1160p
   * counted is 0 when the ck_e edge nearest the release is the first one counted
   let counted = floor((t_ck2 - t_edge)/period)
   let setup_ps = (t_edge - t_rst)*1e12
-  echo "release_before_edge_ps = $&setup_ps first_counted = E$&counted"
+  if missing = 0
+    echo "release_before_edge_ps = $&setup_ps first_counted = E$&counted"
+  end
   if counted = 0 and setup_ps < min_counted*1e12
     let min_counted = setup_ps*1e-12
   end
@@ -64,8 +66,10 @@ foreach lead 1760p 1610p 1560p 1520p 1490p 1460p 1430p 1400p 1360p 1310p 1160p
 end
 let counted_ps = min_counted*1e12
 let skipped_ps = max_skipped*1e12
-echo "min_release_counted_ps = $&counted_ps"
-echo "max_release_skipped_ps = $&skipped_ps"
+if missing = 0
+  echo "min_release_counted_ps = $&counted_ps"
+  echo "max_release_skipped_ps = $&skipped_ps"
+end
 echo "missed_edges = $&missing"
 .endc
 .end

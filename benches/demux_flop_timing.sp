@@ -1,5 +1,4 @@
 * demux_flop_timing: setup and hold of the demux's dfxtp_1 with the slews of ck2 and wclk at its D
-.include build/corners/tt.spice
 .include build/corners/stdcells.spice
 
 * 20-80 % slews of shift_ck, and of ck2 and wclk at the demux: the slow ss edges for setup,
@@ -85,6 +84,10 @@ foreach test 0 1
     end
     let result_ps = pass*1e12
     let nominal_ps = nominal*1e12
+    if nominal = 1
+      echo "no clock-to-q edge at the wide margin, figures withheld"
+      quit
+    end
     if $test = 0
       if $value = 1
         echo "dfxtp_setup_rise_ps = $&result_ps"

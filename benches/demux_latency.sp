@@ -1,5 +1,4 @@
 * demux_latency: slicers, demultiplexers and divider against the word latency rule, PRBS7 input
-.include build/corners/tt.spice
 .include build/corners/stdcells.spice
 .include build/subckt/clk_buf.spice
 .include build/subckt/slicer.spice
@@ -129,7 +128,8 @@ let t_first = -1
 meas tran t_rst when v(rst_b)=half rise=1
 meas tran t_first when v(ck_e)=half rise=1 from=$&t_rst
 if t_rst < 0 or t_first < 0
-  echo "reset release or first counted edge not found"
+  echo "reset release or first counted edge not found, figures withheld"
+  quit
 end
 let e_zero = t_first - period
 
