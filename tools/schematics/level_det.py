@@ -41,9 +41,9 @@ sheet.res("R1", "res_high_po_0p35", "td_f", "la_n", l=30, note="L 30 u: 31 kOhm,
 sheet.res("R2", "res_high_po_0p35", "la_n", "hold", l=30, note="twin of R1, tau with the LA input about 0.6 UI")
 
 # wire loads
-sheet.wire_load("C2", "la_p", "10f")
-sheet.wire_load("C3", "la_n", "10f")
-sheet.wire_load("C4", "hold", "15f", "est. wire load, runs to gain_det")
-sheet.wire_load("C5", "td_f", "15f", "est. wire load, runs to gain_det")
+sheet.wire_load("Cw2", "la_p", "10f")
+sheet.wire_load("Cw3", "la_n", "10f")
+sheet.wire_load("Cw4", "hold", "15f", "est. wire load, runs to gain_det")
+sheet.wire_load("Cw5", "td_f", "15f", "est. wire load, runs to gain_det")
 
 sheet.write()
