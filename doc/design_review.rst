@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through it and reported only faults they could show. A
-second review of the plan and specification added cases 9 and 10. Each row gives
-the failing case, what it blocks, the fix in the design, and the test or run that
-covers it. A run named for a later bench is not built yet and stands in the
+second review of the plan and specification added cases 9 and 10. A review of the
+first transistor lane on its schematic added cases 11 to 20, each shown by a short
+run at a locked corner or at a crossing of the specification's ranges. Each row
+gives the failing case, what it blocks, the fix in the design, and the test or run
+that covers it. A run named for a later bench is not built yet and stands in the
 project's pending list.
 
 .. list-table::
@@ -37,10 +39,12 @@ project's pending list.
      - burst_rst rises at least 1 UI after a burst's last bit at the pad and falls
        0 to 4 UI after the next burst's first bit. The host raises burst_start one
        lclk cycle ahead and burst_seq registers it.
-     - The lane bench prints burst_rst's edges against the pad's burst grid
-       (``rst_fall_loud_ui``, ``rst_rise_guard_ui``, ``rst_fall_quiet_ui``) and
-       its pad-to-lclk latency. The logic cases quiet to loud and loud to loud
-       (later ``logic`` bench) are not built yet.
+     - Not covered yet. The lane bench prints burst_rst's edges against the pad's
+       burst grid (``rst_fall_loud_ui``, ``rst_rise_guard_ui``,
+       ``rst_fall_quiet_ui``), but they measure the bench's own driver through a
+       kit buffer, not the design, until the logic drives burst_rst. The logic
+       cases quiet to loud and loud to loud (later ``logic`` bench) and the flow's
+       bounds on the lclk-to-burst_rst delay are not built yet.
    * - 3
      - Calibration with the hold reset to the dummy sees the whole main-to-dummy
        offset, a burst only half of it, so the trimmed residual is half the
@@ -48,8 +52,10 @@ project's pending list.
      - blocks offset_trimmed
      - While hold_rst is high the hold tracks ta through its own follower, never
        td, so calibration and bursts weigh the mismatch alike.
-     - The later ``offset`` bench measures the trimmed offset in the dark and with
-       a held 40 µApp bottom and reports the worse. Not built yet.
+     - The ``offset`` bench (30 mismatch samples at tt, ss and ff) measures the
+       trimmed offset in the dark and with a held 40 µApp bottom and reports the
+       worse; its tests check that a main-to-dummy offset weighs one half both
+       tracking and held.
    * - 4
      - An RC one-shot for hold_rst lasts 9.1 UI at ff and 15.6 UI at ss, and does
        not re-arm between back-to-back bursts, so the hold keeps the TIA's
@@ -57,8 +63,9 @@ project's pending list.
      - blocks acquire and the lane at ff
      - A counter on ck_e, cleared by burst_rst, times hold_rst (12 UI) and the
        arming window (6 UI) at every corner.
-     - The lane at ff, run by ``signoff run`` in CI. The later ``gainstep`` case
-       at ss and ff (64 bits at 1.6 mApp, a guard, then 150 µApp) is not built yet.
+     - The lane at ff, run by ``signoff run`` in CI, and the ``gainstep`` bench at
+       tt, ss and ff (64 bits at 1.6 mApp, a guard, then 150 µApp), which prints
+       hold_rst's width and the threshold error.
    * - 5
      - 1 nH between the 0.8 pF diode and the pad and TIA input resonates near
        9 GHz, where the loop gain equals the amplifier's own gain. A slightly
@@ -67,24 +74,29 @@ project's pending list.
      - blocks pm_high and the lane at ff
      - A series kit resistor Rd of about 10 Ω between pad and TIA input, matched
        ahead of the dummy's MIM. Loop gain below 0.5 above the first crossover.
-     - The TIA's block deck ``benches/blocks/tia_loop.sp`` sweeps the loop gain to
-       20 GHz at both gains. The ``loop`` bench at every corner is not built yet.
+     - The ``loop`` bench sweeps the loop gain to 20 GHz at both gains at every
+       corner, takes the worst margin over every unity crossing and prints the
+       largest loop gain above the first crossover; the crossings hold that peak
+       below 0.5. The planted fault ``lead_cap_on_input`` is caught by it.
    * - 6
      - A bandwidth budget set at tt ends near 0.84 GHz at ss with the high
        resistor corner, against 0.85 GHz after extraction.
      - blocks bandwidth once extracted
      - Every block is budgeted at ss with the high resistor corner: TIA
        ≥ 1.15 GHz, followers ≥ 5 GHz, limiting amplifier ≥ 1.8 GHz.
-     - Block AC decks in ``benches/blocks/`` at ss. The ``ac`` bench on the
-       extracted TIA is not built yet.
+     - Block benches of ``benches/crossings.toml`` (``lim_amp_ac``,
+       ``level_det_ac``) at ss and the crossings, and the ``ac`` bench at tt, ss
+       and ff on the schematic. The ``ac`` bench on the extracted TIA waits for the
+       layout.
    * - 7
      - The low-gain branch sized from the ideal parallel value gives Zt of 257 to
        369 Ω over corners, and the smallest low-gain swing falls to 28 to 37 mV.
      - degrades margin
      - The switched branch is sized for 375 Ω closed loop (about 550 Ω with its
        switch), and the smallest low-gain swing is kept at 40 mV or more.
-     - The TIA's AC block deck prints the low-gain Zt. The ``ac`` bench at every
-       corner is not built yet.
+     - The ``ac`` bench prints zt_low at every corner, ``gainstep`` the low-gain
+       swing at 1.6 mApp and at the trip level, and ``tia_dc`` in the crossings the
+       swing at the trip level (row ``tia_swing_at_trip``).
    * - 8
      - A clocked offset search for each of 30 samples and a second extracted lane
        push CI towards its hard time limit.
@@ -101,8 +113,9 @@ project's pending list.
      - blocks bandwidth and noise in substance
      - The ac and noise benches hold the hold node at its DC value, so that it
        carries no AC signal, and take the reference gain in that state.
-     - The ``ac`` and ``noise`` benches are not built yet; the rule is part of
-       their description in the pending list.
+     - The ``ac`` and ``noise`` benches hold the hold node on a 1 F bench
+       capacitor at its dark DC value and take the reference gain at 10 MHz in
+       that state.
    * - 10
      - burst_rst comes from routed logic with only a 12.8 ns cycle constraint. A
        20 % output delay puts its fall 8 UI after the first bit instead of 4 and
@@ -113,3 +126,103 @@ project's pending list.
        at both corners. The lane and model use those delays.
      - The ``flow`` bench is not built yet; the constraint is part of its
        description in the pending list.
+   * - 11
+     - The TIA's loop at ss, −40 °C, 1.89 V with high R and C: cold raises gm
+       and moves the crossover onto the x2 and ta poles, so the margin is 43.1° at
+       high gain and 44.5° at low gain, with 3 to 4 dB of peaking.
+     - blocks pm_high and pm_low
+     - Stage 2 is partly degenerated at both gains, the stage-3 shunt is
+       stronger, and a MIM across the switched feedback resistor adds phase lead
+       at low gain only. The worst margins over the twelve corners are 57.4° at
+       high gain and 51.9° at low gain.
+     - The ``loop`` bench at tt, ss and ff in ``signoff run`` (rows pm_high and
+       pm_low), and at the crossings by ``make crossings``.
+   * - 12
+     - Low gain set by device state: at ff, 95 °C, 1.71 V M2 sits in triode and
+       Zt_low is 285 Ω; at ss, −40 °C, 1.71 V the feedback switch's body effect
+       takes Zt_low to 658 Ω; the low-gain DC transfer is not monotonic at four
+       crossings and the smallest swing at the trip level is 34 to 38 mV.
+     - blocks prbs at the crossings, degrades margin
+     - A wide lvt feedback switch and a 520 Ω branch, switched degeneration of
+       stage 2, and a compression device from in to ta whose gate takes x2 at low
+       gain only, so that ta no longer turns back when x2 reaches its ceiling
+       under a 2 mA "1".
+     - ``tia_dc`` in ``benches/crossings.toml`` (rows ``tia_low_gain_monotonic``
+       and ``tia_swing_at_trip``) at the twelve corners; ``ac`` prints zt_low.
+   * - 13
+     - The held bottom's error moves with the corner (−10.5 % of swing at fs,
+       −40 °C, 1.89 V with low R and C, +7.6 % at sf, 95 °C, 1.71 V), and on the
+       loud preamble at fs, 95 °C the hold still creeps after 32 UI. Calibration
+       tracks ta, so trim cannot remove the error.
+     - blocks offset_trimmed and acquire
+     - LEVEL_FIX
+     - ``level_det_tran`` and ``level_det_ac`` in ``benches/crossings.toml`` at
+       the twelve corners, the ``offset`` bench's held 40 µApp bottom, and the
+       threshold error printed by ``gainstep``.
+   * - 14
+     - The gain trip deck pinned td_f at 1.44 V, while the real td_f runs from
+       1.20 V to 1.63 V. With each corner's own td_f the trip was 0.333 V to
+       0.455 V and the hysteresis 3.7 mV at ff.
+     - blocks acquire
+     - The reference hangs from td_f: a res_high_po ladder carries a current set
+       by a fraction of vdd across a resistor of the same kind, and hold is
+       compared with it at the same common mode. The trip is 0.376 V to 0.415 V
+       with 9.4 mV of hysteresis or more over the twelve corners.
+     - ``gain_det_trip`` in ``benches/crossings.toml``, fed from the photodiode
+       through the TIA and level detector at each corner (rows ``gain_trip_low``,
+       ``gain_trip_high``, ``gain_hysteresis``), and ``gain_det_tdf_sweep`` with
+       td_f from 1.1 V to 1.7 V.
+   * - 15
+     - The TIA's noise deck divided by |Zt(f)|² before integrating and left out
+       the dummy, followers and limiting amplifier, so it read 0.351 µA at ss
+       where the architecture's definition gives about 0.39 µA.
+     - blocks noise in substance
+     - The TIA's input stage and shunts were resized with the noise counted.
+     - The ``noise`` bench: output noise at the LA output integrated to
+       1.25 GHz over the midband transimpedance, with every block of the chain in
+       place and the hold fixed, and its numpy budget by block and device.
+   * - 16
+     - The lane bench let a later word overwrite an earlier one that maps to the
+       same pad bits, so a wrong word followed by a right one after an lclk runt
+       counted no error, and payload_bits always read 96.
+     - hides prbs errors
+     - A pad bit captured twice, or word starts that do not step by 8 UI, fail
+       the bench; payload_bits counts the distinct bits compared.
+     - ``tests/test_lane.py`` (runt word, missing word) and
+       ``tests/test_lane_analyse.py``.
+   * - 17
+     - The kit's standard-cell netlist has no junction areas, so the slicer
+       latch, demultiplexers, divider and gain detector logic simulated without
+       junction capacitance (an inverter chain 23 % fast at ss), and signoff
+       supplies that netlist to decks by default.
+     - hides timing misses at ss
+     - make builds a copy with areas by the leaves' rule (W × 0.29 µm), one file a
+       cell, and every standard cell used has a cell entry in the sign-off
+       configuration pointing at it. The slicer then missed 350 ps at ss, −40 °C,
+       1.71 V and got pull-ups on q and qb.
+     - ``tests/test_stdcell_areas.py``, ``tests/test_stdcell_entries.py`` and the
+       row ``slicer_resolve_cold``.
+   * - 18
+     - The lane's guard against behavioural elements knew only a list of letters,
+       so an ideal delay, a source inside a cell, an inductor, a plain diode or a
+       device on a model card of its own passed.
+     - hides ideal parts in the IP
+     - The guard allows only kit devices, kit standard cells, the project's cells
+       and named wire loads, and refuses everything else.
+     - ``tests/test_lane.py``, a case for each refused and each allowed kind.
+   * - 19
+     - No test ran the lane's ``analyse()``, and its burst_rst figures measure the
+       bench's own driver, so they read 2.1 to 2.2 UI for any design.
+     - hides lane errors
+     - ``analyse()`` is tested on synthetic waves; the burst_rst figures are kept
+       and said to measure the bench until the logic drives burst_rst (row 2).
+     - ``tests/test_lane_analyse.py``.
+   * - 20
+     - ngspice that fails gmin and source stepping falls back to a transient
+       operating point, prints a value and exits 0, so an offset search could take
+       the sign of a point that did not converge.
+     - hides failed operating points
+     - Every run the project's scripts make goes through one runner that reads the
+       log and fails on an unrecovered stepping failure, a transient operating
+       point, an abort, a singular matrix or an iteration limit.
+     - ``tests/test_ngspice.py``.
