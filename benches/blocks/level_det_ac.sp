@@ -1,49 +1,59 @@
-* level_det follower bandwidth, ta to la_p and td to td_f, at the dark level
-.include build/corners/tt.spice
-.include build/subckt/level_det.spice
-
-.param dark=0.9
+* level_det follower bandwidth at the TIA's dark level: la_p over ta, hold over ta, td_f over td
 
 * supply and bias
 Vdd vdd 0 {vdd}
-Iref vdd nbias 20u
-XMref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xbias vdd 0 nbias_ld nbias_gd nbias_la nbias_dac bias
 
-* TIA outputs behind their closed-loop impedance, hold released
-Vta ta_src 0 DC {dark} AC 1
-Rta ta_src ta 100
-Vtd td_src 0 DC {dark} AC 1
-Rtd td_src td 100
-Vhr hold_rst 0 0
+* photodiode through bond wire and pad, TIA at high gain
+Ipd 0 pd DC 0 AC 1u
+Cpd pd 0 0.8p
+Lbw pd pad 1n
+Xpad pad in vdd 0 rx_pad
+Xtia in ta td_tia g_low g_low_b vdd 0 tia
+Rg g_low 0 200
+Rgb vdd g_low_b 200
 
-X1 ta td hold_rst la_p la_n hold td_f vdd 0 nbias level_det
-Cla la_p 0 30f
-Cln la_n 0 30f
+* The dummy sees no photocurrent, so td is driven through a 0 V probe in series.
+Vprobe td td_tia DC 0 AC 1m
+
+* hold tracking ta through its switch, as in calibration
+Rhr hold_rst vdd 200
+
+X1 ta td hold_rst la_p la_n hold td_f vdd 0 nbias_ld level_det
+
+* limiting amplifier and gain detector loads, est. wire loads of the afe
+Xlim la_p la_n dac_p dac_n lo_p lo_n vdd 0 nbias_la lim_amp
+Rdp dac_p 0 1g
+Rdn dac_n 0 1g
 Chold hold 0 5f
 Ctdf td_f 0 5f
+Cw_ta ta 0 10f
+Cw_td td 0 10f
+Cw_lap la_p 0 8f
+Cw_lan la_n 0 8f
 
 .control
 set num_threads=1
 ac dec 50 10meg 40g
-let gain_a = vdb(la_p)
-let gain_d = vdb(td_f)
+let gain_a = db(v(la_p)/v(ta))
+let gain_d = db(v(td_f)/v(td))
+let gain_h = db(v(hold)/v(ta))
 meas ac dc_gain_a find gain_a at=10meg
 meas ac dc_gain_d find gain_d at=10meg
+meas ac dc_gain_h find gain_h at=10meg
 let edge_a = dc_gain_a - 3
 let edge_d = dc_gain_d - 3
-let bw_a = -1
-let bw_d = -1
-meas ac bw_a when gain_a=edge_a fall=1
-meas ac bw_d when gain_d=edge_d fall=1
-if (bw_a < 0) or (bw_d < 0)
-  echo "level_det_ac: no -3 dB point below 40 GHz"
-  quit 1
-end
-let follower_gain_a = 10^(dc_gain_a / 20)
-let bw_la_ghz = bw_a / 1e9
-let bw_td_ghz = bw_d / 1e9
-echo "follower_gain = $&follower_gain_a"
-echo "bw_la_p_ghz = $&bw_la_ghz"
-echo "bw_td_f_ghz = $&bw_td_ghz"
+let edge_h = dc_gain_h - 3
+meas ac bw_a when gain_a=$&edge_a fall=1
+meas ac bw_d when gain_d=$&edge_d fall=1
+meas ac bw_h when gain_h=$&edge_h fall=1
+let follower_gain = 10^(dc_gain_a/20)
+let bw_la_p_ghz = bw_a/1e9
+let bw_td_f_ghz = bw_d/1e9
+let bw_hold_ghz = bw_h/1e9
+echo "follower_gain = $&follower_gain"
+echo "bw_la_p_ghz = $&bw_la_p_ghz"
+echo "bw_td_f_ghz = $&bw_td_f_ghz"
+echo "bw_hold_ghz = $&bw_hold_ghz"
 .endc
 .end

@@ -20,20 +20,20 @@ sheet.mos("M7", PFET_LVT, 10, 0.35, "vss", "held", "hold", "hold", "twin of M5",
 sheet.mos("M8", PFET_LVT, 10, 0.5, "hold", "pbias", "vdd", "vdd", "5 x M2: 200 uA", mult=5)
 
 # hold capacitor and track switch
-sheet.mim("C1", "held", "vss", 7, 7, "7 x 7 um MIM, about 100 fF: slew 1 V/ns at 90 uA")
+sheet.mim("C1", "held", "vss", 10, 10, "hold capacitor")
 sheet.mos("M9", NFET, 1, 0.15, "ta", "hold_rst", "held", "vss", "W 1 u: Ron C1 about 0.1 ns")
 sheet.mos("M10", PFET, 1, 0.15, "ta", "hold_rst_b", "held", "vdd", "same W as M9 so their injection cancels")
 sheet.mos("M11", NFET, 0.5, 0.15, "hold_rst_b", "hold_rst", "vss", "vss", "minimum inverter")
 sheet.mos("M12", PFET, 1, 0.15, "hold_rst_b", "hold_rst", "vdd", "vdd", "minimum inverter")
 
-# bottom-detect loop at the ta level
-sheet.mos("M13", PFET_LVT, 15, 0.5, "tail", "pbias", "vdd", "vdd", "1.5 x M2: 60 uA tail")
-sheet.mos("M14", PFET_LVT, 4, 0.35, "sense", "held", "tail", "vdd", "lvt pair: works down to ta = 0")
-sheet.mos("M15", PFET_LVT, 4, 0.35, "pull", "ta", "tail", "vdd", "twin of M14")
-sheet.mos("M16", NFET_LVT, 10, 0.25, "sense", "sense", "vss", "vss", "lvt, wide: Vgs near the off level of M22")
-sheet.mos("M17", NFET_LVT, 11, 0.25, "pull", "sense", "vss", "vss", "10 % over M16 so a balanced pair sinks nothing")
-sheet.mos("M18", NFET, 1, 0.15, "pull", "pull", "vss", "vss", "takes only the excess of the ta side")
-sheet.mos("M19", NFET, 3, 0.15, "held", "pull", "vss", "vss", "3 x M18: more overshoots a quiet preamble")
+# bottom-hold loop: current-mode super-diode from ta onto the hold capacitor
+sheet.mos("M13", PFET_LVT, 10, 0.5, "tail", "pbias", "vdd", "vdd", "M2 multiples", mult=2)
+sheet.mos("M14", PFET_LVT, 8, 0.35, "sense", "held", "tail", "vdd", "lvt pair: works down to ta = 0", nf=2)
+sheet.mos("M15", PFET_LVT, 8, 0.35, "pull", "ta", "tail", "vdd", "twin of M14", nf=2)
+sheet.mos("M16", NFET_LVT, 6, 0.5, "sense", "sense", "vss", "vss", "mirror", nf=4)
+sheet.mos("M17", NFET_LVT, 6, 0.5, "pull", "sense", "vss", "vss", "twin of M16", nf=4)
+sheet.mos("M18", NFET_LVT, 0.42, 0.15, "pull", "pull", "vss", "vss", "takes the excess of the ta side")
+sheet.mos("M19", NFET_LVT, 0.42, 0.15, "held", "pull", "vss", "vss", "sink", mult=1)
 sheet.mos("M20", NFET, 1, 0.15, "pull", "hold_rst", "vss", "vss", "parks the loop while the switch tracks ta")
 
 # threshold
