@@ -1,4 +1,4 @@
-* level_det follower bandwidth at the TIA's dark level: la_p over ta, hold over ta, td_f over td
+* level_det follower bandwidth at the TIA's dark level: la_p over ta and td_f over td
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -37,23 +37,17 @@ set num_threads=1
 ac dec 50 10meg 40g
 let gain_a = db(v(la_p)/v(ta))
 let gain_d = db(v(td_f)/v(td))
-let gain_h = db(v(hold)/v(ta))
 meas ac dc_gain_a find gain_a at=10meg
 meas ac dc_gain_d find gain_d at=10meg
-meas ac dc_gain_h find gain_h at=10meg
 let edge_a = dc_gain_a - 3
 let edge_d = dc_gain_d - 3
-let edge_h = dc_gain_h - 3
 meas ac bw_a when gain_a=$&edge_a fall=1
 meas ac bw_d when gain_d=$&edge_d fall=1
-meas ac bw_h when gain_h=$&edge_h fall=1
 let follower_gain = 10^(dc_gain_a/20)
 let bw_la_p_ghz = bw_a/1e9
 let bw_td_f_ghz = bw_d/1e9
-let bw_hold_ghz = bw_h/1e9
 echo "follower_gain = $&follower_gain"
 echo "bw_la_p_ghz = $&bw_la_p_ghz"
 echo "bw_td_f_ghz = $&bw_td_f_ghz"
-echo "bw_hold_ghz = $&bw_hold_ghz"
 .endc
 .end
