@@ -43,11 +43,16 @@ let edge_a = dc_gain_a - 3
 let edge_d = dc_gain_d - 3
 meas ac bw_a when gain_a=$&edge_a fall=1
 meas ac bw_d when gain_d=$&edge_d fall=1
+
+* peaking of the feedforward, below the TIA's own output resonance
+meas ac peak_a max gain_a from=10meg to=10g
+let peaking_db = peak_a - dc_gain_a
 let follower_gain = 10^(dc_gain_a/20)
 let bw_la_p_ghz = bw_a/1e9
 let bw_td_f_ghz = bw_d/1e9
 echo "follower_gain = $&follower_gain"
 echo "bw_la_p_ghz = $&bw_la_p_ghz"
 echo "bw_td_f_ghz = $&bw_td_f_ghz"
+echo "peaking_db = $&peaking_db"
 .endc
 .end

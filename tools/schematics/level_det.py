@@ -19,9 +19,9 @@ sheet.mos("M5", PFET_LVT, 10, 0.35, "vss", "td", "td_f", "td_f", "quarter of M3 
 sheet.mos("M6", PFET_LVT, 10, 0.5, "td_f", "pbias", "vdd", "vdd", "5 x M2: 200 uA", nf=2, mult=5)
 sheet.mos("M7", PFET_LVT, 10, 0.35, "vss", "held", "hold", "hold", "twin of M5", nf=2, mult=3)
 sheet.mos("M8", PFET_LVT, 10, 0.5, "hold", "pbias", "vdd", "vdd", "twin of M6", nf=2, mult=5)
-sheet.mim("C6", "ta", "la_p", 2, 2, "feedforward across Cgs: lifts the LA-loaded pole above 5 GHz")
-sheet.mim("C7", "td", "td_f", 1.5, 1.5, "same for the td follower")
-sheet.mim("C8", "held", "hold", 1.5, 1.5, "twin of C7")
+sheet.mim("C6", "ta", "la_p", 4, 4, "feedforward across Cgs: lifts the LA-loaded pole above 5 GHz")
+sheet.mim("C7", "td", "td_f", 2.5, 2.5, "same for the td follower")
+sheet.mim("C8", "held", "hold", 2.5, 2.5, "twin of C7")
 
 # hold capacitor and track switch
 sheet.mim("C1", "held", "vss", 10, 10, "10 x 10 um MIM, about 0.2 pF: kicks and droop")
