@@ -38,7 +38,7 @@ sheet.mos("M16", NFET_LVT, 6, 0.5, "sense", "sense", "vss", "vss",
           "wide: sense sits near the level where pull turns M18 on", nf=4)
 sheet.mos("M17", NFET_LVT, 6, 0.5, "pull", "sense", "vss", "vss", "1:1, so a balanced pair leaves M18 dark", nf=4)
 sheet.mos("M18", NFET_LVT, 1, 0.15, "pull", "pull", "vss", "vss", "small: pull is a fast, light node")
-sheet.mos("M19", NFET_LVT, 1, 0.15, "held", "pull", "vss", "vss", "1:1 sink, gain 0.8 mS per volt of ta below held")
+sheet.mos("M19", NFET_LVT, 1, 0.15, "held", "pull", "vss", "vss", "1:1 sink: the pair's imbalance, nothing while ta is above held")
 sheet.mos("M20", NFET, 1, 0.15, "pull", "hold_rst", "vss", "vss", "parks the loop while the switch tracks ta")
 
 # threshold
