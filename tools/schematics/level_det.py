@@ -24,7 +24,7 @@ sheet.mim("C7", "td", "td_f", 2.5, 2.5, "same for the td follower")
 sheet.mim("C8", "held", "hold", 2.5, 2.5, "twin of C7")
 
 # hold capacitor and track switch
-sheet.mim("C1", "held", "vss", 10, 10, "10 x 10 um MIM, about 0.2 pF: kicks and droop")
+sheet.mim("C1", "held", "vss", 7, 7, "7 x 7 um MIM, about 0.1 pF: a loud burst trips the gain inside its window")
 sheet.mos("M9", NFET, 1, 0.15, "ta", "hold_rst", "held", "vss", "W 1 u")
 sheet.mos("M10", PFET, 1, 0.15, "ta", "hold_rst_b", "held", "vdd", "same W as M9 so their injection cancels")
 sheet.mos("M11", NFET, 0.5, 0.15, "hold_rst_b", "hold_rst", "vss", "vss", "minimum inverter")
@@ -35,10 +35,10 @@ sheet.mos("M13", PFET_LVT, 10, 0.5, "tail", "pbias", "vdd", "vdd", "2 x M2: 80 u
 sheet.mos("M14", PFET_LVT, 8, 0.35, "sense", "held", "tail", "vdd", "lvt pair: works down to ta = 0.18 V", nf=2)
 sheet.mos("M15", PFET_LVT, 8, 0.35, "pull", "ta", "tail", "vdd", "twin of M14", nf=2)
 sheet.mos("M16", NFET_LVT, 6, 0.5, "sense", "sense", "vss", "vss",
-          "wide: sense sits near the level where pull turns M18 on", nf=4)
-sheet.mos("M17", NFET_LVT, 6, 0.5, "pull", "sense", "vss", "vss", "1:1, so a balanced pair leaves M18 dark", nf=4)
+          "wide: sense sits near the level where pull turns M18 on", nf=2)
+sheet.mos("M17", NFET_LVT, 6, 0.5, "pull", "sense", "vss", "vss", "1:1, so a balanced pair leaves M18 dark", nf=2)
 sheet.mos("M18", NFET_LVT, 1, 0.15, "pull", "pull", "vss", "vss", "small: pull is a fast, light node")
-sheet.mos("M19", NFET_LVT, 1, 0.15, "held", "pull", "vss", "vss", "1:1 sink: the pair's imbalance, nothing while ta is above held")
+sheet.mos("M19", NFET_LVT, 1, 0.15, "held", "pull", "vss", "vss", "2:1 sink: the pair's imbalance, nothing while ta is above held", mult=2)
 sheet.mos("M20", NFET, 1, 0.15, "pull", "hold_rst", "vss", "vss", "parks the loop while the switch tracks ta")
 
 # threshold
