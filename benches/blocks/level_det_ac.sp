@@ -23,6 +23,7 @@ X1 ta td hold_rst la_p la_n hold td_f vdd 0 nbias_ld level_det
 
 * limiting amplifier and gain detector loads, est. wire loads of the afe
 Xlim la_p la_n dac_p dac_n lo_p lo_n vdd 0 nbias_la lim_amp
+* offset DAC outputs left open
 Rdp dac_p 0 1g
 Rdn dac_n 0 1g
 Chold hold 0 5f

@@ -1,7 +1,7 @@
 * level_det threshold error, attack, droop and supply on a 1010 preamble through the TIA
 
 .param ui=800p tstart=3n
-.param quiet=40u loud=1.6m
+.param quiet=40u
 
 * supply, bias, level_det on its own supply branch
 Vdd vdd 0 {vdd}
@@ -32,6 +32,7 @@ X1 ta td hold_rst la_p la_n hold td_f vdd_ld 0 nbias_ld level_det
 
 * the limiting amplifier and the gain detector's comparator gates load the outputs
 Xlim la_p la_n dac_p dac_n lo_p lo_n vdd 0 nbias_la lim_amp
+* offset DAC outputs left open
 Rdp dac_p 0 1g
 Rdn dac_n 0 1g
 Chold hold 0 5f

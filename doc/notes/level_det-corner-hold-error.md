@@ -61,7 +61,8 @@ with the ss corner header in place of tt's.
 | 2 | Two stages: resistor-loaded PMOS pair ahead of a PMOS pair with NMOS mirror, sink on its output | between −7.9 and +4.8 at tt as the load and mirror sizes changed, −0.4 at best | 5.7 to 6.0 at tt |
 | 3a | Current-mode rectifier, 1:1 sink, 0.2 pF | −1.6 / +1.7 / −4.8 | 7.3 / 7.6 / 6.7, and the loud burst misses the gain window at tt |
 | 3b | Same, 1:1 sink, 0.1 pF | −3.3 / −0.4 / −6.1 | 6.7 / 6.9 / 4.7, misses the gain window at ss |
-| 3c | Same, 2:1 sink, 0.1 pF (committed) | −5.8 / −2.4 / −11.7 | 4.0 / 6.8 / 1.5, trips inside the window at tt and ss |
+| 3c | Same, 2:1 sink, 0.1 pF, with a 1 kΩ lead resistor between held and the node the pair and sink see | −4.6 / −1.8 / −7.3 | 5.5 / 6.9 / 3.5, misses the gain window at ss |
+| 3d | Same, 2:1 sink, 0.1 pF (committed) | −5.8 / −2.4 / −11.7 | 4.0 / 6.8 / 1.5, trips inside the window at tt and ss |
 
 A faster sink meets the attack but goes past the bottom on the quiet preamble, and a slower
 one misses the attack and the gain window. Meeting both needs a loop whose delay is well below
