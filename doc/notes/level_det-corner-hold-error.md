@@ -68,3 +68,89 @@ A faster sink meets the attack but goes past the bottom on the quiet preamble, a
 one misses the attack and the gain window. Meeting both needs a loop whose delay is well below
 0.1 ns, or a coarse sink that acts only on errors larger than the quiet swing, and a TIA that
 rings less.
+
+## Where the overshoot comes from
+
+ta itself rings on every edge of the preamble, and la_p copies it. The figures below are ta on
+the quiet 1010 preamble at the end of the burst, from the `level_det_tran` deck with a `wrdata`
+line added after each `tran`, run by ngspice on the tt, ss and ff headers of build/corners and on
+the ss_m40_1v89_hi header that signoff wrote. The "1" is ta half a UI after its falling
+mid-level crossing, which is the bench's eye centre.
+
+| Corner | ta swing (mV) | ta bottom below its "1" | ta top above its "0" | Extreme after the mid crossing |
+|---|---|---|---|---|
+| tt | 110 | 21.6 mV (19.6 %) | 19.3 mV | 0.25 UI |
+| ss | 146 | 19.0 mV (13.0 %) | 14.5 mV | 0.30 UI |
+| ff | 95 | 9.1 mV (9.6 %) | 8.3 mV | 0.24 UI |
+| ss_m40_1v89_hi | 94 | 56.5 mV (60 %) | 53.9 mV | 0.21 UI |
+
+The overshoot is the same on rising and falling edges and is back within 2 mV of the settled
+level half a UI after the crossing at tt, ss and ff, so it is ringing, not a slow tail, and the
+eye-centre "1" is the settled level. At ss_m40_1v89_hi a second lobe (26 mV below the "1" at
+0.9 UI) follows, so there even the "1" is uncertain. The ring period is about 0.7 UI
+(1.8 GHz). With the 1 nH bond wire replaced by 0.1 Ω the tt overshoot is 18.4 % instead of
+19.6 %, and with rx_pad removed as well it grows to 37.7 %, so the bond wire and pad do not
+cause it. It is the TIA's own closed loop at high gain. A 20 % overshoot is a damping ratio of
+about 0.45 (roughly 50° phase margin), and 60 % when cold is a damping ratio near 0.16.
+
+A bottom hold that is exact still puts the threshold half the overshoot below the eye centre,
+and td_f's own dark error adds to it (−4.6 mV against la_p's "0" at ss). For a static error
+within 2 % of the swing with the hold within 1 %, the TIA's overshoot on a 1010 preamble must
+stay below about 3 % of the swing at every crossing (a damping ratio of 0.75 or more, about
+70° phase margin), and td must match ta's dark level within about 1 % of the quiet swing.
+
+## Second round of attempts
+
+These figures come from the same `wrdata` deck on the tt, ss and ff headers of build/corners
+(the first-pass design gives +2.5 / +12.7 / −14.0 mV and 3.5 / 6.8 / 1.5 UI there, close to the
+signoff figures). "Hold − bottom" is the hold against la_p's actual bottom on the quiet
+preamble. The quiet swing at la_p is 97 / 121 / 85 mV.
+
+| # | Change (from the committed design unless said) | tt / ss / ff hold − bottom (mV) | tt / ss / ff loud attack (UI) |
+|---|---|---|---|
+| 4a | M16, M17 W 2 u, L 0.5 u, one finger (faster sense node) | −15.5 / −12.8 / −22.0 | 4.9 / 7.0 / 2.8 |
+| 4b | M16, M17 W 3 u, L 0.35 u | −8.3 / −3.2 / −17.0 | 4.8 / 6.9 / 2.8 |
+| 4c | M16, M17 W 2 u, L 0.15 u | −33.0 / −25.3 / −46.2 | 5.2 / 7.3 / 4.8 |
+| 5a | Tail 160 µA (M13 × 4) | −11.7 / −5.9 / −22.2 | 3.2 / 6.8 / 1.2 |
+| 5b | 5a with 4b, M17 1.1 × M16 | −4.7 / −2.0 / −12.3 | 4.7 / 6.8 / 3.0 |
+| 5c | Tail 240 µA, 4b, M17 1.17 × M16 | +1.4 / +3.4 / −5.8 | 4.7 / 6.8 / 2.8 |
+| 5d | 5c with a 3:1 sink | −2.1 / −1.3 / −9.9 | 2.8 / 6.8 / 1.0 |
+| 5e | 5d with M17 1.2 × M16 | +4.8 / +6.1 / −3.6 | 2.8 / 6.8 / 1.0 |
+| 6a | 4:1 sink (M18 W 0.5 u) | −10.9 / −8.4 / −24.3 | 1.5 / 6.7 / 1.2 |
+| 6b | 5d with M18, M19 W 2 u, M16 W 6 u, M17 W 7 u | +2.9 / +5.6 / −14.6 | 1.3 / 4.8 / 1.1 |
+| 6c | 6b with M18, M19 W 3 u | −3.2 / −0.7 / −24.9 | 1.3 / 4.8 / 1.1 |
+| 7a | Pair W 2 u (less gate charge on held) | +17.0 / +32.0 / −1.4 | 5.7 / 8.1 / 3.6 |
+| 7b | Hold 0.2 pF (C1 10 × 10 um) | +8.1 / +18.1 / −4.1 | 5.9 / 7.7 / 4.4 |
+| 7c | 5c with a 20 or 40 kΩ res_high_po between held and the M7 gate | +1.8 / +4.0 / −5.5 | 7.0 / 8.7 / 5.0, droop up to 1.6 % |
+
+Attempt 5e was run through signoff at all twelve crossings (`signoff sim benches/crossings.toml
+level_det_tran --corner C`). It holds −1.0 to +9.5 mV of la_p's bottom at tt, ss and ff, with
+loud attacks of 2.9 / 6.8 / 1.1 UI, and the loud burst trips inside the gain window at tt. But
+at ff_95_1v71_lo the droop is 8.1 % and the hold sits 49 mV below the bottom, and at
+ff_95_1v71_hi it sits 30 mV below. Hot and fast, the 240 µA pair no longer steers all of its
+tail away from pull when ta is 120 mV above held, so pull rests near 0.2 V and M19 conducts
+through the dark. The first-pass design stays in place because of that droop.
+
+What the runs show about the hold itself:
+
+- The held level is a balance of currents in the 1:1 mirror. M17 works at the low drain
+  voltage of pull while M16 sits at its own Vgs, so near balance M17 carries less than M16 and
+  the sink stays on. A 10 % change in M17's width moves the hold by about 19 mV, so a 1 %
+  mismatch in the mirror or the pair is worth about 2 mV, which is as large as the whole
+  target.
+- pull rests at 50 to 75 mV between bottoms and must rise by about 0.35 V in each bit. It peaks
+  0.5 to 0.7 UI after ta's bottom, because the sense node lags, so the sink still runs after ta
+  has turned back up. At ff that carries the first capture 14 mV past the bottom.
+- In the loud burst at ss, held follows ta down to 0.14 V. pull at 0.5 to 0.7 V then leaves
+  M15 with only tens of millivolts of Vsd, the sink is weak, and held still falls by about
+  10 mV every 2 UI at the end of the burst. The attack stays at 6.8 UI in every variant with a
+  1 u rectifier and improves to 4.8 UI only with a wider one (6b, 6c), which overshoots at ff.
+- An ideal buffer between held and M14's gate (a diagnostic, not a design) moves the hold by
+  only 2 mV, so charge from the pair's gate is not the main error.
+
+A keep-alive current in M18 with a matched bleed on held was not simulated. The droop budget
+allows about 4 nA on 0.1 pF, so a keep-alive large enough to hold pull near M19's threshold
+(a few microamperes) would have to match its bleed within 0.1 %, which silicon mismatch will
+not give. A useful next step is a sink whose gate node cannot collapse: a folded or cascoded
+subtraction that keeps M17 at M16's drain voltage, so the mirror error and the 0.35 V
+excursion of pull both go away.
