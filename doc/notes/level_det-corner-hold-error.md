@@ -122,6 +122,9 @@ preamble. The quiet swing at la_p is 97 / 121 / 85 mV.
 | 7a | Pair W 2 u (less gate charge on held) | +17.0 / +32.0 / −1.4 | 5.7 / 8.1 / 3.6 |
 | 7b | Hold 0.2 pF (C1 10 × 10 um) | +8.1 / +18.1 / −4.1 | 5.9 / 7.7 / 4.4 |
 | 7c | 5c with a 20 or 40 kΩ res_high_po between held and the M7 gate | +1.8 / +4.0 / −5.5 | 7.0 / 8.7 / 5.0, droop up to 1.6 % |
+| 8a | 5e with a standard-threshold M19 | +17.2 / +17.2 / +11.3 | 4.8 / 6.8 / 4.7 |
+| 8b | 5e with M18, M19 at L 0.25 u | +5.5 / +4.2 / −0.5 | 2.8 / 6.7 / 1.1 |
+| 8c | 5e with M18, M19 at L 0.5 u | +2.1 / +0.2 / −5.0 | 2.8 / 6.8 / 1.1 |
 
 Attempt 5e was run through signoff at all twelve crossings (`signoff sim benches/crossings.toml
 level_det_tran --corner C`). It holds −1.0 to +9.5 mV of la_p's bottom at tt, ss and ff, with
@@ -129,7 +132,11 @@ loud attacks of 2.9 / 6.8 / 1.1 UI, and the loud burst trips inside the gain win
 at ff_95_1v71_lo the droop is 8.1 % and the hold sits 49 mV below the bottom, and at
 ff_95_1v71_hi it sits 30 mV below. Hot and fast, the 240 µA pair no longer steers all of its
 tail away from pull when ta is 120 mV above held, so pull rests near 0.2 V and M19 conducts
-through the dark. The first-pass design stays in place because of that droop.
+through the dark. On the ff_95_1v71_lo header that signoff wrote, the same deck gives a droop
+of 7.4 % for 5e, 1.6 % for 8a, 3.5 % for 8b and 4.1 % for 8c (0.8 % for the first-pass design).
+A longer sink does not help, so this is the loop's resting state rather than the sink's
+leakage, and the standard-threshold sink that fixes it loses the accuracy. The first-pass
+design stays in place because of that droop.
 
 What the runs show about the hold itself:
 
