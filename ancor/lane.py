@@ -151,7 +151,7 @@ def defined_subcircuits(text):
             re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
 
 
-def check_sources(netlist, stdcells):
+def check_sources(netlist, stdcells, leaves=LEAVES, parents=PARENTS):
     """Every leaf is in the netlist, and it and the parents hold only allowed parts."""
     netlist = Path(netlist)
     stdcells = Path(stdcells)
@@ -161,22 +161,22 @@ def check_sources(netlist, stdcells):
         raise LaneError(f"standard-cell netlist {stdcells} is missing")
     text = netlist.read_text()
     defined = defined_subcircuits(text)
-    missing = [cell for cell in LEAVES if cell.lower() not in defined]
+    missing = [cell for cell in leaves if cell.lower() not in defined]
     if missing:
         raise LaneError(f"netlist {netlist} lacks cells: {', '.join(missing)}")
-    for parent in PARENTS:
+    for parent in parents:
         if not parent.is_file():
             raise LaneError(f"parent netlist {parent} is missing")
 
-    parents = [parent.read_text() for parent in PARENTS]
-    for parent in parents:
+    texts = [parent.read_text() for parent in parents]
+    for parent in texts:
         defined |= defined_subcircuits(parent)
     cells = {name for name in defined_subcircuits(stdcells.read_text())
              if name.startswith(STDCELL_PREFIX)}
     if not cells:
         raise LaneError(f"standard-cell netlist {stdcells} defines no {STDCELL_PREFIX} cell")
     refused = []
-    for source in [text] + parents:
+    for source in [text] + texts:
         refused += refused_lines(source, defined, cells)
     if refused:
         raise LaneError(f"{len(refused)} parts in the IP are neither kit devices, standard "

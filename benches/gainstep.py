@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -64,14 +63,7 @@ def environment():
     for path in (header, netlist, STDCELLS, AFE):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
-    text = netlist.read_text()
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
-    absent = [cell for cell in CELLS if cell not in defined]
-    if absent:
-        raise BenchError(f"netlist lacks cells: {', '.join(absent)}")
-    bad = lane.behavioural_lines(text) + lane.behavioural_lines(AFE.read_text())
-    if bad:
-        raise BenchError("behavioural elements in the IP: " + "; ".join(bad[:5]))
+    lane.check_sources(netlist, STDCELLS, CELLS, [AFE])
     return lane.Setup(header=header, netlist=netlist, stdcells=STDCELLS,
                       folder=Path(os.environ["SIGNOFF_DIR"]), vdd=float(os.environ["SIGNOFF_VDD"]))
 

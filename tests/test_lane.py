@@ -103,6 +103,14 @@ def test_missing_leaf_fails(tmp_path):
         lane.check_sources(netlist, stdcells)
 
 
+def test_front_end_leaves_alone_pass_when_named(tmp_path):
+    netlist, stdcells = write_sources(tmp_path)
+    netlist.write_text(NETLIST_HEAD.replace(".subckt slicer ", ".subckt other "))
+    with pytest.raises(lane.LaneError, match="slicer"):
+        lane.check_sources(netlist, stdcells)
+    lane.check_sources(netlist, stdcells, ["rx_pad", "tia", "level_det"], lane.PARENTS[:1])
+
+
 def test_refused_leaf_line_fails(tmp_path):
     netlist, stdcells = write_sources(tmp_path, ".subckt extra a b\nTd a 0 b 0 Z0=50 TD=1n\n.ends\n")
     with pytest.raises(lane.LaneError, match="extra: Td a 0 b 0"):

@@ -32,55 +32,84 @@ The leaf cells are xschem schematics in `cells/`, one block a file. Each is gene
 short script in `tools/schematics/` that lists its devices, nets and the reason for each size,
 so a change is made in the script and followed by `make schematics`; a unit test checks that
 the committed schematics match their scripts. The front end (`spice/afe.spice`) and the lane
-(`spice/rx_lane.spice`) are hand-written SPICE above the leaves.
+(`spice/rx_lane.spice`) are hand-written SPICE above the leaves. The kit's standard cells
+(in the gain detector, demultiplexers, divider and slicer latches) are simulated from a copy
+of the kit's netlist with junction areas, which make builds by the leaves' own rule
+(W × 0.29 µm), because the kit's netlist gives each transistor W and L only.
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet) and no figure comes
-from a model, which is not written yet. The lane figures come from the lane bench in a whole
-`signoff run signoff/ancor.toml`, run by `.ci/run` on a clean clone of commit 518f984
-(2026-12-20), at the corners tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and ff
-(−40 °C, 1.89 V, low R and C). The offset search found os_code 32 (no correction) at every
-corner, as it must on a schematic without mismatch. ngspice's devices are silent in
-transient, so 96 compared bits prove the lane works, not a bit error rate.
+Every figure below is from the schematic. No layout is extracted yet and no figure comes
+from a model, which is not written yet. Unless a row says otherwise, the figures come from one
+whole `signoff run signoff/ancor.toml` in the work tree at commit RUN_COMMIT (2026-12-21), the
+same checks that `.ci/run` makes. The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V,
+high R and C) and ff (−40 °C, 1.89 V, low R and C).
+
+### Lane on transistors
+
+ngspice's devices are silent in transient, so 96 compared bits prove the lane works, not a bit
+error rate. The offset search found os_code OS_CODES at tt, ss and ff, on a schematic without
+mismatch.
 
 | Lane on transistors | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Payload errors (of 96 bits compared) | 0 | 0 | 0 | 0 |
-| Vertical eye at the LA input, quiet burst (mV) | 64.7 | 87.2 | 52.4 | |
-| Energy per bit, bench clock excluded (pJ) | 23.6 | 19.1 | 29.8 | 40 at tt (stretch) |
-| Pad-to-lclk latency, loud burst's first bit (ns) | 10.76 | 10.99 | 10.62 | |
-| burst_rst fall after a burst's first bit (UI) | 2.15 | 2.19 | 2.12 | 0 to 4 |
-| burst_rst rise after the loud burst's last bit (UI) | 2.12 | 2.16 | 2.10 | at least 1 |
+LANE_TABLE
 
 ![Eye at the limiting-amplifier input on the quiet burst's payload, tt](doc/img/eye_la_quiet_tt.png)
 
-The eye plot is written by the lane bench (`ancor/eyeplot.py`) at tt in the same run.
+The eye plot is written by the lane bench (`ancor/eyeplot.py`) at tt in the same run. The
+burst_rst rows measure the bench's own driver through a kit buffer, not the design, until the
+logic drives burst_rst.
 
-The block figures come from the block decks in `benches/blocks/`, run as committed at tt and
-with the corner header swapped at ss and ff, on the schematic.
+### Front end
 
-| Block figure | tt | ss | ff | Deck |
-|---|---|---|---|---|
-| TIA Zt, high gain (kΩ) | 2.92 | 3.39 | 2.45 | `tia_ac.sp` |
-| TIA Zt, low gain (Ω) | 372 | 483 | 260 | `tia_ac.sp` |
-| TIA bandwidth with photodiode, bond wire and pad, high gain (GHz) | 2.49 | 1.94 | 2.84 | `tia_ac.sp` |
-| TIA loop phase margin, high / low gain (°) | 58.9 / 66.5 | 58.4 / 68.9 | 64.4 / 80.5 | `tia_loop.sp` |
-| Largest loop gain above crossover, high / low gain | 0.24 / 0.22 | 0.13 / 0.11 | 0.38 / 0.28 | `tia_loop.sp` |
-| TIA input noise to 1.25 GHz, high gain (µA rms) | 0.269 | 0.351 | 0.207 | `tia_noise.sp` |
-| Settling after a gain switch, to low / to high (UI) | 0.6 / 1.6 | 2.6 / 1.6 | 1.6 / 1.6 | `tia_gainstep.sp` |
-| Threshold error on a quiet preamble (% of swing) | −2.3 | +7.1 | −6.2 | `level_det_tran.sp` |
-| Gain trip level, td_f − hold (V) | 0.406 | 0.416 | 0.421 | `gain_det_trip.sp` |
-| Limiting amplifier gain (dB) / bandwidth (GHz) | 34.8 / 2.76 | 35.3 / 2.43 | 32.5 / 3.43 | `lim_amp_ac.sp` |
-| Offset DAC LSB at the LA input (mV) / range (mV) | 2.05 / ±63 | 2.15 / ±66 | 1.95 / ±60 | `os_dac_transfer.sp` |
-| Slicer, 10 mV resolved after ck (ps) | 243 | 317 | 198 | `slicer_resolve.sp` |
-| clk_buf duty error (%) | 1.2 | 1.1 | 1.8 | `clk_buf_duty.sp` |
+| Figure | tt | ss | ff | Row, limit | Bench |
+|---|---|---|---|---|---|
+| TIA loop phase margin, high / low gain (°) | 69.0 / 62.3 | 68.9 / 64.8 | 72.8 / 65.1 | pm_high, pm_low: ≥ 50 | `loop` |
+| Largest loop gain above the first crossover, high / low gain | 0.15 / 0.27 | 0.08 / 0.15 | 0.25 / 0.37 | below 0.5 (architecture) | `loop` |
+| Zt at ta, high gain (kΩ) | 2.88 | 3.34 | 2.42 | zt_high, printed | `ac` |
+| Zt at ta, low gain (Ω) | 411 | 480 | 338 | zt_low, printed | `ac` |
+| Bandwidth to the LA output, high gain, photodiode, bond wire and pad in place (GHz) | 1.16 | 1.07 | 1.00 | bandwidth: ≥ 0.85 at ss | `ac` |
+| Bandwidth at ta, high / low gain (GHz) | 1.74 / 1.67 | 1.36 / 1.16 | 1.76 / 2.22 | | `ac` |
+| Input-referred noise to 1.25 GHz, high gain (µA rms) | NOISE_TT | 0.331 | NOISE_FF | noise: ≤ 0.4 at ss | `noise` |
+| Sensitivity at 1e-12 with 10 ps rms jitter, estimate (µApp) | SENS_TT | 4.68 | SENS_FF | sensitivity: ≤ 12 at ss, stretch | `noise` |
+| Settling after a switch to low / to high gain (UI) | GS_TT_SETTLE | GS_SS_SETTLE | GS_FF_SETTLE | settle_to_low, settle_to_high: ≤ 12 at ss | `gainstep` |
+| Low-gain swing at 1.6 mApp / at the trip level (mV) | GS_TT_SWING | GS_SS_SWING | GS_FF_SWING | trip level ≥ 40 (architecture) | `gainstep` |
+| hold_rst width (UI) | GS_TT_HOLD | GS_SS_HOLD | GS_FF_HOLD | 12 (architecture) | `gainstep` |
+| Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | GS_TT_THR | GS_SS_THR | GS_FF_THR | 2 (architecture) | `gainstep` |
+| Low-gain DC transfer to 2 mA, rising steps | 0 | 0 | 0 | tia_low_gain_monotonic: 0 | `tia_dc` |
+| Offset at the LA input, untrimmed 3σ / trimmed worst, 30 samples (mV) | OFFSET_TT | | | offset_trimmed: ≤ 6 | `offset` |
 
-Misses against the architecture's block budgets are listed with their causes in `doc/notes/`.
-The threshold error at ss and ff (budget 2 %), the follower bandwidth at ss (3.5 GHz against
-5 GHz), the gain latch delay (1.5 UI against 1 UI) and the DAC range at ff (±60 mV against
-±62 mV) are the largest. Rows of the specification that are not built or not met yet stand in
-`signoff/pending`, which CI prints.
+The gainstep and noise figures at tt and ff come from `signoff sim signoff/ancor.toml gainstep
+--corner tt,ff` and the same for `noise`, at the same commit, because their rows hold at ss
+only. The sensitivity is an estimate from the noise figure with Q 7.03, full extinction, a
+threshold where the two levels' error rates meet, shot noise on the "1" level and 10 ps rms
+jitter turned into a vertical penalty through the edge's slope.
+
+The cases that failed at a crossing of the specification's ranges and were mended are kept as
+rows of `signoff/ancor.toml`, and they ran in the same `signoff run`:
+
+| Row | Condition | Figure | Limit |
+|---|---|---|---|
+| pm_high_cold, pm_low_cold | ss, −40 °C, 1.89 V | 57.4° / 51.9° | ≥ 50° |
+| tia_low_gain_monotonic_cold | ss, −40 °C, 1.71 V | 0 rising steps | 0 |
+| gain_trip_cold | ss, −40 °C, 1.71 V | 0.380 V, hysteresis 11.1 mV | 0.34 to 0.46 V |
+| gain_trip_hot, gain_hysteresis_hot | ff, 95 °C, 1.71 V | 0.414 V, hysteresis 9.1 mV | 0.34 to 0.46 V, ≥ 5 mV |
+| slicer_resolve_cold | ss, −40 °C, 1.71 V | 315 ps | ≤ 350 ps |
+
+### Blocks at the corners and crossings
+
+`make crossings` runs each block's shortest bench once at tt, ss, ff and the nine crossings of
+the architecture (section Corners and crossings), and writes the table in `doc/crossings.md`
+with signoff's verdict on each of the architecture's block budgets, which are rows of
+`benches/crossings.toml`. CROSSINGS_SUMMARY
+
+### Not met
+
+OPEN_LIST
+
+Rows of the specification that are not built or not met stand in `signoff/pending`, which CI
+prints, with the reason for each.
 
 ## Getting started
 
@@ -89,47 +118,43 @@ GNU make, Python 3 with the packages of `requirements.txt`, and `signoff`, the p
 sign-off tool. Only a last line of SIGNOFF PASS from `signoff` means signed off; a run that
 ends SIGNOFF OPEN still has open items, listed in `signoff/pending`.
 
-Run the lane at the typical corner. This builds the netlists, runs the offset search, the
-eye-centre run and the two bursts on transistors, prints the payload bit errors, the eye at
-the limiting-amplifier input and the energy per bit, and writes an eye plot to
-`build/signoff/ancor.sim.lane/spec/lane/tt/eye_la_quiet.png`:
+| Command | What it does |
+|---|---|
+| `make lane` | the lane at tt: offset search, eye-centre run and the two bursts; writes the eye plot to `build/signoff/ancor.sim.lane/spec/lane/tt/eye_la_quiet.png` |
+| `make test` | the unit tests: measurement code, the schematics against their scripts, the gain detector's arming-window deck |
+| `make offset` | the offset bench's 30 mismatch samples at tt |
+| `make crossings` | every block bench at the locked corners and the crossings, and `doc/crossings.md` |
+| `signoff sim signoff/ancor.toml BENCH --corner tt` | one bench at one corner |
 
-```
-python3 -m pip install -r requirements.txt && make lane
-```
+Install the Python packages first with `python3 -m pip install -r requirements.txt`.
 
-Run the unit tests (measurement code, the schematics against their scripts and the gain
-detector's arming-window deck):
-
-```
-python3 -m pip install -r requirements.txt && make test
-```
+`make lane` ends by listing the row model_eye as not measured. That row compares the model's
+eye with the transistors' and needs the real-number model, which is not written yet, so the
+lane prints only the transistors' eye (`eye_tran_mv`).
 
 CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`, runs
 `signoff run` on every configuration in `signoff/` and prints the open items and the wall
 time of each step. That run ends SIGNOFF OPEN today, because the rows listed in
-`signoff/pending` are not built yet. Its wall times on eight cores, from the same run as the
-results above:
+`signoff/pending` are not built or not met yet. Its wall times on eight cores, from the run on
+a clean clone of CI_COMMIT:
 
 | Step | Wall time |
 |---|---|
-| install | 3 s |
-| build (netlists and corner headers) | under 1 s |
-| unit tests | 46 s |
-| signoff run (the lane at tt, ss and ff in parallel) | 1313 s |
-| open items | under 1 s |
-
-The lane at ff is the longest single run, about 22 minutes including its offset search and
-eye-centre run.
+CI_TIMES
 
 ## The lane bench
 
 `benches/lane.py` is the command of the `lane` bench. signoff runs it once a corner with the
 corner's kit models and the leaf netlists, and it builds its own ngspice decks from those, the
-front end and the lane, and the kit's standard cells (the demultiplexers, the divider, the
-gain detector's counter and the bench's logic drivers and input flops are kit cells at
-transistor level). Before it simulates, it refuses a netlist in which any leaf or parent holds
-a behavioural element. It runs in three steps.
+front end and the lane, and the kit's standard cells with junction areas (the demultiplexers,
+the divider, the gain detector's counter and the bench's logic drivers and input flops are kit
+cells at transistor level). Before it simulates, it checks that the leaves and parents hold
+only kit devices, kit standard cells, the project's own cells and estimated wire loads (C
+elements named Cw…), and refuses anything else, such as a source, an ideal delay or switch, an
+inductor, a plain diode or a device on a model card of its own. Every ngspice run goes through
+one runner that reads the log as well as the exit code, and fails on a stepping failure that
+no later method recovered, a transient operating point, an abort, a singular matrix or an
+iteration limit. It runs in three steps.
 
 1. The offset search (below) sets os_code.
 2. A short run of the quiet burst alone measures the delay from a pad bit's start to its eye
@@ -146,12 +171,14 @@ a behavioural element. It runs in three steps.
 The divider's reset is released so that the 16-bit words fall on the bursts' grid, with the
 rising lclk edge taking the first half of a word. Each captured bit is then mapped to its pad
 bit through the latency rule written in the clk_div schematic (a word is captured six ck_e
-rises after its first bit was sampled) and the measured eye-centre delay. The preamble's
-second word must decode at that mapping, or the bench fails with a lost word alignment; no
-search runs over the payload. All 96 payload bits are then compared with those sent. The bench
-also prints the vertical eye at the limiting amplifier's input on the quiet payload, the supply
-energy per bit over both bursts, the latency from the pad to the lclk edge that captures a
-burst's first bit, and burst_rst's edges against the pad's burst grid.
+rises after its first bit was sampled) and the measured eye-centre delay. A pad bit captured
+twice, or word starts that do not step by 8 UI, fail the bench. The preamble's second word
+must decode at that mapping, or the bench fails with a lost word alignment; no search runs over
+the payload. The payload bits captured are then compared with those sent, and `payload_bits`
+counts the distinct bits compared. The bench also prints the vertical eye at the limiting
+amplifier's input on the quiet payload, the supply energy per bit over both bursts, the
+latency from the pad to the lclk edge that captures a burst's first bit, and burst_rst's edges
+against the pad's burst grid.
 
 ## Offset code in the lane
 
@@ -160,15 +187,30 @@ front end in the dark at each corner, at high gain with the hold tracking ta, an
 sign and then the five magnitude bits from the sign of the limiting amplifier's output, as
 six DC operating points. The code it finds is printed with the lane's figures.
 
+## The front-end benches
+
+| Bench | What it does |
+|---|---|
+| `loop` | Copies the tia subcircuit from the netlist under test with the input device's gate on its own port, and runs Tian's method (voltage and current injection) there at both gains, photodiode, bond wire and pad in place, swept to 20 GHz. The margin is the worst over every unity crossing; the loop peak is the largest loop gain above the first crossover. |
+| `ac` | Photodiode, bond wire, pad, TIA, level detector, limiting amplifier with its DAC at mid code and the slicers as load. The hold sits on a 1 F bench capacitor at its dark DC value, so that it carries no AC signal, and the reference gain is taken at 10 MHz in that state. |
+| `noise` | The same chain at high gain with the sparse solver. Output noise at the LA output integrated to 1.25 GHz over the midband transimpedance to that node; `benches/noise_post.py` turns the .noise results into a budget by block and device and the sensitivity estimate. |
+| `gainstep` | The front end fed through the bond wire: 1.6 mApp switched to low gain by the gain detector, a guard with burst_rst, then 40 µApp switched back; then 64 bits at 1.6 mApp, a guard and 150 µApp. Settling is the time from the gain switch until both levels of ta stay within 10 % of the final swing. |
+| `offset` | The front end in the dark at high gain, once a mismatch sample: the six-step search as DC operating points, then one transient in which a bench current moves the LA input through the decision in the dark, at os_code 0 and with a held 40 µApp bottom. The trimmed figure is the worse of the dark and held residuals. |
+| `tia_dc` | The TIA's low-gain DC transfer to 2 mA: rising steps, the swing at the trip level and at 1.6 mApp, and the headroom of M2, M3 and the feedback switch. |
+
+The planted circuit fault `tests/faults/lead_cap_on_input.patch` wires the TIA's low-gain lead
+capacitor to the input instead of the switch node, so it sits across RF at both gains; the
+loop bench catches it at every corner.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf schematics |
-| `tools/` | schematic scripts and the corner headers for block decks |
+| `tools/` | schematic scripts, the corner headers for hand runs, the standard cells' junction areas and the crossings table |
 | `spice/` | hand-written front end and lane |
-| `benches/` | the lane bench, the gain detector's window deck and block decks in `benches/blocks/` |
-| `ancor/` | measurement code of the lane bench |
-| `tests/` | unit tests, with their own inputs in `tests/cases/` |
+| `benches/` | the benches of `signoff/ancor.toml`, the block benches and crossings of `benches/crossings.toml`, and the gain detector's window deck; the level and gain detector's benches, fed through the TIA, are in `benches/blocks/` |
+| `ancor/` | measurement code of the benches |
+| `tests/` | unit tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes in `doc/notes/` |
+| `doc/` | design review, the crossings table, design notes in `doc/notes/` |
