@@ -155,7 +155,15 @@ project's pending list.
        loud preamble at fs, 95 °C the hold still creeps after 32 UI. Calibration
        tracks ta, so trim cannot remove the error.
      - blocks offset_trimmed and acquire
-     - LEVEL_FIX
+     - The hold is a closed loop: a PMOS lvt pair compares the held node with ta,
+       a 1:1 mirror subtracts the held side and a 2:1 sink discharges a 0.1 pF
+       hold, read out through a follower at the density of its twins. The
+       followers got feed-forward MIMs (5.1 GHz or more at every crossing), and a
+       50 fF MIM holds the threshold node against the LA input's feedthrough.
+       Open: the static error (−3.9 % at tt, TIA ringing on the preamble
+       counted) and the loud attack (up to 7.4 UI) still miss at most corners,
+       and the held-bottom residual fails offset_trimmed; both stand in the
+       pending list.
      - ``level_det_tran`` and ``level_det_ac`` in ``benches/crossings.toml`` at
        the twelve corners, the ``offset`` bench's held 40 µApp bottom, and the
        threshold error printed by ``gainstep``.

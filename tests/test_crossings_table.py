@@ -36,8 +36,16 @@ def test_run_without_figures_or_with_an_error_fails(tmp_path):
     (tmp_path / "log").write_text("SIGNOFF ERROR: no such bench\nexit 2\n")
     text, result = ct.cell(*ct.read_log(tmp_path / "log", "loop", "ss"))
     assert result == "failed" and "no such bench" in text
-    (tmp_path / "log").write_text(MISSED.replace("exit 0", "exit 1"))
+    (tmp_path / "log").write_text("loop ss: the command of bench loop exited with 1: KeyError\nexit 1\n")
+    text, result = ct.cell(*ct.read_log(tmp_path / "log", "loop", "ss"))
+    assert result == "failed" and "KeyError" in text
+    (tmp_path / "log").write_text(MISSED.replace("exit 0", "exit 2"))
     assert ct.cell(*ct.read_log(tmp_path / "log", "loop", "ss"))[1] == "failed"
+
+
+def test_missed_row_exits_1_and_is_a_miss_not_a_failure(tmp_path):
+    (tmp_path / "log").write_text(MISSED.replace("exit 0", "exit 1"))
+    assert ct.cell(*ct.read_log(tmp_path / "log", "loop", "ss"))[1] == "missed"
 
 
 def test_missing_or_cut_log_fails(tmp_path):

@@ -42,7 +42,8 @@ def read_log(path, bench, corner):
     code = re.search(r"^exit (\d+)$", text, re.MULTILINE)
     if code is None:
         raise TableError(f"{path} has no exit line")
-    failed = figures is None or code.group(1) != "0"
+    # signoff sim exits 1 on a missed row too, so a run failed when it printed no figures
+    failed = figures is None or "=" not in figures or code.group(1) not in ("0", "1")
     return figures, rows, failed, text
 
 
