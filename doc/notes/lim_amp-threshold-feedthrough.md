@@ -19,8 +19,10 @@ The threshold la_n is taken from the midpoint of two res_high_po resistors (L = 
 
 ## Fix
 
-Not made here, because the level detector and limiting amplifier are mended separately. The threshold needs a low impedance at signal frequencies: either a follower on the divider's midpoint that matches the la_p follower, or a capacitor on la_n, which must keep the threshold time constant within 2 UI.
+With the mended TIA, whose bandwidth at ta fell to 1.36 GHz at ss, the same feedthrough took the chain to 0.81 GHz at ss, below the specification's 0.85 GHz. A MIM of 5 × 5 µm (about 50 fF) from la_n to ground was added in the level detector. With the divider's 15.5 kΩ it keeps the threshold time constant near 1.5 UI, inside the 2 UI budget, and it shunts the amplifier's feedthrough. In trial copies of the ac deck at ss, 50, 100 and 200 fF gave 0.92, 0.96 and 0.99 GHz; 50 fF is the largest that keeps the time constant in budget. In the level detector's cell the ac bench then gives 1.16, 1.07 and 1.00 GHz at tt, ss and ff. A follower on the midpoint would remove the feedthrough fully, at 200 µA more.
 
 ## Runs
 
 `signoff sim signoff/ancor.toml ac --corner tt,ss,ff -j 1 --out build/signoff/ac_all` and `signoff sim benches/crossings.toml ac noise --corner ss_m40_1v89_hi,ss_m40_1v71_hi,ff_95_1v71_hi,ff_95_1v71_lo,sf_95_1v71_hi,fs_m40_1v89_lo,fs_95_1v71_hi,tt_27_1v8_hi,tt_27_1v8_lo -j 1 --out build/signoff/cross_acnoise`, on the block schematics, with the ac deck of commit 54a0a60.
+
+The figures after the fix come from `signoff sim signoff/ancor.toml ac --corner ss,tt,ff -j 3`, and the trial capacitors from copies of the ac deck with one extra capacitor on la_n, at ss.
