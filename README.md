@@ -71,18 +71,22 @@ logic drives burst_rst.
 | Zt at ta, low gain (Ω) | 411 | 480 | 338 | zt_low, printed | `ac` |
 | Bandwidth to the LA output, high gain, photodiode, bond wire and pad in place (GHz) | 1.16 | 1.07 | 1.00 | bandwidth: ≥ 0.85 at ss | `ac` |
 | Bandwidth at ta, high / low gain (GHz) | 1.74 / 1.67 | 1.36 / 1.16 | 1.76 / 2.22 | | `ac` |
-| Input-referred noise to 1.25 GHz, high gain (µA rms) | NOISE_TT | 0.331 | NOISE_FF | noise: ≤ 0.4 at ss | `noise` |
-| Sensitivity at 1e-12 with 10 ps rms jitter, estimate (µApp) | SENS_TT | 4.68 | SENS_FF | sensitivity: ≤ 12 at ss, stretch | `noise` |
-| Settling after a switch to low / to high gain (UI) | GS_TT_SETTLE | GS_SS_SETTLE | GS_FF_SETTLE | settle_to_low, settle_to_high: ≤ 12 at ss | `gainstep` |
-| Low-gain swing at 1.6 mApp / at the trip level (mV) | GS_TT_SWING | GS_SS_SWING | GS_FF_SWING | trip level ≥ 40 (architecture) | `gainstep` |
-| hold_rst width (UI) | GS_TT_HOLD | GS_SS_HOLD | GS_FF_HOLD | 12 (architecture) | `gainstep` |
-| Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | GS_TT_THR | GS_SS_THR | GS_FF_THR | 2 (architecture) | `gainstep` |
+| Input-referred noise to 1.25 GHz, high gain (µA rms) | 0.267 | 0.331 | not measured | noise: ≤ 0.4 at ss | `noise` |
+| Sensitivity at 1e-12 with 10 ps rms jitter, estimate (µApp) | 3.78 | 4.68 | not measured | sensitivity: ≤ 12 at ss, stretch | `noise` |
+| Settling after a switch to low / to high gain (UI) | 2.20 / 1.45 | 1.21 / 1.35 | 1.27 / 1.72 | settle_to_low, settle_to_high: ≤ 12 at ss | `gainstep` |
+| Low-gain swing at 1.6 mApp / at the trip level (mV) | 772 / 87 | 816 / 92 | 680 / 82 | trip level ≥ 40 (architecture) | `gainstep` |
+| hold_rst width (UI) | 11.2 | 11.0 | 11.3 | 12 (architecture) | `gainstep` |
+| Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | −2.1 / −1.2 | −3.5 / −5.2 | +0.9 / −1.8 | 2 (architecture) | `gainstep` |
 | Low-gain DC transfer to 2 mA, rising steps | 0 | 0 | 0 | tia_low_gain_monotonic: 0 | `tia_dc` |
-| Offset at the LA input, untrimmed 3σ / trimmed worst, 30 samples (mV) | OFFSET_TT | | | offset_trimmed: ≤ 6 | `offset` |
+| Offset at the LA input, untrimmed 3σ / trimmed worst, 30 samples (mV) | −11.9 to +17.0 / 14.8 | | | offset_trimmed: ≤ 6 | `offset` |
 
-The gainstep and noise figures at tt and ff come from `signoff sim signoff/ancor.toml gainstep
---corner tt,ff` and the same for `noise`, at the same commit, because their rows hold at ss
-only. The sensitivity is an estimate from the noise figure with Q 7.03, full extinction, a
+The gainstep figures come from `signoff sim signoff/ancor.toml gainstep --corner tt,ss,ff`
+and the noise figures at tt and ff from the same command for `noise`, at the same commit,
+because their rows hold at ss only. At ff the noise bench stops with no figure: the kit's
+nfet_01v8 model gives a NaN thermal noise at −40 °C for the gain detector's hysteresis switch,
+which is fully on with no current, and the budget refuses a NaN rather than dropping it. At ss
+the 150 µApp burst trips to low gain (its trip level is 149 µApp there), so that threshold error
+is taken at low gain. The sensitivity is an estimate from the noise figure with Q 7.03, full extinction, a
 threshold where the two levels' error rates meet, shot noise on the "1" level and 10 ps rms
 jitter turned into a vertical penalty through the edge's slope.
 
