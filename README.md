@@ -40,25 +40,32 @@ of the kit's netlist with junction areas, which make builds by the leaves' own r
 ## Results
 
 Every figure below is from the schematic. No layout is extracted yet and no figure comes
-from a model, which is not written yet. Unless a row says otherwise, the figures come from one
-whole `signoff run signoff/ancor.toml` in the work tree at commit RUN_COMMIT (2026-12-21), the
-same checks that `.ci/run` makes. The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V,
-high R and C) and ff (−40 °C, 1.89 V, low R and C).
+from a model, which is not written yet. Unless a row says otherwise, the figures come from the
+`signoff run signoff/ancor.toml` that `.ci/run` made on a clean clone of commit 7219963
+(2026-12-21). The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
+ff (−40 °C, 1.89 V, low R and C).
 
 ### Lane on transistors
 
 ngspice's devices are silent in transient, so 96 compared bits prove the lane works, not a bit
-error rate. The offset search found os_code OS_CODES at tt, ss and ff, on a schematic without
-mismatch.
+error rate. The offset search found os_code 33 (one LSB of correction) at tt, ss and ff, on a
+schematic without mismatch.
 
 | Lane on transistors | tt | ss | ff | Limit |
 |---|---|---|---|---|
-LANE_TABLE
+| Payload errors (of 96 bits compared) | 0 | 0 | 0 | 0 |
+| Payload bits compared | 96 | 96 | 96 | at least 96 |
+| Vertical eye at the LA input, quiet burst (mV) | 82.7 | 99.8 | 67.4 | |
+| Energy per bit, bench clock excluded (pJ) | 24.6 | 19.7 | 31.0 | 40 at tt (stretch) |
+| Pad-to-lclk latency, loud burst's first bit (ns) | 10.83 | 11.11 | 10.67 | |
+| burst_rst fall after a burst's first bit, bench driver (UI) | 2.16 | 2.20 | 2.13 | 0 to 4 |
+| burst_rst rise after the loud burst's last bit, bench driver (UI) | 2.13 | 2.17 | 2.10 | at least 1 |
 
 ![Eye at the limiting-amplifier input on the quiet burst's payload, tt](doc/img/eye_la_quiet_tt.png)
 
-The eye plot is written by the lane bench (`ancor/eyeplot.py`) at tt in the same run. The
-burst_rst rows measure the bench's own driver through a kit buffer, not the design, until the
+The eye plot is written by the lane bench (`ancor/eyeplot.py`) at tt in the same run. Its
+levels sit about 12 mV off centre, which is the level detector's threshold error listed below.
+The burst_rst rows measure the bench's own driver through a kit buffer, not the design, until the
 logic drives burst_rst.
 
 ### Front end
@@ -81,14 +88,14 @@ logic drives burst_rst.
 | Offset at the LA input, untrimmed 3σ / trimmed worst, 30 samples (mV) | −11.9 to +17.0 / 14.8 | | | offset_trimmed: ≤ 6 | `offset` |
 
 The gainstep figures come from `signoff sim signoff/ancor.toml gainstep --corner tt,ss,ff`
-and the noise figures at tt and ff from the same command for `noise`, at the same commit,
-because their rows hold at ss only. At ff the noise bench stops with no figure: the kit's
-nfet_01v8 model gives a NaN thermal noise at −40 °C for the gain detector's hysteresis switch,
-which is fully on with no current, and the budget refuses a NaN rather than dropping it. At ss
-the 150 µApp burst trips to low gain (its trip level is 149 µApp there), so that threshold error
-is taken at low gain. The sensitivity is an estimate from the noise figure with Q 7.03, full extinction, a
-threshold where the two levels' error rates meet, shot noise on the "1" level and 10 ps rms
-jitter turned into a vertical penalty through the edge's slope.
+and the noise figures at tt and ff from the same command for `noise`, on the design of the same
+commit, because their rows hold at ss only (the ss figures equal those of the CI run). At ff
+the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN drain noise for
+the gain detector's hysteresis switch at −40 °C, and the budget refuses a NaN rather than
+dropping it. At ss the 150 µApp burst trips to low gain (its trip level is 149 µApp there), so
+that threshold error is taken at low gain. The sensitivity is an estimate from the noise figure
+with Q 7.03, full extinction, a threshold where the two levels' error rates meet, shot noise on
+the "1" level and 10 ps rms jitter turned into a vertical penalty through the edge's slope.
 
 The cases that failed at a crossing of the specification's ranges and were mended are kept as
 rows of `signoff/ancor.toml`, and they ran in the same `signoff run`:
@@ -106,11 +113,32 @@ rows of `signoff/ancor.toml`, and they ran in the same `signoff run`:
 `make crossings` runs each block's shortest bench once at tt, ss, ff and the nine crossings of
 the architecture (section Corners and crossings), and writes the table in `doc/crossings.md`
 with signoff's verdict on each of the architecture's block budgets, which are rows of
-`benches/crossings.toml`. CROSSINGS_SUMMARY
+`benches/crossings.toml`. In the last sweep, run on the design of commit 7219963, 135 runs
+passed every row they hold and 21 missed one: the level detector's threshold error and attack,
+the gain latch delay and the offset DAC's range at the cold crossings, all listed below. The
+gain detector's timing bench and the chain benches (ac, noise, gainstep) are not part of the
+sweep.
 
 ### Not met
 
-OPEN_LIST
+- offset_trimmed: in the dark the trim leaves at most 1.8 mV, but with a held 40 µApp bottom 19
+  of 30 samples exceed 6 mV at tt (worst 14.8 mV), because the level detector's hold settles
+  2 to 31 mV off the "1" level with the mismatch of its current mirror
+  (`doc/notes/offset-held-bottom.md`, `doc/notes/level_det-corner-hold-error.md`).
+- The level detector's static threshold error (−3.9 % of swing at tt, −18.5 % to +3.4 % over
+  the crossings, against 2 %) and its attack on the loud preamble (4.1 UI at tt, up to 15.6 UI,
+  against 3 UI). The TIA's ringing on the 1010 preamble is counted in the error.
+- The gain latch sets 1.27 UI after the trip at ss and up to 1.18 UI at the 1.71 V crossings,
+  against 1 UI (`doc/notes/gain_det-latch-delay.md`).
+- The offset DAC's range is 46.5 to 51.8 mV at the three cold crossings, against 62 mV
+  (`doc/notes/os_dac-lsb-over-corners.md`).
+- The TIA's high-gain bandwidth at ta is 0.80 to 1.20 GHz at the 95 °C, 1.71 V crossings with
+  fast or mixed models, against its 1.15 GHz budget (`doc/notes/tia-hot-fast-bandwidth.md`);
+  the specification's bandwidth row, at ss, is met.
+- At the low resistor crossings the bias current rises about 40 %, and the level detector
+  draws up to 1.85 mA (budget 1.5 mA at tt).
+- CI takes longer than its 30-minute aim: the lane at ff, with junction areas on the standard
+  cells, is the longest run (see the wall times below).
 
 Rows of the specification that are not built or not met stand in `signoff/pending`, which CI
 prints, with the reason for each.
@@ -140,11 +168,19 @@ CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`
 `signoff run` on every configuration in `signoff/` and prints the open items and the wall
 time of each step. That run ends SIGNOFF OPEN today, because the rows listed in
 `signoff/pending` are not built or not met yet. Its wall times on eight cores, from the run on
-a clean clone of CI_COMMIT:
+a clean clone of 7219963, which shared the machine with the last part of the crossing sweep
+at a lower priority:
 
 | Step | Wall time |
 |---|---|
-CI_TIMES
+| install | 3 s |
+| build (netlists, corner headers, standard cells with junction areas) | 1 s |
+| unit tests | 79 s |
+| signoff run (lane at tt, ss and ff, front-end benches, 30 offset samples, kept rows, planted fault) | 2273 s |
+| open items | under 1 s |
+
+The lane at ff is the longest single run, 37 minutes including its offset search and eye-centre
+run (27 minutes at tt, 25 at ss), so CI takes about 39 minutes against its 30-minute aim.
 
 ## The lane bench
 
