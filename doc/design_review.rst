@@ -174,8 +174,9 @@ project's pending list.
      - blocks acquire
      - The reference hangs from td_f: a res_high_po ladder carries a current set
        by a fraction of vdd across a resistor of the same kind, and hold is
-       compared with it at the same common mode. The trip is 0.376 V to 0.415 V
-       with 9.4 mV of hysteresis or more over the twelve corners.
+       compared with it at the same common mode. The trip is 0.380 V to 0.423 V
+       with 9.1 mV of hysteresis or more over the twelve corners (last crossing
+       sweep).
      - ``gain_det_trip`` in ``benches/crossings.toml``, fed from the photodiode
        through the TIA and level detector at each corner (rows ``gain_trip_low``,
        ``gain_trip_high``, ``gain_hysteresis``), and ``gain_det_tdf_sweep`` with
