@@ -71,7 +71,7 @@ CROSSING_BENCHES := loop tia_dc level_det_tran level_det_ac gain_det_trip \
 
 .PHONY: crossings
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.done)
-	python3 tools/crossings_table.py build/crossings doc/crossings.md $(CROSSING_BENCHES)
+	python3 tools/crossings_table.py --run "Run on the design of commit $$(git rev-parse --short HEAD)." build/crossings doc/crossings.md $(CROSSING_BENCHES)
 
 build/crossings/%.done: all
 	@mkdir -p $(@D)

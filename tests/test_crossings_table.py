@@ -63,3 +63,12 @@ def test_table_counts_every_corner(tmp_path):
     head, body = ct.table(tmp_path, ["loop"])
     assert head.startswith("11 runs passed every row they hold, 1 missed a row and 0 failed")
     assert body.count("\n| ") == 13
+
+
+def test_run_note_is_written(tmp_path):
+    for corner in ct.CORNERS:
+        (tmp_path / f"loop.{corner}.log").write_text(MET.replace("ss_m40_1v89_hi", corner))
+    output = tmp_path / "crossings.md"
+    ct.main(["crossings_table.py", "--run", "Run on the design of commit abc1234.", str(tmp_path),
+             str(output), "loop"])
+    assert "Run on the design of commit abc1234." in output.read_text()
