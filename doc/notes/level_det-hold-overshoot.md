@@ -15,3 +15,5 @@ The loop now compares ta with the held node directly on a PMOS lvt pair. It runs
 ## Still open
 
 The loop has about 0.5 ns of dead time before pull reaches the sink's threshold. At mid swings it stalls about 20 mV above the bottom (gain_det_window.sp, tt). The PMOS pair's tail also follows ta and kicks the held node through the gate capacitance of M14, by a few millivolts per bit. The threshold error at ss (+7 %) and ff (-6 %) on the quiet preamble is outside the 2 % budget.
+
+The 3:1 pull-down described here was later replaced by a closed-loop hold; see the note on the level detector's corner-dependent hold error.
