@@ -137,8 +137,8 @@ sweep.
   the specification's bandwidth row, at ss, is met.
 - At the low resistor crossings the bias current rises about 40 %, and the level detector
   draws up to 1.85 mA (budget 1.5 mA at tt).
-- CI takes longer than its 30-minute aim: the lane at ff, with junction areas on the standard
-  cells, is the longest run (see the wall times below).
+- CI takes about 35 minutes against its 30-minute aim: the lane at ff, with junction areas on
+  the standard cells, is the longest run (see the wall times below).
 
 Rows of the specification that are not built or not met stand in `signoff/pending`, which CI
 prints, with the reason for each.
@@ -168,19 +168,18 @@ CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`
 `signoff run` on every configuration in `signoff/` and prints the open items and the wall
 time of each step. That run ends SIGNOFF OPEN today, because the rows listed in
 `signoff/pending` are not built or not met yet. Its wall times on eight cores, from the run on
-a clean clone of 7219963, which shared the machine with the last part of the crossing sweep
-at a lower priority:
+a clean clone of 04ab9e5 (the same design as 7219963, whose run gave the figures above):
 
 | Step | Wall time |
 |---|---|
 | install | 3 s |
-| build (netlists, corner headers, standard cells with junction areas) | 1 s |
-| unit tests | 79 s |
-| signoff run (lane at tt, ss and ff, front-end benches, 30 offset samples, kept rows, planted fault) | 2273 s |
+| build (netlists, corner headers, standard cells with junction areas) | under 1 s |
+| unit tests | 70 s |
+| signoff run (lane at tt, ss and ff, front-end benches, 30 offset samples, kept rows, planted fault) | 2026 s |
 | open items | under 1 s |
 
-The lane at ff is the longest single run, 37 minutes including its offset search and eye-centre
-run (27 minutes at tt, 25 at ss), so CI takes about 39 minutes against its 30-minute aim.
+The lane at ff is the longest single run, about 33 minutes including its offset search and
+eye-centre run, so CI takes about 35 minutes against its 30-minute aim.
 
 ## The lane bench
 
