@@ -80,3 +80,6 @@ build/crossings/%.done: all
 	  echo "exit $$?" >> build/crossings/$*.$$corner.log; \
 	done
 	touch $@
+
+# logic and model builds
+-include mk/*.mk
