@@ -1,0 +1,661 @@
+// Logic bench: ancor_logic with its loops closed around the real-number model
+
+`timescale 1ps / 1fs
+
+module logic_tb;
+
+  // pad grid and bursts
+  localparam int UI_PS = 800;
+  localparam int WORD_UI = 16;
+  localparam int FRONT_END_DELAY_PS = 1000;
+  localparam int PAD_UI = 65536;
+  localparam int MAX_CYCLES = 4000;
+  localparam real QUIET = 40e-6;
+  localparam real LOUD = 1.6e-3;
+  localparam int PREAMBLE_WORDS = 4;
+  localparam int PAYLOAD_WORDS = 6;
+  localparam real OUT_OF_RANGE = 0.12;
+
+  // registers
+  localparam logic [2:0] CTRL = 3'd0;
+  localparam logic [2:0] STATUS = 3'd1;
+  localparam logic [2:0] OS_CODE = 3'd2;
+  localparam logic [2:0] MAX_BURST = 3'd3;
+  localparam logic [2:0] PRBS_ERR = 3'd4;
+  localparam logic [15:0] CAL_START = 16'h0001;
+  localparam logic [15:0] OS_OVERRIDE = 16'h0002;
+  localparam logic [15:0] PRBS_GEN = 16'h0004;
+  localparam logic [15:0] PRBS_CHK = 16'h0008;
+  localparam int CAL_FAIL_BIT = 1;
+  localparam int BURST_TIMEOUT_BIT = 2;
+  localparam int ACQ_TIMEOUT_BIT = 3;
+  localparam int G_LOW_BIT = 4;
+
+  logic        tick;
+  logic        light;
+  real         amplitude;
+  real         offset_inject;
+  logic        rst_b;
+  logic        rst_n;
+  logic        burst_rst;
+  logic [5:0]  os_code;
+  logic        lclk;
+  logic [7:0]  d;
+  logic        g_low;
+  real         la, hold, threshold, ta, td;
+  logic        burst_start;
+  logic        bus_wr;
+  logic [2:0]  bus_addr;
+  logic [15:0] bus_wdata;
+  logic [15:0] bus_rdata;
+  logic        cal_busy;
+  logic [15:0] word;
+  logic [15:0] tx_word;
+
+  // model step DT
+  initial begin
+    tick = 1'b0;
+    forever #8 tick = !tick;
+  end
+
+  ancor_model model (
+    .tick(tick), .light(light), .amplitude(amplitude), .offset_inject(offset_inject),
+    .rst_b(rst_b), .burst_rst(burst_rst), .os_code(os_code), .lclk(lclk), .d(d),
+    .g_low(g_low), .la(la), .hold(hold), .threshold(threshold), .ta(ta), .td(td));
+
+  ancor_logic dut (
+    .lclk(lclk), .rst_n(rst_n), .d(d), .g_low(g_low), .burst_start(burst_start),
+    .bus_wr(bus_wr), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
+    .burst_rst(burst_rst), .os_code(os_code), .cal_busy(cal_busy), .word(word),
+    .tx_word(tx_word));
+
+  // bookkeeping of checks
+  int failures = 0;
+  int cases = 0;
+  int case_failures = 0;
+  string case_name = "";
+  string failed_cases[$];
+
+  function automatic void check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      case_failures++;
+      $display("FAIL %s: %s", case_name, what);
+    end
+  endfunction
+
+  function automatic void begin_case(input string name);
+    case_name = name;
+    case_failures = 0;
+    cases++;
+  endfunction
+
+  function automatic void end_case();
+    if (case_failures != 0)
+      failed_cases.push_back(case_name);
+    $display("case %s %s", case_name, case_failures == 0 ? "passed" : "failed");
+  endfunction
+
+  // photocurrent on the UI grid
+  bit  pad_bit[PAD_UI];
+  real pad_amplitude[PAD_UI];
+  int  ui_index = 0;
+
+  initial begin
+    light = 1'b0;
+    amplitude = QUIET;
+    forever begin
+      light = pad_bit[ui_index];
+      if (pad_amplitude[ui_index] > 0.0)
+        amplitude = pad_amplitude[ui_index];
+      #(UI_PS);
+      ui_index++;
+      if (ui_index >= PAD_UI)
+        $fatal(1, "logic bench: pad pattern of %0d UI exhausted", PAD_UI);
+    end
+  end
+
+  // lclk cycles, words and burst_rst edges
+  int cycle = 0;
+  logic [15:0] word_log[MAX_CYCLES];
+  bit  start_plan[MAX_CYCLES];
+  bit  hold_front_end = 1'b0;
+  realtime rst_rises[$];
+  realtime rst_falls[$];
+  int  cal_hold_breaks = 0;
+
+  initial forever begin
+    @(posedge lclk);
+    cycle++;
+    if (cycle >= MAX_CYCLES) begin
+      $display("FAIL run: exceeded %0d lclk cycles", MAX_CYCLES);
+      $display("failures = %0d", failures + 1);
+      $fatal(1, "logic bench: cycle limit");
+    end
+    if (cal_busy && !burst_rst)
+      cal_hold_breaks++;
+  end
+
+  logic [15:0] tx_log[MAX_CYCLES];
+
+  initial forever begin
+    @(negedge lclk);
+    word_log[cycle] = word;
+    tx_log[cycle] = tx_word;
+    burst_start = start_plan[cycle] || hold_front_end;
+  end
+
+  always @(posedge burst_rst)
+    rst_rises.push_back($realtime);
+  always @(negedge burst_rst)
+    rst_falls.push_back($realtime);
+
+  // pad grid: pad cycle c is the 16 UI that burst_rst of lclk cycle c spans
+  int grid_ui = 0;
+  int grid_cycle = 0;
+
+  function automatic int pad_ui(input int pad_cycle);
+    return grid_ui + WORD_UI * (pad_cycle - grid_cycle);
+  endfunction
+
+  // PRBS7 of the payloads, x^7 + x^6 + 1 from the all-ones state
+  logic [6:0] prbs_state = 7'h7F;
+
+  function automatic bit prbs_next();
+    bit out;
+    out = prbs_state[6];
+    prbs_state = {prbs_state[5:0], prbs_state[6] ^ prbs_state[5]};
+    return out;
+  endfunction
+
+  // a burst from pad cycle first: 1010 preamble words, then PRBS7 payload words
+  function automatic void plan_burst(input int first, input int preamble_words,
+                                     input int payload_words, input real current);
+    int start;
+    start = pad_ui(first);
+    for (int k = 0; k < (preamble_words + payload_words) * WORD_UI; k++) begin
+      pad_bit[start + k] = k < preamble_words * WORD_UI ? k % 2 == 0 : prbs_next();
+      pad_amplitude[start + k] = current;
+    end
+  endfunction
+
+  // the guard of pad cycle g: burst_start in the cycle before
+  function automatic void plan_guard(input int g);
+    start_plan[g - 1] = 1'b1;
+  endfunction
+
+  // burst_rst at the pad rises >= 1 UI after the guard starts and falls 0 to 4 UI after
+  // the next burst's first bit
+  function automatic void check_guard(input int g, input string what);
+    realtime guard_start;
+    realtime rise;
+    realtime fall;
+    bit found;
+    guard_start = realtime'(pad_ui(g)) * UI_PS;
+    found = 1'b0;
+    foreach (rst_rises[i])
+      if (!found && rst_rises[i] + FRONT_END_DELAY_PS > guard_start - WORD_UI * UI_PS
+          && rst_rises[i] + FRONT_END_DELAY_PS <= guard_start + 20 * UI_PS) begin
+        rise = rst_rises[i] + FRONT_END_DELAY_PS;
+        found = 1'b1;
+      end
+    check(found, $sformatf("%s: no burst_rst rise at the guard of cycle %0d", what, g));
+    if (!found)
+      return;
+    found = 1'b0;
+    foreach (rst_falls[i])
+      if (!found && rst_falls[i] + FRONT_END_DELAY_PS > rise) begin
+        fall = rst_falls[i] + FRONT_END_DELAY_PS;
+        found = 1'b1;
+      end
+    check(found, $sformatf("%s: burst_rst never falls after the guard of cycle %0d", what, g));
+    if (!found)
+      return;
+    check(rise - guard_start >= UI_PS,
+          $sformatf("%s: burst_rst rises %.2f UI after the last bit, at least 1 UI wanted",
+                    what, (rise - guard_start) / UI_PS));
+    check(fall - guard_start >= WORD_UI * UI_PS && fall - guard_start <= (WORD_UI + 4) * UI_PS,
+          $sformatf("%s: burst_rst falls %.2f UI after the first bit, 0 to 4 UI wanted",
+                    what, (fall - guard_start) / UI_PS - WORD_UI));
+  endfunction
+
+  // pad-to-word latency in UI, found on a payload
+  int latency_ui = -1;
+
+  function automatic int word_errors(input int first_cycle, input int last_cycle,
+                                     input int lag, input int from_ui, input int to_ui);
+    int errors;
+    int index;
+    errors = 0;
+    for (int c = first_cycle; c <= last_cycle; c++)
+      for (int j = 0; j < WORD_UI; j++) begin
+        index = pad_ui(c) + j - lag;
+        if (index >= from_ui && index < to_ui && word_log[c][j] != pad_bit[index])
+          errors++;
+      end
+    return errors;
+  endfunction
+
+  // words of cycles whose bits all lie in [from_ui, to_ui) at this latency
+  function automatic int first_word_in(input int from_ui, input int lag);
+    int c;
+    c = grid_cycle;
+    while (pad_ui(c) - lag < from_ui)
+      c++;
+    return c;
+  endfunction
+
+  function automatic int last_word_in(input int to_ui, input int lag);
+    int c;
+    c = grid_cycle;
+    while (pad_ui(c + 1) - lag + WORD_UI - 1 < to_ui)
+      c++;
+    return c;
+  endfunction
+
+  function automatic int payload_errors(input int from_ui, input int to_ui);
+    if (latency_ui < 0)
+      return -1;
+    return word_errors(first_word_in(from_ui, latency_ui), last_word_in(to_ui, latency_ui),
+                       latency_ui, from_ui, to_ui);
+  endfunction
+
+  // host bus, driven between lclk edges
+  task automatic wait_cycle(input int target);
+    while (cycle < target)
+      @(posedge lclk);
+  endtask
+
+  task automatic bus_write(input logic [2:0] address, input logic [15:0] data);
+    @(negedge lclk);
+    bus_wr = 1'b1;
+    bus_addr = address;
+    bus_wdata = data;
+    @(negedge lclk);
+    bus_wr = 1'b0;
+  endtask
+
+  task automatic bus_read(input logic [2:0] address, output logic [15:0] data);
+    @(negedge lclk);
+    bus_wr = 1'b0;
+    bus_addr = address;
+    @(negedge lclk);
+    data = bus_rdata;
+  endtask
+
+  task automatic wait_calibration(input int limit, output bit done);
+    int waited;
+    waited = 0;
+    while (!cal_busy && waited < 4) begin
+      @(posedge lclk);
+      waited++;
+    end
+    waited = 0;
+    while (cal_busy && waited < limit) begin
+      @(posedge lclk);
+      waited++;
+    end
+    done = !cal_busy;
+  endtask
+
+  // majority of 64 dark decisions with a forced code, front end held
+  task automatic dark_ones(input logic [5:0] code, output int ones);
+    int start;
+    bus_write(OS_CODE, {10'd0, code});
+    bus_write(CTRL, OS_OVERRIDE);
+    start = cycle + 8;
+    wait_cycle(start + 5);
+    ones = 0;
+    for (int c = start; c < start + 4; c++)
+      ones += $countones(word_log[c]);
+  endtask
+
+  // codes as signed steps, where the sign bit lowers lo
+  function automatic int code_distance(input logic [5:0] a, input logic [5:0] b);
+    int step_a;
+    int step_b;
+    step_a = a[5] ? int'(a[4:0]) : -int'(a[4:0]);
+    step_b = b[5] ? int'(b[4:0]) : -int'(b[4:0]);
+    return step_a > step_b ? step_a - step_b : step_b - step_a;
+  endfunction
+
+  logic [15:0] reset_ctrl, reset_status, reset_max_burst, reset_prbs_err, reset_unmapped;
+  logic [5:0]  trimmed_code;
+
+  task automatic power_up_calibration();
+    logic [15:0] value;
+    bit done;
+    int untrimmed;
+    int below;
+    int above;
+    bit untrimmed_ones;
+    begin_case("power_up_calibration");
+    check(burst_rst === 1'b1 && cal_busy === 1'b1, "burst_rst and cal_busy not high at reset release");
+    bus_read(CTRL, reset_ctrl);
+    bus_read(STATUS, reset_status);
+    bus_read(MAX_BURST, reset_max_burst);
+    bus_read(PRBS_ERR, reset_prbs_err);
+    bus_read(3'd5, reset_unmapped);
+    wait_calibration(400, done);
+    check(done, "calibration still busy after 400 cycles");
+    check(cal_hold_breaks == 0, $sformatf("burst_rst low in %0d calibration cycles", cal_hold_breaks));
+    bus_read(STATUS, value);
+    check(!value[CAL_FAIL_BIT], "cal_fail set");
+    bus_read(OS_CODE, value);
+    trimmed_code = value[5:0];
+    check(value[5:0] == os_code, "OS_CODE reads another code than os_code");
+    check(value[4:0] != 5'd31, $sformatf("code %0d at the end of the range", value[5:0]));
+    $display("os_code = %0d", trimmed_code);
+
+    // the code lies at the sign change: one step below keeps the untrimmed sign, two above flip it
+    hold_front_end = 1'b1;
+    dark_ones(6'd0, untrimmed);
+    untrimmed_ones = untrimmed > 32;
+    if (trimmed_code[4:0] >= 5'd1) begin
+      dark_ones({trimmed_code[5], trimmed_code[4:0] - 5'd1}, below);
+      check((below > 32) == untrimmed_ones,
+            $sformatf("one step below the code %0d of 64 ones, untrimmed %0d", below, untrimmed));
+    end
+    if (trimmed_code[4:0] <= 5'd29) begin
+      dark_ones({trimmed_code[5], trimmed_code[4:0] + 5'd2}, above);
+      check((above > 32) != untrimmed_ones,
+            $sformatf("two steps above the code %0d of 64 ones, untrimmed %0d", above, untrimmed));
+    end
+    check(trimmed_code[5] == !untrimmed_ones,
+          $sformatf("sign bit %0d with %0d of 64 untrimmed ones", trimmed_code[5], untrimmed));
+    bus_write(CTRL, 16'h0000);
+    hold_front_end = 1'b0;
+    end_case();
+  endtask
+
+  task automatic calibration_out_of_range(input string name, input real inject,
+                                          input logic [5:0] expected);
+    logic [15:0] value;
+    bit done;
+    begin_case(name);
+    offset_inject = inject;
+    bus_write(CTRL, CAL_START);
+    wait_calibration(400, done);
+    check(done, "calibration still busy after 400 cycles");
+    bus_read(STATUS, value);
+    check(value[CAL_FAIL_BIT], "cal_fail not set");
+    check(os_code == expected, $sformatf("os_code %0d kept, %0d expected", os_code, expected));
+    bus_read(OS_CODE, value);
+    check(value[5:0] == expected, $sformatf("OS_CODE reads %0d, %0d expected", value[5:0], expected));
+
+    // back in range, calibration succeeds again
+    offset_inject = 0.0;
+    bus_write(CTRL, CAL_START);
+    wait_calibration(400, done);
+    bus_read(STATUS, value);
+    check(done && !value[CAL_FAIL_BIT], "calibration after the out-of-range one fails");
+    check(code_distance(os_code, trimmed_code) <= 1,
+          $sformatf("recalibrated code %0d, power-up code %0d", os_code, trimmed_code));
+    end_case();
+  endtask
+
+  // first burst after calibration: the pad-to-word latency
+  task automatic data_path_latency();
+    int g;
+    int from_ui;
+    int to_ui;
+    int best;
+    int errors;
+    begin_case("data_path_latency");
+    g = cycle + 4;
+    plan_guard(g);
+    plan_burst(g + 1, PREAMBLE_WORDS, 8, QUIET);
+    plan_guard(g + 13);
+    from_ui = pad_ui(g + 1 + PREAMBLE_WORDS);
+    to_ui = pad_ui(g + 13);
+    wait_cycle(g + 20);
+    best = WORD_UI * 8;
+    for (int lag = 0; lag < 5 * WORD_UI; lag++) begin
+      errors = word_errors(first_word_in(from_ui, lag), last_word_in(to_ui, lag), lag,
+                           from_ui, to_ui);
+      if (errors < best) begin
+        best = errors;
+        latency_ui = lag;
+      end
+    end
+    $display("scan_errors = %0d", best);
+    $display("pad_to_word_ui = %0d", latency_ui);
+    check(best == 0, $sformatf("%0d payload bits wrong at the best latency", best));
+    if (best != 0)
+      latency_ui = -1;
+    end_case();
+  endtask
+
+  // a train of bursts; each case judges the guard ahead of its second burst and that burst
+  typedef struct {
+    real current;
+    int  guard;
+  } burst_t;
+
+  burst_t train[5];
+  int     train_errors[5];
+  bit     train_g_low[5];
+  bit     train_acq_timeout[5];
+
+  task automatic run_train();
+    real currents[5];
+    int g;
+    logic [15:0] value;
+    currents = '{QUIET, LOUD, QUIET, LOUD, LOUD};
+    g = cycle + 6;
+    foreach (train[k]) begin
+      train[k].current = currents[k];
+      train[k].guard = g;
+      plan_guard(g);
+      plan_burst(g + 1, PREAMBLE_WORDS, PAYLOAD_WORDS, currents[k]);
+      g += 1 + PREAMBLE_WORDS + PAYLOAD_WORDS;
+    end
+    plan_guard(g);
+    bus_write(STATUS, 16'h000C);
+    foreach (train[k]) begin
+      wait_cycle(train[k].guard + 9);
+      bus_read(STATUS, value);
+      train_g_low[k] = value[G_LOW_BIT];
+      train_acq_timeout[k] = value[ACQ_TIMEOUT_BIT];
+      bus_write(STATUS, 16'h000C);
+    end
+    wait_cycle(g + 8);
+    foreach (train[k])
+      train_errors[k] = payload_errors(pad_ui(train[k].guard + 1 + PREAMBLE_WORDS),
+                                       pad_ui(train[k].guard + 1 + PREAMBLE_WORDS + PAYLOAD_WORDS));
+  endtask
+
+  task automatic judge_burst(input string name, input int k);
+    begin_case(name);
+    check_guard(train[k].guard, "guard");
+    check(train_g_low[k] == (train[k].current > 1e-3),
+          $sformatf("g_low %0d in a burst of %.0f uA", train_g_low[k], train[k].current * 1e6));
+    check(!train_acq_timeout[k], "acquisition time-out on a burst with a preamble");
+    check(train_errors[k] == 0, $sformatf("%0d payload bits wrong", train_errors[k]));
+    end_case();
+  endtask
+
+  task automatic burst_timeout();
+    int g;
+    logic [15:0] value;
+    bit early;
+    begin_case("burst_timeout");
+    bus_write(STATUS, 16'h0004);
+    g = cycle + 6;
+    bus_write(MAX_BURST, 16'd6);
+    plan_guard(g);
+    plan_burst(g + 1, PREAMBLE_WORDS, 8, QUIET);
+    wait_cycle(g + 9);
+    bus_write(MAX_BURST, 16'h0400);
+    bus_read(STATUS, value);
+    check(value[BURST_TIMEOUT_BIT], "burst_timeout not set");
+    check_guard(g, "guard ahead of the burst");
+    check_guard(g + 7, "burst_rst of the time-out");
+    early = 1'b0;
+    foreach (rst_rises[i])
+      if (rst_rises[i] + FRONT_END_DELAY_PS > realtime'(pad_ui(g + 2)) * UI_PS
+          && rst_rises[i] + FRONT_END_DELAY_PS < realtime'(pad_ui(g + 7)) * UI_PS)
+        early = 1'b1;
+    check(!early, "burst_rst inside the burst before the time-out");
+    bus_write(STATUS, 16'h0004);
+    bus_read(STATUS, value);
+    check(!value[BURST_TIMEOUT_BIT], "burst_timeout not cleared by writing 1");
+    wait_cycle(g + 14);
+    end_case();
+  endtask
+
+  task automatic acquisition_timeout();
+    int g;
+    logic [15:0] value;
+    begin_case("acquisition_timeout");
+    g = cycle + 6;
+    plan_guard(g);
+    plan_burst(g + 1, 0, 8, QUIET);
+    plan_guard(g + 9);
+    wait_cycle(g - 3);
+    bus_write(STATUS, 16'h0008);
+    wait_cycle(g + 9);
+    bus_read(STATUS, value);
+    check(value[ACQ_TIMEOUT_BIT], "acq_timeout not set on a burst without preamble");
+    check_guard(g, "guard");
+    wait_cycle(g + 12);
+    end_case();
+  endtask
+
+  // five single-bit errors in a quiet payload; each counts three times
+  task automatic prbs_checker();
+    int g;
+    int from_ui;
+    int to_ui;
+    int first;
+    int last;
+    logic [15:0] value;
+    logic [6:0] state;
+    logic [15:0] expected;
+    int start;
+    begin_case("prbs_checker");
+    g = cycle + 6;
+    plan_guard(g);
+    plan_burst(g + 1, PREAMBLE_WORDS, 24, QUIET);
+    plan_guard(g + 29);
+    from_ui = pad_ui(g + 1 + PREAMBLE_WORDS);
+    to_ui = pad_ui(g + 29);
+    check(latency_ui >= 0, "no pad-to-word latency to place the count");
+    if (latency_ui >= 0) begin
+      first = first_word_in(from_ui + 7, latency_ui);
+      last = last_word_in(to_ui, latency_ui);
+      for (int k = 0; k < 5; k++)
+        pad_bit[from_ui + 96 + 41 * k] = !pad_bit[from_ui + 96 + 41 * k];
+      bus_write(PRBS_ERR, 16'h0000);
+      wait_cycle(first - 1);
+      bus_write(CTRL, PRBS_CHK);
+      wait_cycle(last);
+      bus_write(CTRL, 16'h0000);
+      bus_read(PRBS_ERR, value);
+      check(value == 16'd15, $sformatf("PRBS_ERR %0d, 15 expected", value));
+      bus_write(PRBS_ERR, 16'h0000);
+      bus_read(PRBS_ERR, value);
+      check(value == 16'd0, $sformatf("PRBS_ERR %0d after clearing", value));
+    end
+
+    // generator from its seed
+    bus_write(CTRL, PRBS_GEN);
+    start = cycle + 1;
+    wait_cycle(start + 9);
+    state = 7'h7F;
+    for (int c = start; c < start + 8; c++) begin
+      for (int j = 0; j < WORD_UI; j++) begin
+        expected[j] = state[6];
+        state = {state[5:0], state[6] ^ state[5]};
+      end
+      check(tx_log[c] == expected,
+            $sformatf("tx_word %h in word %0d, %h expected", tx_log[c], c - start, expected));
+    end
+    bus_write(CTRL, 16'h0000);
+    wait_cycle(g + 32);
+    end_case();
+  endtask
+
+  task automatic register_access();
+    logic [15:0] value;
+    logic [5:0] code_in_use;
+    begin_case("register_access");
+    check(reset_ctrl == 16'h0000, $sformatf("CTRL resets to %h", reset_ctrl));
+    check(reset_status == 16'h0001, $sformatf("STATUS reads %h during power-up calibration", reset_status));
+    check(reset_max_burst == 16'h0400, $sformatf("MAX_BURST resets to %h", reset_max_burst));
+    check(reset_prbs_err == 16'h0000, $sformatf("PRBS_ERR resets to %h", reset_prbs_err));
+    check(reset_unmapped == 16'h0000, $sformatf("address 5 reads %h", reset_unmapped));
+    bus_write(MAX_BURST, 16'hBEEF);
+    bus_read(MAX_BURST, value);
+    check(value == 16'hBEEF, $sformatf("MAX_BURST reads %h after writing BEEF", value));
+    bus_write(MAX_BURST, 16'h0400);
+    code_in_use = os_code;
+    bus_write(CTRL, OS_OVERRIDE | PRBS_CHK);
+    bus_read(CTRL, value);
+    check(value == 16'h000A, $sformatf("CTRL reads %h after writing 000A", value));
+    check(!cal_busy, "writing CTRL without CAL_START started a calibration");
+    bus_write(OS_CODE, 16'h002A);
+    @(negedge lclk);
+    check(os_code == 6'h2A, $sformatf("os_code %h under override 2A", os_code));
+    bus_read(OS_CODE, value);
+    check(value == 16'h002A, $sformatf("OS_CODE reads %h under override 2A", value));
+    bus_write(CTRL, 16'h0000);
+    @(negedge lclk);
+    check(os_code == code_in_use, $sformatf("os_code %0d after the override, %0d before",
+                                            os_code, code_in_use));
+    bus_write(PRBS_ERR, 16'h0000);
+    end_case();
+  endtask
+
+  initial begin
+    int first_edge;
+    realtime edge_time;
+    bit scan_only;
+    scan_only = $test$plusargs("scan");
+    rst_b = 1'b0;
+    rst_n = 1'b0;
+    offset_inject = 0.0;
+    burst_start = 1'b0;
+    bus_wr = 1'b0;
+    bus_addr = 3'd0;
+    bus_wdata = 16'h0000;
+
+    // divider, then logic out of reset
+    #20000;
+    rst_b = 1'b1;
+    repeat (4) @(posedge lclk);
+    rst_n = 1'b1;
+
+    // pad grid from an lclk edge: burst_rst of that cycle reaches the pad 2 UI into it
+    @(posedge lclk);
+    edge_time = $realtime;
+    first_edge = cycle;
+    @(posedge lclk);
+    check($realtime - edge_time > WORD_UI * UI_PS - 20 && $realtime - edge_time < WORD_UI * UI_PS + 20,
+          $sformatf("lclk period %.0f ps", $realtime - edge_time));
+    grid_cycle = first_edge;
+    grid_ui = int'((edge_time + FRONT_END_DELAY_PS - 2 * UI_PS) / UI_PS);
+
+    power_up_calibration();
+    data_path_latency();
+    if (!scan_only) begin
+      calibration_out_of_range("calibration_out_of_range_positive", OUT_OF_RANGE, 6'd63);
+      calibration_out_of_range("calibration_out_of_range_negative", -OUT_OF_RANGE, 6'd31);
+      run_train();
+      judge_burst("quiet_to_loud", 1);
+      judge_burst("loud_to_quiet", 2);
+      judge_burst("loud_to_loud", 4);
+      burst_timeout();
+      acquisition_timeout();
+      prbs_checker();
+      register_access();
+    end
+
+    foreach (failed_cases[i])
+      $display("failed case: %s", failed_cases[i]);
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule

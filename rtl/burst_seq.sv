@@ -1,0 +1,79 @@
+// Burst sequencer: the guard's burst_rst cycle, the burst time-out and the acquisition time-out
+//
+// The host raises burst_start in the last cycle of a burst, and we register it, so burst_rst
+// is high for exactly the next cycle, the one that spans the guard. A burst that runs for
+// max_burst cycles without a burst_start gets a burst_rst of its own and flags burst_timeout.
+// After every burst_rst we look for a preamble word (16'h5555 or 16'hAAAA) in the burst's
+// first ACQUIRE_CYCLES words and flag acq_timeout when none comes. While calibration holds
+// the front end (cal_hold), burst_rst stays high and neither time-out runs.
+
+module burst_seq #(
+  parameter int ACQUIRE_CYCLES = 4,
+  // The burst's first bit reaches the pad about 14 UI after burst_rst rises, and the
+  // data path adds some 35 UI before it shows in word, so its first word arrives two
+  // cycles after the burst_rst cycle.
+  parameter int ACQUIRE_DELAY = 2
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        burst_start,
+  input  logic        cal_hold,
+  input  logic [15:0] max_burst,
+  input  logic [15:0] word,
+  output logic        burst_rst,
+  output logic        burst_timeout,
+  output logic        acq_timeout
+);
+
+  logic [15:0] burst_cycles;
+  logic        expired;
+  logic        guard;
+  logic [2:0]  acquire_count;
+  logic        acquiring;
+  logic        preamble;
+
+  // a max_burst of zero turns the time-out off
+  assign expired = max_burst != 0 && burst_cycles >= max_burst && !burst_start;
+  assign guard = burst_start || expired;
+  assign preamble = word == 16'h5555 || word == 16'hAAAA;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      burst_rst <= 1'b1;
+      burst_timeout <= 1'b0;
+      burst_cycles <= '0;
+    end else begin
+      burst_rst <= guard || cal_hold;
+      burst_timeout <= expired && !cal_hold;
+      if (guard || cal_hold)
+        burst_cycles <= '0;
+      else if (burst_cycles != 16'hFFFF)
+        burst_cycles <= burst_cycles + 16'd1;
+    end
+
+  // preamble watch after each burst_rst
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      acquiring <= 1'b0;
+      acquire_count <= '0;
+      acq_timeout <= 1'b0;
+    end else begin
+      acq_timeout <= 1'b0;
+      if (cal_hold) begin
+        acquiring <= 1'b0;
+      end else if (burst_rst) begin
+        acquiring <= 1'b1;
+        acquire_count <= '0;
+      end else if (acquiring) begin
+        if (preamble && acquire_count >= 3'(ACQUIRE_DELAY)) begin
+          acquiring <= 1'b0;
+        end else if (acquire_count == 3'(ACQUIRE_DELAY + ACQUIRE_CYCLES - 1)) begin
+          acquiring <= 1'b0;
+          acq_timeout <= 1'b1;
+        end else begin
+          acquire_count <= acquire_count + 3'd1;
+        end
+      end
+    end
+
+endmodule
