@@ -77,15 +77,15 @@ def eye_centre(errors_by_delay, period=800):
     """The middle of the longest run of error-free clock delays, the scan wrapping at one UI.
 
     errors_by_delay maps delay (ps, evenly spaced) to payload errors. When every delay is
-    error-free any of them serves, and the first is taken.
+    error-free any of them serves, and the first is taken. When none is, we take the one
+    with the fewest errors, so that the bench runs on and its cases report the fault.
     """
     if not errors_by_delay:
         raise LogicBenchError("no eye scan results")
     delays = sorted(errors_by_delay)
     clean = [errors_by_delay[delay] == 0 for delay in delays]
     if not any(clean):
-        raise LogicBenchError("no clock delay gives an error-free payload: "
-                              + ", ".join(f"{d} ps: {errors_by_delay[d]}" for d in delays))
+        return min(delays, key=lambda delay: errors_by_delay[delay])
     if all(clean):
         return delays[0]
     count = len(delays)

@@ -5,7 +5,8 @@
 module logic_tb;
 
   // pad grid and bursts
-  localparam int UI_PS = 800;
+  localparam int UI_PS = int'(model_params::UI * 1e12);
+  localparam real HALF_TICK_PS = model_params::DT * 0.5e12;
   localparam int WORD_UI = 16;
   localparam int FRONT_END_DELAY_PS = 1000;
   localparam int PAD_UI = 65536;
@@ -42,7 +43,10 @@ module logic_tb;
   logic        lclk;
   logic [7:0]  d;
   logic        g_low;
+  // the model's analog outputs are for traces, which this bench does not keep
+  /* verilator lint_off UNUSEDSIGNAL */
   real         la, hold, threshold, ta, td;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic        burst_start;
   logic        bus_wr;
   logic [2:0]  bus_addr;
@@ -54,8 +58,10 @@ module logic_tb;
 
   // model step DT
   initial begin
+    assert (model_params::STEPS_PER_UI * 2.0 * HALF_TICK_PS == real'(UI_PS))
+      else $fatal(1, "logic bench: model step and UI disagree");
     tick = 1'b0;
-    forever #8 tick = !tick;
+    forever #(HALF_TICK_PS) tick = !tick;
   end
 
   ancor_model model (
@@ -261,9 +267,13 @@ module logic_tb;
   endfunction
 
   // host bus, driven between lclk edges
+  // returns just after the edge that starts cycle target, so the next bus operation
+  // drives in that cycle; the step past the edge lets the cycle count update first
   task automatic wait_cycle(input int target);
-    while (cycle < target)
+    while (cycle < target) begin
       @(posedge lclk);
+      #1;
+    end
   endtask
 
   task automatic bus_write(input logic [2:0] address, input logic [15:0] data);
@@ -354,12 +364,12 @@ module logic_tb;
     if (trimmed_code[4:0] >= 5'd1) begin
       dark_ones({trimmed_code[5], trimmed_code[4:0] - 5'd1}, below);
       check((below > 32) == untrimmed_ones,
-            $sformatf("one step below the code %0d of 64 ones, untrimmed %0d", below, untrimmed));
+            $sformatf("%0d of 64 ones one step below the code, %0d untrimmed", below, untrimmed));
     end
     if (trimmed_code[4:0] <= 5'd29) begin
       dark_ones({trimmed_code[5], trimmed_code[4:0] + 5'd2}, above);
       check((above > 32) != untrimmed_ones,
-            $sformatf("two steps above the code %0d of 64 ones, untrimmed %0d", above, untrimmed));
+            $sformatf("%0d of 64 ones two steps above the code, %0d untrimmed", above, untrimmed));
     end
     check(trimmed_code[5] == !untrimmed_ones,
           $sformatf("sign bit %0d with %0d of 64 untrimmed ones", trimmed_code[5], untrimmed));
@@ -405,10 +415,10 @@ module logic_tb;
     g = cycle + 4;
     plan_guard(g);
     plan_burst(g + 1, PREAMBLE_WORDS, 8, QUIET);
-    plan_guard(g + 13);
+    plan_guard(g + PREAMBLE_WORDS + 9);
     from_ui = pad_ui(g + 1 + PREAMBLE_WORDS);
-    to_ui = pad_ui(g + 13);
-    wait_cycle(g + 20);
+    to_ui = pad_ui(g + PREAMBLE_WORDS + 9);
+    wait_cycle(g + PREAMBLE_WORDS + 16);
     best = WORD_UI * 8;
     for (int lag = 0; lag < 5 * WORD_UI; lag++) begin
       errors = word_errors(first_word_in(from_ui, lag), last_word_in(to_ui, lag), lag,
@@ -465,13 +475,14 @@ module logic_tb;
                                        pad_ui(train[k].guard + 1 + PREAMBLE_WORDS + PAYLOAD_WORDS));
   endtask
 
-  task automatic judge_burst(input string name, input int k);
+  task automatic judge_burst(input string name, input logic [2:0] k);
     begin_case(name);
     check_guard(train[k].guard, "guard");
     check(train_g_low[k] == (train[k].current > 1e-3),
           $sformatf("g_low %0d in a burst of %.0f uA", train_g_low[k], train[k].current * 1e6));
     check(!train_acq_timeout[k], "acquisition time-out on a burst with a preamble");
-    check(train_errors[k] == 0, $sformatf("%0d payload bits wrong", train_errors[k]));
+    check(train_errors[k] >= 0, "no pad-to-word latency to compare the payload");
+    check(train_errors[k] <= 0, $sformatf("%0d payload bits wrong", train_errors[k]));
     end_case();
   endtask
 
@@ -537,9 +548,9 @@ module logic_tb;
     g = cycle + 6;
     plan_guard(g);
     plan_burst(g + 1, PREAMBLE_WORDS, 24, QUIET);
-    plan_guard(g + 29);
+    plan_guard(g + PREAMBLE_WORDS + 25);
     from_ui = pad_ui(g + 1 + PREAMBLE_WORDS);
-    to_ui = pad_ui(g + 29);
+    to_ui = pad_ui(g + PREAMBLE_WORDS + 25);
     check(latency_ui >= 0, "no pad-to-word latency to place the count");
     if (latency_ui >= 0) begin
       first = first_word_in(from_ui + 7, latency_ui);
@@ -572,7 +583,7 @@ module logic_tb;
             $sformatf("tx_word %h in word %0d, %h expected", tx_log[c], c - start, expected));
     end
     bus_write(CTRL, 16'h0000);
-    wait_cycle(g + 32);
+    wait_cycle(g + PREAMBLE_WORDS + 28);
     end_case();
   endtask
 

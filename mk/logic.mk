@@ -18,9 +18,15 @@ $(LOGIC_BUILD)/synth.log: $(RTL)
 logic-bench: $(LOGIC_BUILD)/Vlogic_tb
 logic-reset: $(LOGIC_BUILD)/logic_reset_tb.vvp
 
-$(LOGIC_BUILD)/Vlogic_tb: $(RTL) $(MODEL_SOURCES) benches/logic_tb.sv
+# Waivers, one reason each:
+#  BLKSEQ        the models and the bench update real-valued state in order within one step
+#  ZERODLY       clock phase and stimulus delays come from plusargs at run time
+#  DECLFILENAME  the parameter package lives in params.sv
+LOGIC_WAIVERS := -Wno-BLKSEQ -Wno-ZERODLY -Wno-DECLFILENAME
+
+$(LOGIC_BUILD)/Vlogic_tb: $(RTL) $(MODEL_SOURCES) benches/logic_tb.sv mk/logic.mk
 	@mkdir -p $(@D)
-	verilator --binary --timing -Wall --assert -Wno-fatal -O2 -j 1 --top-module logic_tb \
+	TMPDIR=/tmp verilator --binary --timing -Wall --assert $(LOGIC_WAIVERS) -j 1 --top-module logic_tb \
 	  -Mdir $(LOGIC_BUILD)/verilator -o ../Vlogic_tb $(MODEL_SOURCES) $(RTL) benches/logic_tb.sv
 
 $(LOGIC_BUILD)/logic_reset_tb.vvp: $(RTL) benches/logic_reset_tb.sv

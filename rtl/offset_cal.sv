@@ -7,7 +7,11 @@
 // on every start strobe. It fails when the magnitude ends at 31 with the sign never changed.
 
 module offset_cal #(
+  // the front end's return to high gain and the threshold's settling, with margin
   parameter int SETTLE_CYCLES = 16,
+  // A new code reaches the DAC at once, and lo settles within about 2 UI. The decisions
+  // reach word about 28 UI (model, tt) after they are taken, so the first word collected
+  // four cycles after the change holds only decisions made at least 30 UI after it.
   parameter int LATENCY_CYCLES = 4
 ) (
   input  logic        clk,

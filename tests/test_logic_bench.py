@@ -82,9 +82,13 @@ def test_eye_centre_all_clean_takes_first():
     assert BENCH.eye_centre({delay: 0 for delay in range(0, 800, 100)}) == 0
 
 
+def test_eye_centre_without_clean_delay_takes_fewest_errors():
+    assert BENCH.eye_centre({0: 9, 100: 4, 200: 2, 300: 7}) == 200
+    assert BENCH.eye_centre({0: 2, 100: 4, 200: 9, 300: 7}) == 0
+
+
 @pytest.mark.parametrize("scan", [
     {},
-    {delay: 3 for delay in range(0, 800, 100)},
     {0: 0, 100: 5, 300: 0, 400: 5},
 ])
 def test_eye_centre_refuses(scan):
