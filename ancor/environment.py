@@ -10,7 +10,7 @@ STDCELLS = ROOT / "build" / "corners" / "stdcells.spice"
 REQUIRED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 
 
-def from_signoff(leaves=lane.LEAVES, environ=None):
+def from_signoff(leaves=lane.LEAVES, parents=lane.PARENTS, environ=None):
     """A lane.Setup for this corner; raises LaneError when signoff's variables or files are missing.
 
     The netlist must define every cell in leaves, and it and the parents may hold only kit
@@ -23,7 +23,7 @@ def from_signoff(leaves=lane.LEAVES, environ=None):
     header = Path(environ["SIGNOFF_HEADER"])
     if not header.is_file():
         raise lane.LaneError(f"model header {header} is missing")
-    lane.check_sources(environ["SIGNOFF_NETLIST"], STDCELLS, leaves=leaves)
+    lane.check_sources(environ["SIGNOFF_NETLIST"], STDCELLS, leaves=leaves, parents=parents)
     try:
         vdd = float(environ["SIGNOFF_VDD"])
     except ValueError:

@@ -2,7 +2,6 @@
 """Gain switching of the front end: settling both ways, hold_rst width, trip level and threshold error."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,12 +9,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ancor import gainstep, lane, measure, ngspice  # noqa: E402
+from ancor import environment, gainstep, lane, measure, ngspice  # noqa: E402
 from ancor.pattern import UI, pwl_points  # noqa: E402
 from ancor.waves import WaveError, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = ROOT / "build/corners/stdcells.spice"
 AFE = ROOT / "spice/afe.spice"
 CELLS = ["rx_pad", "tia", "level_det", "gain_det", "lim_amp", "os_dac", "bias", "clk_buf"]
 
@@ -51,21 +49,6 @@ PROBES = ["v(xafe.ta)", "v(xafe.td)", "v(xafe.la_p)", "v(xafe.la_n)", "v(xafe.ho
 
 class BenchError(RuntimeError):
     pass
-
-
-def environment():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist, STDCELLS, AFE):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    lane.check_sources(netlist, STDCELLS, CELLS, [AFE])
-    return lane.Setup(header=header, netlist=netlist, stdcells=STDCELLS,
-                      folder=Path(os.environ["SIGNOFF_DIR"]), vdd=float(os.environ["SIGNOFF_VDD"]))
 
 
 def code_sources(setup):
@@ -238,7 +221,7 @@ def trip_search(setup):
 
 
 def main():
-    setup = environment()
+    setup = environment.from_signoff(CELLS, [AFE])
     setup.op_options = operating_point(setup)
     print(f"operating point: {setup.op_options or 'default options'}")
     figures = main_run(setup)

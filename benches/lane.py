@@ -5,15 +5,11 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ancor import eyeplot, lane, measure  # noqa: E402
+from ancor import environment, eyeplot, lane, measure  # noqa: E402
 from ancor.pattern import UI, Pattern, pwl_points  # noqa: E402
-
-# the kit's standard cells with junction areas, made by make
-STDCELLS = Path(__file__).resolve().parent.parent / "build/corners/stdcells.spice"
 
 # bursts start on 16-bit word boundaries of the pattern (8 mod 16)
 WORD_PHASE = 8
@@ -26,22 +22,6 @@ TAIL_BITS = 24
 # first half of each word. rst_b must cross between 300 ps after E0 and 100 ps before E1.
 SAMPLE_LAG = 6
 RST_B_LEAD = 0.75e-9
-
-
-def environment():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        raise lane.LaneError("not run by signoff: " + ", ".join(missing) + " unset")
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    if not header.is_file():
-        raise lane.LaneError(f"model header {header} is missing")
-    if not STDCELLS.is_file():
-        raise lane.LaneError(f"standard-cell netlist {STDCELLS} is missing")
-    lane.check_sources(os.environ["SIGNOFF_NETLIST"], STDCELLS)
-    return lane.Setup(header=header, netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-                      stdcells=STDCELLS, folder=Path(os.environ["SIGNOFF_DIR"]),
-                      vdd=float(os.environ["SIGNOFF_VDD"]))
 
 
 def prerun(setup, pattern, code):
@@ -64,7 +44,7 @@ def prerun(setup, pattern, code):
 
 
 def main():
-    setup = environment()
+    setup = environment.from_signoff()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     pattern = Pattern(lead=24, tail=TAIL_BITS)
     t0 = lane.T0

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """TIA loop gain at both gains by Tian's method, opened at the gate of the input device."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ancor import loopgain, ngspice  # noqa: E402
+from ancor import environment, lane, loopgain, ngspice  # noqa: E402
 
 # level detector followers and hold switch on ta, follower on td
 LOAD_TA = "50f"
@@ -114,21 +113,9 @@ wrdata loop_{gain}.txt vv_re vv_im iv_re iv_im vc_re vc_im ic_re ic_im
     return text
 
 
-def environment():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    return header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-
-
 def main():
-    header, netlist, folder, vdd = environment()
+    setup = environment.from_signoff(["rx_pad", "tia"], [])
+    header, netlist, folder, vdd = setup.header, setup.netlist, setup.folder, setup.vdd
     open_file = folder / "tia_open.spice"
     open_file.write_text("\n".join(open_loop(subcircuit(netlist.read_text(), "tia"))) + "\n")
     ngspice.run(deck(header.resolve(), netlist.resolve(), open_file.name, vdd), "loop", folder)
@@ -151,6 +138,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, loopgain.LoopError, ngspice.NgspiceError) as error:
+    except (BenchError, lane.LaneError, loopgain.LoopError, ngspice.NgspiceError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,39 +1,20 @@
 #!/usr/bin/env python3
 """Offset at the limiting-amplifier input, before trim and after the calibration's search."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ancor import lane, ngspice, offset  # noqa: E402
+from ancor import environment, lane, ngspice, offset  # noqa: E402
 from ancor.waves import WaveError  # noqa: E402
 
-STDCELLS = Path(__file__).resolve().parent.parent / "build/corners/stdcells.spice"
+AFE = Path(__file__).resolve().parent.parent / "spice/afe.spice"
 AFE_LEAVES = ["rx_pad", "tia", "level_det", "gain_det", "lim_amp", "os_dac", "bias"]
 
 
-def environment():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        raise offset.OffsetError("not run by signoff: " + ", ".join(missing) + " unset")
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist, STDCELLS):
-        if not path.is_file():
-            raise offset.OffsetError(f"{path} is missing")
-    text = netlist.read_text()
-    absent = [cell for cell in AFE_LEAVES if f".subckt {cell} " not in text.lower()]
-    if absent:
-        raise offset.OffsetError("netlist lacks cells: " + ", ".join(absent))
-    return offset.Bench(header=header, netlist=netlist, stdcells=STDCELLS,
-                        folder=Path(os.environ["SIGNOFF_DIR"]), vdd=float(os.environ["SIGNOFF_VDD"]))
-
-
 def main():
-    bench = environment()
+    bench = environment.from_signoff(AFE_LEAVES, [AFE])
     log = ngspice.run(offset.deck(bench), "offset", bench.folder)
     code, steps = offset.search_steps(log)
     print("offset search: " + ", ".join(f"{c}:{s:+d}" for c, s in steps))
