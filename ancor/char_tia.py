@@ -69,6 +69,7 @@ Cw_lop lo_p 0 15f
 Cw_lon lo_n 0 15f
 """
 
+
 def front_end(setup, g_low, g_low_b, photodiode, full=True):
     """Pad, TIA and the level detector that loads it, with the gain set by kit buffers.
 
@@ -140,7 +141,7 @@ wrdata {prefix}_noise.txt onoise_spectrum
 setplot noise{2 * index + 2}
 let total = onoise_total
 echo "onoise_total = $&total" > {prefix}_noise_total.txt""")
-    return f"""* ANCOR tia characterisation: operating point, DC transfer, ac and noise at both gains
+    return f"""* ANCOR tia characterisation: operating point, ac and noise at both gains
 {front_end(setup, "DC 0", f"DC {setup.vdd}", PHOTODIODE_AC)}
 * KLU gives wrong .noise results
 .options sparse
