@@ -95,6 +95,8 @@ module tia #(
     assert (current >= 0.0 && current <= current_max)
       else $fatal(1, "tia: input current %g A outside the characterised 0 .. %g A",
                   current, current_max);
+    assert (!$isunknown(g_low))
+      else $fatal(1, "tia: g_low is unknown");
     gain = g_low;
 
     if (!started) begin

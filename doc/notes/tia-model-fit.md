@@ -47,3 +47,15 @@ The model keeps the input's excess voltage as a state. It moves towards Zt times
 | model with the input state | 1.41 | 1.41 |
 
 The figures are taken the same way on both, by the gain-step settling measurement on the characterisation's switching pattern, so they move in steps of one bit. `tests/test_model_tia.py` holds the model to within a UI of the characterised times.
+
+## At the three corners
+
+The same comparison was made with each corner's own parameters, from `signoff sim build/dev_tia.toml char_tia_dev --corner tt` (and ss, ff).
+
+| Corner | ta error on 40 µApp 1010, high gain (mV rms / swing) | Settling to low, transistors / model (UI) | Settling to high, transistors / model (UI) |
+|---|---|---|---|
+| tt | 2.7 / 121 | 1.57 / 1.41 | 1.67 / 1.41 |
+| ss | 4.0 / 141 | 1.76 / 2.41 | 0.72 / 1.41 |
+| ff | 2.3 / 100 | 1.43 / 1.41 | 0.90 / 0.41 |
+
+Neither model nor transistors show the spike on ta when the gain returns to high in the same way. On transistors ta rises about 0.35 V above its dark level for about a UI, which the model leaves out. In the lane that switch falls in the guard, with no light.
