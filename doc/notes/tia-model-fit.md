@@ -58,4 +58,4 @@ The same comparison was made with each corner's own parameters, from `signoff si
 | ss | 4.0 / 141 | 1.76 / 2.41 | 0.72 / 1.41 |
 | ff | 2.3 / 100 | 1.43 / 1.41 | 0.90 / 0.41 |
 
-Neither model nor transistors show the spike on ta when the gain returns to high in the same way. On transistors ta rises about 0.35 V above its dark level for about a UI, which the model leaves out. In the lane that switch falls in the guard, with no light.
+The model leaves out the spike on ta when the gain returns to high. On transistors at tt, ta rises about 0.38 V above its dark level for less than a UI. In the lane that switch falls in the guard, with no light.
