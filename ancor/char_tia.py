@@ -9,7 +9,6 @@ from ancor import environment, gainstep, lane, measure, ngspice, noise
 from ancor.pattern import UI, pwl_points
 from ancor.waves import WaveError, read_wrdata
 
-LEAVES = ["rx_pad", "tia", "level_det", "gain_det", "lim_amp", "os_dac", "bias"]
 GAINS = ("high", "low")
 MID_CODE = 32
 
@@ -462,7 +461,7 @@ def characterise(setup):
 
 def main():
     try:
-        setup = environment.from_signoff(LEAVES)
+        setup = environment.from_signoff()
         params = characterise(setup)
     except (lane.LaneError, TiaCharError) as error:
         print(f"tia characterisation failed: {error}", file=sys.stderr)
