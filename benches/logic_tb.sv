@@ -133,11 +133,8 @@ module logic_tb;
   initial forever begin
     @(posedge lclk);
     cycle++;
-    if (cycle >= MAX_CYCLES) begin
-      $display("FAIL run: exceeded %0d lclk cycles", MAX_CYCLES);
-      $display("failures = %0d", failures + 1);
-      $fatal(1, "logic bench: cycle limit");
-    end
+    if (cycle >= MAX_CYCLES)
+      $fatal(1, "logic bench: the run exceeded %0d lclk cycles", MAX_CYCLES);
     if (cal_busy && !burst_rst)
       cal_hold_breaks++;
   end
@@ -371,8 +368,11 @@ module logic_tb;
       check((above > 32) != untrimmed_ones,
             $sformatf("%0d of 64 ones two steps above the code, %0d untrimmed", above, untrimmed));
     end
-    check(trimmed_code[5] == !untrimmed_ones,
-          $sformatf("sign bit %0d with %0d of 64 untrimmed ones", trimmed_code[5], untrimmed));
+    // a "1" is light and a negative lo, which the sign bit clear corrects; below one step
+    // of offset the untrimmed majority is left to noise
+    if (trimmed_code[4:0] >= 5'd1)
+      check(trimmed_code[5] == !untrimmed_ones,
+            $sformatf("sign bit %0d with %0d of 64 untrimmed ones", trimmed_code[5], untrimmed));
     bus_write(CTRL, 16'h0000);
     hold_front_end = 1'b0;
     end_case();
