@@ -332,10 +332,8 @@ module logic_tb;
   task automatic power_up_calibration();
     logic [15:0] value;
     bit done;
-    int untrimmed;
     int below;
     int above;
-    bit untrimmed_ones;
     begin_case("power_up_calibration");
     check(burst_rst === 1'b1 && cal_busy === 1'b1, "burst_rst and cal_busy not high at reset release");
     bus_read(CTRL, reset_ctrl);
@@ -354,25 +352,20 @@ module logic_tb;
     check(value[4:0] != 5'd31, $sformatf("code %0d at the end of the range", value[5:0]));
     $display("os_code = %0d", trimmed_code);
 
-    // the code lies at the sign change: one step below keeps the untrimmed sign, two above flip it
+    // The code lies at the sign change. The sign bit set lowers lo, which makes more ones,
+    // so one step below the code the decisions keep the untrimmed side, and two steps
+    // above they have crossed over. Each probe lies at least one step from the change.
     hold_front_end = 1'b1;
-    dark_ones(6'd0, untrimmed);
-    untrimmed_ones = untrimmed > 32;
     if (trimmed_code[4:0] >= 5'd1) begin
       dark_ones({trimmed_code[5], trimmed_code[4:0] - 5'd1}, below);
-      check((below > 32) == untrimmed_ones,
-            $sformatf("%0d of 64 ones one step below the code, %0d untrimmed", below, untrimmed));
+      check((below > 32) != trimmed_code[5],
+            $sformatf("%0d of 64 ones one step below code %0d", below, trimmed_code));
     end
     if (trimmed_code[4:0] <= 5'd29) begin
       dark_ones({trimmed_code[5], trimmed_code[4:0] + 5'd2}, above);
-      check((above > 32) != untrimmed_ones,
-            $sformatf("%0d of 64 ones two steps above the code, %0d untrimmed", above, untrimmed));
+      check((above > 32) == trimmed_code[5],
+            $sformatf("%0d of 64 ones two steps above code %0d", above, trimmed_code));
     end
-    // a "1" is light and a negative lo, which the sign bit clear corrects; below one step
-    // of offset the untrimmed majority is left to noise
-    if (trimmed_code[4:0] >= 5'd1)
-      check(trimmed_code[5] == !untrimmed_ones,
-            $sformatf("sign bit %0d with %0d of 64 untrimmed ones", trimmed_code[5], untrimmed));
     bus_write(CTRL, 16'h0000);
     hold_front_end = 1'b0;
     end_case();

@@ -2,7 +2,7 @@
 
 RTL := rtl/deser16.sv rtl/prbs7_gen.sv rtl/prbs7_chk.sv rtl/burst_seq.sv rtl/offset_cal.sv \
   rtl/regs.sv rtl/ancor_logic.sv
-MODEL_SOURCES ?= model/params.sv model/pd.sv model/tia.sv model/level_det.sv model/gain_det.sv \
+LOGIC_MODEL_SOURCES := model/params.sv model/pd.sv model/tia.sv model/level_det.sv model/gain_det.sv \
   model/lim_amp.sv model/slicer.sv model/ancor_model.sv
 LOGIC_BUILD := build/logic
 
@@ -24,10 +24,10 @@ logic-reset: $(LOGIC_BUILD)/logic_reset_tb.vvp
 #  DECLFILENAME  the parameter package lives in params.sv
 LOGIC_WAIVERS := -Wno-BLKSEQ -Wno-ZERODLY -Wno-DECLFILENAME
 
-$(LOGIC_BUILD)/Vlogic_tb: $(RTL) $(MODEL_SOURCES) benches/logic_tb.sv mk/logic.mk
+$(LOGIC_BUILD)/Vlogic_tb: $(RTL) $(LOGIC_MODEL_SOURCES) benches/logic_tb.sv mk/logic.mk
 	@mkdir -p $(@D)
 	TMPDIR=/tmp verilator --binary --timing -Wall --assert $(LOGIC_WAIVERS) -j 1 --top-module logic_tb \
-	  -Mdir $(LOGIC_BUILD)/verilator -o ../Vlogic_tb $(MODEL_SOURCES) $(RTL) benches/logic_tb.sv
+	  -Mdir $(LOGIC_BUILD)/verilator -o ../Vlogic_tb $(LOGIC_MODEL_SOURCES) $(RTL) benches/logic_tb.sv
 
 $(LOGIC_BUILD)/logic_reset_tb.vvp: $(RTL) benches/logic_reset_tb.sv
 	@mkdir -p $(@D)
