@@ -7,6 +7,8 @@ module logic_reset_tb;
   localparam int LCLK_PS = 12800;
   localparam int CHECKED_CYCLES = 160;
   localparam int OUTPUT_BITS = 16 + 1 + 6 + 1 + 16 + 16;
+  // two synchroniser edges, the settling wait, then six steps of four cycles and four words
+  localparam logic [15:0] CAL_EDGES = 16'(2 + 16 + 6 * (4 + 4));
 
   logic        lclk;
   logic        rst_n;
@@ -32,6 +34,7 @@ module logic_reset_tb;
   wire [OUTPUT_BITS-1:0] outputs = {bus_rdata, burst_rst, os_code, cal_busy, word, tx_word};
   logic [OUTPUT_BITS-1:0] ever_unknown;
   int value_failures = 0;
+  int busy_edges = 0;
 
   function automatic int unknown_bits(input logic [OUTPUT_BITS-1:0] value);
     int count;
@@ -70,6 +73,16 @@ module logic_reset_tb;
       noise = {noise[14:0], noise[15] ^ noise[13] ^ noise[12] ^ noise[10]};
       d = noise[7:0];
     end
+  end
+
+  // edges from rst_n's release up to the one that ends calibration
+  initial begin
+    @(posedge rst_n);
+    do begin
+      @(posedge lclk);
+      #1;
+      busy_edges++;
+    end while (cal_busy === 1'b1 && busy_edges < CHECKED_CYCLES);
   end
 
   initial begin
@@ -113,6 +126,8 @@ module logic_reset_tb;
     expect_value("cal_busy after calibration", {15'd0, cal_busy}, 16'd0);
     expect_value("burst_rst after calibration", {15'd0, burst_rst}, 16'd0);
     expect_value("tx_word with the generator off", tx_word, 16'd0);
+    expect_value("lclk edges from reset release to the end of calibration", 16'(busy_edges),
+                 CAL_EDGES);
     $display("reset_failures = %0d", value_failures);
     $display("x_outputs = %0d", $countones(ever_unknown));
     $finish;

@@ -16,8 +16,10 @@
 // 3     MAX_BURST  15:0 burst time-out in lclk cycles, 0 is off   0x0400  RW
 // 4     PRBS_ERR   15:0 saturating error count, any write clears  0x0000  R/W clears
 //
-// STATUS resets to 0x0001 because calibration starts at reset release. Other addresses
-// read 0.
+// STATUS resets to 0x0001 because calibration starts at reset release. A calibration holds
+// burst_rst high for 64 cycles, and CAL_START is ignored while one runs. tx_word is
+// 0 while PRBS_GEN is clear, and the generator restarts from all ones when it is set.
+// Other addresses read 0.
 
 module regs (
   input  logic        clk,
