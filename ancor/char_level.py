@@ -1,0 +1,405 @@
+"""Level and gain detector parameters of the real-number model, from front-end runs at the corner."""
+
+import sys
+
+import numpy as np
+
+from ancor import environment, gainstep, lane, measure, ngspice
+from ancor.pattern import LOUD_CURRENT, QUIET_CURRENT, UI, pwl_points
+from ancor.waves import WaveError, read_wrdata
+
+CLOCK_PERIOD_UI = 2
+# counting starts just ahead of the first counted edge
+EARLY = 1e-12
+MID_CODE = 32
+
+# Timed run, in UI from T0. burst_rst falls to open the arming window in the dark. A
+# quiet 1010 burst after the window has closed gives the attack, the hold error and the
+# followers' transfer, and the dark after it the droop. burst_rst then pulls the hold
+# back to ta, which steps the threshold, and falls again ahead of a loud 1010 burst that
+# trips the comparator and starts the hold_rst counter.
+T0 = 2e-9
+RELEASE_UI = 1.5
+QUIET = (10, 14)
+DROOP_UI = (26, 32)
+RESET_UI = 32
+RETRY_UI = 38
+LOUD = (39, 16)
+LENGTH_UI = LOUD[0] + LOUD[1] + 1
+
+# the last UIs of the quiet burst, over which the levels count as settled
+SETTLED_UI = 4
+
+# Comparator ramps of the photocurrent at high gain with the hold tracking ta. The fast
+# ramp moves td_f - hold by about 10 mV/ns, the slow one by about 0.3 mV/ns, so that the
+# comparator's delay costs less than 1 mV.
+COARSE_TOP = 250e-6
+COARSE_RATE = 250e-6 / 50e-9
+FINE_RATE = 0.1e-6 / 1e-9
+FINE_MARGIN = 3e-6
+RAMP_REST = 5e-9
+RAMP_MAX_STEP = 0.5e-9
+RAMP_PROBES = ["v(xafe.td_f)", "v(xafe.hold)", "v(xafe.xgain.trip)"]
+
+PROBES = ["v(ck_e)", "v(burst_rst)", "v(xafe.ta)", "v(xafe.la_p)", "v(xafe.la_n)",
+          "v(xafe.hold)", "v(xafe.td_f)", "v(xafe.g_low)", "v(xafe.hold_rst)",
+          "v(xafe.xgain.disarmed)", "v(xafe.xgain.window1)", "v(xafe.xgain.blank1)"]
+
+# Some corners reach the dark operating point only after dynamic gmin stepping has
+# failed, which ancor.ngspice refuses, so each deck tries these options in turn.
+OP_OPTIONS = ["", ".options gminsteps=0"]
+
+
+class LevelError(RuntimeError):
+    pass
+
+
+# measurements
+
+def _window(t, start, stop):
+    if not stop > start:
+        raise LevelError(f"empty window {start:g} to {stop:g} s")
+    if start < t[0] or stop > t[-1]:
+        raise LevelError(f"window {start:g} to {stop:g} s lies outside the wave "
+                         f"({t[0]:g} to {t[-1]:g} s)")
+    inside = (t > start) & (t < stop)
+    return np.concatenate(([start], t[inside], [stop]))
+
+
+def _integral(t, v, times):
+    values = np.interp(times, t, v)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
+def _checked(t, *waves):
+    t, first = measure._wave(t, waves[0])
+    return [t, first] + [measure._wave(t, wave)[1] for wave in waves[1:]]
+
+
+def first_order_tau(t, target, response, start, stop):
+    """Time constant of a first-order response to a moving target.
+
+    For dy/dt = (x - y) / tau the area between target and response over any window
+    is tau times the change of the response, whatever the target does. The offset
+    between the two at the window's start is taken as static and removed.
+    """
+    t, target, response = _checked(t, target, response)
+    times = _window(t, start, stop)
+    offset = float(np.interp(start, t, target) - np.interp(start, t, response))
+    change = float(np.interp(stop, t, response) - np.interp(start, t, response))
+    area = _integral(t, target - response - offset, times)
+    if abs(change) < 1e-4:
+        raise LevelError(f"the response moved {change * 1e3:.3f} mV: no step to time")
+    tau = area / change
+    if not tau > 0:
+        raise LevelError(f"the response runs away from its target (tau {tau:g} s)")
+    return tau
+
+
+def attack_tau(t, bottom, hold, start, stop):
+    """Time constant of a bottom hold falling towards bottom (both in V).
+
+    The hold moves only while bottom lies below it, so the area counts only there.
+    """
+    t, bottom, hold = _checked(t, bottom, hold)
+    times = _window(t, start, stop)
+    fall = float(np.interp(start, t, hold) - np.interp(stop, t, hold))
+    if fall < 1e-3:
+        raise LevelError(f"the hold fell {fall * 1e3:.3f} mV: no attack to time")
+    area = _integral(t, np.maximum(hold - bottom, 0.0), times)
+    return area / fall
+
+
+def slope(t, v, start, stop):
+    """Least-squares slope of v over a window (V/s)."""
+    t, v = measure._wave(t, v)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise LevelError(f"fewer than three points between {start:g} and {stop:g} s")
+    return float(np.polyfit(t[inside] - start, v[inside], 1)[0])
+
+
+def mean(t, v, start, stop):
+    t, v = measure._wave(t, v)
+    return _integral(t, v, _window(t, start, stop)) / (stop - start)
+
+
+def bottom(t, v, start, stop):
+    t, v = measure._wave(t, v)
+    times = _window(t, start, stop)
+    return float(np.interp(times, t, v).min())
+
+
+def edges_between(t, clock, level, start, stop):
+    """Rising edges of clock through level strictly between two times."""
+    rises = measure.crossings(t, clock, level, "rise")
+    return int(np.count_nonzero((rises > start) & (rises < stop)))
+
+
+def capture_edge(t, clock, level, output_rise, period=CLOCK_PERIOD_UI * UI):
+    """The clock's last rising edge ahead of a flop output's rise, which must follow within a period."""
+    rises = measure.crossings(t, clock, level, "rise")
+    rises = rises[rises < output_rise]
+    if not rises.size or output_rise - rises[-1] > period:
+        raise LevelError(f"no clock edge in the period before the flop output rose at {output_rise:.4g} s")
+    return float(rises[-1])
+
+
+def counted_ui(t, clock, level, start, stop, ui=UI):
+    """Length of an interval timed by a counter on clock, in UI: rising edges times the period.
+
+    The interval's own length must agree with the count, lying between one period less
+    and a period more (the counter's clock-to-output delay), or the edges are garbled.
+    """
+    count = edges_between(t, clock, level, start, stop)
+    width = (stop - start) / ui
+    period = CLOCK_PERIOD_UI
+    if count == 0 or not period * (count - 1) < width < period * (count + 1):
+        raise LevelError(f"{count} clock edges in {width:.2f} UI: the clock or the interval is garbled")
+    return period * count, width
+
+
+def value_at_crossing(x, difference, output, level, edge):
+    """difference where output first crosses level in the direction of edge, along x."""
+    x, difference, output = _checked(x, difference, output)
+    times = measure.crossings(x, output, level, edge)
+    if not times.size:
+        raise LevelError(f"the comparator output shows no {edge} through {level:g}")
+    return float(np.interp(times[0], x, difference))
+
+
+def follower(input_levels, output_levels):
+    """Gain and shift of a follower from two (input, output) levels: out = gain * in + shift."""
+    (in_a, in_b), (out_a, out_b) = input_levels, output_levels
+    if abs(in_a - in_b) < 10e-3:
+        raise LevelError(f"input levels {in_a:.4f} and {in_b:.4f} V lie too close for a gain")
+    gain = (out_a - out_b) / (in_a - in_b)
+    return gain, out_a - gain * in_a
+
+
+# decks
+
+def at(index):
+    return T0 + index * UI
+
+
+def front_end(setup, photocurrent, clock, burst_rst):
+    return f"""{lane.includes(setup)}
+Vdd vdd 0 {setup.vdd}
+Vbench vbench 0 {setup.vdd}
+
+* photodiode and bond wire
+{photocurrent}
+
+* bench clock through the clock buffer
+{clock}
+Xclk ck_p ck_n ck_e ck_o vdd 0 clk_buf
+
+* burst_rst and the offset code from kit buffers
+{lane.driver_lines("rst", "burst_rst", burst_rst, setup)}
+{lane.static_code_drivers(MID_CODE, setup)}
+
+Xafe pad burst_rst ck_e os5 os4 os3 os2 os1 os0 lo_p lo_n vdd 0 afe
+
+* slicer inputs and the other clock phase, as wire loads
+Cw_lop lo_p 0 15f
+Cw_lon lo_n 0 15f
+Cw_cko ck_o 0 20f
+"""
+
+
+def ramp_deck(setup, options, data_file, corners):
+    """Comparator alone: burst_rst high, so the hold tracks ta, and ck_e parked low."""
+    photocurrent = lane.photodiode_lines(corners)
+    clock = (f"Vckp ckp_src 0 DC 0\nRckp ckp_src ck_p 50\n"
+             f"Vckn ckn_src 0 DC {setup.vdd}\nRckn ckn_src ck_n 50")
+    probes = " ".join(RAMP_PROBES)
+    stop = corners[-1][0]
+    return f"""* ANCOR level characterisation: gain comparator on a photocurrent ramp up and down
+{front_end(setup, photocurrent, clock, f"DC {setup.vdd}")}
+{options}
+.save {probes}
+.tran 20p {stop:.6g} 0 {RAMP_MAX_STEP:g}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data_file}.txt {probes}
+.endc
+.end
+"""
+
+
+def stimulus():
+    currents = [0.0] * LENGTH_UI
+    for index, bit in enumerate(gainstep.alternating(QUIET[1])):
+        currents[QUIET[0] + index] = QUIET_CURRENT * bit
+    for index, bit in enumerate(gainstep.alternating(LOUD[1])):
+        currents[LOUD[0] + index] = LOUD_CURRENT * bit
+    edges = [(at(RELEASE_UI), 0), (at(RESET_UI), 1), (at(RETRY_UI), 0)]
+    return currents, edges
+
+
+def timed_deck(setup, options, data_file):
+    currents, edges = stimulus()
+    stop = at(LENGTH_UI)
+    clock, _ = lane.clock_sources(T0 + 0.25 * UI, setup, stop)
+    probes = " ".join(PROBES)
+    return f"""* ANCOR level characterisation: arming window, quiet step, droop, threshold step, loud trip
+{front_end(setup, lane.photodiode_lines(pwl_points(currents, UI, 0.2e-9, T0)), clock,
+           lane.step_pwl(1, edges, setup.vdd))}
+{options}
+.save {probes}
+.tran 5p {stop:.6g} 0 20p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data_file}.txt {probes}
+.endc
+.end
+"""
+
+
+def run(setup, make_deck, name):
+    """Run a deck under the first options that give a clean operating point."""
+    errors = []
+    for options in OP_OPTIONS:
+        try:
+            return ngspice.run(make_deck(setup, options, name), name, setup.folder)
+        except ngspice.NgspiceError as error:
+            errors.append(f"{options or 'default options'}: {str(error).splitlines()[0]}")
+    raise LevelError(f"{name} failed under every option set: " + "; ".join(errors))
+
+
+def read(path, names, scale="time"):
+    try:
+        return read_wrdata(path, names, scale)
+    except WaveError as error:
+        raise LevelError(str(error)) from None
+
+
+# figures
+
+def ramp(setup, name, low, high, rate):
+    """Photocurrent and td_f - hold where the comparator trips on the way up and releases
+    on the way down, for a ramp between low and high (A) at rate (A/s)."""
+    span = (high - low) / rate
+    corners = [(0.0, low), (RAMP_REST, low), (RAMP_REST + span, high),
+               (2 * RAMP_REST + span, high), (2 * RAMP_REST + 2 * span, low)]
+    run(setup, lambda setup, options, data: ramp_deck(setup, options, data, corners), name)
+    wave = read(setup.folder / f"{name}.txt", RAMP_PROBES)
+    t = wave["time"]
+    times, currents = zip(*corners)
+    current = np.interp(t, times, currents)
+    difference = wave["v(xafe.td_f)"] - wave["v(xafe.hold)"]
+    output = wave["v(xafe.xgain.trip)"]
+    found = []
+    for edge in ("rise", "fall"):
+        found.append((value_at_crossing(t, current, output, setup.vdd / 2, edge),
+                      value_at_crossing(t, difference, output, setup.vdd / 2, edge)))
+    return found
+
+
+def comparator(setup):
+    """Trip and hysteresis: a fast ramp finds the edges, then a slow one across both reads them.
+
+    The fast ramp reads the trip late and the release early, so the slow ramp starts
+    below the release and turns above the trip, where the comparator has one state only.
+    """
+    (trip_current, _), (release_current, _) = ramp(setup, "level_trip_coarse", 0.0,
+                                                   COARSE_TOP, COARSE_RATE)
+    (_, trip), (_, release) = ramp(setup, "level_trip", release_current - FINE_MARGIN,
+                                   trip_current + FINE_MARGIN, FINE_RATE)
+    if not trip > release:
+        raise LevelError(f"the comparator releases {(release - trip) * 1e3:.1f} mV above its trip")
+    return {"gain_trip": trip, "gain_hysteresis": trip - release}
+
+
+def timed(setup, trip):
+    run(setup, timed_deck, "level_timed")
+    wave = read(setup.folder / "level_timed.txt", PROBES)
+    t = wave["time"]
+    half = setup.vdd / 2
+    ck = wave["v(ck_e)"]
+    ta, la_p, la_n = wave["v(xafe.ta)"], wave["v(xafe.la_p)"], wave["v(xafe.la_n)"]
+    hold, td_f = wave["v(xafe.hold)"], wave["v(xafe.td_f)"]
+    figures = {}
+
+    # Arming window and hold_rst, each counted in ck_e edges from the one that its counter's
+    # first flop took, so that an edge that came too soon after the start is not counted
+    released = gainstep.switch_time(t, wave["v(burst_rst)"], half, "fall", at(RELEASE_UI) - UI)
+    closed = gainstep.switch_time(t, wave["v(xafe.xgain.disarmed)"], half, "rise", released)
+    first = capture_edge(t, ck, half, gainstep.switch_time(t, wave["v(xafe.xgain.window1)"], half,
+                                                           "rise", released))
+    figures["gain_arm_ui"], _ = counted_ui(t, ck, half, first - EARLY, closed)
+    figures["gain_arm_width_ui"] = (closed - released) / UI
+    if closed > at(QUIET[0]):
+        raise LevelError(f"the arming window closed {(closed - released) / UI:.1f} UI after the "
+                         f"release, after the quiet burst began")
+
+    # Followers from the dark and the bottoms of the last quiet bits. The hold error is the
+    # held bottom against la_p's bottom, as the model's bottom hold sees it.
+    dark = (at(QUIET[0] - 2), at(QUIET[0]))
+    settled = (at(sum(QUIET) - SETTLED_UI), at(sum(QUIET)))
+    ta_levels = (mean(t, ta, *dark), bottom(t, ta, *settled))
+    la_p_levels = (mean(t, la_p, *dark), bottom(t, la_p, *settled))
+    gain, shift = follower(ta_levels, la_p_levels)
+    figures["level_follower_gain"] = gain
+    figures["level_follower_shift"] = shift
+    hold_error = mean(t, hold, at(sum(QUIET) - 1), at(sum(QUIET))) - la_p_levels[1]
+    figures["level_hold_error"] = hold_error
+
+    # attack towards the burst's bottom, droop in the dark after it
+    figures["level_attack"] = attack_tau(t, la_p + hold_error, hold, at(QUIET[0]), at(sum(QUIET)))
+    figures["level_droop"] = slope(t, hold, at(DROOP_UI[0]), at(DROOP_UI[1]))
+
+    # threshold after burst_rst pulls the hold back to ta
+    middle = 0.5 * (td_f + hold)
+    figures["level_threshold_tau"] = first_order_tau(t, middle, la_n, at(RESET_UI), at(RETRY_UI))
+
+    # latch delay from the trip crossing on the loud burst, then hold_rst's counter
+    difference = td_f - hold
+    retry = gainstep.switch_time(t, wave["v(burst_rst)"], half, "fall", at(RETRY_UI) - UI)
+    crossing = gainstep.switch_time(t, difference, trip, "rise", retry)
+    set_time = gainstep.switch_time(t, wave["v(xafe.g_low)"], half, "rise", retry)
+    if set_time < crossing:
+        raise LevelError("g_low rose before td_f - hold reached the trip")
+    figures["gain_latch_delay"] = set_time - crossing
+    end = gainstep.switch_time(t, wave["v(xafe.hold_rst)"], half, "fall", set_time)
+    first = capture_edge(t, ck, half, gainstep.switch_time(t, wave["v(xafe.xgain.blank1)"], half,
+                                                           "rise", set_time))
+    figures["gain_hold_rst_ui"], _ = counted_ui(t, ck, half, first - EARLY, end)
+    figures["gain_hold_rst_width_ui"] = (end - set_time) / UI
+    return figures
+
+
+def characterise(setup):
+    """Every level_* and gain_* parameter at the corner of setup, in SI units (UI for windows)."""
+    try:
+        figures = comparator(setup)
+        figures.update(timed(setup, figures["gain_trip"]))
+    except (gainstep.GainstepError, measure.MeasureError) as error:
+        raise LevelError(str(error)) from None
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise LevelError(f"{name} is {value}")
+    return figures
+
+
+def main():
+    try:
+        setup = environment.from_signoff()
+        figures = characterise(setup)
+    except (LevelError, lane.LaneError) as error:
+        print(f"level characterisation failed: {error}", file=sys.stderr)
+        return 1
+    for name in sorted(figures):
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

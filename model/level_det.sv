@@ -1,0 +1,83 @@
+// Level detector: matched followers, bottom hold of ta and the threshold divider
+
+`timescale 1ps / 1fs
+
+module level_det (
+  input  logic tick,
+  input  real  ta,
+  input  real  td,
+  input  logic hold_rst,
+  output real  la,
+  output real  hold,
+  output real  td_f,
+  output real  threshold
+);
+
+  // follower transfer, v(out) = gain * v(in) + shift, the same for all three twins
+  real follower_gain;
+  real follower_shift;
+  real attack;
+  real droop;
+  real hold_error;
+  real threshold_tau;
+
+  real  ta_f;
+  real  dark_f;
+  real  bottom;
+  real  hold_next;
+  real  middle;
+  real  threshold_next;
+  logic started;
+
+  initial begin
+    follower_gain  = model_params::ranged("level_follower_gain", 0.5, 1.2);
+    follower_shift = model_params::ranged("level_follower_shift", 0.0, 1.5);
+    attack         = model_params::ranged("level_attack", 1e-12, 20e-9);
+    droop          = model_params::ranged("level_droop", -1e8, 1e8);
+    hold_error     = model_params::ranged("level_hold_error", -0.1, 0.1);
+    threshold_tau  = model_params::ranged("level_threshold_tau", 1e-12, 20e-9);
+    started = 1'b0;
+    hold = 0.0;
+    threshold = 0.0;
+    td_f = 0.0;
+    la = 0.0;
+  end
+
+  always_comb begin
+    ta_f = follower_gain * ta + follower_shift;
+    dark_f = follower_gain * td + follower_shift;
+
+    // Tracking, the held node follows ta through its own switch. Holding, it falls towards
+    // the bottom of ta with the attack time constant and otherwise drifts at the droop.
+    bottom = ta_f + hold_error;
+    if (!started || hold_rst)
+      hold_next = ta_f;
+    else if (bottom < hold)
+      hold_next = model_params::lowpass(hold, bottom, attack);
+    else
+      hold_next = hold + droop * model_params::DT;
+
+    // threshold, the midpoint of the dark level and the held bottom through the divider's RC
+    middle = 0.5 * (dark_f + hold_next);
+    if (!started)
+      threshold_next = middle;
+    else
+      threshold_next = model_params::lowpass(threshold, middle, threshold_tau);
+  end
+
+  always @(posedge tick) begin
+    // The TIA's outputs must stay in the range the followers were characterised over. The
+    // first step is let through, because the blocks ahead have not updated yet.
+    assert (!started || (ta > 0.0 && ta < 1.9 && td > 0.0 && td < 1.9))
+      else $fatal(1, "level_det: ta = %g V or td = %g V outside 0 .. 1.9 V", ta, td);
+    assert (!$isunknown(hold_rst))
+      else $fatal(1, "level_det: hold_rst is unknown");
+
+    td_f <= dark_f;
+    hold <= hold_next;
+    threshold <= threshold_next;
+    la <= ta_f - threshold_next;
+    started <= 1'b1;
+  end
+
+endmodule

@@ -1,0 +1,191 @@
+import math
+
+import numpy as np
+import pytest
+
+from ancor import char_level, measure
+from ancor.char_level import LevelError
+
+UI = 800e-12
+STEP = 2e-12
+
+
+def first_order(t, target, tau, start):
+    """Exact discretisation of dy/dt = (x - y) / tau, started at start."""
+    response = np.empty_like(target)
+    response[0] = start
+    for index in range(1, t.size):
+        decay = math.exp(-(t[index] - t[index - 1]) / tau)
+        response[index] = target[index] + (response[index - 1] - target[index]) * decay
+    return response
+
+
+def bottom_hold(t, bottom, tau):
+    hold = np.empty_like(bottom)
+    hold[0] = bottom[0]
+    for index in range(1, t.size):
+        if bottom[index] < hold[index - 1]:
+            decay = math.exp(-(t[index] - t[index - 1]) / tau)
+            hold[index] = bottom[index] + (hold[index - 1] - bottom[index]) * decay
+        else:
+            hold[index] = hold[index - 1]
+    return hold
+
+
+def step(t, before, after, at, edge=100e-12):
+    return np.interp(t, [at - edge / 2, at + edge / 2], [before, after])
+
+
+def clock(t, period=2 * UI, first_rise=0.1e-9):
+    phase = ((t - first_rise) % period) / period
+    return np.where(phase < 0.5, 1.8, 0.0)
+
+
+@pytest.mark.parametrize("tau", [0.6e-9, 1.2e-9])
+def test_threshold_tau_of_known_exponential(tau):
+    t = np.arange(0, 12e-9, STEP)
+    target = step(t, 1.30, 1.42, 2e-9)
+    response = first_order(t, target, tau, 1.30)
+    assert char_level.first_order_tau(t, target, response, 1e-9, 8e-9) == pytest.approx(tau, rel=0.02)
+
+
+def test_threshold_tau_ignores_static_offset_and_window_end():
+    t = np.arange(0, 12e-9, STEP)
+    target = step(t, 1.42, 1.30, 2e-9)
+    response = first_order(t, target, 1e-9, 1.42) - 4e-3
+    # the window ends before the response has settled
+    assert char_level.first_order_tau(t, target, response, 1e-9, 3.5e-9) == pytest.approx(1e-9, rel=0.03)
+
+
+def test_threshold_without_step_fails():
+    t = np.arange(0, 4e-9, STEP)
+    flat = np.full_like(t, 1.3)
+    with pytest.raises(LevelError):
+        char_level.first_order_tau(t, flat, flat, 0.5e-9, 3e-9)
+
+
+def test_response_moving_away_fails():
+    t = np.arange(0, 8e-9, STEP)
+    target = step(t, 1.30, 1.42, 1e-9)
+    response = first_order(t, 2 * 1.30 - target, 1e-9, 1.30)
+    with pytest.raises(LevelError):
+        char_level.first_order_tau(t, target, response, 0.5e-9, 6e-9)
+
+
+@pytest.mark.parametrize("tau", [0.3e-9, 0.6e-9])
+def test_attack_of_known_bottom_hold(tau):
+    t = np.arange(0, 10e-9, STEP)
+    # a "1" from 1 to 5 ns, then dark again; the hold keeps the bottom
+    bottom = step(t, 1.40, 1.30, 1e-9) + step(t, 0.0, 0.10, 5e-9)
+    hold = bottom_hold(t, bottom, tau)
+    assert hold[-1] == pytest.approx(1.30, abs=1e-3)
+    assert char_level.attack_tau(t, bottom, hold, 0.5e-9, 9e-9) == pytest.approx(tau, rel=0.03)
+
+
+def test_attack_with_rising_hold_fails():
+    t = np.arange(0, 6e-9, STEP)
+    bottom = step(t, 1.30, 1.40, 1e-9)
+    with pytest.raises(LevelError):
+        char_level.attack_tau(t, bottom, bottom, 0.5e-9, 5e-9)
+
+
+def test_droop_slope_and_sign():
+    t = np.arange(0, 10e-9, STEP)
+    assert char_level.slope(t, 1.3 + 5e4 * t, 2e-9, 9e-9) == pytest.approx(5e4, rel=1e-6)
+    assert char_level.slope(t, 1.3 - 2e5 * t, 2e-9, 9e-9) == pytest.approx(-2e5, rel=1e-6)
+
+
+def test_counted_window_of_known_length():
+    t = np.arange(0, 30e-9, STEP)
+    ck = clock(t)
+    # ck_e rises at 0.1, 1.7, 3.3 ... ns; three rises after 0.5 ns and a 0.3 ns output delay
+    counted, width = char_level.counted_ui(t, ck, 0.9, 0.5e-9, 5.2e-9)
+    assert counted == 6
+    assert width == pytest.approx(4.7e-9 / UI)
+    # six rises, as for hold_rst
+    counted, _ = char_level.counted_ui(t, ck, 0.9, 1.0e-9, 10.0e-9)
+    assert counted == 12
+
+
+def test_counted_window_that_disagrees_with_its_edges_fails():
+    t = np.arange(0, 30e-9, STEP)
+    # one rise of a slow clock in a 14 UI interval
+    with pytest.raises(LevelError):
+        char_level.counted_ui(t, clock(t, period=8 * UI), 0.9, 0.5e-9, 12e-9)
+    with pytest.raises(LevelError):
+        char_level.counted_ui(t, np.zeros_like(t), 0.9, 0.5e-9, 5e-9)
+
+
+def test_value_at_crossing_both_directions():
+    current = np.linspace(60e-6, 260e-6, 801)
+    difference = 3000.0 * current
+    rising = np.where(difference > 0.392, 1.8, 0.0)
+    falling = np.where(difference > 0.382, 1.8, 0.0)
+    trip = char_level.value_at_crossing(current, difference, rising, 0.9, "rise")
+    release = char_level.value_at_crossing(current, difference, falling, 0.9, "rise")
+    assert trip == pytest.approx(0.392, abs=1e-3)
+    assert release == pytest.approx(0.382, abs=1e-3)
+    # a falling sweep on a reversed source keeps its axis rising
+    down = char_level.value_at_crossing(-current[::-1], difference[::-1], falling[::-1], 0.9, "fall")
+    assert down == pytest.approx(0.382, abs=1e-3)
+
+
+def test_value_at_crossing_of_wrong_edge_fails():
+    current = np.linspace(60e-6, 260e-6, 101)
+    rising = np.where(current > 130e-6, 1.8, 0.0)
+    with pytest.raises(LevelError):
+        char_level.value_at_crossing(current, 3000 * current, rising, 0.9, "fall")
+
+
+def test_follower_transfer_in_either_order():
+    gain, shift = char_level.follower((1.10, 0.98), (0.87 * 1.10 + 0.45, 0.87 * 0.98 + 0.45))
+    assert gain == pytest.approx(0.87)
+    assert shift == pytest.approx(0.45)
+    assert char_level.follower((0.98, 1.10), (0.87 * 0.98 + 0.45, 0.87 * 1.10 + 0.45)) == \
+        pytest.approx((0.87, 0.45))
+    with pytest.raises(LevelError):
+        char_level.follower((1.100, 1.095), (1.4, 1.39))
+
+
+def test_garbled_and_missing_waves_fail(tmp_path):
+    t = np.arange(0, 4e-9, STEP)
+    wave = np.full_like(t, 1.3)
+    wave[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        char_level.slope(t, wave, 0.5e-9, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        char_level.first_order_tau(t, np.ones(5), wave, 0.5e-9, 3e-9)
+    with pytest.raises(LevelError):
+        char_level.read(tmp_path / "absent.txt", ["v(xafe.hold)"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(xafe.hold)\n0 1.3\n1e-12 one\n")
+    with pytest.raises(LevelError):
+        char_level.read(garbled, ["v(xafe.hold)"])
+
+
+def test_window_outside_the_wave_fails():
+    t = np.arange(0, 4e-9, STEP)
+    with pytest.raises(LevelError):
+        char_level.mean(t, np.ones_like(t), 3e-9, 5e-9)
+
+
+def test_counting_starts_at_the_edge_the_flop_took():
+    t = np.arange(0, 30e-9, STEP)
+    ck = clock(t)
+    # g_low rose 20 ps before the edge at 3.3 ns, too late for it, so the first flop
+    # rose after the edge at 4.9 ns, and hold_rst fell 0.3 ns after the sixth taken edge
+    first = char_level.capture_edge(t, ck, 0.9, 5.2e-9)
+    assert first == pytest.approx(4.9e-9, abs=2 * STEP)
+    counted, _ = char_level.counted_ui(t, ck, 0.9, first - 1e-12, 4.9e-9 + 5 * 1.6e-9 + 0.3e-9)
+    assert counted == 12
+    # counted from g_low instead, the edge the flop missed would add a cycle
+    counted, _ = char_level.counted_ui(t, ck, 0.9, 3.28e-9, 4.9e-9 + 5 * 1.6e-9 + 0.3e-9)
+    assert counted == 14
+
+
+def test_flop_output_without_a_clock_edge_before_it_fails():
+    t = np.arange(0, 10e-9, STEP)
+    with pytest.raises(LevelError):
+        char_level.capture_edge(t, np.where(t < 6e-9, 0.0, clock(t)), 0.9, 5e-9)
+    with pytest.raises(LevelError):
+        char_level.capture_edge(t, clock(t, period=8 * UI), 0.9, 9e-9)
