@@ -208,23 +208,60 @@ Cw_cko ck_o 0 20f
 """
 
 
-def ramp_deck(setup, options, data_file, corners):
-    """Comparator alone: burst_rst high, so the hold tracks ta, and ck_e parked low."""
-    photocurrent = lane.photodiode_lines(corners)
+def ramp_corners(low, high, rate, rest=RAMP_REST):
+    """(time, current) corners of a ramp from low up to high and back at rate (A/s)."""
+    span = (high - low) / rate
+    return [(0.0, low), (rest, low), (rest + span, high), (2 * rest + span, high),
+            (2 * rest + 2 * span, low)]
+
+
+def ramp_deck(setup, options, data_file):
+    """Comparator alone, burst_rst high so that the hold tracks ta, and ck_e parked low.
+
+    A fast ramp finds the comparator's edges. The control block then sets a slow ramp
+    that starts 3 uA below the release and turns 3 uA above the trip, where the
+    comparator has one state only, because the fast ramp reads the trip late and the
+    release early.
+    """
+    corners = ramp_corners(0.0, COARSE_TOP, COARSE_RATE)
     clock = (f"Vckp ckp_src 0 DC 0\nRckp ckp_src ck_p 50\n"
              f"Vckn ckn_src 0 DC {setup.vdd}\nRckn ckn_src ck_n 50")
     probes = " ".join(RAMP_PROBES)
-    stop = corners[-1][0]
-    return f"""* ANCOR level characterisation: gain comparator on a photocurrent ramp up and down
-{front_end(setup, photocurrent, clock, f"DC {setup.vdd}")}
+    half = setup.vdd / 2
+    rise_start, turn = corners[1][0], corners[3][0]
+    fine = [f"$&t{index} $&i{index}" for index in range(5)]
+    return f"""* ANCOR level characterisation: gain comparator on photocurrent ramps up and down
+{front_end(setup, lane.photodiode_lines(corners), clock, f"DC {setup.vdd}")}
 {options}
 .save {probes}
-.tran 20p {stop:.6g} 0 {RAMP_MAX_STEP:g}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-run
+tran 20p {corners[-1][0]:.6g} 0 {RAMP_MAX_STEP:g}
+wrdata {data_file}_fast.txt {probes}
+let t_on = -1
+let t_off = -1
+meas tran t_on when v(xafe.xgain.trip)={half:g} rise=1
+meas tran t_off when v(xafe.xgain.trip)={half:g} fall=1
+if (t_on < 0) or (t_off < 0)
+  echo "level_trip: the comparator did not trip and release on the fast ramp"
+  quit 1
+end
+let i_on = {COARSE_RATE:.6g} * (t_on - {rise_start:.6g})
+let i_off = {COARSE_TOP:.6g} - {COARSE_RATE:.6g} * (t_off - {turn:.6g})
+let i0 = i_off - {FINE_MARGIN:.6g}
+let i1 = i0
+let i2 = i_on + {FINE_MARGIN:.6g}
+let i3 = i2
+let i4 = i0
+let t0 = 0
+let t1 = {RAMP_REST:.6g}
+let t2 = t1 + (i2 - i0) / {FINE_RATE:.6g}
+let t3 = t2 + {RAMP_REST:.6g}
+let t4 = t3 + (i2 - i0) / {FINE_RATE:.6g}
+alter @Ipd[pwl] = [ {" ".join(fine)} ]
+tran 20p $&t4 0 {RAMP_MAX_STEP:g}
 wrdata {data_file}.txt {probes}
 .endc
 .end
@@ -283,36 +320,14 @@ def read(path, names, scale="time"):
 
 # figures
 
-def ramp(setup, name, low, high, rate):
-    """Photocurrent and td_f - hold where the comparator trips on the way up and releases
-    on the way down, for a ramp between low and high (A) at rate (A/s)."""
-    span = (high - low) / rate
-    corners = [(0.0, low), (RAMP_REST, low), (RAMP_REST + span, high),
-               (2 * RAMP_REST + span, high), (2 * RAMP_REST + 2 * span, low)]
-    run(setup, lambda setup, options, data: ramp_deck(setup, options, data, corners), name)
-    wave = read(setup.folder / f"{name}.txt", RAMP_PROBES)
-    t = wave["time"]
-    times, currents = zip(*corners)
-    current = np.interp(t, times, currents)
+def comparator(setup):
+    """Trip and hysteresis as td_f - hold where the comparator switches on the slow ramp."""
+    run(setup, ramp_deck, "level_trip")
+    wave = read(setup.folder / "level_trip.txt", RAMP_PROBES)
     difference = wave["v(xafe.td_f)"] - wave["v(xafe.hold)"]
     output = wave["v(xafe.xgain.trip)"]
-    found = []
-    for edge in ("rise", "fall"):
-        found.append((value_at_crossing(t, current, output, setup.vdd / 2, edge),
-                      value_at_crossing(t, difference, output, setup.vdd / 2, edge)))
-    return found
-
-
-def comparator(setup):
-    """Trip and hysteresis: a fast ramp finds the edges, then a slow one across both reads them.
-
-    The fast ramp reads the trip late and the release early, so the slow ramp starts
-    below the release and turns above the trip, where the comparator has one state only.
-    """
-    (trip_current, _), (release_current, _) = ramp(setup, "level_trip_coarse", 0.0,
-                                                   COARSE_TOP, COARSE_RATE)
-    (_, trip), (_, release) = ramp(setup, "level_trip", release_current - FINE_MARGIN,
-                                   trip_current + FINE_MARGIN, FINE_RATE)
+    trip = value_at_crossing(wave["time"], difference, output, setup.vdd / 2, "rise")
+    release = value_at_crossing(wave["time"], difference, output, setup.vdd / 2, "fall")
     if not trip > release:
         raise LevelError(f"the comparator releases {(release - trip) * 1e3:.1f} mV above its trip")
     return {"gain_trip": trip, "gain_hysteresis": trip - release}
