@@ -76,16 +76,15 @@ def _checked(t, *waves):
     return [t, first] + [measure._wave(t, wave)[1] for wave in waves[1:]]
 
 
-def first_order_tau(t, target, response, start, stop):
+def first_order_tau(t, target, response, start, stop, offset=0.0):
     """Time constant of a first-order response to a moving target.
 
-    For dy/dt = (x - y) / tau the area between target and response over any window
-    is tau times the change of the response, whatever the target does. The offset
-    between the two at the window's start is taken as static and removed.
+    For dy/dt = (x - y - offset) / tau the area between target and response over any
+    window is tau times the change of the response, whatever the target does. offset
+    is the static difference that the response settles to.
     """
     t, target, response = _checked(t, target, response)
     times = _window(t, start, stop)
-    offset = float(np.interp(start, t, target) - np.interp(start, t, response))
     change = float(np.interp(stop, t, response) - np.interp(start, t, response))
     area = _integral(t, target - response - offset, times)
     if abs(change) < 1e-4:
@@ -371,9 +370,14 @@ def timed(setup, trip):
     figures["level_attack"] = attack_tau(t, la_p + hold_error, hold, at(QUIET[0]), at(sum(QUIET)))
     figures["level_droop"] = slope(t, hold, at(DROOP_UI[0]), at(DROOP_UI[1]))
 
-    # threshold after burst_rst pulls the hold back to ta
+    # Hold pulled back to ta through its switch once hold_rst rises, and the threshold
+    # behind it. The divider's static offset is the one it had settled to before.
+    reset = gainstep.switch_time(t, wave["v(xafe.hold_rst)"], half, "rise", at(RESET_UI) - UI)
+    figures["level_track_tau"] = first_order_tau(t, la_p, hold, reset, at(RETRY_UI))
     middle = 0.5 * (td_f + hold)
-    figures["level_threshold_tau"] = first_order_tau(t, middle, la_n, at(RESET_UI), at(RETRY_UI))
+    divider_offset = mean(t, middle - la_n, reset - UI, reset)
+    figures["level_threshold_tau"] = first_order_tau(t, middle, la_n, reset, at(RETRY_UI),
+                                                     divider_offset)
 
     # latch delay from the trip crossing on the loud burst, then hold_rst's counter
     difference = td_f - hold

@@ -19,6 +19,7 @@ module level_det (
   real attack;
   real droop;
   real hold_error;
+  real track_tau;
   real threshold_tau;
 
   real  ta_f;
@@ -35,6 +36,7 @@ module level_det (
     attack         = model_params::ranged("level_attack", 1e-12, 20e-9);
     droop          = model_params::ranged("level_droop", -1e8, 1e8);
     hold_error     = model_params::ranged("level_hold_error", -0.1, 0.1);
+    track_tau      = model_params::ranged("level_track_tau", 1e-12, 10e-9);
     threshold_tau  = model_params::ranged("level_threshold_tau", 1e-12, 20e-9);
     started = 1'b0;
     hold = 0.0;
@@ -50,8 +52,10 @@ module level_det (
     // Tracking, the held node follows ta through its own switch. Holding, it falls towards
     // the bottom of ta with the attack time constant and otherwise drifts at the droop.
     bottom = ta_f + hold_error;
-    if (!started || hold_rst)
+    if (!started)
       hold_next = ta_f;
+    else if (hold_rst)
+      hold_next = model_params::lowpass(hold, ta_f, track_tau);
     else if (bottom < hold)
       hold_next = model_params::lowpass(hold, bottom, attack);
     else

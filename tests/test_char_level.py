@@ -49,12 +49,16 @@ def test_threshold_tau_of_known_exponential(tau):
     assert char_level.first_order_tau(t, target, response, 1e-9, 8e-9) == pytest.approx(tau, rel=0.02)
 
 
-def test_threshold_tau_ignores_static_offset_and_window_end():
+def test_threshold_tau_with_static_offset_and_early_window_end():
     t = np.arange(0, 12e-9, STEP)
     target = step(t, 1.42, 1.30, 2e-9)
     response = first_order(t, target, 1e-9, 1.42) - 4e-3
     # the window ends before the response has settled
-    assert char_level.first_order_tau(t, target, response, 1e-9, 3.5e-9) == pytest.approx(1e-9, rel=0.03)
+    assert char_level.first_order_tau(t, target, response, 1e-9, 3.5e-9, offset=4e-3) == \
+        pytest.approx(1e-9, rel=0.03)
+    # the offset left out reads a wrong time constant
+    assert char_level.first_order_tau(t, target, response, 1e-9, 3.5e-9) != \
+        pytest.approx(1e-9, rel=0.1)
 
 
 def test_threshold_without_step_fails():

@@ -116,9 +116,15 @@ def test_attack_reaches_95_percent_in_three_time_constants(bench):
     assert found["droop_v_per_s"] == pytest.approx(parameter("level_droop"), rel=0.02)
 
 
-def test_threshold_time_constant(bench):
-    found = figures(bench, "threshold", PARAMS)
+def test_threshold_time_constant(bench, tmp_path):
+    # the hold snaps back to ta, so the threshold's own step response is seen
+    found = figures(bench, "threshold", params_file(tmp_path, level_track_tau=1e-12))
     assert found["threshold_fraction_1tau"] == pytest.approx(1 - math.exp(-1), abs=5e-3)
+
+
+def test_hold_tracks_ta_with_its_time_constant(bench):
+    found = figures(bench, "track", PARAMS)
+    assert found["track_fraction_1tau"] == pytest.approx(1 - math.exp(-1), abs=5e-3)
 
 
 @pytest.mark.parametrize("changes", [{"level_attack": 1.0}, {"gain_trip": 0.9},

@@ -186,6 +186,18 @@ module level_tb;
     $display("threshold_fraction_1tau = %.6f", (later - earlier) / (td_f - earlier));
   endtask
 
+  // hold following a step of ta while hold_rst is high
+  task automatic track_case();
+    real tau;
+    real earlier;
+    tau = model_params::get("level_track_tau");
+    wait_ps(2000.0);
+    earlier = hold;
+    ta = DARK - 0.2;
+    ticks(int'(tau / model_params::DT));
+    $display("track_fraction_1tau = %.6f", (earlier - hold) / (earlier - level.ta_f));
+  endtask
+
   initial begin
     string name;
     if (!$value$plusargs("case=%s", name))
@@ -198,6 +210,7 @@ module level_tb;
       "early":     step_case(2.0 * UI_PS);
       "attack":    attack_case();
       "threshold": threshold_case();
+      "track":     track_case();
       "overload":  begin wait_ps(1000.0); ta = 1.95; wait_ps(1000.0); end
       default:     $fatal(1, "level_tb: unknown case %s", name);
     endcase
