@@ -1,10 +1,11 @@
-"""Level and gain detector parameters of the real-number model, from front-end runs at the corner."""
+"""Level and gain detector parameters of the real-number model, from front-end runs."""
 
 import sys
 
 import numpy as np
 
 from ancor import environment, gainstep, lane, measure, ngspice
+from ancor.characterise import CharacterisationError
 from ancor.pattern import LOUD_CURRENT, QUIET_CURRENT, UI, pwl_points
 from ancor.waves import WaveError, read_wrdata
 
@@ -50,7 +51,7 @@ PROBES = ["v(ck_e)", "v(burst_rst)", "v(xafe.ta)", "v(xafe.la_p)", "v(xafe.la_n)
 OP_OPTIONS = ["", ".options gminsteps=0"]
 
 
-class LevelError(RuntimeError):
+class LevelError(CharacterisationError):
     pass
 
 
@@ -136,11 +137,12 @@ def edges_between(t, clock, level, start, stop):
 
 
 def capture_edge(t, clock, level, output_rise, period=CLOCK_PERIOD_UI * UI):
-    """The clock's last rising edge ahead of a flop output's rise, which must follow within a period."""
+    """The clock's last rising edge ahead of a flop output's rise, at most a period before it."""
     rises = measure.crossings(t, clock, level, "rise")
     rises = rises[rises < output_rise]
     if not rises.size or output_rise - rises[-1] > period:
-        raise LevelError(f"no clock edge in the period before the flop output rose at {output_rise:.4g} s")
+        raise LevelError(f"no clock edge in the period before the flop output rose at "
+                         f"{output_rise:.4g} s")
     return float(rises[-1])
 
 
@@ -154,7 +156,8 @@ def counted_ui(t, clock, level, start, stop, ui=UI):
     width = (stop - start) / ui
     period = CLOCK_PERIOD_UI
     if count == 0 or not period * (count - 1) < width < period * (count + 1):
-        raise LevelError(f"{count} clock edges in {width:.2f} UI: the clock or the interval is garbled")
+        raise LevelError(f"{count} clock edges in {width:.2f} UI: the clock or the interval "
+                         f"is garbled")
     return period * count, width
 
 
@@ -282,7 +285,7 @@ def timed_deck(setup, options, data_file):
     stop = at(LENGTH_UI)
     clock, _ = lane.clock_sources(T0 + 0.25 * UI, setup, stop)
     probes = " ".join(PROBES)
-    return f"""* ANCOR level characterisation: arming window, quiet step, droop, threshold step, loud trip
+    return f"""* ANCOR level characterisation: arming window, hold and threshold, loud trip
 {front_end(setup, lane.photodiode_lines(pwl_points(currents, UI, 0.2e-9, T0)), clock,
            lane.step_pwl(1, edges, setup.vdd))}
 {options}

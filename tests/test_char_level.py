@@ -46,7 +46,8 @@ def test_threshold_tau_of_known_exponential(tau):
     t = np.arange(0, 12e-9, STEP)
     target = step(t, 1.30, 1.42, 2e-9)
     response = first_order(t, target, tau, 1.30)
-    assert char_level.first_order_tau(t, target, response, 1e-9, 8e-9) == pytest.approx(tau, rel=0.02)
+    measured = char_level.first_order_tau(t, target, response, 1e-9, 8e-9)
+    assert measured == pytest.approx(tau, rel=0.02)
 
 
 def test_threshold_tau_with_static_offset_and_early_window_end():
@@ -130,7 +131,8 @@ def test_value_at_crossing_both_directions():
     assert trip == pytest.approx(0.392, abs=1e-3)
     assert release == pytest.approx(0.382, abs=1e-3)
     # a falling sweep on a reversed source keeps its axis rising
-    down = char_level.value_at_crossing(-current[::-1], difference[::-1], falling[::-1], 0.9, "fall")
+    down = char_level.value_at_crossing(-current[::-1], difference[::-1], falling[::-1], 0.9,
+                                        "fall")
     assert down == pytest.approx(0.382, abs=1e-3)
 
 

@@ -81,7 +81,8 @@ def test_trip_on_a_slow_ramp_at_the_trip_level(bench, tmp_path):
     found = figures(bench, "ramp", PARAMS)
     assert found["trip_difference"] == pytest.approx(trip, abs=1e-3)
     assert found["trip_difference"] >= trip
-    assert found["release_difference"] == pytest.approx(trip - parameter("gain_hysteresis"), abs=1e-3)
+    release = trip - parameter("gain_hysteresis")
+    assert found["release_difference"] == pytest.approx(release, abs=1e-3)
     assert found["g_low_edges"] == 1
 
 
