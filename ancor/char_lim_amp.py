@@ -21,9 +21,11 @@ NULL_RESIDUAL = 1e-3
 SWING_INPUT = 0.3
 DELAY_TOLERANCE = 1e-12
 
-# Slicer decisions: each amplitude is a block of five UIs, so that every block
-# gives a decision against both the slicer's own last decision and the other
-# slicer's, and the blocks alternate in which slicer meets that case.
+# Slicer decisions. A small input is decided wrong when it opposes the other
+# slicer's last decision, which kicks lo as that slicer resets. Each amplitude is
+# a block of five UIs, so that every block holds a decision against both the
+# slicer's own last decision and the other slicer's, and the blocks alternate in
+# which slicer meets that case.
 FIRST_RISE = 1.2e-9
 BLOCK_SIGNS = (1, 1, -1, -1, 1)
 LEAD_LEVELS = (3e-3, -3e-3, -3e-3)
@@ -223,18 +225,16 @@ def clock_lines(vdd):
             f"Vckn ckn_src 0 {vdd}\nRckn ckn_src ck_n 50")
 
 
-# The slicers load lo as in the lane, with the inputs swapped. Each q carries the two
-# flops that it meets in its demultiplexer, and each clock the demultiplexer's clock
-# buffer. The divider's and gain detector's clock pins are a bench capacitance, to
-# keep the run short.
+# The slicers load lo as in the lane, with the inputs swapped. To keep the runs short,
+# each q carries only the two flops that it meets in its demultiplexer, and each clock
+# only the demultiplexer's clock buffer.
 SLICERS = """Xclk ck_p ck_n ck_e ck_o vdd 0 clk_buf
 Xslice_even lo_n lo_p ck_e q_even qb_even vdd 0 slicer
 Xslice_odd lo_n lo_p ck_o q_odd qb_odd vdd 0 slicer
 Cw_lop lo_p 0 15f
 Cw_lon lo_n 0 15f
 Cw_cke ck_e 0 20f
-Cw_cko ck_o 0 20f
-Cck_pins ck_e 0 16f"""
+Cw_cko ck_o 0 20f"""
 
 DEMUX_LOADS = """Xe_clock ck_e 0 0 vdd vdd e_clock sky130_fd_sc_hd__clkbuf_1
 Xe_shift 0 q_even 0 0 vdd vdd e_bit sky130_fd_sc_hd__dfxtp_1
@@ -274,9 +274,7 @@ Xafe pad burst_rst ck_e os5 os4 os3 os2 os1 os0 lo_p lo_n vdd 0 afe
 .control
 set num_threads=1
 op
-let la_p = v(xafe.la_p)
 let la_n = v(xafe.la_n)
-echo "la_char la_p = $&la_p"
 echo "la_char la_n = $&la_n"
 ac dec 20 1e6 20e9
 let h = (v(lo_p) - v(lo_n)) / (v(xafe.la_p) - v(xafe.la_n))
@@ -396,6 +394,9 @@ Rsn src_n la_n {SOURCE_RESISTANCE}
 {SLICERS}
 {DEMUX_LOADS}
 
+* clock pins of the gain detector's nine flops and the divider's three, 1.8 fF each
+Cck_pins ck_e 0 22f
+
 .save {probes}
 .tran 5p {stop:.6g}
 .control
@@ -412,7 +413,7 @@ wrdata {data_file} {probes}
 def characterise(setup):
     folder = setup.folder
     log = lane.run_ngspice(response_deck(setup, "lim_amp_response.txt"), "lim_amp_response", setup)
-    levels = figures(log, ["la_p", "la_n", "la_per_current"])
+    levels = figures(log, ["la_n", "la_per_current"])
     response = read_wrdata(folder / "lim_amp_response.txt", ["h_re", "h_im"], scale="frequency")
     gain, p1, p2, delay = two_pole_fit(response["frequency"], response["h_re"] + 1j * response["h_im"])
 
