@@ -10,6 +10,7 @@ module lim_amp_tb;
   localparam real CLOCK_PERIOD = 2 * model_params::UI * 1e12;
   localparam real FIRST_TICK = 1000.0;
   localparam real RAMP_SLOPE = 1e-3;
+  localparam real SAMPLE_LAG = 4 * STEP;
 
   logic tick;
   logic ck;
@@ -27,7 +28,7 @@ module lim_amp_tb;
 
   initial begin
     tick = 1'b0;
-    forever #8 tick = ~tick;
+    forever #(STEP / 2) tick = ~tick;
   end
 
   lim_amp amplifier (.tick(tick), .la(la), .os_code(os_code), .lo(lo));
@@ -61,9 +62,9 @@ module lim_amp_tb;
     if (name == "jitter") begin
       real next;
       int k;
-      next = $realtime + 16.0;
+      next = $realtime + STEP;
       k = int'($floor((next - FIRST_TICK) / CLOCK_PERIOD + 0.5));
-      slicer_in <= RAMP_SLOPE * (next - (edge_time(k) - 64.0 + ramp_shift));
+      slicer_in <= RAMP_SLOPE * (next - (edge_time(k) - SAMPLE_LAG + ramp_shift));
     end
   end
 
