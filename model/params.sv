@@ -2,6 +2,9 @@
 
 `timescale 1ps / 1fs
 
+// the package is named for its role, not its file
+/* verilator lint_off DECLFILENAME */
+
 package model_params;
 
   // fixed model step: 50 steps a UI
