@@ -21,8 +21,7 @@ logic-reset: $(LOGIC_BUILD)/logic_reset_tb.vvp
 # Waivers, one reason each:
 #  BLKSEQ        the models and the bench update real-valued state in order within one step
 #  ZERODLY       clock phase and stimulus delays come from plusargs at run time
-#  DECLFILENAME  the parameter package lives in params.sv
-LOGIC_WAIVERS := -Wno-BLKSEQ -Wno-ZERODLY -Wno-DECLFILENAME
+LOGIC_WAIVERS := -Wno-BLKSEQ -Wno-ZERODLY
 
 $(LOGIC_BUILD)/Vlogic_tb: $(RTL) $(LOGIC_MODEL_SOURCES) benches/logic_tb.sv mk/logic.mk
 	@mkdir -p $(@D)
