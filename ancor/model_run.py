@@ -1,0 +1,307 @@
+"""Runs of the real-number model with the logic, and the figures taken from them."""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ancor import lane, measure
+from ancor.characterise import read_params, write_params
+from ancor.pattern import UI
+
+ROOT = Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "model" / "model_tb"
+
+UI_PS = UI * 1e12
+WORD_UI = 16
+# the slicer samples lo this long before its clock edge
+SLICER_LAG_PS = 64.0
+BURST_RST_DELAY_PS = 1000.0
+LCLK_LAGS = (6, 7, 8, 9)
+LCLK_LAG_DIVIDER = 6
+
+# burst_rst at the front end: rise at least 1 UI after a burst's last bit, fall 0 to 4 UI
+# after the next burst's first bit; it is high for one word, so it rises 1 to 4 UI into the guard
+RST_RISE_MIN_UI = 1.0
+RST_FALL_MAX_UI = 4.0
+RST_TARGET_UI = 2.5
+
+RESULT_COLUMNS = ["index", "power_uapp", "valid_ui", "payload_errors", "g_low",
+                  "settled_margin_mv", "rst_rise_ui", "rst_fall_ui"]
+
+# The TIA model accepts no noise below 1 nA rms, which is 1e-5 of the trip level and so
+# stands in for no noise at all.
+NOISE_FLOOR = 1e-9
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class BurstResult:
+    index: int
+    power_uapp: float
+    valid_ui: int
+    payload_errors: int
+    g_low: int
+    settled_margin_mv: float
+    rst_rise_ui: float
+    rst_fall_ui: float
+
+
+# running the testbench
+
+def parse_figures(text):
+    """The bench's `name = value` lines as {name: float}; other lines are the simulator's own."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        name, text_value = match.groups()
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise ModelError(f"bench printed {name} = {text_value!r}, not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"bench printed {name} = {text_value}")
+        if name in figures:
+            raise ModelError(f"bench printed {name} twice")
+        figures[name] = value
+    return figures
+
+
+def run_bench(params, folder, name, plusargs, binary=BINARY, required=()):
+    """Run the model testbench once; a failed run or a missing figure raises ModelError."""
+    binary = Path(binary)
+    if not binary.is_file():
+        raise ModelError(f"model testbench {binary} is missing (make model builds it)")
+    params = Path(params).resolve()
+    if not params.is_file():
+        raise ModelError(f"parameter file {params} is missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    # the bench runs in folder, so paths go to it whole
+    values = {key: value.resolve() if isinstance(value, Path) else value
+              for key, value in plusargs.items()}
+    arguments = [str(binary), f"+params={params}"] + [f"+{key}={value}" for key, value in values.items()]
+    result = subprocess.run(arguments, cwd=folder, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.log").write_text(" ".join(arguments) + "\n" + result.stdout)
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-12:])
+        raise ModelError(f"model run {name} failed (exit {result.returncode}):\n{tail}")
+    figures = parse_figures(result.stdout)
+    missing = [figure for figure in required if figure not in figures]
+    if missing:
+        raise ModelError(f"model run {name} printed no " + ", ".join(missing))
+    return figures
+
+
+def read_results(path):
+    """Per-burst lines of a bursts run, in burst order."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"results file {path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split()[1:] != RESULT_COLUMNS:
+        raise ModelError(f"{path}: header is not '# {' '.join(RESULT_COLUMNS)}'")
+    results = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(RESULT_COLUMNS):
+            raise ModelError(f"{path}:{number}: expected {len(RESULT_COLUMNS)} fields, got {line!r}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unreadable line {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"{path}:{number}: not finite: {line!r}")
+        record = BurstResult(int(values[0]), values[1], int(values[2]), int(values[3]),
+                             int(values[4]), values[5], values[6], values[7])
+        if record.index != len(results):
+            raise ModelError(f"{path}:{number}: burst {record.index} out of order")
+        results.append(record)
+    if not results:
+        raise ModelError(f"{path} holds no burst")
+    return results
+
+
+# clock placement
+
+def lclk_lag(sample_delay_ps):
+    """Divider lag that brings burst_rst to the front end nearest 2.5 UI into the guard.
+
+    Bursts and words start on the same 16-UI grid. lclk rises sample_delay + slicer lag +
+    2 UI per lag step after a word's start, and burst_rst leaves the logic on that edge.
+    """
+    if not math.isfinite(sample_delay_ps) or sample_delay_ps < 0:
+        raise ModelError(f"sample delay {sample_delay_ps!r} ps is not a non-negative number")
+    word_ps = WORD_UI * UI_PS
+
+    def distance(lag):
+        arrival = (sample_delay_ps + SLICER_LAG_PS + 2 * UI_PS * lag + BURST_RST_DELAY_PS) % word_ps
+        return abs((arrival - RST_TARGET_UI * UI_PS + word_ps / 2) % word_ps - word_ps / 2)
+
+    return min(LCLK_LAGS, key=distance)
+
+
+def eye_centre_delay(delays, errors):
+    """Middle of the longest run of error-free sample delays of a sweep in increasing order."""
+    delays = np.asarray(delays, dtype=float)
+    errors = np.asarray(errors)
+    if delays.ndim != 1 or delays.size == 0 or delays.size != errors.size:
+        raise ModelError("sweep needs equal, non-empty lists of delays and error counts")
+    if np.any(np.diff(delays) <= 0):
+        raise ModelError("sweep delays must increase")
+    if np.any(errors < 0):
+        raise ModelError("error counts must not be negative")
+    best = (0, 0)
+    start = None
+    for index, count in enumerate(list(errors) + [1]):
+        if count == 0 and start is None:
+            start = index
+        elif count != 0 and start is not None:
+            if index - start > best[1] - best[0]:
+                best = (start, index)
+            start = None
+    if best[1] == best[0]:
+        raise ModelError("no sample delay of the sweep gave an error-free payload")
+    return float((delays[best[0]] + delays[best[1] - 1]) / 2)
+
+
+# bursts
+
+def burst_powers(count, low, high, seed):
+    """count amplitudes, log-uniform between low and high, in a seeded random order."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ModelError(f"burst count must be a positive integer, got {count!r}")
+    if not 0 < low < high:
+        raise ModelError(f"need 0 < low < high, got {low!r} and {high!r}")
+    generator = np.random.default_rng(seed)
+    return list(np.exp(generator.uniform(math.log(low), math.log(high), count)))
+
+
+def write_bursts(amplitudes, path):
+    if not len(amplitudes) or any(not 0 < value < 2.5e-3 for value in amplitudes):
+        raise ModelError("burst amplitudes must lie between 0 and 2.5 mA")
+    Path(path).write_text("".join(f"{value:.9g}\n" for value in amplitudes))
+
+
+def worst_burst(results):
+    """The burst that is valid last; of equal ones, the first."""
+    if not results:
+        raise ModelError("no burst to judge")
+    return max(results, key=lambda record: (record.valid_ui, -record.index))
+
+
+def rst_violations(results):
+    """Bursts whose burst_rst edges at the front end miss their window."""
+    return [record for record in results
+            if record.rst_rise_ui < RST_RISE_MIN_UI
+            or not 0 <= record.rst_fall_ui <= RST_FALL_MAX_UI]
+
+
+def bisect_trip(tripped, low, high, relative=1e-5):
+    """Smallest amplitude for which tripped(amplitude) holds, to a relative tolerance.
+
+    tripped(low) must be false and tripped(high) true.
+    """
+    if not 0 < low < high:
+        raise ModelError(f"need 0 < low < high, got {low!r} and {high!r}")
+    if tripped(low):
+        raise ModelError(f"the gain trips already at {low:.4g} A")
+    if not tripped(high):
+        raise ModelError(f"the gain does not trip at {high:.4g} A")
+    while high - low > relative * high:
+        middle = math.sqrt(low * high)
+        if tripped(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def noiseless_params(source, path, floor=NOISE_FLOOR):
+    """A copy of a parameter file with every noise figure at floor; returns their names."""
+    params = read_params(source)
+    names = sorted(name for name in params if "noise" in name)
+    if not names:
+        raise ModelError(f"{source} holds no noise parameter")
+    for name in names:
+        params[name] = floor
+    write_params(params, path, f"parameters of {source} with {', '.join(names)} at {floor:g}")
+    return names
+
+
+# calibration and the eye for the lane
+
+def calibrate(params, folder, offset_inject=0.0, sample_delay_ps=800.0, binary=BINARY):
+    """os_code and cal_fail of the logic's power-up calibration on the model."""
+    figures = run_bench(params, folder, "model_cal",
+                        {"mode": "cal", "sample_delay_ps": f"{sample_delay_ps:.1f}",
+                         "offset_inject": f"{offset_inject:.6g}",
+                         "lclk_lag": lclk_lag(sample_delay_ps)},
+                        binary=binary, required=("os_code", "cal_fail"))
+    return int(figures["os_code"]), int(figures["cal_fail"])
+
+
+def write_pattern(bits, amplitudes, burst_rst, path):
+    """One line a UI: light, amplitude (A) and burst_rst at the front end."""
+    if not (len(bits) == len(amplitudes) == len(burst_rst)) or not bits:
+        raise ModelError("pattern needs equal, non-empty lists of bits, amplitudes and burst_rst")
+    if any(bit not in (0, 1) for bit in bits) or any(level not in (0, 1) for level in burst_rst):
+        raise ModelError("pattern bits and burst_rst levels must be 0 or 1")
+    if any(not 0 <= value < 2.5e-3 for value in amplitudes):
+        raise ModelError("pattern amplitudes must lie between 0 and 2.5 mA")
+    Path(path).write_text("".join(f"{bit} {value:.9g} {level}\n"
+                                  for bit, value, level in zip(bits, amplitudes, burst_rst)))
+
+
+def read_la_trace(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"la trace {path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path}: unreadable la trace ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise ModelError(f"{path}: expected two columns of time and la")
+    return data[:, 0] * 1e-12, data[:, 1]
+
+
+def la_eye(t, la, bits, first, stop):
+    """Vertical eye of la on pad bits first .. stop - 1, sampled at la's own eye centre.
+
+    The centre comes from la's crossings as on the transistors (lane.sampling_phase), the
+    eye is measure.eye_height with a "1" low.
+    """
+    if not 0 <= first < stop <= len(bits):
+        raise ModelError(f"bit range {first} .. {stop} lies outside the pattern")
+    delay = lane.sampling_phase(t, la, first, stop, t0=0.0, ui=UI)
+    samples = measure.sample(t, la, [index * UI + delay for index in range(first, stop)])
+    return measure.eye_height(samples, list(bits[first:stop]), one_low=True)
+
+
+def model_eye(params, folder, bits, amplitudes, burst_rst, os_code, first, stop, binary=BINARY):
+    """Vertical eye (V) at the LA input of the model on a bit range of a pattern.
+
+    burst_rst holds the level at the front end for every UI, os_code the code in use.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pattern = folder / "model_pattern.txt"
+    trace = folder / "model_la.txt"
+    write_pattern(bits, amplitudes, burst_rst, pattern)
+    if not 0 <= os_code < 64:
+        raise ModelError(f"os_code {os_code} out of range")
+    run_bench(params, folder, "model_pattern",
+              {"mode": "pattern", "pattern": pattern, "la_trace": trace, "os_code": os_code,
+               "sample_delay_ps": "800"}, binary=binary, required=("uis",))
+    t, la = read_la_trace(trace)
+    return la_eye(t, la, bits, first, stop)

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""Model bench: 1,000 bursts of random power through the real-number model and the logic."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ancor import characterise, environment, lane, measure, model_run  # noqa: E402
+from ancor.characterise import read_params  # noqa: E402
+
+LOW = 40e-6
+HIGH = 1.6e-3
+BURSTS = 1000
+POWER_SEED = 20261221
+NOISE_SEED = 1
+
+# eye-centre sweep on a quiet burst, delay from a pad bit's start to its sampling instant
+SWEEP_PS = np.arange(0.0, 2400.0 + 1.0, 50.0)
+
+# fixed cases around the trip level, each after a loud and after a quiet burst
+TRIP_CASES = [("trip_plus", 1 + 1e-4, 0), ("trip_minus", 1 - 1e-4, 0),
+              ("trip_1sigma", 1, 1), ("trip_2sigma", 1, 2), ("trip_3sigma", 1, 3)]
+TRACE_BURSTS = 6
+
+
+def bursts_run(params, folder, name, amplitudes, delay, extra=None):
+    path = folder / f"{name}_bursts.txt"
+    results = folder / f"{name}_results.txt"
+    model_run.write_bursts(amplitudes, path)
+    plusargs = {"mode": "bursts", "bursts": path, "results": results,
+                "sample_delay_ps": f"{delay:.1f}", "lclk_lag": model_run.lclk_lag(delay),
+                "seed": NOISE_SEED}
+    plusargs.update(extra or {})
+    figures = model_run.run_bench(params, folder, name, plusargs,
+                                  required=("os_code", "cal_fail", "bursts_run"))
+    records = model_run.read_results(results)
+    if len(records) != len(amplitudes) or int(figures["bursts_run"]) != len(amplitudes):
+        raise model_run.ModelError(f"{name}: {len(records)} results for {len(amplitudes)} bursts")
+    late = model_run.rst_violations(records)
+    if late:
+        first = late[0]
+        raise model_run.ModelError(
+            f"{name}: burst_rst misses its window at {len(late)} bursts, the first burst "
+            f"{first.index}: rise {first.rst_rise_ui:.2f} UI into the guard, fall "
+            f"{first.rst_fall_ui:.2f} UI after the first bit")
+    return figures, records
+
+
+def find_eye_centre(params, folder):
+    errors = []
+    for delay in SWEEP_PS:
+        _, records = bursts_run(params, folder, "sweep", [LOW], delay)
+        errors.append(records[0].payload_errors)
+    return model_run.eye_centre_delay(SWEEP_PS, errors), errors
+
+
+def find_trip_level(params, folder, delay):
+    """Smallest amplitude that sets low gain, by bisection in the model with noise at its floor."""
+    quiet = folder / "params_noiseless.txt"
+    names = model_run.noiseless_params(params, quiet)
+
+    def tripped(amplitude):
+        _, records = bursts_run(quiet, folder, "trip", [amplitude], delay)
+        return records[0].g_low == 1
+
+    return model_run.bisect_trip(tripped, LOW, HIGH), names
+
+
+def trip_cases(trip, sigma):
+    cases = []
+    for name, factor, sigmas in TRIP_CASES:
+        amplitude = trip * factor - sigmas * sigma
+        if amplitude <= 0:
+            raise model_run.ModelError(f"{name}: amplitude {amplitude:.3g} A is not positive")
+        cases.append((name, amplitude))
+    return cases
+
+
+def training_plot(trace_path, png, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    data = np.loadtxt(trace_path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 7:
+        raise model_run.ModelError(f"{trace_path}: expected seven columns of trace")
+    t = data[:, 0] * 1e-3
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(9, 6.5),
+                                gridspec_kw={"height_ratios": [1, 0.6, 2]})
+    axes[0].step(t, data[:, 1], where="post", color="tab:purple")
+    axes[0].set_ylabel("os_code")
+    axes[1].step(t, data[:, 2], where="post", color="tab:red")
+    axes[1].set_ylabel("g_low")
+    axes[1].set_yticks([0, 1])
+    axes[2].plot(t, data[:, 5], color="0.75", linewidth=0.6, label="ta")
+    axes[2].plot(t, data[:, 3], color="tab:blue", label="hold")
+    axes[2].plot(t, data[:, 4], color="tab:orange", label="threshold")
+    axes[2].set_ylabel("V")
+    axes[2].set_xlabel("time (ns)")
+    axes[2].legend(loc="lower right", fontsize=8)
+    axes[0].set_title(f"Model: power-up calibration and the first bursts, {corner}")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=110)
+    plt.close(figure)
+
+
+def main():
+    setup = environment.from_signoff()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    # parameters from block runs at this corner
+    params_path = setup.folder / "params.txt"
+    params = characterise.characterise(setup)
+    characterise.write_params(params, params_path, f"model parameters from block runs at {corner}")
+    return run(params_path, setup.folder, corner)
+
+
+def run(params_path, folder, corner):
+    """Every model figure of the bench from one parameter file."""
+    folder = Path(folder)
+    params = read_params(params_path)
+
+    # eye centre on a quiet burst
+    delay, sweep_errors = find_eye_centre(params_path, folder)
+    print("eye-centre sweep, payload errors by delay (ps): "
+          + ", ".join(f"{d:.0f}:{e}" for d, e in zip(SWEEP_PS, sweep_errors)))
+    print(f"sample_delay_ps = {delay:.1f}")
+    print(f"lclk_lag = {model_run.lclk_lag(delay)}")
+
+    # trip level without noise, and the comparison noise turned into amplitude
+    trip, silenced = find_trip_level(params_path, folder, delay)
+    print(f"trip level by bisection in the model with {', '.join(silenced)} at "
+          f"{model_run.NOISE_FLOOR:g}")
+    print(f"trip_level_uapp = {trip * 1e6:.4f}")
+
+    # the random bursts, then the fixed cases
+    amplitudes = model_run.burst_powers(BURSTS, LOW, HIGH, POWER_SEED)
+    figures, records = bursts_run(params_path, folder, "random", amplitudes, delay,
+                                  {"trace": folder / "training_trace.txt",
+                                   "trace_bursts": TRACE_BURSTS})
+    sigma = figures["comparison_noise_v"] / params["tia_zt_high"]
+    print("sigma: rms of td_f - hold in the dark with the hold tracking ta, "
+          "divided by tia_zt_high")
+    print(f"trip_sigma_uapp = {sigma * 1e6:.4f}")
+    cases = trip_cases(trip, sigma)
+    fixed = []
+    for _, amplitude in cases:
+        fixed += [HIGH, amplitude, LOW, amplitude]
+    fixed_figures, fixed_records = bursts_run(params_path, folder, "fixed", fixed, delay)
+
+    # figures
+    if figures["cal_fail"] or fixed_figures["cal_fail"]:
+        raise model_run.ModelError(f"calibration failed (os_code {figures['os_code']:.0f})")
+    everything = records + fixed_records
+    worst = model_run.worst_burst(records)
+    worst_all = max(worst, model_run.worst_burst(fixed_records), key=lambda r: r.valid_ui)
+    print(f"os_code = {figures['os_code']:.0f}")
+    print(f"valid_ui = {worst_all.valid_ui}")
+    print(f"valid_worst_power_uapp = {worst_all.power_uapp:.4f}")
+    print(f"valid_ui_random = {worst.valid_ui}")
+    print(f"bursts = {len(records)}")
+    print(f"bursts_low_gain = {sum(record.g_low for record in records)}")
+    print(f"payload_errors = {sum(record.payload_errors for record in everything)}")
+    print(f"payload_bits = {64 * len(everything)}")
+    for position, (name, amplitude) in enumerate(cases):
+        pair = fixed_records[4 * position:4 * position + 4][1::2]
+        print(f"{name}_uapp = {amplitude * 1e6:.4f}")
+        print(f"valid_ui_{name} = {max(record.valid_ui for record in pair)}")
+        print(f"g_low_{name} = {sum(record.g_low for record in pair)}")
+    print(f"prbs_checker_errors = {figures['prbs_checker_errors']:.0f}")
+    print(f"prbs_checker_bits = {figures['prbs_checker_bits']:.0f}")
+    rises = [record.rst_rise_ui for record in everything]
+    falls = [record.rst_fall_ui for record in everything]
+    print(f"rst_rise_min_ui = {min(rises):.3f}")
+    print(f"rst_fall_max_ui = {max(falls):.3f}")
+
+    if corner == "tt":
+        png = folder / "training_trace.png"
+        training_plot(folder / "training_trace.txt", png, corner)
+        print(f"training trace plot: {png}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (lane.LaneError, characterise.CharacterisationError, model_run.ModelError,
+            measure.MeasureError, ValueError, OSError, ImportError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

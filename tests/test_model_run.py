@@ -1,0 +1,231 @@
+import math
+import stat
+
+import numpy as np
+import pytest
+
+from ancor import model_run
+from ancor.characterise import read_params
+from ancor.model_run import BurstResult, ModelError
+from ancor.pattern import UI
+
+CASES = "tests/cases/model_results.txt"
+
+
+def record(index, valid, rise=2.5, fall=2.5, power=100.0):
+    return BurstResult(index, power, valid, 0, 0, 50.0, rise, fall)
+
+
+# bench output
+
+def test_parse_figures_reads_the_bench_lines_only():
+    text = "os_code = 33\n- Verilator: $finish at 2us\ncal_fail = 0\nvalid = -1.5e-3\n"
+    assert model_run.parse_figures(text) == {"os_code": 33, "cal_fail": 0, "valid": -1.5e-3}
+
+
+@pytest.mark.parametrize("text", ["os_code = thirty\n", "os_code = 1\nos_code = 2\n",
+                                  "noise = nan\n"])
+def test_parse_figures_refuses_garbled_lines(text):
+    with pytest.raises(ModelError):
+        model_run.parse_figures(text)
+
+
+def test_read_results_gives_each_burst():
+    results = model_run.read_results(CASES)
+    assert [r.valid_ui for r in results] == [9, 21, 27, 8]
+    assert results[1].power_uapp == 1600.0 and results[1].g_low == 1
+    assert results[2].settled_margin_mv == pytest.approx(31.4)
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[1:],                                   # no header
+    lambda lines: lines[:2] + ["2 135.9 27 0 1 31.4 2.455"],   # a field short
+    lambda lines: lines[:2] + ["2 135.9 27 zero 1 31.4 2.455 2.455"],
+    lambda lines: lines[:2] + ["5 135.9 27 0 1 31.4 2.455 2.455"],  # out of order
+    lambda lines: lines[:1],                                   # no burst
+])
+def test_read_results_refuses_garbled_files(tmp_path, change):
+    lines = open(CASES).read().splitlines()
+    path = tmp_path / "results.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(ModelError):
+        model_run.read_results(path)
+
+
+def test_read_results_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ModelError):
+        model_run.read_results(tmp_path / "none.txt")
+
+
+def test_run_bench_fails_on_a_missing_binary_a_failed_run_or_a_missing_figure(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("tia_zt_high 3000\n")
+    with pytest.raises(ModelError, match="missing"):
+        model_run.run_bench(params, tmp_path, "none", {}, binary=tmp_path / "none")
+
+    script = tmp_path / "bench"
+    script.write_text("#!/bin/sh\necho os_code = 12\nexit 1\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    with pytest.raises(ModelError, match="exit 1"):
+        model_run.run_bench(params, tmp_path, "failed", {}, binary=script)
+
+    script.write_text("#!/bin/sh\necho os_code = 12\n")
+    assert model_run.run_bench(params, tmp_path, "ok", {}, binary=script,
+                               required=("os_code",)) == {"os_code": 12}
+    with pytest.raises(ModelError, match="cal_fail"):
+        model_run.run_bench(params, tmp_path, "short", {}, binary=script,
+                            required=("os_code", "cal_fail"))
+
+
+# clock placement
+
+def arrival_ui(delay_ps, lag):
+    word = 16 * 800.0
+    return ((delay_ps + 64.0 + 1600.0 * lag + 1000.0) % word) / 800.0
+
+
+def test_lclk_lag_known_answers():
+    # 800 ps: lag 8 puts burst_rst 2.33 UI into the guard, lag 7 at 0.33 UI
+    assert model_run.lclk_lag(800.0) == 8
+    assert arrival_ui(800.0, 8) == pytest.approx(2.33)
+    # 2000 ps: lag 7 gives 1.83 UI, lag 8 gives 3.83 UI
+    assert model_run.lclk_lag(2000.0) == 7
+
+
+@pytest.mark.parametrize("delay", np.arange(0.0, 3200.0, 25.0))
+def test_lclk_lag_keeps_burst_rst_inside_its_window(delay):
+    rise = arrival_ui(delay, model_run.lclk_lag(delay))
+    # burst_rst is high for one word, so its fall lies as far after the first bit
+    assert 1.0 <= rise <= 4.0
+
+
+def test_lclk_lag_refuses_a_negative_delay():
+    with pytest.raises(ModelError):
+        model_run.lclk_lag(-1.0)
+
+
+def test_eye_centre_is_the_middle_of_the_longest_clean_run_in_both_orders():
+    delays = [0, 50, 100, 150, 200, 250, 300, 350]
+    assert model_run.eye_centre_delay(delays, [4, 0, 0, 0, 0, 2, 0, 3]) == 125.0
+    assert model_run.eye_centre_delay(delays, [4, 0, 3, 0, 0, 0, 0, 0]) == 250.0
+
+
+@pytest.mark.parametrize("delays, errors", [
+    ([0, 50, 100], [1, 2, 3]),          # never clean
+    ([0, 100, 50], [0, 0, 0]),          # not increasing
+    ([0, 50], [0]),                     # lengths differ
+    ([], []),
+])
+def test_eye_centre_refuses_bad_sweeps(delays, errors):
+    with pytest.raises(ModelError):
+        model_run.eye_centre_delay(delays, errors)
+
+
+# bursts
+
+def test_burst_powers_are_seeded_log_uniform_and_in_range():
+    powers = model_run.burst_powers(1000, 40e-6, 1.6e-3, 7)
+    assert powers == model_run.burst_powers(1000, 40e-6, 1.6e-3, 7)
+    assert powers != model_run.burst_powers(1000, 40e-6, 1.6e-3, 8)
+    assert min(powers) >= 40e-6 and max(powers) <= 1.6e-3
+    # log-uniform: the median lies near the geometric mean, 253 uA, not the mean, 820 uA
+    assert np.median(powers) == pytest.approx(math.sqrt(40e-6 * 1.6e-3), rel=0.15)
+    # loud follows quiet and loud somewhere in the order
+    loud = [p > 800e-6 for p in powers]
+    assert any(a and b for a, b in zip(loud, loud[1:]))
+    assert any(not a and b for a, b in zip(loud, loud[1:]))
+
+
+@pytest.mark.parametrize("count, low, high", [(0, 1e-6, 1e-3), (5, 1e-3, 1e-6), (5, 0, 1e-3)])
+def test_burst_powers_refuses_bad_arguments(count, low, high):
+    with pytest.raises(ModelError):
+        model_run.burst_powers(count, low, high, 1)
+
+
+def test_worst_burst_in_both_orders():
+    quick, slow = record(0, 12), record(1, 30)
+    assert model_run.worst_burst([quick, slow]) is slow
+    assert model_run.worst_burst([slow, quick]) is slow
+    with pytest.raises(ModelError):
+        model_run.worst_burst([])
+
+
+def test_rst_violations_flag_each_edge():
+    good = record(0, 10, rise=1.0, fall=4.0)
+    early_rise = record(1, 10, rise=0.9, fall=2.0)
+    late_fall = record(2, 10, rise=2.0, fall=4.1)
+    early_fall = record(3, 10, rise=2.0, fall=-0.1)
+    assert model_run.rst_violations([good, early_rise, late_fall, early_fall]) == [
+        early_rise, late_fall, early_fall]
+
+
+def test_bisect_trip_finds_a_known_level():
+    level = 123.4e-6
+    found = model_run.bisect_trip(lambda amplitude: amplitude >= level, 40e-6, 1.6e-3)
+    assert found >= level and found == pytest.approx(level, rel=2e-5)
+
+
+def test_bisect_trip_refuses_a_bracket_that_does_not_hold_the_level():
+    with pytest.raises(ModelError):
+        model_run.bisect_trip(lambda amplitude: True, 40e-6, 1.6e-3)
+    with pytest.raises(ModelError):
+        model_run.bisect_trip(lambda amplitude: False, 40e-6, 1.6e-3)
+
+
+def test_noiseless_params_sets_every_noise_figure_to_the_floor(tmp_path):
+    source = tmp_path / "params.txt"
+    source.write_text("tia_noise_high 3e-07\ntia_noise_low 9e-07\ntia_zt_high 3000\n")
+    names = model_run.noiseless_params(source, tmp_path / "quiet.txt")
+    assert names == ["tia_noise_high", "tia_noise_low"]
+    quiet = read_params(tmp_path / "quiet.txt")
+    assert quiet == {"tia_noise_high": 1e-9, "tia_noise_low": 1e-9, "tia_zt_high": 3000.0}
+
+    source.write_text("tia_zt_high 3000\n")
+    with pytest.raises(ModelError):
+        model_run.noiseless_params(source, tmp_path / "quiet.txt")
+
+
+# eye for the lane
+
+def synthetic_la(bits, delay, levels=(0.05, -0.04), points=50):
+    """la of a bit list: "0" at levels[0], "1" at levels[1], edges delay after the bit start."""
+    t = np.arange(len(bits) * points) * UI / points
+    index = np.clip(np.floor((t - delay) / UI).astype(int), 0, len(bits) - 1)
+    target = np.where(np.asarray(bits)[index] == 1, levels[1], levels[0])
+    # raised-cosine edges over half a UI
+    smooth = np.convolve(np.pad(target, points // 4, mode="edge"),
+                         np.hanning(points // 2) / np.hanning(points // 2).sum(), mode="same")
+    return t, smooth[points // 4:points // 4 + t.size]
+
+
+def test_la_eye_known_answer_and_sign():
+    rng = np.random.default_rng(3)
+    bits = [0] * 8 + [1, 0] * 16 + list(rng.integers(0, 2, 64)) + [0] * 8
+    t, la = synthetic_la(bits, 300e-12)
+    # a "1" at -40 mV and a "0" at +50 mV give a 90 mV eye at the centre
+    assert model_run.la_eye(t, la, bits, 40, 104) == pytest.approx(0.09, abs=0.004)
+    # with the sign swapped the eye reads closed
+    assert model_run.la_eye(t, -la, bits, 40, 104) < -0.05
+
+
+def test_la_eye_refuses_a_range_outside_the_pattern():
+    bits = [0, 1] * 20
+    t, la = synthetic_la(bits, 300e-12)
+    with pytest.raises(ModelError):
+        model_run.la_eye(t, la, bits, 10, 60)
+
+
+def test_pattern_and_trace_files_refuse_garbled_input(tmp_path):
+    with pytest.raises(ModelError):
+        model_run.write_pattern([0, 1], [0.0], [1, 1], tmp_path / "p.txt")
+    with pytest.raises(ModelError):
+        model_run.write_pattern([0, 2], [0.0, 1e-4], [1, 1], tmp_path / "p.txt")
+    model_run.write_pattern([0, 1], [0.0, 1e-4], [1, 0], tmp_path / "p.txt")
+    assert (tmp_path / "p.txt").read_text() == "0 0 1\n1 0.0001 0\n"
+
+    trace = tmp_path / "la.txt"
+    trace.write_text("8.0 0.01\n24.0 zero\n")
+    with pytest.raises(ModelError):
+        model_run.read_la_trace(trace)
+    with pytest.raises(ModelError):
+        model_run.read_la_trace(tmp_path / "none.txt")
