@@ -124,6 +124,7 @@ def main():
 def run(params_path, folder, corner):
     """Every model figure of the bench from one parameter file."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     params = read_params(params_path)
 
     # eye centre on a quiet burst

@@ -32,10 +32,12 @@ module model_tb;
   localparam int CHECK_LATENCY = 2;
 
   // registers
+  localparam logic [2:0] REG_CTRL = 3'd0;
   localparam logic [2:0] REG_STATUS = 3'd1;
   localparam logic [2:0] REG_MAX_BURST = 3'd3;
   localparam logic [2:0] REG_PRBS_ERR = 3'd4;
   localparam int STATUS_CAL_FAIL = 1;
+  localparam logic [15:0] CTRL_PRBS_CHK = 16'h0008;
 
   localparam int CAL_LIMIT_CYCLES = 4000;
   localparam int TAIL_WORDS = 8;
@@ -525,7 +527,9 @@ module model_tb;
       $finish;
 
     // bursts, the first on a word boundary at least four words ahead
-    write_register(REG_MAX_BURST, 16'hFFFF);
+    // the host gives every burst_start, so the burst time-out is off
+    write_register(REG_MAX_BURST, 16'd0);
+    write_register(REG_CTRL, CTRL_PRBS_CHK);
     @(posedge lclk);
     bus_addr <= REG_PRBS_ERR;
     first = (int'($ceil(time_ps() / UI_PS)) + 64 + 15) / 16 * 16;

@@ -47,17 +47,34 @@ module ancor_model (
   logic ck2;
   logic wclk;
 
+  // Power-up order. A block's outputs are zero until its first step, so each block starts
+  // one step after the block that feeds it and first sees its inputs' start-up values.
+  int started_steps;
+  logic tick_level;
+  logic tick_back;
+
+  initial started_steps = 0;
+
+  always @(negedge tick)
+    if (started_steps < 2)
+      started_steps <= started_steps + 1;
+
+  assign tick_level = tick && started_steps >= 1;
+  assign tick_back = tick && started_steps >= 2;
+
   // front end
   pd u_pd (.tick, .light, .amplitude, .current);
   tia u_tia (.tick, .current, .g_low, .ta, .td);
-  level_det u_level (.tick, .ta, .td, .hold_rst, .la(la_front), .hold, .td_f, .threshold);
-  gain_det u_gain (.tick, .ck_e, .hold, .td_f, .burst_rst(burst_rst_front), .g_low, .hold_rst);
+  level_det u_level (.tick(tick_level), .ta, .td, .hold_rst, .la(la_front), .hold, .td_f,
+                     .threshold);
+  gain_det u_gain (.tick(tick_back), .ck_e, .hold, .td_f, .burst_rst(burst_rst_front), .g_low,
+                   .hold_rst);
 
   // limiting amplifier and slicers
   assign la = la_front + offset_inject;
-  lim_amp u_lim (.tick, .la, .os_code, .lo);
-  slicer #(.STREAM(50)) u_even (.tick, .ck(ck_e), .lo, .q(q_even));
-  slicer #(.STREAM(51)) u_odd (.tick, .ck(ck_o), .lo, .q(q_odd));
+  lim_amp u_lim (.tick(tick_back), .la, .os_code, .lo);
+  slicer #(.STREAM(50)) u_even (.tick(tick_back), .ck(ck_e), .lo, .q(q_even));
+  slicer #(.STREAM(51)) u_odd (.tick(tick_back), .ck(ck_o), .lo, .q(q_odd));
 
   // burst_rst reaches the front end through the routed logic's delay
   initial burst_rst_front = 1'b1;
