@@ -262,6 +262,23 @@ def write_pattern(bits, amplitudes, burst_rst, path):
                                   for bit, value, level in zip(bits, amplitudes, burst_rst)))
 
 
+def pattern_inputs(pattern, rise_after_last_ui=2, fall_after_first_ui=2):
+    """Light, amplitude and front-end burst_rst of every UI of a lane Pattern.
+
+    burst_rst is high from the start and moves on the lane's own edges, which lie on
+    the UI grid.
+    """
+    rises, falls = pattern.burst_rst_times(rise_after_last_ui, fall_after_first_ui, t0=0.0)
+    edges = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+    levels = []
+    level = 1
+    for index in range(len(pattern)):
+        while edges and edges[0][0] <= index * pattern.ui * (1 + 1e-9):
+            level = edges.pop(0)[1]
+        levels.append(level)
+    return list(pattern.bits), list(pattern.currents), levels
+
+
 def read_la_trace(path):
     path = Path(path)
     if not path.is_file():
@@ -275,23 +292,26 @@ def read_la_trace(path):
     return data[:, 0] * 1e-12, data[:, 1]
 
 
-def la_eye(t, la, bits, first, stop):
+def la_eye(t, la, bits, first, stop, burst_first=None):
     """Vertical eye of la on pad bits first .. stop - 1, sampled at la's own eye centre.
 
-    The centre comes from la's crossings as on the transistors (lane.sampling_phase), the
-    eye is measure.eye_height with a "1" low.
+    The centre comes from la's crossings from burst_first on (first unless given), as on
+    the transistors (lane.sampling_phase), and the eye is measure.eye_height with a "1" low.
     """
-    if not 0 <= first < stop <= len(bits):
-        raise ModelError(f"bit range {first} .. {stop} lies outside the pattern")
-    delay = lane.sampling_phase(t, la, first, stop, t0=0.0, ui=UI)
+    burst_first = first if burst_first is None else burst_first
+    if not 0 <= burst_first <= first < stop <= len(bits):
+        raise ModelError(f"bit range {burst_first}, {first} .. {stop} lies outside the pattern")
+    delay = lane.sampling_phase(t, la, burst_first, stop, t0=0.0, ui=UI)
     samples = measure.sample(t, la, [index * UI + delay for index in range(first, stop)])
     return measure.eye_height(samples, list(bits[first:stop]), one_low=True)
 
 
-def model_eye(params, folder, bits, amplitudes, burst_rst, os_code, first, stop, binary=BINARY):
+def model_eye(params, folder, bits, amplitudes, burst_rst, os_code, first, stop,
+              burst_first=None, binary=BINARY):
     """Vertical eye (V) at the LA input of the model on a bit range of a pattern.
 
-    burst_rst holds the level at the front end for every UI, os_code the code in use.
+    burst_rst holds the level at the front end for every UI, os_code the code in use, and
+    the eye centre comes from la's crossings from burst_first on, as in la_eye.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -304,4 +324,4 @@ def model_eye(params, folder, bits, amplitudes, burst_rst, os_code, first, stop,
               {"mode": "pattern", "pattern": pattern, "la_trace": trace, "os_code": os_code,
                "sample_delay_ps": "800"}, binary=binary, required=("uis",))
     t, la = read_la_trace(trace)
-    return la_eye(t, la, bits, first, stop)
+    return la_eye(t, la, bits, first, stop, burst_first)

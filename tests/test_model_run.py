@@ -229,3 +229,16 @@ def test_pattern_and_trace_files_refuse_garbled_input(tmp_path):
         model_run.read_la_trace(trace)
     with pytest.raises(ModelError):
         model_run.read_la_trace(tmp_path / "none.txt")
+
+
+def test_pattern_inputs_follow_the_lane_pattern():
+    from ancor.pattern import Pattern
+    pattern = Pattern(lead=24, tail=24)
+    bits, amplitudes, levels = model_run.pattern_inputs(pattern)
+    assert bits == pattern.bits and len(levels) == len(pattern)
+    assert amplitudes[24] == pytest.approx(1.6e-3) and amplitudes[25] == 0.0
+    # loud burst from 24 to 87, quiet from 104: falls 2 UI after each first bit,
+    # rises 2 UI after the loud burst's last bit
+    assert levels[25] == 1 and levels[26] == 0
+    assert levels[89] == 0 and levels[90] == 1
+    assert levels[105] == 1 and levels[106] == 0 and levels[-1] == 0
