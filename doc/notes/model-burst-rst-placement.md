@@ -4,7 +4,7 @@
 
 The model bench puts its 16-bit words on the bursts' grid and lets the logic launch burst_rst on a rising lclk edge, which reaches the front end 1 ns later. With the divider rule of the clk_div schematic, a byte is captured six ck_e rises after its first bit was sampled. The rising lclk edge then lies 12 UI plus the eye-centre delay after a word's first bit.
 
-In the transistor lane at tt the loud burst's first bit is captured 10.83 ns after it reaches the pad (README, lane results). That edge launches a burst_rst that reaches the front end 11.83 ns after a word's start, which is 0.97 ns (1.2 UI) before the next word starts. At a guard, burst_rst would therefore rise inside the last bit of the previous burst instead of at least 1 UI after it, and it would fall 1.2 UI before the next burst's first bit instead of 0 to 4 UI after it. The eye-centre delay moves this by a fraction of a UI over the corners, and the rule is only met for delays of 3.75 to 6.75 UI.
+In the transistor lane at tt the loud burst's first bit is captured 10.83 ns after it reaches the pad (README, lane results). That edge launches a burst_rst that reaches the front end 11.83 ns after a word's start, which is 0.97 ns (1.2 UI) before the next word starts. At a guard, burst_rst would therefore rise inside the last bit of the previous burst instead of at least 1 UI after it, and it would fall 1.2 UI before the next burst's first bit instead of 0 to 4 UI after it. The latency moves by a fraction of a UI over the corners, while the rule would need a pad-to-lclk latency of 15.75 to 18.75 UI (12.6 to 15.0 ns).
 
 ## Fix in the model
 
