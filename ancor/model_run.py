@@ -151,7 +151,10 @@ def lclk_lag(sample_delay_ps):
 
 
 def eye_centre_delay(delays, errors):
-    """Middle of the longest run of error-free sample delays of a sweep in increasing order."""
+    """Middle of the longest run of error-free sample delays of a sweep in increasing order.
+
+    The run must lie inside the sweep, with errors at both of its ends.
+    """
     delays = np.asarray(delays, dtype=float)
     errors = np.asarray(errors)
     if delays.ndim != 1 or delays.size == 0 or delays.size != errors.size:
@@ -171,6 +174,8 @@ def eye_centre_delay(delays, errors):
             start = None
     if best[1] == best[0]:
         raise ModelError("no sample delay of the sweep gave an error-free payload")
+    if best[0] == 0 or best[1] == delays.size:
+        raise ModelError("the error-free delays reach the end of the sweep, so its centre is unknown")
     return float((delays[best[0]] + delays[best[1] - 1]) / 2)
 
 

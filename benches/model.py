@@ -19,7 +19,7 @@ POWER_SEED = 20261221
 NOISE_SEED = 1
 
 # eye-centre sweep on a quiet burst, delay from a pad bit's start to its sampling instant
-SWEEP_PS = np.arange(0.0, 2400.0 + 1.0, 50.0)
+SWEEP_PS = np.arange(0.0, 3200.0, 50.0)
 
 # fixed cases around the trip level, each after a loud and after a quiet burst
 TRIP_CASES = [("trip_plus", 1 + 1e-4, 0), ("trip_minus", 1 - 1e-4, 0),

@@ -1,10 +1,9 @@
 // Real-number model of the receiver slice from the photodiode to the demultiplexed bytes
 //
-// The front end, limiting amplifier and slicers are the block models. The bench clock,
-// the divider and the demultiplexer are ideal. +sample_delay_ps is the delay from the start
-// of pad bit 0 to its sampling instant, so the even slicer decides the even pad bits and
-// the odd slicer the odd ones. +lclk_lag sets how many ck_e rises after a byte's first
-// sample the lclk edge that captures it comes (6 in the clk_div schematic).
+// The block models make the front end, limiting amplifier and slicers, while the bench clock,
+// divider and demultiplexer are ideal. +sample_delay_ps is the delay from the start of pad
+// bit 0 to its sampling instant, so the even slicer decides the even pad bits. +lclk_lag is
+// the number of ck_e rises from a byte's first sample to the lclk edge that captures it.
 
 `timescale 1ps / 1fs
 
@@ -39,8 +38,8 @@ module ancor_model (
   real lo;
   logic burst_rst_front;
   logic hold_rst;
-  logic ck_e = 1'b0;
-  logic ck_o = 1'b1;
+  logic ck_e;
+  logic ck_o;
   logic q_even;
   logic q_odd;
   logic [2:0] count;
@@ -97,6 +96,8 @@ module ancor_model (
     assert (lclk_lag >= 6 && lclk_lag <= 9)
       else $fatal(1, "ancor_model: lclk_lag %0d lies outside 6 .. 9", lclk_lag);
     count = 3'(4 - lclk_lag);
+    ck_e = 1'b0;
+    ck_o = 1'b1;
 
     #(sample_delay_ps + SLICER_LAG_PS);
     forever begin

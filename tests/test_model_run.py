@@ -107,11 +107,13 @@ def test_lclk_lag_refuses_a_negative_delay():
 def test_eye_centre_is_the_middle_of_the_longest_clean_run_in_both_orders():
     delays = [0, 50, 100, 150, 200, 250, 300, 350]
     assert model_run.eye_centre_delay(delays, [4, 0, 0, 0, 0, 2, 0, 3]) == 125.0
-    assert model_run.eye_centre_delay(delays, [4, 0, 3, 0, 0, 0, 0, 0]) == 250.0
+    assert model_run.eye_centre_delay(delays, [4, 0, 3, 0, 0, 0, 0, 1]) == 225.0
 
 
 @pytest.mark.parametrize("delays, errors", [
     ([0, 50, 100], [1, 2, 3]),          # never clean
+    ([0, 50, 100], [0, 0, 3]),          # clean from the first delay
+    ([0, 50, 100], [3, 0, 0]),          # clean to the last delay
     ([0, 100, 50], [0, 0, 0]),          # not increasing
     ([0, 50], [0]),                     # lengths differ
     ([], []),
