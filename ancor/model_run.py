@@ -30,7 +30,7 @@ RST_FALL_MAX_UI = 4.0
 RST_TARGET_UI = 2.5
 
 RESULT_COLUMNS = ["index", "power_uapp", "valid_ui", "payload_errors", "g_low",
-                  "settled_margin_mv", "rst_rise_ui", "rst_fall_ui"]
+                  "settled_margin_mv", "comparison_mv", "rst_rise_ui", "rst_fall_ui"]
 
 # The TIA model accepts no noise below 1 nA rms, which is 1e-5 of the trip level and so
 # stands in for no noise at all.
@@ -49,6 +49,7 @@ class BurstResult:
     payload_errors: int
     g_low: int
     settled_margin_mv: float
+    comparison_mv: float
     rst_rise_ui: float
     rst_fall_ui: float
 
@@ -122,7 +123,7 @@ def read_results(path):
         if not all(math.isfinite(value) for value in values):
             raise ModelError(f"{path}:{number}: not finite: {line!r}")
         record = BurstResult(int(values[0]), values[1], int(values[2]), int(values[3]),
-                             int(values[4]), values[5], values[6], values[7])
+                             int(values[4]), values[5], values[6], values[7], values[8])
         if record.index != len(results):
             raise ModelError(f"{path}:{number}: burst {record.index} out of order")
         results.append(record)
@@ -209,6 +210,23 @@ def rst_violations(results):
     return [record for record in results
             if record.rst_rise_ui < RST_RISE_MIN_UI
             or not 0 <= record.rst_fall_ui <= RST_FALL_MAX_UI]
+
+
+def comparison_slope(results):
+    """Slope (V/A) of td_f - hold at the end of the preamble against amplitude, at high gain.
+
+    A least-squares line through the bursts that stayed at high gain; its intercept takes
+    the hold's static error and droop.
+    """
+    high = [record for record in results if record.g_low == 0]
+    powers = np.array([record.power_uapp * 1e-6 for record in high])
+    if len(high) < 2 or np.ptp(powers) <= 0:
+        raise ModelError("the slope needs two high-gain bursts of different power")
+    comparison = np.array([record.comparison_mv * 1e-3 for record in high])
+    slope = float(np.polyfit(powers, comparison, 1)[0])
+    if not slope > 0:
+        raise ModelError(f"td_f - hold falls with the amplitude (slope {slope:.4g} V/A)")
+    return slope
 
 
 def bisect_trip(tripped, low, high, relative=1e-5):

@@ -10,7 +10,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ancor import characterise, environment, lane, measure, model_run  # noqa: E402
-from ancor.characterise import read_params  # noqa: E402
 
 LOW = 40e-6
 HIGH = 1.6e-3
@@ -125,7 +124,6 @@ def run(params_path, folder, corner):
     """Every model figure of the bench from one parameter file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = read_params(params_path)
 
     # eye centre on a quiet burst
     delay, sweep_errors = find_eye_centre(params_path, folder)
@@ -145,9 +143,12 @@ def run(params_path, folder, corner):
     figures, records = bursts_run(params_path, folder, "random", amplitudes, delay,
                                   {"trace": folder / "training_trace.txt",
                                    "trace_bursts": TRACE_BURSTS})
-    sigma = figures["comparison_noise_v"] / params["tia_zt_high"]
-    print("sigma: rms of td_f - hold in the dark with the hold tracking ta, "
-          "divided by tia_zt_high")
+    slope = model_run.comparison_slope(records)
+    sigma = figures["comparison_noise_v"] / slope
+    print("sigma: rms of td_f - hold in the dark with the hold tracking ta, divided by the "
+          "slope of td_f - hold against amplitude at high gain over the random bursts")
+    print(f"comparison_noise_mv = {figures['comparison_noise_v'] * 1e3:.4f}")
+    print(f"comparison_slope_kohm = {slope * 1e-3:.4f}")
     print(f"trip_sigma_uapp = {sigma * 1e6:.4f}")
     cases = trip_cases(trip, sigma)
     fixed = []

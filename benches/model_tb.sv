@@ -112,8 +112,10 @@ module model_tb;
   int next_sample = 0;
   real la_previous = 0.0;
 
-  // per burst: g_low at its last bit, and burst_rst edges at the front end
+  // per burst: g_low at its last bit, td_f - hold at the end of its preamble, and
+  // burst_rst edges at the front end
   logic burst_g_low [];
+  real burst_comparison [];
   real rst_rises [$];
   real rst_falls [$];
 
@@ -152,6 +154,7 @@ module model_tb;
     decision = new[total];
     la_sample = new[total];
     burst_g_low = new[burst_count];
+    burst_comparison = new[burst_count];
     for (int n = 0; n < total; n++) begin
       ui_light[n] = 1'b0;
       ui_amplitude[n] = 0.0;
@@ -184,9 +187,12 @@ module model_tb;
       n = ticks / TICKS_PER_UI;
       light <= (n < ui_light.size()) ? ui_light[n] : 1'b0;
       amplitude <= (n < ui_amplitude.size()) ? ui_amplitude[n] : 0.0;
-      for (int index = 0; index < burst_count; index++)
+      for (int index = 0; index < burst_count; index++) begin
+        if (n == burst_first_bit(index) + PREAMBLE)
+          burst_comparison[index] = u_model.td_f - hold;
         if (n == burst_first_bit(index) + BURST)
           burst_g_low[index] = g_low;
+      end
     end
   end
 
@@ -549,7 +555,7 @@ module model_tb;
     results_fd = $fopen(path, "w");
     if (results_fd == 0)
       $fatal(1, "model_tb: cannot write %s", path);
-    $fwrite(results_fd, "# index power_uapp valid_ui payload_errors g_low settled_margin_mv rst_rise_ui rst_fall_ui\n");
+    $fwrite(results_fd, "# index power_uapp valid_ui payload_errors g_low settled_margin_mv comparison_mv rst_rise_ui rst_fall_ui\n");
     for (int index = 0; index < burst_count; index++) begin
       int valid;
       int errors;
@@ -558,8 +564,9 @@ module model_tb;
       real fall_ui;
       burst_figures(index, valid, errors, settled);
       rst_edges(index, rise_ui, fall_ui);
-      $fwrite(results_fd, "%0d %.4f %0d %0d %0d %.4f %.3f %.3f\n", index, burst_amplitude[index] * 1e6,
-              valid, errors, burst_g_low[index], settled * 1e3, rise_ui, fall_ui);
+      $fwrite(results_fd, "%0d %.4f %0d %0d %0d %.4f %.4f %.3f %.3f\n", index,
+              burst_amplitude[index] * 1e6, valid, errors, burst_g_low[index], settled * 1e3,
+              burst_comparison[index] * 1e3, rise_ui, fall_ui);
     end
     $fclose(results_fd);
     if (trace_fd != 0)

@@ -13,7 +13,7 @@ CASES = "tests/cases/model_results.txt"
 
 
 def record(index, valid, rise=2.5, fall=2.5, power=100.0):
-    return BurstResult(index, power, valid, 0, 0, 50.0, rise, fall)
+    return BurstResult(index, power, valid, 0, 0, 50.0, 0.0, rise, fall)
 
 
 # bench output
@@ -39,9 +39,9 @@ def test_read_results_gives_each_burst():
 
 @pytest.mark.parametrize("change", [
     lambda lines: lines[1:],                                   # no header
-    lambda lines: lines[:2] + ["2 135.9 27 0 1 31.4 2.455"],   # a field short
-    lambda lines: lines[:2] + ["2 135.9 27 zero 1 31.4 2.455 2.455"],
-    lambda lines: lines[:2] + ["5 135.9 27 0 1 31.4 2.455 2.455"],  # out of order
+    lambda lines: lines[:2] + ["2 135.9 27 0 1 31.4 398.8 2.455"],   # a field short
+    lambda lines: lines[:2] + ["2 135.9 27 zero 1 31.4 398.8 2.455 2.455"],
+    lambda lines: lines[:2] + ["5 135.9 27 0 1 31.4 398.8 2.455 2.455"],  # out of order
     lambda lines: lines[:1],                                   # no burst
 ])
 def test_read_results_refuses_garbled_files(tmp_path, change):
@@ -159,6 +159,23 @@ def test_rst_violations_flag_each_edge():
     early_fall = record(3, 10, rise=2.0, fall=-0.1)
     assert model_run.rst_violations([good, early_rise, late_fall, early_fall]) == [
         early_rise, late_fall, early_fall]
+
+
+def test_comparison_slope_fits_the_high_gain_bursts_only():
+    results = model_run.read_results(CASES)
+    # 110.3 mV at 40 uA and 198.0 mV at 72.5 uA: 2.698 kOhm; the low-gain bursts are left out
+    assert model_run.comparison_slope(results) == pytest.approx((198.0 - 110.3) * 1e-3 / 32.5e-6, rel=1e-9)
+    assert model_run.comparison_slope(results[::-1]) == pytest.approx(2698.46, rel=1e-4)
+
+
+def test_comparison_slope_refuses_too_few_or_falling_points():
+    one = BurstResult(0, 40.0, 9, 0, 0, 58.2, 110.3, 2.0, 2.0)
+    with pytest.raises(ModelError):
+        model_run.comparison_slope([one])
+    with pytest.raises(ModelError):
+        model_run.comparison_slope([one, BurstResult(1, 40.0, 9, 0, 0, 58.2, 120.0, 2.0, 2.0)])
+    with pytest.raises(ModelError):
+        model_run.comparison_slope([one, BurstResult(1, 80.0, 9, 0, 0, 58.2, 90.0, 2.0, 2.0)])
 
 
 def test_bisect_trip_finds_a_known_level():
