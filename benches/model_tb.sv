@@ -105,6 +105,7 @@ module model_tb;
   real burst_amplitude [];
   int burst_count = 0;
   int first_burst = 0;
+  logic bursts_ready = 1'b0;
 
   // per pad bit: decision (2 while none arrived) and la at the sampling instant
   logic [1:0] decision [];
@@ -139,10 +140,6 @@ module model_tb;
   logic [15:0] checker_count_before = 16'd0;
   logic checking = 1'b0;
 
-  function automatic real time_ps();
-    return $realtime;
-  endfunction
-
   // bits of the bursts: 1010 preamble from 1, then the burst's share of one PRBS7 stream
   function automatic void lay_out_bursts(int first);
     logic [6:0] state = 7'h7F;
@@ -173,6 +170,7 @@ module model_tb;
           state = {state[5:0], state[6] ^ state[5]};
         end
       end
+    bursts_ready = 1'b1;
   endfunction
 
   function automatic int burst_first_bit(int index);
@@ -187,11 +185,11 @@ module model_tb;
       n = ticks / TICKS_PER_UI;
       light <= (n < ui_light.size()) ? ui_light[n] : 1'b0;
       amplitude <= (n < ui_amplitude.size()) ? ui_amplitude[n] : 0.0;
-      for (int index = 0; index < burst_count; index++) begin
-        if (n == burst_first_bit(index) + PREAMBLE)
-          burst_comparison[index] = u_model.td_f - hold;
-        if (n == burst_first_bit(index) + BURST)
-          burst_g_low[index] = g_low;
+      if (bursts_ready && n >= first_burst && (n - first_burst) / PERIOD < burst_count) begin
+        if ((n - first_burst) % PERIOD == PREAMBLE)
+          burst_comparison[(n - first_burst) / PERIOD] = u_model.td_f - hold;
+        if ((n - first_burst) % PERIOD == BURST)
+          burst_g_low[(n - first_burst) / PERIOD] = g_low;
       end
     end
   end
@@ -199,7 +197,7 @@ module model_tb;
   // la at each pad bit's sampling instant, interpolated between model steps
   always @(negedge tick) begin
     real now;
-    now = time_ps() - TICK_PS / 2;
+    now = $realtime - TICK_PS / 2;
     while (next_sample < la_sample.size() && sample_delay_ps + next_sample * UI_PS <= now) begin
       real instant;
       real fraction;
@@ -228,8 +226,8 @@ module model_tb;
   end
 
   // burst_rst edges as the front end sees them
-  always @(posedge logic_burst_rst) rst_rises.push_back(time_ps() + BURST_RST_DELAY_PS);
-  always @(negedge logic_burst_rst) rst_falls.push_back(time_ps() + BURST_RST_DELAY_PS);
+  always @(posedge logic_burst_rst) rst_rises.push_back($realtime + BURST_RST_DELAY_PS);
+  always @(negedge logic_burst_rst) rst_falls.push_back($realtime + BURST_RST_DELAY_PS);
 
   // The rising lclk edge numbered r after the divider's release captures the first
   // half of word r - 1, which leaves deser16 DESER_LATENCY rises later.
@@ -237,27 +235,28 @@ module model_tb;
     return FIRST_WORD_BIT + 16 * (rises - 1 - DESER_LATENCY);
   endfunction
 
-  function automatic logic payload_word(int first_bit, logic skip_first);
-    for (int index = 0; index < burst_count; index++) begin
-      int payload;
-      payload = burst_first_bit(index) + PREAMBLE + (skip_first ? 16 : 0);
-      if (first_bit >= payload && first_bit < burst_first_bit(index) + BURST)
-        return 1'b1;
-    end
-    return 1'b0;
+  // a word of a payload after its first, where the checker has resynchronised
+  function automatic logic checked_word(int first_bit);
+    int position;
+    if (!bursts_ready || first_bit < first_burst || (first_bit - first_burst) / PERIOD >= burst_count)
+      return 1'b0;
+    position = (first_bit - first_burst) % PERIOD;
+    return position >= PREAMBLE + 16 && position < BURST;
   endfunction
 
   always @(posedge lclk) begin
     if (rst_b)
       lclk_rises <= lclk_rises + 1;
     burst_start <= 1'b0;
-    // burst_rst should reach the front end 2.5 UI after the guard starts
-    for (int index = 0; index < burst_count; index++) begin
-      real guard;
-      real arrival;
-      guard = (burst_first_bit(index) - GUARD) * UI_PS;
-      arrival = time_ps() + START_LEAD * WORD_PS + BURST_RST_DELAY_PS;
-      if (arrival >= guard + 2.5 * UI_PS - WORD_PS / 2 && arrival < guard + 2.5 * UI_PS + WORD_PS / 2)
+    // burst_rst should reach the front end 2.5 UI after a guard starts
+    if (bursts_ready) begin
+      real late;
+      int index;
+      late = $realtime + START_LEAD * WORD_PS + BURST_RST_DELAY_PS
+             - (first_burst - GUARD + 2.5) * UI_PS;
+      index = int'($floor(late / (PERIOD * UI_PS) + 0.5));
+      if (index >= 0 && index < burst_count && late - index * PERIOD * UI_PS >= -WORD_PS / 2
+          && late - index * PERIOD * UI_PS < WORD_PS / 2)
         burst_start <= 1'b1;
     end
   end
@@ -274,7 +273,7 @@ module model_tb;
       if (checking) begin
         int checked;
         checked = word_first_bit(lclk_rises - CHECK_LATENCY);
-        if (payload_word(checked, 1'b1)) begin
+        if (checked_word(checked)) begin
           logic [15:0] added;
           added = bus_rdata - checker_count_before;
           checker_errors += int'(added);
@@ -462,12 +461,12 @@ module model_tb;
     for (int n = 1; n < ui_burst_rst.size(); n++) begin
       real at;
       at = n * UI_PS - BURST_RST_DELAY_PS;
-      if (at > time_ps())
-        #(at - time_ps());
+      if (at > $realtime)
+        #(at - $realtime);
       pattern_burst_rst = ui_burst_rst[n];
     end
     last_ps = ui_light.size() * UI_PS;
-    #(last_ps - time_ps());
+    #(last_ps - $realtime);
     $fclose(la_trace_fd);
     la_trace_fd = 0;
     $display("uis = %0d", ui_light.size());
@@ -539,13 +538,13 @@ module model_tb;
     write_register(REG_CTRL, CTRL_PRBS_CHK);
     @(posedge lclk);
     bus_addr <= REG_PRBS_ERR;
-    first = (int'($ceil(time_ps() / UI_PS)) + 64 + 15) / 16 * 16;
+    first = (int'($ceil($realtime / UI_PS)) + 64 + 15) / 16 * 16;
     lay_out_bursts(first);
     if (trace_bursts < burst_count)
       trace_until_ps = burst_first_bit(trace_bursts) * UI_PS;
     checking = 1'b1;
     end_ps = (burst_first_bit(burst_count - 1) + BURST + TAIL_WORDS * 16) * UI_PS;
-    #(end_ps - time_ps());
+    #(end_ps - $realtime);
     checking = 1'b0;
     @(negedge lclk);
     checker_total = bus_rdata;
