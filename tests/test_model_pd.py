@@ -14,6 +14,7 @@ def binary(tmp_path_factory):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed")
     folder = tmp_path_factory.mktemp("pd")
+    # alone with the photodiode, the parameter package's step count goes unused
     subprocess.run(["verilator", "--binary", "--timing", "-Wall", "--assert",
                     "-Wno-BLKSEQ", "-Wno-DECLFILENAME", "-Wno-UNUSEDPARAM",
                     "--top-module", "pd_tb", "-Mdir", str(folder / "obj"), "-o", "../pd_tb"]

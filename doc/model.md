@@ -1,0 +1,42 @@
+# Real-number model and its bench
+
+The model runs the receiver slice from photocurrent to bytes as SystemVerilog real-number blocks on a fixed 16 ps step, with the real logic (`ancor_logic`) closed around it in Verilator. Its block parameters come from ngspice runs of the block cells at the same corner (`python3 -m ancor.characterise`), so one build serves every corner. The `model` bench uses it for training and for the 1,000-burst acquisition row, and the `lane` bench takes the offset code and the model's eye from it.
+
+## Model top
+
+`model/ancor_model.sv` holds the photodiode, the TIA, the level and gain detectors, the limiting amplifier and two slicers, wired as in the front end's SPICE. The bench clock, the divider and the demultiplexer are ideal. burst_rst from the logic reaches the gain detector 1 ns later, which stands for the routed path.
+
+The clocks are placed by `+sample_delay_ps`, the delay from the start of a pad bit to its sampling instant. ck_e rises 64 ps (the slicer's own sampling lag) after the instant, so the even slicer decides pad bits 0, 2, 4 and so on, and the odd slicer the others. The divider is a three-bit counter on ck_e whose bits are ck2, wclk and lclk. `+lclk_lag` sets the number of ck_e rises from a byte's first sample to the lclk edge that captures it. The clk_div schematic's rule is 6. The bench chooses 6 to 9 so that burst_rst reaches the front end inside its window, as explained in the note on lclk placement (doc/notes). The demultiplexer puts out a byte two ck_e rises ahead of that edge, and d[0] is its earliest bit.
+
+At power-up the TIA starts on the first step, the level detector on the second and the rest on the third, so that no block sees its feeder's outputs before they are set.
+
+## Testbench
+
+`benches/model_tb.sv` makes the step clock, drives the light on the UI grid and plays the host. It releases the divider so that every 16-bit word starts on a multiple of 16 pad bits, which is also where every burst starts. After the logic's power-up calibration in the dark, it reads STATUS, turns the burst time-out off, enables the PRBS checker and plays the bursts. Each burst is a 32-bit 1010 preamble starting with 1, 64 PRBS7 bits (one stream over all bursts) and a 16-UI guard. burst_start is raised in the cycle before the one whose burst_rst reaches the front end nearest 2.5 UI into the guard.
+
+Decisions are read from deser16's words and mapped to pad bits through the fixed latencies of the divider and deser16. A burst is valid from the first bit after which every decision is right and the margin stays at least half its settled value. The margin is la at the bit's sampling instant, signed so that a right decision is positive, and the settled value is its median over the burst's last 32 bits.
+
+| Plusarg | Meaning |
+|---|---|
+| `+params=FILE` | block parameters, `name value` lines in SI units |
+| `+mode=cal`, `bursts`, `pattern` | calibration only, a burst list, or a fixed pattern with os_code and burst_rst given |
+| `+sample_delay_ps=N`, `+lclk_lag=N` | clock placement as above |
+| `+bursts=FILE`, `+results=FILE` | amplitudes (A), one a line, and the per-burst results |
+| `+trace=FILE`, `+trace_every=N`, `+trace_bursts=N` | training trace of every Nth step up to burst N |
+| `+pattern=FILE`, `+os_code=N`, `+la_trace=FILE` | pattern mode: light, amplitude and front-end burst_rst a UI, and la at every step |
+| `+offset_inject=V`, `+seed=N` | extra offset at the LA input, and the noise seed |
+
+The results file has one line a burst: power (µApp), valid_ui, payload errors, g_low at the last bit, the settled margin, td_f − hold at the end of the preamble, and burst_rst's rise into the guard and fall after the first bit at the front end (UI).
+
+## Model bench
+
+`benches/model.py` characterises the blocks at signoff's corner and then runs the binary that `make model` builds:
+
+1. A sweep of the sample delay from 0 to 3.15 ns in 50 ps steps on one 40 µApp burst. The middle of the widest error-free span is the eye centre.
+2. The trip level, by bisection on g_low over single bursts, with every noise parameter at 1e-9, which the TIA model takes as its floor.
+3. 1,000 bursts of log-uniform power from 40 µApp to 1.6 mApp in a seeded random order.
+4. Fixed cases at the trip level × (1 ± 1e-4) and 1, 2 and 3 σ below it, each after a 1.6 mApp burst and after a 40 µApp burst. σ is the rms of td_f − hold in the dark while the hold tracks ta, divided by the slope of td_f − hold against amplitude at high gain over the random bursts.
+
+It prints `valid_ui` (worst over every burst, random and fixed), `valid_worst_power_uapp`, `bursts`, `trip_level_uapp`, each fixed case's valid_ui and g_low, the payload errors, the PRBS checker's count over the same payloads as a cross-check, and burst_rst's worst edges. At tt it writes `training_trace.png` with os_code, g_low, ta, the hold and the threshold from power-up through the first six bursts. Any failed run, a failed calibration or a burst_rst outside its window ends the bench with an error.
+
+For the lane bench, `ancor.model_run.calibrate` gives the code that the logic's calibration finds on the model, and `model_eye` gives the vertical eye at the LA input on a bit range of a lane pattern, with the eye centre taken from la's crossings as on the transistors.
