@@ -85,22 +85,27 @@ def training_plot(trace_path, png, corner):
     import matplotlib.pyplot as plt
 
     data = np.loadtxt(trace_path, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 7:
-        raise model_run.ModelError(f"{trace_path}: expected seven columns of trace")
+    if data.shape[0] < 2 or data.shape[1] != 8:
+        raise model_run.ModelError(f"{trace_path}: expected eight columns of trace")
     t = data[:, 0] * 1e-3
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(9, 6.5),
-                                gridspec_kw={"height_ratios": [1, 0.6, 2]})
-    axes[0].step(t, data[:, 1], where="post", color="tab:purple")
-    axes[0].set_ylabel("os_code")
-    axes[1].step(t, data[:, 2], where="post", color="tab:red")
-    axes[1].set_ylabel("g_low")
-    axes[1].set_yticks([0, 1])
-    axes[2].plot(t, data[:, 5], color="0.75", linewidth=0.6, label="ta")
-    axes[2].plot(t, data[:, 3], color="tab:blue", label="hold")
-    axes[2].plot(t, data[:, 4], color="tab:orange", label="threshold")
-    axes[2].set_ylabel("V")
-    axes[2].set_xlabel("time (ns)")
-    axes[2].legend(loc="lower right", fontsize=8)
+    power = np.where(data[:, 7] > 0, data[:, 7], np.nan)
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(9, 7.5),
+                                gridspec_kw={"height_ratios": [0.8, 1, 0.5, 2]})
+    axes[0].step(t, power, where="post", color="tab:green")
+    axes[0].set_yscale("log")
+    axes[0].set_ylim(20, 3000)
+    axes[0].set_ylabel("burst (µApp)")
+    axes[1].step(t, data[:, 1], where="post", color="tab:purple")
+    axes[1].set_ylabel("os_code")
+    axes[2].step(t, data[:, 2], where="post", color="tab:red")
+    axes[2].set_ylabel("g_low")
+    axes[2].set_yticks([0, 1])
+    axes[3].plot(t, data[:, 5], color="0.75", linewidth=0.6, label="ta")
+    axes[3].plot(t, data[:, 3], color="tab:blue", label="hold")
+    axes[3].plot(t, data[:, 4], color="tab:orange", label="threshold")
+    axes[3].set_ylabel("V")
+    axes[3].set_xlabel("time (ns)")
+    axes[3].legend(loc="lower left", fontsize=8)
     axes[0].set_title(f"Model: power-up calibration and the first bursts, {corner}")
     for axis in axes:
         axis.grid(True, linewidth=0.3)

@@ -6,7 +6,7 @@ The model runs the receiver slice from photocurrent to bytes as SystemVerilog re
 
 `model/ancor_model.sv` holds the photodiode, the TIA, the level and gain detectors, the limiting amplifier and two slicers, wired as in the front end's SPICE. The bench clock, the divider and the demultiplexer are ideal. burst_rst from the logic reaches the gain detector 1 ns later, which stands for the routed path.
 
-The clocks are placed by `+sample_delay_ps`, the delay from the start of a pad bit to its sampling instant. ck_e rises 64 ps (the slicer's own sampling lag) after the instant, so the even slicer decides pad bits 0, 2, 4 and so on, and the odd slicer the others. The divider is a three-bit counter on ck_e whose bits are ck2, wclk and lclk. `+lclk_lag` sets the number of ck_e rises from a byte's first sample to the lclk edge that captures it. The clk_div schematic's rule is 6. The bench chooses 6 to 9 so that burst_rst reaches the front end inside its window, as explained in the note on lclk placement (doc/notes). The demultiplexer puts out a byte two ck_e rises ahead of that edge, and d[0] is its earliest bit.
+The clocks are placed by `+sample_delay_ps`, the delay from the start of a pad bit to its sampling instant. ck_e rises 64 ps (the slicer's own sampling lag) after the instant, so the even slicer decides pad bits 0, 2, 4 and so on, and the odd slicer the others. The divider is a three-bit counter on ck_e whose bits are ck2, wclk and lclk. `+lclk_lag` sets the number of ck_e rises from a byte's first sample to the lclk edge that captures it. The clk_div schematic's rule is 6. The bench chooses 6 to 9 so that burst_rst reaches the front end inside its window, as the design note on lclk placement explains. The demultiplexer puts out a byte two ck_e rises ahead of that edge, and d[0] is its earliest bit.
 
 At power-up the TIA starts on the first step, the level detector on the second and the rest on the third, so that no block sees its feeder's outputs before they are set.
 
