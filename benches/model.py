@@ -35,7 +35,11 @@ def bursts_run(params, folder, name, amplitudes, delay, extra=None):
                 "seed": NOISE_SEED}
     plusargs.update(extra or {})
     figures = model_run.run_bench(params, folder, name, plusargs,
-                                  required=("os_code", "cal_fail", "bursts_run"))
+                                  required=("os_code", "cal_fail", "bursts_run", "comparison_noise_v",
+                                            "prbs_checker_errors", "prbs_checker_bits"))
+    if figures["cal_fail"]:
+        raise model_run.ModelError(f"{name}: the logic's calibration failed "
+                                   f"(os_code {figures['os_code']:.0f})")
     records = model_run.read_results(results)
     if len(records) != len(amplitudes) or int(figures["bursts_run"]) != len(amplitudes):
         raise model_run.ModelError(f"{name}: {len(records)} results for {len(amplitudes)} bursts")
@@ -137,13 +141,13 @@ def run(params_path, folder, corner):
     print(f"sample_delay_ps = {delay:.1f}")
     print(f"lclk_lag = {model_run.lclk_lag(delay)}")
 
-    # trip level without noise, and the comparison noise turned into amplitude
+    # trip level with the noise at its floor
     trip, silenced = find_trip_level(params_path, folder, delay)
     print(f"trip level by bisection in the model with {', '.join(silenced)} at "
           f"{model_run.NOISE_FLOOR:g}")
     print(f"trip_level_uapp = {trip * 1e6:.4f}")
 
-    # the random bursts, then the fixed cases
+    # the random bursts, then the fixed cases with sigma turned into amplitude
     amplitudes = model_run.burst_powers(BURSTS, LOW, HIGH, POWER_SEED)
     figures, records = bursts_run(params_path, folder, "random", amplitudes, delay,
                                   {"trace": folder / "training_trace.txt",
@@ -162,8 +166,6 @@ def run(params_path, folder, corner):
     fixed_figures, fixed_records = bursts_run(params_path, folder, "fixed", fixed, delay)
 
     # figures
-    if figures["cal_fail"] or fixed_figures["cal_fail"]:
-        raise model_run.ModelError(f"calibration failed (os_code {figures['os_code']:.0f})")
     everything = records + fixed_records
     worst = model_run.worst_burst(records)
     worst_all = max(worst, model_run.worst_burst(fixed_records), key=lambda r: r.valid_ui)
@@ -180,8 +182,8 @@ def run(params_path, folder, corner):
         print(f"{name}_uapp = {amplitude * 1e6:.4f}")
         print(f"valid_ui_{name} = {max(record.valid_ui for record in pair)}")
         print(f"g_low_{name} = {sum(record.g_low for record in pair)}")
-    print(f"prbs_checker_errors = {figures['prbs_checker_errors']:.0f}")
-    print(f"prbs_checker_bits = {figures['prbs_checker_bits']:.0f}")
+    for name in ("prbs_checker_errors", "prbs_checker_bits"):
+        print(f"{name} = {figures[name] + fixed_figures[name]:.0f}")
     rises = [record.rst_rise_ui for record in everything]
     falls = [record.rst_fall_ui for record in everything]
     print(f"rst_rise_min_ui = {min(rises):.3f}")
