@@ -21,10 +21,10 @@ WORD_UI = 16
 SLICER_LAG_PS = 64.0
 BURST_RST_DELAY_PS = 1000.0
 LCLK_LAGS = (6, 7, 8, 9)
-LCLK_LAG_DIVIDER = 6
 
-# burst_rst at the front end: rise at least 1 UI after a burst's last bit, fall 0 to 4 UI
-# after the next burst's first bit; it is high for one word, so it rises 1 to 4 UI into the guard
+# burst_rst at the front end must rise at least 1 UI after a burst's last bit and fall 0 to
+# 4 UI after the next burst's first bit. It is high for one word, so it rises 1 to 4 UI into
+# the guard.
 RST_RISE_MIN_UI = 1.0
 RST_FALL_MAX_UI = 4.0
 RST_TARGET_UI = 2.5
