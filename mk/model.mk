@@ -1,7 +1,7 @@
 # Model testbench: the real-number models and the logic in one Verilator binary, which
 # serves every corner because the parameters are read at run time.
 
-MODEL_SOURCES := model/params.sv $(filter-out model/params.sv,$(sort $(wildcard model/*.sv))) \
+MODEL_TB_SOURCES := model/params.sv $(filter-out model/params.sv,$(sort $(wildcard model/*.sv))) \
   $(sort $(wildcard rtl/*.sv)) benches/model_tb.sv
 MODEL_BINARY := build/model/model_tb
 
@@ -11,13 +11,13 @@ MODEL_BINARY := build/model/model_tb
 #  ZERODLY       clock phase and stimulus delays come from plusargs at run time
 #  DECLFILENAME  the parameter package lives in params.sv
 #  PROCASSINIT   the bench's counters and flags start from their declared values
-MODEL_WAIVERS := -Wno-BLKSEQ -Wno-INITIALDLY -Wno-ZERODLY -Wno-DECLFILENAME -Wno-PROCASSINIT
+MODEL_TB_WAIVERS := -Wno-BLKSEQ -Wno-INITIALDLY -Wno-ZERODLY -Wno-DECLFILENAME -Wno-PROCASSINIT
 
 .PHONY: model
 all: model
 model: $(MODEL_BINARY)
 
-$(MODEL_BINARY): $(MODEL_SOURCES) mk/model.mk
+$(MODEL_BINARY): $(MODEL_TB_SOURCES) mk/model.mk
 	@mkdir -p build/model
-	TMPDIR=/tmp verilator --binary --timing -Wall --assert $(MODEL_WAIVERS) \
-	  --top-module model_tb -Mdir build/model/obj -o ../model_tb $(MODEL_SOURCES)
+	TMPDIR=/tmp verilator --binary --timing -Wall --assert $(MODEL_TB_WAIVERS) \
+	  --top-module model_tb -Mdir build/model/obj -o ../model_tb $(MODEL_TB_SOURCES)
