@@ -89,8 +89,8 @@ def training_plot(trace_path, png, corner):
     import matplotlib.pyplot as plt
 
     data = np.loadtxt(trace_path, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 8:
-        raise model_run.ModelError(f"{trace_path}: expected eight columns of trace")
+    if data.shape[0] < 2 or data.shape[1] != 10:
+        raise model_run.ModelError(f"{trace_path}: expected ten columns of trace")
     t = data[:, 0] * 1e-3
     power = np.where(data[:, 7] > 0, data[:, 7], np.nan)
     figure, axes = plt.subplots(4, 1, sharex=True, figsize=(9, 7.5),
@@ -104,7 +104,9 @@ def training_plot(trace_path, png, corner):
     axes[2].step(t, data[:, 2], where="post", color="tab:red")
     axes[2].set_ylabel("g_low")
     axes[2].set_yticks([0, 1])
-    axes[3].plot(t, data[:, 5], color="0.75", linewidth=0.6, label="ta")
+    # ta and td as the hold sees them, after the level detector's followers
+    axes[3].plot(t, data[:, 8], color="0.75", linewidth=0.6, label="ta, followed")
+    axes[3].plot(t, data[:, 9], color="0.3", linewidth=0.8, linestyle="--", label="td_f")
     axes[3].plot(t, data[:, 3], color="tab:blue", label="hold")
     axes[3].plot(t, data[:, 4], color="tab:orange", label="threshold")
     axes[3].set_ylabel("V")

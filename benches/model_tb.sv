@@ -220,8 +220,8 @@ module model_tb;
 
     // the trace starts once every block has taken its first step
     if (trace_fd != 0 && ticks > 3 && now <= trace_until_ps && (ticks - 1) % trace_every == 0)
-      $fwrite(trace_fd, "%.1f %0d %0d %.6f %.6f %.6f %.6f %.4f\n", now, os_code, g_low, hold,
-              threshold, ta, td, amplitude * 1e6);
+      $fwrite(trace_fd, "%.1f %0d %0d %.6f %.6f %.6f %.6f %.4f %.6f %.6f\n", now, os_code, g_low,
+              hold, threshold, ta, td, amplitude * 1e6, u_model.la_front + threshold, u_model.td_f);
     if (la_trace_fd != 0)
       $fwrite(la_trace_fd, "%.1f %.7f\n", now, la);
   end

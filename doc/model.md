@@ -37,6 +37,6 @@ The results file has one line a burst: power (µApp), valid_ui, payload errors, 
 3. 1,000 bursts of log-uniform power from 40 µApp to 1.6 mApp in a seeded random order.
 4. Fixed cases at the trip level × (1 ± 1e-4) and 1, 2 and 3 σ below it, each after a 1.6 mApp burst and after a 40 µApp burst. σ is the rms of td_f − hold in the dark while the hold tracks ta, divided by the slope of td_f − hold against amplitude at high gain over the random bursts.
 
-It prints `valid_ui` (worst over every burst, random and fixed), `valid_worst_power_uapp`, `bursts`, `trip_level_uapp`, each fixed case's valid_ui and g_low, the payload errors, the PRBS checker's count over the same payloads as a cross-check, and burst_rst's worst edges. At tt it writes `training_trace.png` with os_code, g_low, ta, the hold and the threshold from power-up through the first six bursts. Any failed run, a failed calibration or a burst_rst outside its window ends the bench with an error.
+It prints `valid_ui` (worst over every burst, random and fixed), `valid_worst_power_uapp`, `bursts`, `trip_level_uapp`, each fixed case's valid_ui and g_low, the payload errors, the PRBS checker's count over the same payloads as a cross-check, and burst_rst's worst edges. At tt it writes `training_trace.png` with the burst powers, os_code, g_low, and ta and td after their followers with the hold and the threshold, from power-up through the first six bursts. Any failed run, a failed calibration or a burst_rst outside its window ends the bench with an error.
 
 For the lane bench, `ancor.model_run.calibrate` gives the code that the logic's calibration finds on the model, and `model_eye` gives the vertical eye at the LA input on a bit range of a lane pattern, with the eye centre taken from la's crossings as on the transistors.
