@@ -19,6 +19,8 @@ DAC_CODES = (0, 31, 63)
 NEWTON_STEPS = 8
 NULL_RESIDUAL = 1e-3
 SWING_INPUT = 0.3
+# a loud burst at high gain drives la to about -0.7 V before the gain switch
+OVERDRIVE_INPUT = 0.8
 DELAY_TOLERANCE = 1e-12
 
 # Slicer decisions. A small input is decided wrong when it opposes the other
@@ -355,6 +357,10 @@ let lo_high = v(lo_p) - v(lo_n)
 echo "la_char lo_high = $&lo_high"
 let swing = (lo_high - $lo_low) / 2
 set swing = "$&swing"
+alter vid dc = {-OVERDRIVE_INPUT}
+op
+let lo_overdrive = v(lo_p) - v(lo_n)
+echo "la_char lo_overdrive = $&lo_overdrive"
 set gain = {gain:.9g}
 
 {searches}
@@ -418,7 +424,7 @@ def characterise(setup):
     gain, p1, p2, delay = two_pole_fit(response["frequency"], response["h_re"] + 1j * response["h_im"])
 
     log = lane.run_ngspice(transfer_deck(setup, levels["la_n"], gain), "lim_amp_transfer", setup)
-    names = ["lo_low", "lo_high"] + [f"{kind}_{code}" for code in DAC_CODES for kind in ("null", "residual")]
+    names = ["lo_low", "lo_high", "lo_overdrive"] + [f"{kind}_{code}" for code in DAC_CODES for kind in ("null", "residual")]
     dc = figures(log, names)
     for code in DAC_CODES:
         if abs(dc[f"residual_{code}"]) > NULL_RESIDUAL:
@@ -426,6 +432,9 @@ def characterise(setup):
     if not dc["lo_low"] * np.sign(gain) < 0 < dc["lo_high"] * np.sign(gain):
         raise CharError(f"lo at -+{SWING_INPUT} V input is {dc['lo_low']:.4g} and {dc['lo_high']:.4g} V")
     swing = (abs(dc["lo_high"]) + abs(dc["lo_low"])) / 2
+    if not dc["lo_overdrive"] * dc["lo_low"] > 0 or abs(dc["lo_overdrive"]) < 0.9 * abs(dc["lo_low"]):
+        raise CharError(f"lo at -{OVERDRIVE_INPUT} V input is {dc['lo_overdrive']:.4g} V against "
+                        f"{dc['lo_low']:.4g} V at -{SWING_INPUT} V: the amplifier folds back")
     dac = dac_figures({code: dc[f"null_{code}"] for code in DAC_CODES}, gain)
 
     null = dc["null_0"]
@@ -448,6 +457,7 @@ def characterise(setup):
         "la_p1": p1,
         "la_p2": p2,
         "la_swing": swing,
+        "la_input_checked": OVERDRIVE_INPUT,
         "la_offset": -null,
         "la_delay": delay,
         "la_bandwidth": f3db(response["frequency"], response["h_re"] + 1j * response["h_im"]),

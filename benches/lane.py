@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor lane at one corner: offset search, clock placement, then the two bursts."""
+"""Lane at one corner: model calibration, clock placement, the two bursts on transistors and on the model."""
 
 import os
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ancor import environment, eyeplot, lane, measure  # noqa: E402
+from ancor import characterise, environment, eyeplot, lane, measure, model_run  # noqa: E402
 from ancor.pattern import UI, Pattern, pwl_points  # noqa: E402
 
 # bursts start on 16-bit word boundaries of the pattern (8 mod 16)
@@ -43,23 +43,40 @@ def prerun(setup, pattern, code):
     return delay, clock
 
 
+def signed_code(code):
+    """os_code as a signed number of LSB: os5 is the sign, os4..os0 the magnitude."""
+    if not 0 <= code < 64:
+        raise lane.LaneError(f"os_code {code} out of range")
+    return -(code & 31) if code & 32 else code & 31
+
+
 def main():
     setup = environment.from_signoff()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     pattern = Pattern(lead=24, tail=TAIL_BITS)
     t0 = lane.T0
 
-    # offset trim in the dark
-    code, steps = lane.find_os_code(setup)
-    print(f"offset search at {corner}: " + ", ".join(f"{c}:{s:+d}" for c, s in steps))
+    # model parameters from block runs at this corner
+    params = setup.folder / "params.txt"
+    characterise.write_params(characterise.characterise(setup), params,
+                              f"model parameters at {corner} from block runs in {setup.folder}")
+
+    # offset code from the logic's calibration on the model, beside the transistors' own search
+    code, cal_fail = model_run.calibrate(params, setup.folder / "model_cal")
+    if cal_fail:
+        raise lane.LaneError(f"the logic's calibration on the model failed at os_code {code}")
+    dc_code, steps = lane.find_os_code(setup)
+    print(f"transistor offset search at {corner}: " + ", ".join(f"{c}:{s:+d}" for c, s in steps))
     print(f"os_code = {code}")
+    print(f"os_code_transistor_search = {dc_code}")
+    print(f"os_code_difference_lsb = {signed_code(code) - signed_code(dc_code)}")
 
     # eye centre
     delay, clock = prerun(setup, pattern, code)
     print(f"eye_centre_delay_ns = {delay * 1e9:.4f}")
     print(f"clock_buffer_delay_ns = {clock * 1e9:.4f}")
 
-    # the two bursts
+    # the two bursts on transistors
     rises, falls = pattern.burst_rst_times(rise_after_last_ui=2, fall_after_first_ui=2, t0=t0)
     stop = t0 + len(pattern) * UI
     first_rise = t0 + delay - clock
@@ -69,10 +86,28 @@ def main():
     lane.run_ngspice(deck, "lane", setup)
     figures = analyse(lane.read_run(setup.folder / "lane.txt"), pattern, delay, setup.vdd,
                       setup.folder / "eye_la_quiet.png", corner)
+
+    # the same stimulus on the model, with the same burst_rst edges and code
+    quiet = pattern.bursts[-1]
+    bits, amplitudes, levels = model_run.pattern_inputs(pattern, rise_after_last_ui=2,
+                                                        fall_after_first_ui=2)
+    eye_model = model_run.model_eye(params, setup.folder / "model_lane", bits, amplitudes, levels,
+                                    code, quiet.payload.start, quiet.payload.stop,
+                                    burst_first=quiet.first)
+    figures["eye_model_mv"] = eye_model * 1e3
+    figures["eye_error_pct"] = eye_error_pct(eye_model * 1e3, figures["eye_tran_mv"])
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"eye plot: {setup.folder / 'eye_la_quiet.png'}")
     return 0
+
+
+def eye_error_pct(model_mv, transistor_mv):
+    """Model's eye against the transistors', in percent of the transistors'."""
+    if not transistor_mv > 0:
+        raise lane.LaneError(f"the transistors' eye is closed ({transistor_mv:.3g} mV)")
+    return 100.0 * abs(model_mv - transistor_mv) / transistor_mv
 
 
 ANALYSED = (["time", "v(lclk)", "v(xlane.ck_e)", "v(xlane.xafe.la_p)", "v(xlane.xafe.la_n)",
@@ -161,6 +196,7 @@ def analyse(wave, pattern, delay, vdd, eye_path, corner):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (lane.LaneError, measure.MeasureError, ValueError, KeyError) as error:
+    except (lane.LaneError, measure.MeasureError, characterise.CharacterisationError,
+            model_run.ModelError, ValueError, KeyError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

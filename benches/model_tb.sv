@@ -314,12 +314,19 @@ module model_tb;
   endfunction
 
   // A burst is valid from the first bit after which every decision is right and the
-  // margin stays at least half of its median over the last SETTLED_BITS bits.
+  // margin stays at least half of its settled value. The settled value is taken for each
+  // level apart (the median margin of the "1" bits, and of the "0" bits, among the last
+  // SETTLED_BITS bits), because a static hold error makes the eye asymmetric: one median
+  // over both levels then sits above half the smaller level's margin in a burst that has
+  // long settled, and such a burst would never count as valid.
   function automatic void burst_figures(int index, output int valid, output int errors,
                                         output real settled);
     real margin [BURST];
     logic right [BURST];
-    real tail [$];
+    real tail_one [$];
+    real tail_zero [$];
+    real settled_one;
+    real settled_zero;
     int first;
     first = burst_first_bit(index);
     errors = 0;
@@ -330,14 +337,24 @@ module model_tb;
       margin[position] = ui_light[n] ? -la_sample[n] : la_sample[n];
       if (position >= PREAMBLE && !right[position])
         errors++;
-      if (position >= BURST - SETTLED_BITS)
-        tail.push_back(margin[position]);
+      if (position >= BURST - SETTLED_BITS) begin
+        if (ui_light[n])
+          tail_one.push_back(margin[position]);
+        else
+          tail_zero.push_back(margin[position]);
+      end
     end
-    settled = median(tail);
     valid = BURST;
+    settled = 0.0;
+    if (tail_one.size() == 0 || tail_zero.size() == 0)
+      return;
+    settled_one = median(tail_one);
+    settled_zero = median(tail_zero);
+    settled = (settled_one < settled_zero) ? settled_one : settled_zero;
     if (settled > 0.0)
       for (int position = BURST - 1; position >= 0; position--) begin
-        if (!right[position] || margin[position] < 0.5 * settled)
+        if (!right[position]
+            || margin[position] < 0.5 * (ui_light[first + position] ? settled_one : settled_zero))
           break;
         valid = position;
       end

@@ -9,12 +9,10 @@ module lim_amp (
   output real        lo
 );
 
-  // The characterisation sweeps the input to +-0.3 V. Beyond that the amplifier is
-  // deep in limiting, so twice that is still taken as inside the model.
-  localparam real LA_LIMIT = 0.6;
   localparam int HISTORY = 16;
 
   real gain, swing, offset, tau1, tau2, delay;
+  real la_limit;
   real lsb, range_pos, range_neg;
   real first, second;
   real past[HISTORY];
@@ -24,6 +22,8 @@ module lim_amp (
   initial begin
     gain = model_params::ranged("la_gain", -1000.0, 1000.0);
     swing = model_params::ranged("la_swing", 0.05, 2.0);
+    // the characterisation checks that the output stays limited out to this input
+    la_limit = model_params::ranged("la_input_checked", 0.3, 1.0);
     offset = model_params::ranged("la_offset", -0.1, 0.1);
     tau1 = 1.0 / (2.0 * 3.141592653589793 * model_params::ranged("la_p1", 0.2e9, 50e9));
     tau2 = 1.0 / (2.0 * 3.141592653589793 * model_params::ranged("la_p2", 0.2e9, 50e9));
@@ -54,8 +54,8 @@ module lim_amp (
   always @(posedge tick) begin
     real limited, next_first, next_second;
     real delayed[HISTORY];
-    assert (la <= LA_LIMIT && la >= -LA_LIMIT)
-      else $fatal(1, "lim_amp: la = %g V lies outside +-%g V", la, LA_LIMIT);
+    assert (la <= la_limit && la >= -la_limit)
+      else $fatal(1, "lim_amp: la = %g V lies outside +-%g V", la, la_limit);
 
     limited = swing * $tanh(gain * (la + offset + dac(os_code)) / swing);
     next_first = model_params::lowpass(first, limited, tau1);

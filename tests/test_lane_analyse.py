@@ -183,3 +183,32 @@ def test_missing_vector_fails(pattern, tmp_path, name):
     del wave[name]
     with pytest.raises(lane.LaneError, match="lack " + name.replace("(", r"\(").replace(")", r"\)")):
         analyse(wave, pattern, tmp_path)
+
+
+def test_signed_code_sign_and_magnitude():
+    assert BENCH.signed_code(0) == 0
+    assert BENCH.signed_code(5) == 5
+    assert BENCH.signed_code(32 + 5) == -5
+    assert BENCH.signed_code(63) == -31
+    assert BENCH.signed_code(33) - BENCH.signed_code(2) == -3
+    assert BENCH.signed_code(2) - BENCH.signed_code(33) == 3
+
+
+def test_signed_code_out_of_range_fails():
+    with pytest.raises(lane.LaneError):
+        BENCH.signed_code(64)
+    with pytest.raises(lane.LaneError):
+        BENCH.signed_code(-1)
+
+
+def test_eye_error_is_relative_to_the_transistors_in_both_orders():
+    assert BENCH.eye_error_pct(96.0, 80.0) == pytest.approx(20.0)
+    assert BENCH.eye_error_pct(80.0, 96.0) == pytest.approx(16.6667, rel=1e-4)
+    assert BENCH.eye_error_pct(40.0, 80.0) == pytest.approx(50.0)
+
+
+def test_eye_error_with_a_closed_transistor_eye_fails():
+    with pytest.raises(lane.LaneError):
+        BENCH.eye_error_pct(50.0, 0.0)
+    with pytest.raises(lane.LaneError):
+        BENCH.eye_error_pct(50.0, -3.0)

@@ -14,7 +14,7 @@ At power-up the TIA starts on the first step, the level detector on the second a
 
 `benches/model_tb.sv` makes the step clock, drives the light on the UI grid and plays the host. It releases the divider so that every 16-bit word starts on a multiple of 16 pad bits, which is also where every burst starts. After the logic's power-up calibration in the dark, it reads STATUS, turns the burst time-out off, enables the PRBS checker and plays the bursts. Each burst is a 32-bit 1010 preamble starting with 1, 64 PRBS7 bits (one stream over all bursts) and a 16-UI guard. burst_start is raised in the cycle before the one whose burst_rst reaches the front end nearest 2.5 UI into the guard.
 
-Decisions are read from deser16's words and mapped to pad bits through the fixed latencies of the divider and deser16. A burst is valid from the first bit after which every decision is right and the margin stays at least half its settled value. The margin is la at the bit's sampling instant, signed so that a right decision is positive, and the settled value is its median over the burst's last 32 bits.
+Decisions are read from deser16's words and mapped to pad bits through the fixed latencies of the divider and deser16. A burst is valid from the first bit after which every decision is right and the margin stays at least half its settled value. The margin is la at the bit's sampling instant, signed so that a right decision is positive, and the settled value is its median over the burst's last 32 bits, taken for the "1" bits and the "0" bits apart. A static hold error makes the eye asymmetric, and one median over both levels would then rule out a burst that settled long ago: at ff, with the hold 19 mV off, three bursts just above the trip level with no wrong decision read as never valid (96 UI) under a single median.
 
 | Plusarg | Meaning |
 |---|---|
@@ -26,7 +26,7 @@ Decisions are read from deser16's words and mapped to pad bits through the fixed
 | `+pattern=FILE`, `+os_code=N`, `+la_trace=FILE` | pattern mode: light, amplitude and front-end burst_rst a UI, and la at every step |
 | `+offset_inject=V`, `+seed=N` | extra offset at the LA input, and the noise seed |
 
-The results file has one line a burst: power (µApp), valid_ui, payload errors, g_low at the last bit, the settled margin, td_f − hold at the end of the preamble, and burst_rst's rise into the guard and fall after the first bit at the front end (UI).
+The results file has one line a burst: power (µApp), valid_ui, payload errors, g_low at the last bit, the settled margin (the smaller level's), td_f − hold at the end of the preamble, and burst_rst's rise into the guard and fall after the first bit at the front end (UI).
 
 ## Model bench
 
