@@ -119,6 +119,19 @@ def slope(t, v, start, stop):
     return float(np.polyfit(t[inside] - start, v[inside], 1)[0])
 
 
+def feedthrough(t, driven, coupled, start, stop):
+    """Least-squares share of driven's swing that appears on coupled over a window."""
+    t, driven = measure._wave(t, driven)
+    _, coupled = measure._wave(t, coupled)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise LevelError(f"fewer than three points between {start:g} and {stop:g} s")
+    x = driven[inside] - driven[inside].mean()
+    if not np.ptp(x) > 0:
+        raise LevelError("the driving node does not move in the window")
+    return float(np.dot(x, coupled[inside] - coupled[inside].mean()) / np.dot(x, x))
+
+
 def mean(t, v, start, stop):
     t, v = measure._wave(t, v)
     return _integral(t, v, _window(t, start, stop)) / (stop - start)
@@ -368,6 +381,7 @@ def timed(setup, trip):
     figures["level_follower_shift"] = shift
     hold_error = mean(t, hold, at(sum(QUIET) - 1), at(sum(QUIET))) - la_p_levels[1]
     figures["level_hold_error"] = hold_error
+    figures["level_feedthrough"] = feedthrough(t, la_p, la_n, *settled)
 
     # attack towards the burst's bottom, droop in the dark after it
     figures["level_attack"] = attack_tau(t, la_p + hold_error, hold, at(QUIET[0]), at(sum(QUIET)))

@@ -21,6 +21,7 @@ module level_det (
   real hold_error;
   real track_tau;
   real threshold_tau;
+  real feedthrough;
 
   real  ta_f;
   real  dark_f;
@@ -28,6 +29,10 @@ module level_det (
   real  hold_next;
   real  middle;
   real  threshold_next;
+  real  divider;
+  real  divider_next;
+  real  ta_slow;
+  real  ta_slow_next;
   logic started;
 
   initial begin
@@ -38,9 +43,12 @@ module level_det (
     hold_error     = model_params::ranged("level_hold_error", -0.1, 0.1);
     track_tau      = model_params::ranged("level_track_tau", 1e-12, 10e-9);
     threshold_tau  = model_params::ranged("level_threshold_tau", 1e-12, 20e-9);
+    feedthrough    = model_params::ranged("level_feedthrough", -0.1, 0.5);
     started = 1'b0;
     hold = 0.0;
     threshold = 0.0;
+    divider = 0.0;
+    ta_slow = 0.0;
     td_f = 0.0;
     la = 0.0;
   end
@@ -63,10 +71,17 @@ module level_det (
 
     // threshold, the midpoint of the dark level and the held bottom through the divider's RC
     middle = 0.5 * (dark_f + hold_next);
-    if (!started)
-      threshold_next = middle;
-    else
-      threshold_next = model_params::lowpass(threshold, middle, threshold_tau);
+    if (!started) begin
+      divider_next = middle;
+      ta_slow_next = ta_f;
+    end else begin
+      divider_next = model_params::lowpass(divider, middle, threshold_tau);
+      ta_slow_next = model_params::lowpass(ta_slow, ta_f, threshold_tau);
+    end
+
+    // The limiting amplifier's input pair couples la_p's data onto the high-impedance
+    // threshold node, above the divider's corner, which closes the eye by that fraction.
+    threshold_next = divider_next + feedthrough * (ta_f - ta_slow_next);
   end
 
   always @(posedge tick) begin
@@ -79,6 +94,8 @@ module level_det (
 
     td_f <= dark_f;
     hold <= hold_next;
+    divider <= divider_next;
+    ta_slow <= ta_slow_next;
     threshold <= threshold_next;
     la <= ta_f - threshold_next;
     started <= 1'b1;

@@ -195,3 +195,28 @@ def test_flop_output_without_a_clock_edge_before_it_fails():
         char_level.capture_edge(t, np.where(t < 6e-9, 0.0, clock(t)), 0.9, 5e-9)
     with pytest.raises(LevelError):
         char_level.capture_edge(t, clock(t, period=8 * UI), 0.9, 9e-9)
+
+
+def test_feedthrough_share_and_sign():
+    t = np.linspace(0.0, 8e-9, 4001)
+    driven = 1.3 + 0.05 * np.sin(2 * np.pi * 625e6 * t)
+    assert char_level.feedthrough(t, driven, 1.34 + 0.09 * (driven - 1.3), 1e-9, 7e-9) == \
+        pytest.approx(0.09, rel=1e-6)
+    assert char_level.feedthrough(t, driven, 1.34 - 0.04 * (driven - 1.3), 1e-9, 7e-9) == \
+        pytest.approx(-0.04, rel=1e-6)
+
+
+def test_feedthrough_ignores_a_slow_offset_step_outside_the_window():
+    t = np.linspace(0.0, 8e-9, 4001)
+    driven = 1.3 + 0.05 * np.sign(np.sin(2 * np.pi * 625e6 * t))
+    coupled = 1.34 + 0.1 * (driven - 1.3) + np.where(t < 1e-9, 0.2, 0.0)
+    assert char_level.feedthrough(t, driven, coupled, 2e-9, 7e-9) == pytest.approx(0.1, rel=1e-6)
+
+
+def test_feedthrough_without_swing_or_points_fails():
+    t = np.linspace(0.0, 8e-9, 4001)
+    flat = np.full_like(t, 1.3)
+    with pytest.raises(char_level.LevelError):
+        char_level.feedthrough(t, flat, flat, 1e-9, 7e-9)
+    with pytest.raises(char_level.LevelError):
+        char_level.feedthrough(t, flat + t, flat, 9e-9, 10e-9)
