@@ -13,7 +13,7 @@ module logic_tb;
   localparam int MAX_CYCLES = 4000;
   localparam real QUIET = 40e-6;
   localparam real LOUD = 1.6e-3;
-  localparam int PREAMBLE_WORDS = 4;
+  localparam int PREAMBLE_WORDS = 2;
   localparam int PAYLOAD_WORDS = 6;
   localparam real OUT_OF_RANGE = 0.12;
 

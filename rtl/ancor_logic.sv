@@ -67,7 +67,7 @@ module ancor_logic (
 
   burst_seq sequencer (
     .clk(lclk), .rst_n(reset_n), .burst_start(burst_start), .cal_hold(cal_busy),
-    .max_burst(max_burst), .word(word), .burst_rst(burst_rst),
+    .max_burst(max_burst), .late_byte(word[15:8]), .burst_rst(burst_rst),
     .burst_timeout(burst_timeout), .acq_timeout(acq_timeout));
 
   prbs7_gen prbs_generator (

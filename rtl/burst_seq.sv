@@ -3,8 +3,8 @@
 // The host raises burst_start in the last cycle of a burst, and we register it, so burst_rst
 // is high for exactly the next cycle, the one that spans the guard. A burst that runs for
 // max_burst cycles without a burst_start gets a burst_rst of its own and flags burst_timeout.
-// After every burst_rst we look for a preamble word (16'h5555 or 16'hAAAA) in the burst's
-// first ACQUIRE_CYCLES words and flag acq_timeout when none comes. While calibration holds
+// After every burst_rst we look for the preamble's 1010 pattern in the later byte of the
+// burst's first ACQUIRE_CYCLES words and flag acq_timeout when none comes. While calibration holds
 // the front end (cal_hold), burst_rst stays high and neither time-out runs.
 
 module burst_seq #(
@@ -19,7 +19,7 @@ module burst_seq #(
   input  logic        burst_start,
   input  logic        cal_hold,
   input  logic [15:0] max_burst,
-  input  logic [15:0] word,
+  input  logic [7:0]  late_byte,
   output logic        burst_rst,
   output logic        burst_timeout,
   output logic        acq_timeout
@@ -35,7 +35,10 @@ module burst_seq #(
   // a max_burst of zero turns the time-out off
   assign expired = max_burst != 0 && burst_cycles >= max_burst && !burst_start;
   assign guard = burst_start || expired;
-  assign preamble = word == 16'h5555 || word == 16'hAAAA;
+  // A loud burst settles about 20 UI into its 32-bit preamble, so the preamble's second
+  // word can still hold wrong early bits. Its later byte (preamble bits 24 to 31) is
+  // settled, and eight alternating bits are rare enough in PRBS7 payload.
+  assign preamble = late_byte == 8'h55 || late_byte == 8'hAA;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
