@@ -30,7 +30,10 @@ project's pending list.
      - ``benches/gain_det_window.sp``, run by the unit tests: a burst held just
        short of the trip through the window and exceeding it in the payload
        gives no g_low edge, and a burst above the trip trips inside the window.
-       The model cases at the trip level (later ``model`` bench) are not built yet.
+       The ``model`` bench runs bursts at the trip level × (1 ± 1e-4) and 1, 2
+       and 3 noise σ below it, after a loud and after a quiet burst, at tt, ss
+       and ff, and the gain detector model asserts that g_low never moves
+       outside the arming window except on burst_rst.
    * - 2
      - burst_rst placed on the guard's closing edge lands on the next burst's
        first word, and a loud burst is valid only at 35 to 38 UI. Released early,
@@ -39,12 +42,14 @@ project's pending list.
      - burst_rst rises at least 1 UI after a burst's last bit at the pad and falls
        0 to 4 UI after the next burst's first bit. The host raises burst_start one
        lclk cycle ahead and burst_seq registers it.
-     - Not covered yet. The lane bench prints burst_rst's edges against the pad's
-       burst grid (``rst_fall_loud_ui``, ``rst_rise_guard_ui``,
-       ``rst_fall_quiet_ui``), but they measure the bench's own driver through a
-       kit buffer, not the design, until the logic drives burst_rst. The logic
-       cases quiet to loud and loud to loud (later ``logic`` bench) and the flow's
-       bounds on the lclk-to-burst_rst delay are not built yet.
+     - Partly covered. The ``logic`` bench's cases quiet to loud, loud to quiet
+       and loud to loud check burst_rst from burst_seq against the pad's burst
+       grid at the front end, and the ``model`` bench checks every burst's
+       burst_rst edges. Both take a fixed 1 ns from lclk to the front end. The
+       lane still drives burst_rst from its own driver, so its
+       ``rst_fall_loud_ui``, ``rst_rise_guard_ui`` and ``rst_fall_quiet_ui``
+       measure the bench. The flow's bounds on the lclk-to-burst_rst delay are
+       not built yet.
    * - 3
      - Calibration with the hold reset to the dummy sees the whole main-to-dummy
        offset, a burst only half of it, so the trimmed residual is half the
@@ -55,7 +60,9 @@ project's pending list.
      - The ``offset`` bench (30 mismatch samples at tt, ss and ff) measures the
        trimmed offset in the dark and with a held 40 µApp bottom and reports the
        worse; its tests check that a main-to-dummy offset weighs one half both
-       tracking and held.
+       tracking and held. The logic's ``offset_cal`` holds burst_rst high
+       through its search, so the hold tracks ta while it calibrates, and the
+       lane uses the code that it finds on the model.
    * - 4
      - An RC one-shot for hold_rst lasts 9.1 UI at ff and 15.6 UI at ss, and does
        not re-arm between back-to-back bursts, so the hold keeps the TIA's

@@ -111,7 +111,7 @@ def test_step_response_follows_poles_and_delay(bench, tmp_path):
 def test_input_beyond_range_stops_the_run(bench, tmp_path):
     done = run(bench, tmp_path, "overdrive")
     assert done.returncode != 0
-    assert "la = 0.7" in done.stdout + done.stderr
+    assert "la = 0.9" in done.stdout + done.stderr
 
 
 @pytest.mark.parametrize("name, value", [("la_gain", 5000), ("la_p2", 1e6), ("dac_range_neg", 0.02),

@@ -116,7 +116,7 @@ module lim_amp_tb;
       end
 
       "overdrive": begin
-        la = 0.7;
+        la = 0.9;
         #(SETTLE);
       end
 

@@ -146,40 +146,23 @@ prints, with the reason for each.
 ## Getting started
 
 The project needs the SKY130 process kit under `$PDK_ROOT` (sky130A), ngspice, xschem,
-GNU make, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's
+Verilator 5, Icarus Verilog, Yosys with read_slang, GNU make, Python 3 with the packages of
+`requirements.txt`, and `signoff`, the project's
 sign-off tool. Only a last line of SIGNOFF PASS from `signoff` means signed off; a run that
 ends SIGNOFF OPEN still has open items, listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the lane at tt: offset search, eye-centre run and the two bursts; writes the eye plot to `build/signoff/ancor.sim.lane/spec/lane/tt/eye_la_quiet.png` |
-| `make test` | the unit tests: measurement code, the schematics against their scripts, the gain detector's arming-window deck |
+| `make lane` | the lane at tt: characterisation, the logic's calibration on the model, the transistors' own search, eye-centre run, the two bursts, and the model on the same stimulus; writes the eye plot to `build/signoff/ancor.sim.lane/spec/lane/tt/eye_la_quiet.png` |
+| `make model` | the Verilator build of the model with the logic (part of `make all`) |
+| `make lint` | Verilator lint with -Wall and a Yosys synthesis of the logic |
+| `signoff sim signoff/ancor.toml model --corner tt` | the model bench at tt, with the training plot `training_trace.png` in its run folder |
+| `make test` | the unit tests: measurement code, the characterisation's measurements, the block models' own benches, the schematics against their scripts, the gain detector's arming-window deck |
 | `make offset` | the offset bench's 30 mismatch samples at tt |
 | `make crossings` | every block bench at the locked corners and the crossings, and `doc/crossings.md` |
 | `signoff sim signoff/ancor.toml BENCH --corner tt` | one bench at one corner |
 
 Install the Python packages first with `python3 -m pip install -r requirements.txt`.
-
-`make lane` ends by listing the row model_eye as not measured. That row compares the model's
-eye with the transistors' and needs the real-number model, which is not written yet, so the
-lane prints only the transistors' eye (`eye_tran_mv`).
-
-CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`, runs
-`signoff run` on every configuration in `signoff/` and prints the open items and the wall
-time of each step. That run ends SIGNOFF OPEN today, because the rows listed in
-`signoff/pending` are not built or not met yet. Its wall times on eight cores, from the run on
-a clean clone of 04ab9e5 (the same design as 7219963, whose run gave the figures above):
-
-| Step | Wall time |
-|---|---|
-| install | 3 s |
-| build (netlists, corner headers, standard cells with junction areas) | under 1 s |
-| unit tests | 70 s |
-| signoff run (lane at tt, ss and ff, front-end benches, 30 offset samples, kept rows, planted fault) | 2026 s |
-| open items | under 1 s |
-
-The lane at ff is the longest single run, about 33 minutes including its offset search and
-eye-centre run, so CI takes about 35 minutes against its 30-minute aim.
 
 ## The lane bench
 
@@ -195,7 +178,7 @@ one runner that reads the log as well as the exit code, and fails on a stepping 
 no later method recovered, a transient operating point, an abort, a singular matrix or an
 iteration limit. It runs in three steps.
 
-1. The offset search (below) sets os_code.
+1. The blocks are characterised and the logic's calibration on the model sets os_code (below).
 2. A short run of the quiet burst alone measures the delay from a pad bit's start to its eye
    centre at the limiting amplifier's output, and the clock buffer's delay. The bench clock
    (625 MHz, complementary, through 50 Ω with 60 ps edges) is then placed so that ck_e rises
@@ -221,10 +204,89 @@ against the pad's burst grid.
 
 ## Offset code in the lane
 
-Until the logic's calibration exists, the lane bench finds os_code itself. It runs the
-front end in the dark at each corner, at high gain with the hold tracking ta, and takes the
-sign and then the five magnitude bits from the sign of the limiting amplifier's output, as
-six DC operating points. The code it finds is printed with the lane's figures.
+The lane takes os_code from the logic. Before it simulates the transistor lane, the lane bench
+characterises the blocks at its corner, builds the model's parameter file and runs the RTL's
+power-up calibration (`offset_cal`) on the model in the dark, with the hold tracking ta. That
+code drives the transistor lane. For comparison the bench also runs the same six-step search on
+the transistors, as DC operating points of the front end, and prints both codes and their
+difference in LSB (`os_code`, `os_code_transistor_search`, `os_code_difference_lsb`). It then
+runs the model on the lane's own stimulus, with the same burst_rst edges and code, and prints
+the model's vertical eye at the limiting-amplifier input on the quiet payload beside the
+transistors' (`eye_model_mv`, `eye_tran_mv`) and their difference relative to the transistors'
+(`eye_error_pct`, the model_eye row). The two runs share nothing but the stimulus, and the
+bench writes no cache.
+
+## Logic
+
+The logic (`rtl/`) is synthesisable SystemVerilog on lclk (78.125 MHz). rst_n is asserted
+asynchronously and released through a two-flop synchroniser. `deser16` captures d[7:0] on
+both lclk edges and gives word[15:0] with word[0] the earliest bit. `burst_seq` registers the
+host's burst_start, raised in the last cycle of a burst, and gives burst_rst for the one cycle
+that spans the guard. With no burst_start for MAX_BURST cycles it gives its own burst_rst and
+sets BURST_TIMEOUT. After each burst_rst it watches two to five cycles later for the
+preamble's 1010 pattern in a word's later byte, because a loud burst settles about 20 UI into
+its 32-bit preamble, and sets ACQ_TIMEOUT when none comes. `offset_cal` runs after reset and
+on CAL_START: it holds burst_rst high (high gain, hold tracking ta), decides the sign at
+magnitude 0 and then the magnitude bits 4 to 0, each step a majority of 64 decisions taken
+after a wait for the data path, and sets CAL_FAIL when the search ends at magnitude 31
+without a change of sign, keeping that code. `prbs7_gen` and the self-synchronising
+`prbs7_chk` use x^7 + x^6 + 1, 16 bits a cycle. The logic lints clean in `verilator
+--lint-only -Wall` and synthesises in Yosys (`make lint`).
+
+The register bus is synchronous to lclk. Read data arrives one cycle after bus_addr, and other
+addresses read 0.
+
+| Address | Register | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 CAL_START (starts calibration, reads 0, ignored while busy), 1 OS_OVERRIDE, 2 PRBS_GEN (tx_word is 0 when off, restarts from 0x7F), 3 PRBS_CHK | 0x0000 | read, write |
+| 1 | STATUS | 0 CAL_BUSY, 1 CAL_FAIL (cleared at the next start), 2 BURST_TIMEOUT, 3 ACQ_TIMEOUT (both sticky, write 1 to clear), 4 G_LOW (through a two-flop synchroniser), 5 PRBS_SYNC (last checked word clean) | 0x0001 | read, write 1 to clear |
+| 2 | OS_CODE | 5:0 the code in use on read, the override value on write | 0x0000 | read, write |
+| 3 | MAX_BURST | 15:0 burst time-out in lclk cycles, 0 turns it off | 0x0400 | read, write |
+| 4 | PRBS_ERR | 15:0 saturating error count; each wrong bit is counted three times by the self-synchronising checker; any write clears | 0x0000 | read, write clears |
+
+The `logic` bench (`benches/logic.py`) characterises the blocks at tt itself, builds a
+Verilator testbench (`benches/logic_tb.sv`) that closes the logic around the model, finds the
+eye centre by a sweep of the sampling delay on a quiet burst, and runs twelve named cases:
+power-up calibration, the data path's latency, calibration that cannot succeed with an offset
+beyond the DAC's range in each direction (CAL_FAIL set, the end code kept), quiet to loud, loud
+to quiet and loud to loud with burst_rst's cycle checked against the pad's burst grid (rising at
+least 1 UI after a burst's last bit and falling 0 to 4 UI after the next one's first bit at the
+front end), the burst time-out, the acquisition time-out, the PRBS checker against errors
+injected at known bits, register access, and an Icarus reset test (`benches/logic_reset_tb.sv`)
+that drives every input unknown through reset and counts output bits still unknown after it
+(`x_outputs`). A failed case is named in the bench's output and counts in `failures`. The
+planted logic fault `tests/faults/offset_cal_kept_bit_sign.patch` makes `offset_cal` keep a
+magnitude bit on the wrong sign; the logic bench catches it.
+
+## Real-number model
+
+The model (`model/`, described in `doc/model.md`) runs the slice from photocurrent to bytes as
+SystemVerilog real-number blocks on a fixed 16 ps step, with the RTL closed around it in
+Verilator. Its parameters come from short ngspice runs of the block cells at the same corner
+(`python3 -m ancor.characterise FILE`, about 75 s at tt), which each bench that uses the model
+makes for itself, and one build serves every corner. Every parameter is read through a range
+assertion, and each block asserts its operating assumptions at run time (the TIA's input
+current, the followers' input range, the amplifier's input within the overdrive that the
+characterisation checked, no g_low edge outside the arming window), so that a firing assertion
+ends the run with an error. Noise is seeded and sized from .noise, and the sampling clock
+carries 10 ps rms of seeded jitter.
+
+| Block | Parameters from the block runs |
+|---|---|
+| `tia` | per gain: Zt, two poles and a delay for the leftover phase, dark level, main-to-dummy offset, lowest output under overload, the input node's overload charge, settling after a switch, input-referred noise |
+| `level_det` | followers' gain and shift, attack, droop, hold error, tracking and threshold time constants, the limiting amplifier's feedthrough onto the threshold |
+| `gain_det` | trip and hysteresis, latch delay, arming window and hold_rst width counted in ck_e edges on the transistor counter |
+| `lim_amp` | gain, two poles and a delay, limited swing, offset, DAC step and range |
+| `slicer` | offset and the smallest input resolved in time |
+
+The `model` bench runs 1,000 bursts of log-uniform power between 40 µApp and 1.6 mApp in a
+seeded random order, each a 32-bit 1010 preamble, 64 PRBS7 bits and a 16-UI guard, through the
+RTL's burst_seq, deser16 and prbs7_chk, and fixed cases at the trip level × (1 ± 1e-4) and 1,
+2 and 3 noise σ below it. A burst is valid from the first bit after which every decision is
+right and the margin stays at least half its settled value, taken for each level apart. The
+planted circuit fault `tests/faults/threshold_cap_oversized.patch` draws the threshold
+capacitor about ten times too large; the characterisation carries the slower threshold into the
+model, and the acquire row fails.
 
 ## The front-end benches
 
@@ -248,8 +310,11 @@ loop bench catches it at every corner.
 | `cells/` | leaf schematics |
 | `tools/` | schematic scripts, the corner headers for hand runs, the standard cells' junction areas and the crossings table |
 | `spice/` | hand-written front end and lane |
+| `rtl/` | the logic |
+| `model/` | real-number models of the blocks and the model top |
+| `mk/` | make fragments for the model and logic builds |
 | `benches/` | the benches of `signoff/ancor.toml`, the block benches and crossings of `benches/crossings.toml`, and the gain detector's window deck; the level and gain detector's benches, fed through the TIA, are in `benches/blocks/` |
-| `ancor/` | measurement code of the benches |
+| `ancor/` | measurement code of the benches and the model's characterisation |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, the crossings table, design notes in `doc/notes/` |
