@@ -4,7 +4,8 @@ import sys
 
 import numpy as np
 
-from ancor import environment, gainstep, lane, measure, ngspice
+import ancor.characterise as characterise_module
+from ancor import gainstep, lane, measure, ngspice
 from ancor.characterise import CharacterisationError
 from ancor.pattern import LOUD_CURRENT, QUIET_CURRENT, UI, pwl_points
 from ancor.waves import WaveError, read_wrdata
@@ -425,17 +426,5 @@ def characterise(setup):
     return figures
 
 
-def main():
-    try:
-        setup = environment.from_signoff()
-        figures = characterise(setup)
-    except (LevelError, lane.LaneError) as error:
-        print(f"level characterisation failed: {error}", file=sys.stderr)
-        return 1
-    for name in sorted(figures):
-        print(f"{name} = {figures[name]:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(characterise_module.block_main("level", characterise))

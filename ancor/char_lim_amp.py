@@ -5,9 +5,10 @@ import sys
 
 import numpy as np
 
+import ancor.characterise as characterise_module
 from ancor import lane, measure
 from ancor.pattern import UI, spice_pwl
-from ancor.waves import WaveError, read_wrdata
+from ancor.waves import read_wrdata
 
 # Bench source resistance on la_p and la_n where the level detector is replaced by
 # sources, as in the block benches. It carries no current at DC, and in the decision
@@ -469,18 +470,5 @@ def characterise(setup):
     }
 
 
-def main():
-    from ancor import environment
-    try:
-        setup = environment.from_signoff()
-        values = characterise(setup)
-    except (lane.LaneError, CharError, measure.MeasureError, WaveError) as error:
-        print(f"lim_amp characterisation failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(characterise_module.block_main("lim_amp", characterise))

@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from ancor import environment, gainstep, lane, measure, ngspice, noise
+import ancor.characterise as characterise_module
+from ancor import gainstep, lane, measure, ngspice, noise
 from ancor.pattern import UI, pwl_points
 from ancor.waves import WaveError, read_wrdata
 
@@ -459,17 +460,5 @@ def characterise(setup):
     return params
 
 
-def main():
-    try:
-        setup = environment.from_signoff()
-        params = characterise(setup)
-    except (lane.LaneError, TiaCharError) as error:
-        print(f"tia characterisation failed: {error}", file=sys.stderr)
-        return 1
-    for name in sorted(params):
-        print(f"{name} = {params[name]:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(characterise_module.block_main("tia", characterise))

@@ -51,13 +51,35 @@ def read_params(path):
     return params
 
 
+# what a block's measurements raise on a failed run, a missing wave or a value out of reach
+BLOCK_ERRORS = (RuntimeError, ValueError)
+
+
 def characterise(setup, modules=BLOCK_MODULES):
     import importlib
     results = []
     for name in modules:
         module = importlib.import_module(name)
-        results.append((name, module.characterise(setup)))
+        try:
+            results.append((name, module.characterise(setup)))
+        except CharacterisationError:
+            raise
+        except BLOCK_ERRORS as error:
+            raise CharacterisationError(f"{name}: {error}") from None
     return merge(results)
+
+
+def block_main(block, characterise_block):
+    """Command-bench entry of one block's characterisation: its parameters as name = value."""
+    try:
+        setup = environment.from_signoff()
+        params = characterise_block(setup)
+    except BLOCK_ERRORS as error:
+        print(f"{block} characterisation failed: {error}", file=sys.stderr)
+        return 1
+    for name in sorted(params):
+        print(f"{name} = {params[name]:.6g}")
+    return 0
 
 
 def main(argv):
