@@ -39,23 +39,28 @@ of the kit's netlist with junction areas, which make builds by the leaves' own r
 
 ## Results
 
-Every figure below is from the schematic. No layout is extracted yet and no figure comes
-from a model, which is not written yet. Unless a row says otherwise, the figures come from the
-`signoff run signoff/ancor.toml` that `.ci/run` made on a clean clone of commit 7219963
-(2026-12-21). The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
+Figures marked model come from the real-number model, with parameters from block runs of the
+schematics at the same corner; every other figure is from the schematic. No layout is
+extracted yet. Unless a row says otherwise, the figures come from the `signoff run
+signoff/ancor.toml` that `.ci/run` made on a clean clone of commit a7f6cf7 (2026-12-21). The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
 ff (−40 °C, 1.89 V, low R and C).
 
 ### Lane on transistors
 
 ngspice's devices are silent in transient, so 96 compared bits prove the lane works, not a bit
-error rate. The offset search found os_code 33 (one LSB of correction) at tt, ss and ff, on a
-schematic without mismatch.
+error rate. The logic's calibration on the model found os_code 32 at tt, ss and ff, and the
+transistor lane ran on that code. The transistors' own six-step search found 33, one LSB away,
+on a schematic without mismatch.
 
-| Lane on transistors | tt | ss | ff | Limit |
+| Lane | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Payload errors (of 96 bits compared) | 0 | 0 | 0 | 0 |
 | Payload bits compared | 96 | 96 | 96 | at least 96 |
-| Vertical eye at the LA input, quiet burst (mV) | 82.7 | 99.8 | 67.4 | |
+| os_code from the logic's calibration on the model (model) | 32 | 32 | 32 | |
+| os_code from the transistors' own search, difference (LSB) | 33, 1 | 33, 1 | 33, 1 | |
+| Vertical eye at the LA input, quiet burst (mV) | 83.0 | 99.9 | 67.7 | |
+| The same eye in the model on the lane's stimulus (mV, model) | 82.8 | 97.8 | 68.1 | |
+| Model against transistors, eye_error_pct (%) | 0.2 | 2.2 | 0.5 | model_eye: at most 20 |
 | Energy per bit, bench clock excluded (pJ) | 24.6 | 19.7 | 31.0 | 40 at tt (stretch) |
 | Pad-to-lclk latency, loud burst's first bit (ns) | 10.83 | 11.11 | 10.67 | |
 | burst_rst fall after a burst's first bit, bench driver (UI) | 2.16 | 2.20 | 2.13 | 0 to 4 |
@@ -65,8 +70,47 @@ schematic without mismatch.
 
 The eye plot is written by the lane bench (`ancor/eyeplot.py`) at tt in the same run. Its
 levels sit about 12 mV off centre, which is the level detector's threshold error listed below.
-The burst_rst rows measure the bench's own driver through a kit buffer, not the design, until the
-logic drives burst_rst.
+The burst_rst rows measure the bench's own driver through a kit buffer, not the design: in the
+lane burst_rst still comes from the bench, while the logic and model benches take it from the
+logic.
+
+### Model and logic
+
+From the `model` and `logic` benches in the same run. A burst's valid_ui counts from its first
+bit; the 1,000 random bursts hold 65,280 payload bits at each corner, with the noise of the
+.noise runs and 10 ps rms of sampling jitter, so a payload without errors there is an estimate
+of the model, not a bit error rate.
+
+| Model bench (model) | tt | ss | ff | Row, limit |
+|---|---|---|---|---|
+| Worst valid_ui over every burst (UI), at burst power (µApp) | 18 at 167 | 15 at 146 | 18 at 197 | acquire: at most 32 |
+| Random bursts, of which switched to low gain | 1000, 613 | 1000, 640 | 1000, 576 | acquire_bursts: at least 1000 |
+| Payload errors, random bursts | 0 | 0 | 0 | |
+| Trip level without noise (µApp), noise σ at the comparison (µApp) | 159.2, 0.126 | 142.0, 0.116 | 188.1, 0.124 | |
+| valid_ui at the trip level × (1 + 1e-4) / × (1 − 1e-4) | 11 / 11 | 15 / 15 | 18 / 18 | |
+| valid_ui at 1, 2 and 3 σ below the trip level | 11, 4, 4 | 15, 15, 4 | 18, 2, 2 | |
+| burst_rst at the front end, rise into the guard and fall after the first bit (UI) | 2.36 | 2.46 | 2.30 | 1 to 4 |
+
+Each fixed case runs twice, after a loud and after a quiet burst. Close to the trip level
+noise decides whether the burst switches to low gain, and it does so inside the arming window,
+so no case loses payload bits. The gain detector model asserts that g_low never changes outside
+that window.
+
+![The model's power-up calibration and first bursts at tt](doc/img/training_trace_tt.png)
+
+The training plot is written by `benches/model.py` at tt in the same run. It shows the
+logic's six-step search of os_code in the dark, then the first bursts with g_low, the hold and
+the threshold.
+
+| Logic bench | Figure | Row, limit |
+|---|---|---|
+| Failed checks | 0 | logic_failures: 0 |
+| Cases | 12 | logic_cases: at least 6 |
+| Outputs unknown after reset (Icarus) | 0 | logic_unknown: 0 |
+
+The three planted faults ran in the same `signoff run`, and each failed its row:
+`lead_cap_on_input` (pm_high), `offset_cal_kept_bit_sign` (logic_failures) and
+`threshold_cap_oversized` (acquire).
 
 ### Front end
 
@@ -88,8 +132,9 @@ logic drives burst_rst.
 | Offset at the LA input, untrimmed 3σ / trimmed worst, 30 samples (mV) | −11.9 to +17.0 / 14.8 | | | offset_trimmed: ≤ 6 | `offset` |
 
 The gainstep figures come from `signoff sim signoff/ancor.toml gainstep --corner tt,ss,ff`
-and the noise figures at tt and ff from the same command for `noise`, on the design of the same
-commit, because their rows hold at ss only (the ss figures equal those of the CI run). At ff
+and the noise figures at tt and ff from the same command for `noise`, on the design of commit
+7219963, whose front end is unchanged since, because their rows hold at ss only (the ss figures
+equal those of the CI run). At ff
 the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN drain noise for
 the gain detector's hysteresis switch at −40 °C, and the budget refuses a NaN rather than
 dropping it. At ss the 150 µApp burst trips to low gain (its trip level is 149 µApp there), so
@@ -137,8 +182,8 @@ sweep.
   the specification's bandwidth row, at ss, is met.
 - At the low resistor crossings the bias current rises about 40 %, and the level detector
   draws up to 1.85 mA (budget 1.5 mA at tt).
-- CI takes about 35 minutes against its 30-minute aim: the lane at ff, with junction areas on
-  the standard cells, is the longest run (see the wall times below).
+- The threshold's time constant, measured by the model's characterisation, is 2.17 UI at tt
+  and 2.63 UI at ss against its 2 UI budget (`doc/notes/level_det-threshold-time-constant.md`).
 
 Rows of the specification that are not built or not met stand in `signoff/pending`, which CI
 prints, with the reason for each.
@@ -163,6 +208,25 @@ ends SIGNOFF OPEN still has open items, listed in `signoff/pending`.
 | `signoff sim signoff/ancor.toml BENCH --corner tt` | one bench at one corner |
 
 Install the Python packages first with `python3 -m pip install -r requirements.txt`.
+
+CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`, runs
+`signoff run` on every configuration in `signoff/` and prints the open items and the wall
+time of each step. That run ends SIGNOFF OPEN today, because the rows listed in
+`signoff/pending` are not built or not met yet. Its wall times on eight cores, from the run on
+a clean clone of a7f6cf7 that gave the figures above:
+
+| Step | Wall time |
+|---|---|
+| install | 2 s |
+| build (netlists, corner headers, standard cells with junction areas, the Verilator and Icarus builds) | 12 s |
+| unit tests | 116 s |
+| signoff run (lane, model bench and characterisation at tt, ss and ff, logic bench, front-end benches, 30 offset samples, kept rows, three planted faults) | 1558 s |
+| open items | under 1 s |
+
+CI takes about 28 minutes. The lane at ff is the longest single run. Alone beside two other
+runs (`signoff sim signoff/ancor.toml lane --corner ff` on the design of commit df42f17) it
+took 17 minutes: characterisation 1.4 min, the transistors' search 0.2 min, the eye-centre
+run 4.7 min and the two bursts 10.7 min.
 
 ## The lane bench
 
