@@ -7,7 +7,7 @@ LOGIC_MODEL_SOURCES := model/params.sv model/pd.sv model/tia.sv model/level_det.
 LOGIC_BUILD := build/logic
 
 .PHONY: lint logic-bench logic-reset
-all: logic-bench logic-reset
+all: logic-bench logic-reset lint
 lint: $(LOGIC_BUILD)/synth.log
 	verilator --lint-only -Wall --top-module ancor_logic $(RTL)
 
