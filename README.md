@@ -218,7 +218,7 @@ a clean clone of a7f6cf7 that gave the figures above:
 | Step | Wall time |
 |---|---|
 | install | 2 s |
-| build (netlists, corner headers, standard cells with junction areas, the Verilator and Icarus builds) | 12 s |
+| build (netlists, corner headers, standard cells with junction areas, the Verilator and Icarus builds, the logic's lint and Yosys read) | 12 s |
 | unit tests | 116 s |
 | signoff run (lane, model bench and characterisation at tt, ss and ff, logic bench, front-end benches, 30 offset samples, kept rows, three planted faults) | 1558 s |
 | open items | under 1 s |
