@@ -1,12 +1,10 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from ancor import model_run
 from ancor.pattern import Pattern
+from tests import verilate
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_params.txt"
@@ -18,18 +16,10 @@ DELAY = 800.0
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
     """The model testbench built from the repository's models and logic, as make builds it."""
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not installed")
     sources = ([ROOT / "model" / "params.sv"]
                + sorted(path for path in (ROOT / "model").glob("*.sv") if path.name != "params.sv")
                + sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "model_tb.sv"])
-    folder = tmp_path_factory.mktemp("model")
-    result = subprocess.run(["verilator", "--binary", "--timing", "-Wall", "--assert"] + WAIVERS
-                            + ["--top-module", "model_tb", "-Mdir", str(folder / "obj"),
-                               "-o", "../model_tb"] + [str(source) for source in sources],
-                            capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"})
-    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    return folder / "model_tb"
+    return verilate.build(tmp_path_factory.mktemp("model"), "model_tb", sources, WAIVERS)
 
 
 def bursts(binary, folder, amplitudes, delay=DELAY):

@@ -1,10 +1,11 @@
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests import verilate
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["tests/model/level_lint.vlt", "model/params.sv", "model/level_det.sv",
@@ -16,15 +17,8 @@ UI = 800e-12
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not installed")
-    folder = tmp_path_factory.mktemp("level_tb")
-    result = subprocess.run(
-        ["verilator", "--binary", "--timing", "-Wall", "--assert", "--top-module", "level_tb",
-         "-Mdir", str(folder / "obj"), "-o", "level_tb"] + SOURCES,
-        cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    return folder / "obj" / "level_tb"
+    return verilate.build(tmp_path_factory.mktemp("level_tb"), "level_tb",
+                          [ROOT / source for source in SOURCES])
 
 
 def params_file(tmp_path, **changes):

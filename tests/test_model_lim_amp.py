@@ -1,11 +1,12 @@
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 from statistics import NormalDist
 
 import pytest
+
+from tests import verilate
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "params.sv", ROOT / "model" / "lim_amp.sv",
@@ -23,15 +24,7 @@ RANGE_NEG = -0.058
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not installed")
-    folder = tmp_path_factory.mktemp("lim_amp_tb")
-    # The parameter package is named model_params, not after its file.
-    command = ["verilator", "--binary", "--timing", "-Wall", "--assert", "-Wno-DECLFILENAME",
-               "-Mdir", str(folder / "obj"), "--top-module", "lim_amp_tb"] + [str(s) for s in SOURCES]
-    build = subprocess.run(command, capture_output=True, text=True)
-    assert build.returncode == 0, build.stdout + build.stderr
-    return folder / "obj" / "Vlim_amp_tb"
+    return verilate.build(tmp_path_factory.mktemp("lim_amp_tb"), "lim_amp_tb", SOURCES)
 
 
 def params_file(folder, **changes):

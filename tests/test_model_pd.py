@@ -1,9 +1,9 @@
-import os
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests import verilate
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "params.sv", ROOT / "model" / "pd.sv", ROOT / "tests" / "model" / "pd_tb.sv"]
@@ -11,16 +11,9 @@ SOURCES = [ROOT / "model" / "params.sv", ROOT / "model" / "pd.sv", ROOT / "tests
 
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not installed")
-    folder = tmp_path_factory.mktemp("pd")
     # alone with the photodiode, the parameter package's step count goes unused
-    subprocess.run(["verilator", "--binary", "--timing", "-Wall", "--assert",
-                    "-Wno-BLKSEQ", "-Wno-DECLFILENAME", "-Wno-UNUSEDPARAM",
-                    "--top-module", "pd_tb", "-Mdir", str(folder / "obj"), "-o", "../pd_tb"]
-                   + [str(source) for source in SOURCES],
-                   check=True, capture_output=True, env={**os.environ, "TMPDIR": "/tmp"})
-    return folder / "pd_tb"
+    return verilate.build(tmp_path_factory.mktemp("pd"), "pd_tb", SOURCES,
+                          ["-Wno-BLKSEQ", "-Wno-DECLFILENAME", "-Wno-UNUSEDPARAM"])
 
 
 def run(binary, amplitude_ua):

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import pytest
 
 from ancor import char_tia
 from ancor.pattern import UI, pwl_points
+from tests import verilate
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["tests/model/tia_lint.vlt", "model/params.sv", "model/tia.sv", "tests/model/tia_tb.sv"]
@@ -18,15 +18,8 @@ VDD = 1.8
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not installed")
-    folder = tmp_path_factory.mktemp("tia_tb")
-    result = subprocess.run(
-        ["verilator", "--binary", "--timing", "-Wall", "--assert", "--top-module", "tia_tb",
-         "-Mdir", str(folder / "obj"), "-o", "tia_tb"] + SOURCES,
-        cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    return folder / "obj" / "tia_tb"
+    return verilate.build(tmp_path_factory.mktemp("tia_tb"), "tia_tb",
+                          [ROOT / source for source in SOURCES])
 
 
 def parameters(**changes):
