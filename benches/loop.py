@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """TIA loop gain at both gains by Tian's method, opened at the gate of the input device."""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -35,31 +36,47 @@ def subcircuit(netlist_text, name):
 
 
 def open_loop(tia_lines):
-    """The tia subcircuit as tia_open, with the input device's gate on its own port in_gate."""
+    """The tia subcircuit as tia_open, with the input device's gate on its own port in_gate.
+
+    The input device is every transistor whose gate is on in: one instance, M1, in the
+    schematic, and its fingers, numbered by Magic, in an extracted netlist. No other
+    transistor has its gate on in, so all of them must be of one model.
+    """
     header = tia_lines[0].split()
     if header[:3] != [".subckt", "tia", "in"]:
         raise BenchError(f"unexpected tia header: {tia_lines[0]}")
     lines = [" ".join([".subckt", "tia_open", "in", "in_gate"] + header[3:])]
-    opened = 0
+    models = set()
     for line in tia_lines[1:]:
         fields = line.split()
-        if fields and fields[0].upper() == "XM1":
-            if len(fields) < 3 or fields[2] != "in":
-                raise BenchError(f"the input device's gate is not on in: {line}")
+        model = transistor_model(fields)
+        if model is not None and fields[2] == "in":
             fields[2] = "in_gate"
             line = " ".join(fields)
-            opened += 1
+            models.add(model)
         lines.append(line)
-    if opened != 1:
-        raise BenchError(f"expected one input device XM1 in tia, found {opened}")
+    if len(models) != 1:
+        raise BenchError("expected the input device's gate on in, of one model; "
+                         f"found {len(models)} models there: {sorted(models)}")
     return lines
 
 
-def deck(header, netlist, open_file, vdd):
+def transistor_model(fields):
+    """The kit model of a transistor instance line (drain, gate, source, bulk, model), else None."""
+    if len(fields) < 6 or not fields[0].upper().startswith("X"):
+        return None
+    model = fields[5].lower()
+    if re.match(r"sky130_fd_pr__[np]fet_", model):
+        return model
+    return None
+
+
+def deck(header, netlist, open_file, vdd, pad=None):
+    pad_line = f".include {pad}\n" if pad is not None else ""
     text = f"""ANCOR tia loop gain by Tian's method at both gains
 .include {header}
 .include {netlist}
-.include {open_file}
+{pad_line}.include {open_file}
 
 Vdd vdd 0 {vdd}
 Vg g_low 0 0
@@ -113,12 +130,26 @@ wrdata loop_{gain}.txt vv_re vv_im iv_re iv_im vc_re vc_im ic_re ic_im
     return text
 
 
-def main():
-    setup = environment.from_signoff(["rx_pad", "tia"], [])
+def pad_netlist(path):
+    """The pad's netlist, for a configuration that holds the TIA alone."""
+    pad = Path(path).resolve()
+    if not pad.is_file():
+        raise BenchError(f"pad netlist {path} is missing")
+    subcircuit(pad.read_text(), "rx_pad")
+    return pad
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--pad", help="the pad's netlist, where signoff's netlist holds the TIA alone")
+    args = parser.parse_args(argv)
+    pad = pad_netlist(args.pad) if args.pad else None
+    leaves = ["tia"] if pad else ["rx_pad", "tia"]
+    setup = environment.from_signoff(leaves, [pad] if pad else [])
     header, netlist, folder, vdd = setup.header, setup.netlist, setup.folder, setup.vdd
     open_file = folder / "tia_open.spice"
     open_file.write_text("\n".join(open_loop(subcircuit(netlist.read_text(), "tia"))) + "\n")
-    ngspice.run(deck(header.resolve(), netlist.resolve(), open_file.name, vdd), "loop", folder)
+    ngspice.run(deck(header.resolve(), netlist.resolve(), open_file.name, vdd, pad), "loop", folder)
 
     for gain, _ in GAINS:
         frequency, vectors = loopgain.read_probe(folder / f"loop_{gain}.txt")
