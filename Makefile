@@ -13,7 +13,7 @@ SUBCKTS := $(CELLS:%=build/subckt/%.spice)
 CORNERS := tt ss ff
 HEADERS := $(CORNERS:%=build/corners/%.spice) build/corners/stdcells.spice
 
-.PHONY: all netlist headers schematics test lane offset clean
+.PHONY: all netlist headers test lane offset clean
 all: netlist headers
 
 netlist: $(NETLISTS) $(SUBCKTS)
@@ -30,12 +30,6 @@ build/netlist/%.spice: cells/%.sch
 build/subckt/%.spice: build/netlist/%.spice
 	@mkdir -p $(@D)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
-
-# leaf schematics from their scripts. netlist does not depend on this, so a build never
-# rewrites a committed schematic.
-SCHEMATIC_SCRIPTS := $(filter-out %/schgen.py,$(wildcard tools/schematics/*.py))
-schematics:
-	@for script in $(SCHEMATIC_SCRIPTS); do echo "python3 $$script"; PDK_ROOT=$(PDK_ROOT) python3 $$script || exit 1; done
 
 # the kit's standard cells as transistors, with the junction areas that the kit leaves out
 STDCELLS_KIT := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
