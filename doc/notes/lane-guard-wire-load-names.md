@@ -20,3 +20,5 @@ The guard accepts a plain capacitor only as an estimated wire load, which it rec
 The wire loads must be renamed in tools/schematics/gain_det.py (C1 to C3 become Cw1 to Cw3) and tools/schematics/level_det.py (C2 to C5 become Cw1 to Cw4), followed by `make schematics` and `make all`. The circuit does not change. Until then the lane fails at the guard, which is the intended result for a capacitor that is not named as a wire load.
 
 The ss lane was run once with the seven capacitors renamed in the built netlists only (build/netlist/gain_det.spice and level_det.spice, restored afterwards), so that the guard passed on an unchanged circuit. It gave payload_errors = 0 of payload_bits = 96, eye_tran_mv = 87.2, energy_pj = 19.17 and latency_ns = 11.07.
+
+The schematic scripts have since gone: the leaves are drawn in xschem, and the drawn gain_det and level_det sheets carry the renamed wire loads Cw1 to Cw3 and Cw1 to Cw4.
