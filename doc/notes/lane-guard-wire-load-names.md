@@ -21,4 +21,4 @@ The wire loads must be renamed in tools/schematics/gain_det.py (C1 to C3 become 
 
 The ss lane was run once with the seven capacitors renamed in the built netlists only (build/netlist/gain_det.spice and level_det.spice, restored afterwards), so that the guard passed on an unchanged circuit. It gave payload_errors = 0 of payload_bits = 96, eye_tran_mv = 87.2, energy_pj = 19.17 and latency_ns = 11.07.
 
-The schematic scripts have since gone: the leaves are drawn in xschem, and the drawn gain_det and level_det sheets carry the renamed wire loads Cw1 to Cw3 and Cw1 to Cw4.
+The schematic scripts have since gone: the leaves are drawn in xschem, and the drawn gain_det and level_det sheets carry the wire loads as Cw1 to Cw3 and Cw2 to Cw5.
