@@ -1,4 +1,4 @@
-ANCOR tia DC transfer at low gain, swing at the trip level and device headroom
+ANCOR tia DC transfer at low gain, swing at the trip level and the switch's share
 
 .include build/subckt/rx_pad.spice
 .include build/subckt/tia.spice
@@ -58,32 +58,11 @@ while k < npts
 end
 echo "nonmonotonic_steps_low = $&rises"
 
-* headroom at low gain, dark and at 1.6 mA
-alter Ipd dc = 0
-op
-let m1_headroom = @m.xtia.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xtia.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_headroom = @m.xtia.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtia.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m3_headroom = @m.xtia.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtia.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let switch_headroom = @m.xtia.xmswn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtia.xmswn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let switch_ohm = 1/(@m.xtia.xmswn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xtia.xmswp.msky130_fd_pr__pfet_01v8_lvt[gds])
-echo "m1_headroom_low_dark_v = $&m1_headroom"
-echo "m2_headroom_low_dark_v = $&m2_headroom"
-echo "m3_headroom_low_dark_v = $&m3_headroom"
-echo "switch_headroom_low_dark_v = $&switch_headroom"
-echo "switch_low_dark_ohm = $&switch_ohm"
-
-* the switch's share of its branch, from the branch current under a 1.6 mA "1"
+* the feedback switch's share of its branch under a 1.6 mA "1", from node voltages, which
+* the extracted TIA keeps (its devices are renumbered by the extraction)
 alter Ipd dc = 1.6m
 op
-let m1_headroom = @m.xtia.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xtia.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_headroom = @m.xtia.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtia.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m3_headroom = @m.xtia.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtia.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let switch_headroom = @m.xtia.xmswn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtia.xmswn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let switch_share_pct = 100*(v(in) - v(xtia.fs))/(v(in) - v(ta))
-echo "m1_headroom_low_1m6_v = $&m1_headroom"
-echo "m2_headroom_low_1m6_v = $&m2_headroom"
-echo "m3_headroom_low_1m6_v = $&m3_headroom"
-echo "switch_headroom_low_1m6_v = $&switch_headroom"
 echo "switch_share_low_1m6_pct = $&switch_share_pct"
 .endc
 .end

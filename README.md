@@ -364,7 +364,7 @@ model, and the acquire row fails.
 | `noise` | The same chain at high gain with the sparse solver. Output noise at the LA output integrated to 1.25 GHz over the midband transimpedance to that node; `benches/noise_post.py` turns the .noise results into a budget by block and device and the sensitivity estimate. |
 | `gainstep` | The front end fed through the bond wire: 1.6 mApp switched to low gain by the gain detector, a guard with burst_rst, then 40 µApp switched back; then 64 bits at 1.6 mApp, a guard and 150 µApp. Settling is the time from the gain switch until both levels of ta stay within 10 % of the final swing. |
 | `offset` | The front end in the dark at high gain, once a mismatch sample: the six-step search as DC operating points, then one transient in which a bench current moves the LA input through the decision in the dark, at os_code 0 and with a held 40 µApp bottom. The trimmed figure is the worse of the dark and held residuals. |
-| `tia_dc` | The TIA's low-gain DC transfer to 2 mA: rising steps, the swing at the trip level and at 1.6 mApp, and the headroom of M2, M3 and the feedback switch. |
+| `tia_dc` | The TIA's low-gain DC transfer to 2 mA: rising steps, the swing at the trip level and at 1.6 mApp, and the feedback switch's share of its branch. |
 
 The planted circuit fault `tests/faults/lead_cap_on_input.patch` wires the TIA's low-gain lead
 capacitor to the input instead of the switch node, so it sits across RF at both gains; the
