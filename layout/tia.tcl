@@ -26,8 +26,8 @@ proc via2 {x y} {
 }
 
 proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
@@ -133,6 +133,8 @@ proc mos {device w l nf x y drain gate source {pad_offset 0.16}} {
         via1 $xs $ys
         if {$source eq "vss"} {vwire m1 $xs $rail_vss $ys} else {up1 $source $xs $ys}
         up1 $gate $x $top
+        # the unused bottom pad is grown to the minimum m1 area
+        rect m1 [expr {$x - 0.145}] [expr {$bottom - 0.45}] [expr {$x + 0.145}] $bottom
         return
     }
 
@@ -216,12 +218,12 @@ proc res_side {w l x left_net right_net} {
 
 # MIM: the kit's procedure puts the top plate on m4 and brings the bottom plate out on the
 # right. The bottom plate drops in m3 at xb; the top plate leaves on m4 below the bottom
-# plate and drops in m3 at xt.
+# plate and drops in m3 at xt. Unrelated m3 keeps 1.2 um from the bottom plate (capm.2b).
 proc mim {w l x y bottom_net xb top_net xt} {
     set cell [kitcell sky130_fd_pr__cap_mim_m3_1 w $w l $l]
     place $cell $x $y
     set plate_bottom [expr {$y - $l / 2.0 - 0.2}]
-    set yv [expr {$plate_bottom - 0.8}]
+    set yv [expr {$plate_bottom - 1.6}]
     vwire m3 $xb [expr {$plate_bottom + 0.5}] $plate_bottom
     down3 $bottom_net $xb [expr {$plate_bottom + 0.5}]
     vwire m4 $xt $yv [expr {$y - $l / 2.0 + 1.0}] 0.4
@@ -232,7 +234,7 @@ proc mim {w l x y bottom_net xb top_net xt} {
 # One amplifier. Its outer edge is x = 0, where the input enters; the output and the gain
 # controls meet the twin at the axis, x = half_width. Every device of the input node sits
 # at the outer end and the output stage next to the axis.
-set half_width 48.5
+set half_width 51.5
 set device_y 7.4
 
 foreach {device w l nf} {
@@ -291,7 +293,6 @@ mos sky130_fd_pr__nfet_01v8_lvt 7.5 0.15 4 41.5 $y d2 g_low_b vss
 mos sky130_fd_pr__nfet_01v8_lvt 7 0.15 4 45.5 $y ta x2 vss
 
 # resistor row. The bleed RBH is folded in four, joined head to head in m1.
-set rbh_x {1.0 3.0 5.0 7.0}
 set heads [res 1 25 1.0 in ""]
 res 1 25 3.0 "" ""
 res 1 25 5.0 "" ""
@@ -302,30 +303,32 @@ hwire m1 $head_bottom 3.0 5.0 0.9
 hwire m1 $head_top 5.0 7.0 0.9
 res 1 3.8 9.0 in nb
 res 1 8.06 11.2 in ta
-res 2 2.0 13.4 fs ta
-res 4 1.27 16.6 x1 u1
-res 4.4 3.5 21.3 x1 vdd
-res 1 25 24.6 x1 x2
-res 2 2.5 27.0 x2 vdd
-res_side 10 0.65 31.0 s2 d2
-res_side 16 1.76 37.0 d2 vss
-res 1 12.7 41.6 x2 ta
-res 2 3.0 44.0 ta vdd
+res 2 2.0 13.9 fs ta
+res 4 1.27 18.1 x1 u1
+res 4.4 3.5 23.5 x1 vdd
+res 1 25 27.4 x1 x2
+res 2 2.5 29.9 x2 vdd
+res_side 10 0.65 34.5 s2 d2
+res_side 16 1.76 41.1 d2 vss
+res 1 12.7 45.8 x2 ta
+res 2 3.0 48.3 ta vdd
 
 # CSW sits over RSW, which it bridges, and drops onto RSW's own columns; CL2 sits over the
 # degeneration resistors
-mim 9.3 9.3 14.4 47.0 fs 12.9 ta 13.9
-mim 13 13 33.5 52.0 c2 29.0 x2 34.0
+mim 9.3 9.3 14.9 47.0 fs 13.4 ta 14.4
+mim 13 13 37.5 52.0 c2 31.5 x2 37.5
 
 # supply rail along the top, fed to the channel's vdd track at the axis end
 rect m1 0 [expr {$rail_vdd - 0.6}] $half_width [expr {$rail_vdd + 0.6}]
 rect m2 0 [expr {$rail_vdd - 0.6}] $half_width [expr {$rail_vdd + 0.6}]
 rect via1 0.2 [expr {$rail_vdd - 0.13}] [expr {$half_width - 0.2}] [expr {$rail_vdd + 0.13}]
-via2 47.5 $rail_vdd
-down3 vdd 47.5 $rail_vdd
-vwire m1 47.9 $rail_vss [track vss] 0.4
-via1 47.9 [track vss]
-land vss 47.9
+set x_riser [expr {$half_width - 1.0}]
+via2 $x_riser $rail_vdd
+down3 vdd $x_riser $rail_vdd
+set x_tie [expr {$half_width - 0.6}]
+vwire m1 $x_tie $rail_vss [track vss] 0.4
+via1 $x_tie [track vss]
+land vss $x_tie
 
 # tracks: the gain controls and vss run to the axis to meet the twin, the input to the
 # outer edge
