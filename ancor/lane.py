@@ -46,6 +46,11 @@ STDCELL_PREFIX = "sky130_fd_sc_hd__"
 # WIRE_LOAD_MAX, so that a renamed filter or hold capacitor is still refused.
 WIRE_LOAD_NAME = re.compile(r"^c(d?w)", re.IGNORECASE)
 WIRE_LOAD_MAX = 500e-15
+
+# A cell that signoff extracted from its layout (its .subckt follows the comment
+# "* NAME, extracted by Magic") carries Magic's wire capacitances, Cw0, Cw1 and so on,
+# which may also couple two signal nets. They obey the same bound.
+EXTRACTED_MARK = re.compile(r"^\*\s*(\S+), extracted by Magic\s*$", re.MULTILINE)
 GROUNDS = {"vss", "0", "gnd"}
 ALLOWED_CARDS = {".subckt", ".ends", ".param"}
 
@@ -86,10 +91,10 @@ def instance_target(fields):
     return names[-1] if len(names) >= 2 else None
 
 
-def wire_load(fields):
+def wire_load(fields, extracted=False):
     if len(fields) < 4 or not WIRE_LOAD_NAME.match(fields[0]):
         return False
-    if fields[1].lower() not in GROUNDS and fields[2].lower() not in GROUNDS:
+    if not extracted and fields[1].lower() not in GROUNDS and fields[2].lower() not in GROUNDS:
         return False
     value = spice_number(fields[3])
     if value is None or not 0 < value <= WIRE_LOAD_MAX:
@@ -106,6 +111,8 @@ def refused_lines(text, subcircuits, stdcells):
     refused = []
     cell = "(top)"
     shadowed = False
+    extracted_cells = {name.lower() for name in EXTRACTED_MARK.findall(text)}
+    extracted = False
     for line in netlist_lines(text):
         fields = line.split()
         head = fields[0].lower()
@@ -114,6 +121,7 @@ def refused_lines(text, subcircuits, stdcells):
                 refused.append(f"{cell}: {line}")
             elif head == ".subckt" and len(fields) > 1:
                 cell = fields[1]
+                extracted = cell.lower() in extracted_cells
                 # Signoff's netlist carries the kit's own standard cells. The junction-area
                 # netlist shadows each of them, and one that it lacks would run as written.
                 if cell.lower().startswith(STDCELL_PREFIX):
@@ -123,6 +131,7 @@ def refused_lines(text, subcircuits, stdcells):
             elif head == ".ends":
                 cell = "(top)"
                 shadowed = False
+                extracted = False
             continue
         if shadowed:
             continue
@@ -138,7 +147,7 @@ def refused_lines(text, subcircuits, stdcells):
             else:
                 allowed = target.lower() in subcircuits
         elif head.startswith("c"):
-            allowed = wire_load(fields)
+            allowed = wire_load(fields, extracted)
         else:
             allowed = False
         if not allowed:

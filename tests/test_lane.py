@@ -63,6 +63,27 @@ def test_refused_parts_are_found(line):
     assert len(found) == 1 and found[0].startswith("leaf: ")
 
 
+EXTRACTED = ("* tia, extracted by Magic\n.subckt tia in ta vss\n"
+             "X0 ta in vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.2\n{line}\n.ends\n")
+
+
+@pytest.mark.parametrize("line", ["Cw0 in ta 1.93e-15", "Cw12 ta vss 15.2f"])
+def test_extracted_cell_keeps_its_wire_capacitance(line):
+    assert lane.refused_lines(EXTRACTED.format(line=line), CELLS, KIT_CELLS) == []
+
+
+@pytest.mark.parametrize("line", ["Cw0 in ta 2p", "C1 in ta 10f", "Cw0 in ta big"])
+def test_extracted_cell_refuses_other_capacitors(line):
+    assert len(lane.refused_lines(EXTRACTED.format(line=line), CELLS, KIT_CELLS)) == 1
+
+
+def test_coupling_allowed_only_in_the_extracted_cell():
+    text = EXTRACTED.format(line="Cw0 in ta 1f") + ".subckt leaf a b vss\nCw1 a b 1f\n.ends\n"
+    assert lane.refused_lines(text, CELLS, KIT_CELLS) == ["leaf: Cw1 a b 1f"]
+    unmarked = text.replace("* tia, extracted by Magic\n", "")
+    assert len(lane.refused_lines(unmarked, CELLS, KIT_CELLS)) == 2
+
+
 def test_device_on_its_own_model_is_refused():
     text = (".subckt leaf d g s\n.model sky130_fd_pr__nfet_01v8 nmos level=1\n"
             "M1 d g s s sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends\n")
