@@ -102,6 +102,8 @@ proc down3 {net x y} {
 
 # Transistors. The kit's procedure gives vertical m1 strips, drain first, and gate pads
 # top and bottom; we strap drains and sources in m2 and bring every terminal out in m1.
+# Drain m1 covers only the upper 40 % of each finger and source m1 the lower 40 %, so that
+# drain and source strips and straps never run side by side (M1 alone has 160 um of them).
 set rail_vss 0.5
 proc pitch {l nf} {
     if {$nf > 1 && $l < 0.185} {return 0.48}
@@ -110,7 +112,7 @@ proc pitch {l nf} {
 
 proc mos {device w l nf x y drain gate source {pad_offset 0.16}} {
     global rail_vss
-    set cell [kitcell $device w $w l $l nf $nf guard 0]
+    set cell [kitcell $device w $w l $l nf $nf guard 0 viadrn -40 viasrc +40]
     place $cell $x $y
     set p [pitch $l $nf]
     set first [expr {$x - $nf * $p / 2.0}]
@@ -251,7 +253,7 @@ foreach {device w l nf} {
     sky130_fd_pr__pfet_01v8_lvt 8 0.35 1
     sky130_fd_pr__pfet_01v8_lvt 2 0.35 1
 } {
-    kitcell $device w $w l $l nf $nf guard 0
+    kitcell $device w $w l $l nf $nf guard 0 viadrn -40 viasrc +40
 }
 foreach {w l} {1 25 1 3.8 1 8.06 2 2.0 4 1.27 4.4 3.5 1 25 2 2.5 10 0.65 16 1.76 1 12.7 2 3.0} {
     kitcell sky130_fd_pr__res_high_po_0p69 w $w l $l guard 0
