@@ -68,7 +68,7 @@ proc place {cell x y {orient 0}} {
 # resistor row above. Crossings of different layers never connect.
 set track_y0 14.0
 set track_pitch 0.9
-set tracks {vss g_low g_low_b nb in fs ng c2 u1 x1 s2 d2 x2 ta vdd}
+set tracks {vss g_low g_low_b nb in fs ng c2 u1 x1 s2 x2 d2 vdd ta}
 proc track {net} {
     global track_y0 track_pitch tracks
     return [expr {$track_y0 + $track_pitch * [lsearch -exact $tracks $net]}]
@@ -100,19 +100,27 @@ proc down3 {net x y} {
     land $net $x
 }
 
-# Transistors. The kit's procedure gives vertical m1 strips, drain first, and gate pads
-# top and bottom; we strap drains and sources in m2 and bring every terminal out in m1.
-# Drain m1 covers only the upper 40 % of each finger and source m1 the lower 40 %, so that
-# drain and source strips and straps never run side by side (M1 alone has 160 um of them).
+# Transistors. The kit's procedure gives vertical m1 strips and gate pads top and bottom;
+# we strap drains and sources in m2 and bring every terminal out in m1. Drain m1 covers
+# only the upper 40 % of each finger and source m1 the lower 40 %, so that drain and
+# source strips and straps never run side by side (M1 alone has 160 um of them). With
+# several fingers the odd strips are the drain, so that it has no outer strip and the
+# area the schematic gives it.
 set rail_vss 0.5
 proc pitch {l nf} {
     if {$nf > 1 && $l < 0.185} {return 0.48}
     return [expr {$l + 0.29}]
 }
 
+# the kit's drain is its even strips, which we use as the source when nf > 1
+proc mos_parameters {w l nf} {
+    if {$nf == 1} {set coverage {viadrn -40 viasrc +40}} else {set coverage {viadrn +40 viasrc -40}}
+    return [list w $w l $l nf $nf guard 0 {*}$coverage]
+}
+
 proc mos {device w l nf x y drain gate source {pad_offset 0.16}} {
     global rail_vss
-    set cell [kitcell $device w $w l $l nf $nf guard 0 viadrn -40 viasrc +40]
+    set cell [kitcell $device {*}[mos_parameters $w $l $nf]]
     place $cell $x $y
     set p [pitch $l $nf]
     set first [expr {$x - $nf * $p / 2.0}]
@@ -143,19 +151,19 @@ proc mos {device w l nf x y drain gate source {pad_offset 0.16}} {
     # drain and source straps
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$first + $k * $p}]
-        if {$k % 2 == 0} {via1 $xk $yd} else {via1 $xk $ys}
+        if {$k % 2 == 0} {via1 $xk $ys} else {via1 $xk $yd}
     }
     set xr [expr {$last + 0.55}]
-    hwire m2 $yd $first $xr 0.32
+    hwire m2 $yd [expr {$first + $p}] $xr 0.32
     via1 $xr $yd
     up1 $drain $xr $yd
     set xl [expr {$first - 1.0}]
     if {$source eq "vss"} {
-        hwire m2 $ys [expr {$first + $p}] $xr 0.32
+        hwire m2 $ys $first $xr 0.32
         via1 $xr $ys
         vwire m1 $xr $rail_vss $ys
     } else {
-        hwire m2 $ys $xl [expr {$last - $p}] 0.32
+        hwire m2 $ys $xl $last 0.32
         via1 $xl $ys
         up1 $source $xl $ys
     }
@@ -253,7 +261,7 @@ foreach {device w l nf} {
     sky130_fd_pr__pfet_01v8_lvt 8 0.35 1
     sky130_fd_pr__pfet_01v8_lvt 2 0.35 1
 } {
-    kitcell $device w $w l $l nf $nf guard 0 viadrn -40 viasrc +40
+    kitcell $device {*}[mos_parameters $w $l $nf]
 }
 foreach {w l} {1 25 1 3.8 1 8.06 2 2.0 4 1.27 4.4 3.5 1 25 2 2.5 10 0.65 16 1.76 1 12.7 2 3.0} {
     kitcell sky130_fd_pr__res_high_po_0p69 w $w l $l guard 0
