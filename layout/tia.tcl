@@ -50,12 +50,16 @@ proc tap {kind x1 x2 y} {
 }
 
 # Kit devices. Each is drawn once by the kit's own procedure and placed by its centre.
+# Drawing one leaves the new cell in edit, so we go back to the cell being built.
 set madecells [dict create]
 proc kitcell {device args} {
     global madecells
     set key [list $device {*}$args]
     if {![dict exists $madecells $key]} {
+        set building [cellname list window]
         dict set madecells $key [magic::gencell_makecell sky130::$device {*}$args]
+        load $building
+        box 0 0 0 0
     }
     return [dict get $madecells $key]
 }
@@ -247,30 +251,6 @@ proc mim {w l x y bottom_net xb top_net xt} {
 set half_width 51.5
 set device_y 7.4
 
-foreach {device w l nf} {
-    sky130_fd_pr__nfet_01v8 10 0.2 16
-    sky130_fd_pr__nfet_01v8 4 0.15 1
-    sky130_fd_pr__nfet_01v8 1 0.15 1
-    sky130_fd_pr__nfet_01v8 8 0.15 1
-    sky130_fd_pr__nfet_01v8_lvt 10 0.15 4
-    sky130_fd_pr__nfet_01v8_lvt 4 0.15 1
-    sky130_fd_pr__nfet_01v8_lvt 7 0.15 2
-    sky130_fd_pr__nfet_01v8_lvt 7.5 0.15 4
-    sky130_fd_pr__nfet_01v8_lvt 7 0.15 4
-    sky130_fd_pr__pfet_01v8 5 0.15 4
-    sky130_fd_pr__pfet_01v8_lvt 8 0.35 1
-    sky130_fd_pr__pfet_01v8_lvt 2 0.35 1
-} {
-    kitcell $device {*}[mos_parameters $w $l $nf]
-}
-foreach {w l} {1 25 1 3.8 1 8.06 2 2.0 4 1.27 4.4 3.5 1 25 2 2.5 10 0.65 16 1.76 1 12.7 2 3.0} {
-    kitcell sky130_fd_pr__res_high_po_0p69 w $w l $l guard 0
-}
-kitcell sky130_fd_pr__cap_mim_m3_1 w 9.3 l 9.3
-kitcell sky130_fd_pr__cap_mim_m3_1 w 13 l 13
-kitcell sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2
-kitcell sky130_fd_pr__res_generic_po w 5 l 1.0 guard 0
-
 cellname create tia_half
 load tia_half
 box 0 0 0 0
@@ -360,8 +340,6 @@ set width [expr {2 * $half_width}]
 
 set pad_res [kitcell sky130_fd_pr__res_generic_po w 5 l 1.0 guard 0]
 set pad_cap [kitcell sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2]
-load tia
-box 0 0 0 0
 set y_in [track in]
 set x_rdd [expr {$width + 3.7}]
 place $pad_res $x_rdd $y_in 90
