@@ -1,0 +1,32 @@
+# TIA layout
+
+The TIA core is drawn in Magic by `layout/tia.tcl`, and `make layout` writes `build/layout/tia.gds`. Every device is the kit's own cell, drawn by the sky130 device procedures behind Magic's device menu. The script paints every wire, via, tap, well and label itself, and it uses no router. The cell holds main and dummy in 7,958 µm² (135 µm by 59 µm).
+
+![The TIA core: main on the left, the dummy mirrored on the right, and the dummy's copy of Rd and the pad beside it](img/tia_layout.png)
+
+## Floorplan
+
+One amplifier is drawn once as the cell `tia_half` and placed twice, the second time mirrored about the vertical axis between them. Main and dummy therefore see the same neighbours and the same wiring, device by device. Each half puts its input at the outer edge and its output stage next to the axis, where ta and td leave side by side and the gain controls cross from one half to the other. The dummy's Rd and its 22.2 µm MIM stand outside the dummy's outer edge, on the dummy's input track, as the pad stands beside the main input.
+
+Within a half the transistors form one row above the vss rail, whose p+ taps are the only substrate ties. The three p-channel switches share one n-well, tied to vdd by an n+ strip along its bottom. The resistors stand on a row above, under the vdd rail, with the bleed RBH folded in four 25 µm segments joined in m1. CSW sits over RSW, which it bridges, and CL2 over the stage-2 degeneration resistors.
+
+Between the two rows runs a channel with one m2 track a net. Transistor terminals rise to their tracks in m1, and resistor and MIM terminals fall to theirs in m3, so crossings never connect and the two rows never compete for a column. The input track is at the bottom of the signal tracks and ta at the top, eight tracks apart, and x2 and ta are not neighbours.
+
+Within each transistor, the kit's m1 covers only the upper 40 % of a drain finger and the lower 40 % of a source finger, and the m2 straps cross no metal of the other terminal. Multi-finger devices take their drain on the inner fingers, as the schematic's junction areas assume.
+
+## Checks and figures
+
+`signoff run signoff/ancor_tia.toml --only drc,lvs,pex` passes DRC in Magic's full rules and the kit's KLayout deck, and LVS in netgen. `signoff/ancor.toml` names the GDS, so every bench simulates the extracted netlist, with Magic's wiring capacitances and no wiring resistance.
+
+| Figure (ss unless stated) | Schematic with estimated wire loads | Extracted | Row |
+|---|---|---|---|
+| pm_high / pm_low at tt (°) | 69.0 / 62.3 | 68.5 / 58.4 | ≥ 50 |
+| pm_high / pm_low (°) | 68.9 / 64.8 | 68.2 / 61.6 | ≥ 50 |
+| pm_high / pm_low at ff (°) | | 72.5 / 59.9 | ≥ 50 |
+| pm_high_cold / pm_low_cold, −40 °C, 1.89 V (°) | 57.4 / 51.9 | 57.0 / 47.0 | ≥ 50 |
+| Bandwidth to the LA output (GHz) | 1.073 | 1.070 | ≥ 0.85 |
+| Zt high (kΩ) / low (Ω) | 3.341 / 480 | 3.350 / 482 | |
+| Input-referred noise (µA rms) | 0.331 | 0.331 | ≤ 0.4 |
+| Settling to low / to high gain (UI) | 1.21 / 1.35 | 1.23 / 1.32 | ≤ 12 |
+
+The schematic's tt loop figures and the extracted tt and ff ones come from `signoff sim` of the loop bench in `signoff/ancor.toml` and `signoff/ancor_tia.toml`, with the same photodiode, bond wire and pad. The cold low-gain margin is missed on the extracted TIA; `notes/tia-layout-cold-low-gain-margin.md` gives the cause and a circuit change for it.
