@@ -325,7 +325,7 @@ land vss $x_tie
 dict for {net span} $reach {
     lassign $span low high
     if {$net in {g_low g_low_b}} {set high $half_width}
-    if {$net eq "in"} {set low 0}
+    if {$net eq "in"} {set low 0.185}
     hwire m2 [track $net] [expr {$low - 0.185}] [expr {$high + 0.185}]
 }
 

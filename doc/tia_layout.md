@@ -1,6 +1,6 @@
 # TIA layout
 
-The TIA core is drawn in Magic by `layout/tia.tcl`, and `make layout` writes `build/layout/tia.gds`. Every device is the kit's own cell, drawn by the sky130 device procedures behind Magic's device menu. The script paints every wire, via, tap, well and label itself, and it uses no router. The cell holds main and dummy in 7,958 µm² (135 µm by 59 µm).
+The TIA core is drawn in Magic by `layout/tia.tcl`, and `make layout` writes `build/layout/tia.gds`. Every device is the kit's own cell, drawn by the sky130 device procedures behind Magic's device menu. The script paints every wire, via, tap, well and label itself, and it uses no router. The cell holds main and dummy in 7,947 µm² (135 µm by 59 µm).
 
 ![The TIA core: main on the left, the dummy mirrored on the right, and the dummy's copy of Rd and the pad beside it](img/tia_layout.png)
 
