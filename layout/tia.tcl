@@ -69,7 +69,8 @@ proc place {cell x y {orient 0}} {
 }
 
 # Channel: one m2 track a net, m1 drops from the transistor row below, m3 drops from the
-# resistor row above. Crossings of different layers never connect.
+# resistor row above. Crossings of different layers never connect. The input keeps ten
+# tracks from ta, and no stage's input track lies beside its output track.
 set track_y0 14.0
 set track_pitch 0.9
 set tracks {vss g_low g_low_b nb in fs ng c2 u1 x1 s2 x2 d2 vdd ta}
@@ -111,6 +112,7 @@ proc down3 {net x y} {
 # several fingers the odd strips are the drain, so that it has no outer strip and the
 # area the schematic gives it.
 set rail_vss 0.5
+# finger pitch of the kit's cells; it stretches short gates of several fingers to 0.48 um
 proc pitch {l nf} {
     if {$nf > 1 && $l < 0.185} {return 0.48}
     return [expr {$l + 0.29}]

@@ -10,7 +10,7 @@ One amplifier is drawn once as the cell `tia_half` and placed twice, the second 
 
 Within a half the transistors form one row above the vss rail, whose p+ taps are the only substrate ties. The three p-channel switches share one n-well, tied to vdd by an n+ strip along its bottom. The resistors stand on a row above, under the vdd rail, with the bleed RBH folded in four 25 µm segments joined in m1. CSW sits over RSW, which it bridges, and CL2 over the stage-2 degeneration resistors.
 
-Between the two rows runs a channel with one m2 track a net. Transistor terminals rise to their tracks in m1, and resistor and MIM terminals fall to theirs in m3, so crossings never connect and the two rows never compete for a column. The input track is at the bottom of the signal tracks and ta at the top, eight tracks apart, and x2 and ta are not neighbours.
+Between the two rows runs a channel with one m2 track a net. Transistor terminals rise to their tracks in m1, and resistor and MIM terminals fall to theirs in m3, so crossings never connect and the two rows never compete for a column. The input track lies low in the channel and ta at its top, ten tracks apart, and no stage has its input and output tracks side by side.
 
 Within each transistor, the kit's m1 covers only the upper 40 % of a drain finger and the lower 40 % of a source finger, and the m2 straps cross no metal of the other terminal. Multi-finger devices take their drain on the inner fingers, as the schematic's junction areas assume.
 
