@@ -29,4 +29,4 @@ Within each transistor, the kit's m1 covers only the upper 40 % of a drain finge
 | Input-referred noise (µA rms) | 0.331 | 0.331 | ≤ 0.4 |
 | Settling to low / to high gain (UI) | 1.21 / 1.35 | 1.23 / 1.32 | ≤ 12 |
 
-The schematic's tt loop figures and the extracted tt and ff ones come from `signoff sim` of the loop bench in `signoff/ancor.toml` and `signoff/ancor_tia.toml`, with the same photodiode, bond wire and pad. The whole lane at tt on the extracted TIA (`signoff sim signoff/ancor.toml lane --corner tt`) decodes its 96 payload bits with no error, with the model's eye within 0.24 % of the transistors' and 24.8 pJ a bit. The cold low-gain margin is missed on the extracted TIA; `notes/tia-layout-cold-low-gain-margin.md` gives the cause and a circuit change for it.
+The schematic's tt loop figures and the extracted tt and ff ones come from `signoff sim` of the loop bench in `signoff/ancor.toml` and `signoff/ancor_tia.toml`, with the same photodiode, bond wire and pad. The whole lane at tt on the extracted TIA (`signoff sim signoff/ancor.toml lane --corner tt`) decodes its 96 payload bits with no error, with the model's eye within 0.24 % of the transistors' and 24.8 pJ a bit. The model, characterised on it at tt (`signoff sim signoff/ancor.toml model --corner tt`), acquires every one of its 1,000 bursts within 16 UI. The cold low-gain margin is missed on the extracted TIA; `notes/tia-layout-cold-low-gain-margin.md` gives the cause and a circuit change for it.
