@@ -290,7 +290,7 @@ T {350 fF at x2 in low gain only:
 loop gain at 9 GHz below 0.5} 2030 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 280 0 0 {name=MSC2
 L=0.15
-W=8
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,7 +304,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1860 280 0 0 {name=l17 lab=g_low}
 C {devices/lab_pin.sym} 2010 280 0 1 {name=l18 lab=vss}
-T {ground-side switch, full gate drive} 1920 325 0 0 0.2 0.2 {}
+T {W 5 u, ground side, full gate drive:
+its on-resistance in series with CL2
+sets the low-gain zero} 1920 325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 -250 1 0 {name=RP3
 W=1
 L=12.7
@@ -737,7 +739,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 120 0 0 {name=CDL2 model=cap_mim_m3_1 W=1
 T {same as CL2} 6100 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5980 280 0 0 {name=MDSC2
 L=0.15
-W=8
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -279,7 +279,7 @@ mos sky130_fd_pr__pfet_01v8 5 0.15 4 27.5 $y u1 g_low_b vdd 0.205
 vwire m1 [expr {27.5 - 4 * 0.48 / 2 - 1.0}] 2.35 [expr {$y - 5 / 4.0}]
 
 mos sky130_fd_pr__nfet_01v8 1 0.15 1 31.8 $y ng g_low_b vss
-mos sky130_fd_pr__nfet_01v8 8 0.15 1 34.0 $y c2 g_low vss
+mos sky130_fd_pr__nfet_01v8 5 0.15 1 34.0 $y c2 g_low vss
 mos sky130_fd_pr__nfet_01v8_lvt 7 0.15 2 37.5 $y x2 x1 s2
 mos sky130_fd_pr__nfet_01v8_lvt 7.5 0.15 4 41.5 $y d2 g_low_b vss
 mos sky130_fd_pr__nfet_01v8_lvt 7 0.15 4 45.5 $y ta x2 vss

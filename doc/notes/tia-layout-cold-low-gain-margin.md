@@ -17,15 +17,21 @@ We ran `benches/loop.py` directly on copies of the extracted netlist of that run
 
 The first drawing put 44 fF of wiring capacitance on x1, 31 fF of it to vss, where M1's drain and source strips ran side by side in m1 over the whole finger. The kit's procedure now covers only the upper 40 % of a drain finger and the lower 40 % of a source finger with m1, so the straps never cross the other terminal's metal. The drain takes the inner fingers of every multi-finger device, as the schematic's junction areas assume, and the x2 and ta tracks are no longer neighbours. x1 fell to 28 fF and pm_low at the cold crossing rose from 46.0° to 47.0°. A layout with no wiring at all would reach 50.9°, so the row cannot be met by the layout alone.
 
-## Circuit change proposed, not made
+## Circuit change
 
-The schematic belongs to the TIA's sheet, which we did not change. Narrowing MSC2 and MDSC2 from 8 µm to 5 µm raises their on-resistance by more than the lost diffusion resistance. On the extracted netlist of the final drawing (loop bench run directly, MSC2's width edited) this gives:
+MSC2 and MDSC2 narrowed from 8 µm to 5 µm, in the sheet and in the layout script, so that the
+switch's own on-resistance replaces the diffusion resistance that the extraction does not
+carry. A first estimate, the loop bench run directly on copies of the extracted netlist with
+MSC2's width edited, gave 53.0° at the cold crossing. After the change was drawn and
+extracted (DRC, LVS and extraction passed in `signoff run signoff/ancor_tia.toml`), `signoff
+sim signoff/ancor.toml loop --corner tt|ss|ff` and `loop_cold --corner ss` gave:
 
-| Corner | pm_low, 8 µm (°) | pm_low, 5 µm (°) | largest low-gain loop gain above crossover, 5 µm |
+| Corner | pm_high (°) | pm_low (°) | largest low-gain loop gain above crossover |
 |---|---|---|---|
-| ss, −40 °C, 1.89 V | 47.1 | 53.0 | 0.29 |
-| tt | 58.4 | 62.6 | 0.24 |
-| ss | 61.6 | 65.9 | 0.12 |
-| ff | 60.0 | 64.0 | 0.37 |
+| ss, −40 °C, 1.89 V | 57.35 | 52.99 | 0.29 |
+| tt | 68.70 | 62.58 | 0.24 |
+| ss | 68.50 | 65.92 | 0.12 |
+| ff | 72.72 | 63.71 | 0.36 |
 
-pm_high moves by less than 0.2°. The change still needs the gain step, the low-gain DC transfer and the crossings run on the schematic and the layout together.
+The extracted TIA at ss then gave a bandwidth of 1.063 GHz (ac), 0.330 µA rms of noise
+(noise) and 0 rising steps of the low-gain transfer at ss, −40 °C, 1.71 V (tia_dc_cold).
