@@ -84,7 +84,8 @@ project's pending list.
      - The ``loop`` bench sweeps the loop gain to 20 GHz at both gains at every
        corner, takes the worst margin over every unity crossing and prints the
        largest loop gain above the first crossover; the crossings hold that peak
-       below 0.5. The planted fault ``lead_cap_on_input`` is caught by it.
+       below 0.5. The planted fault ``lead_cap_on_input``, drawn into the sheet and
+       the layout alike, is caught by it on the extracted TIA.
    * - 6
      - A bandwidth budget set at tt ends near 0.84 GHz at ss with the high
        resistor corner, against 0.85 GHz after extraction.
@@ -93,8 +94,8 @@ project's pending list.
        ≥ 1.15 GHz, followers ≥ 5 GHz, limiting amplifier ≥ 1.8 GHz.
      - Block benches of ``benches/crossings.toml`` (``lim_amp_ac``,
        ``level_det_ac``) at ss and the crossings, and the ``ac`` bench at tt, ss
-       and ff on the schematic. The ``ac`` bench on the extracted TIA waits for the
-       layout.
+       and ff on the extracted TIA in ``signoff run``: 1.06 GHz at ss in the
+       clean-clone run of commit 77ca3ce (1.05 GHz on the schematic).
    * - 7
      - The low-gain branch sized from the ideal parallel value gives Zt of 257 to
        369 Ω over corners, and the smallest low-gain swing falls to 28 to 37 mV.
@@ -143,7 +144,10 @@ project's pending list.
        at low gain only. The worst margins over the twelve corners are 57.4° at
        high gain and 51.9° at low gain.
      - The ``loop`` bench at tt, ss and ff in ``signoff run`` (rows pm_high and
-       pm_low), and at the crossings by ``make crossings``.
+       pm_low), and at the crossings by ``make crossings``. On the extracted TIA
+       the cold low-gain margin first fell to 47.0°; the compensation switch MSC2
+       was narrowed to 5 µm, and the kept row ``pm_low_cold`` reads 53.0° in the
+       clean-clone run of commit 77ca3ce.
    * - 12
      - Low gain set by device state: at ff, 95 °C, 1.71 V M2 sits in triode and
        Zt_low is 285 Ω; at ss, −40 °C, 1.71 V the feedback switch's body effect
@@ -224,7 +228,9 @@ project's pending list.
        device on a model card of its own passed.
      - hides ideal parts in the IP
      - The guard allows only kit devices, kit standard cells, the project's cells
-       and named wire loads, and refuses everything else.
+       and named wire loads, and refuses everything else. Inside a cell that
+       signoff extracted from its layout it also allows Magic's coupling
+       capacitances, named Cw and within the same bound.
      - ``tests/test_lane.py``, a case for each refused and each allowed kind.
    * - 19
      - No test ran the lane's ``analyse()``, and its burst_rst figures measure the

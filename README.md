@@ -42,13 +42,16 @@ of the kit's netlist with junction areas, which make builds by the leaves' own r
 
 ## Results
 
-Figures marked model come from the real-number model, with parameters from block runs of the
-schematics at the same corner; every other figure is from the schematic. No layout is
-extracted yet. Unless a row says otherwise, the figures come from the `signoff run
-signoff/ancor.toml` that `.ci/run` made on a clean clone of commit a7f6cf7 (2026-12-21). The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
+The TIA is drawn, and every bench that holds it simulates its extracted layout (Magic's
+capacitances, no wire resistance) with the other blocks on their schematics; such a figure is
+marked extracted. A figure marked schematic comes from schematics alone, and one marked model
+from the real-number model, with parameters from block runs of the same netlists at the same
+corner. Unless a row says otherwise, the figures come from the `signoff run` of
+`signoff/ancor.toml` and `signoff/ancor_tia.toml` that `.ci/run` made on a clean clone of
+commit 77ca3ce (2026-12-21). The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
 ff (−40 °C, 1.89 V, low R and C).
 
-### Lane on transistors
+### Lane on transistors (extracted TIA)
 
 ngspice's devices are silent in transient, so 96 compared bits prove the lane works, not a bit
 error rate. The logic's calibration on the model found os_code 32 at tt, ss and ff, and the
@@ -61,11 +64,11 @@ on a schematic without mismatch.
 | Payload bits compared | 96 | 96 | 96 | at least 96 |
 | os_code from the logic's calibration on the model (model) | 32 | 32 | 32 | |
 | os_code from the transistors' own search, difference (LSB) | 33, 1 | 33, 1 | 33, 1 | |
-| Vertical eye at the LA input, quiet burst (mV) | 83.0 | 99.9 | 67.7 | |
-| The same eye in the model on the lane's stimulus (mV, model) | 82.8 | 97.8 | 68.1 | |
-| Model against transistors, eye_error_pct (%) | 0.2 | 2.2 | 0.5 | model_eye: at most 20 |
-| Energy per bit, bench clock excluded (pJ) | 24.6 | 19.7 | 31.0 | 40 at tt (stretch) |
-| Pad-to-lclk latency, loud burst's first bit (ns) | 10.83 | 11.11 | 10.67 | |
+| Vertical eye at the LA input, quiet burst (mV) | 83.5 | 100.6 | 68.1 | |
+| The same eye in the model on the lane's stimulus (mV, model) | 83.4 | 97.3 | 68.3 | |
+| Model against transistors, eye_error_pct (%) | 0.07 | 3.2 | 0.35 | model_eye: at most 20 |
+| Energy per bit, bench clock excluded (pJ) | 24.8 | 19.8 | 31.3 | 40 at tt (stretch) |
+| Pad-to-lclk latency, loud burst's first bit (ns) | 10.85 | 11.13 | 10.69 | |
 | burst_rst fall after a burst's first bit, bench driver (UI) | 2.16 | 2.20 | 2.13 | 0 to 4 |
 | burst_rst rise after the loud burst's last bit, bench driver (UI) | 2.13 | 2.17 | 2.10 | at least 1 |
 
@@ -79,20 +82,21 @@ logic.
 
 ### Model and logic
 
-From the `model` and `logic` benches in the same run. A burst's valid_ui counts from its first
+From the `model` and `logic` benches in the same run; the model's parameters come from the
+extracted TIA and the other blocks' schematics. A burst's valid_ui counts from its first
 bit; the 1,000 random bursts hold 65,280 payload bits at each corner, with the noise of the
 .noise runs and 10 ps rms of sampling jitter, so a payload without errors there is an estimate
 of the model, not a bit error rate.
 
 | Model bench (model) | tt | ss | ff | Row, limit |
 |---|---|---|---|---|
-| Worst valid_ui over every burst (UI), at burst power (µApp) | 18 at 167 | 15 at 146 | 18 at 197 | acquire: at most 32 |
-| Random bursts, of which switched to low gain | 1000, 613 | 1000, 640 | 1000, 576 | acquire_bursts: at least 1000 |
+| Worst valid_ui over every burst (UI), at burst power (µApp) | 18 at 167 | 15 at 154 | 18 at 197 | acquire: at most 32 |
+| Random bursts, of which switched to low gain | 1000, 615 | 1000, 639 | 1000, 576 | acquire_bursts: at least 1000 |
 | Payload errors, random bursts | 0 | 0 | 0 | |
-| Trip level without noise (µApp), noise σ at the comparison (µApp) | 159.2, 0.126 | 142.0, 0.116 | 188.1, 0.124 | |
+| Trip level without noise (µApp), noise σ at the comparison (µApp) | 158.9, 0.126 | 142.2, 0.115 | 187.6, 0.124 | |
 | valid_ui at the trip level × (1 + 1e-4) / × (1 − 1e-4) | 11 / 11 | 15 / 15 | 18 / 18 | |
 | valid_ui at 1, 2 and 3 σ below the trip level | 11, 4, 4 | 15, 15, 4 | 18, 2, 2 | |
-| burst_rst at the front end, rise into the guard and fall after the first bit (UI) | 2.36 | 2.46 | 2.30 | 1 to 4 |
+| burst_rst at the front end, rise into the guard and fall after the first bit (UI) | 2.42 | 2.52 | 2.33 | 1 to 4 |
 
 Each fixed case runs twice, after a loud and after a quiet burst. Close to the trip level
 noise decides whether the burst switches to low gain, and it does so inside the arming window,
@@ -115,45 +119,73 @@ The three planted faults ran in the same `signoff run`, and each failed its row:
 `lead_cap_on_input` (pm_high), `offset_cal_kept_bit_sign` (logic_failures) and
 `threshold_cap_oversized` (acquire).
 
-### Front end
+### Front end (extracted TIA)
 
 | Figure | tt | ss | ff | Row, limit | Bench |
 |---|---|---|---|---|---|
-| TIA loop phase margin, high / low gain (°) | 69.0 / 62.3 | 68.9 / 64.8 | 72.8 / 65.1 | pm_high, pm_low: ≥ 50 | `loop` |
-| Largest loop gain above the first crossover, high / low gain | 0.15 / 0.27 | 0.08 / 0.15 | 0.25 / 0.37 | below 0.5 (architecture) | `loop` |
-| Zt at ta, high gain (kΩ) | 2.88 | 3.34 | 2.42 | zt_high, printed | `ac` |
-| Zt at ta, low gain (Ω) | 411 | 480 | 338 | zt_low, printed | `ac` |
-| Bandwidth to the LA output, high gain, photodiode, bond wire and pad in place (GHz) | 1.16 | 1.07 | 1.00 | bandwidth: ≥ 0.85 at ss | `ac` |
-| Bandwidth at ta, high / low gain (GHz) | 1.74 / 1.67 | 1.36 / 1.16 | 1.76 / 2.22 | | `ac` |
-| Input-referred noise to 1.25 GHz, high gain (µA rms) | 0.267 | 0.331 | not measured | noise: ≤ 0.4 at ss | `noise` |
-| Sensitivity at 1e-12 with 10 ps rms jitter, estimate (µApp) | 3.78 | 4.68 | not measured | sensitivity: ≤ 12 at ss, stretch | `noise` |
-| Settling after a switch to low / to high gain (UI) | 2.20 / 1.45 | 1.21 / 1.35 | 1.27 / 1.72 | settle_to_low, settle_to_high: ≤ 12 at ss | `gainstep` |
-| Low-gain swing at 1.6 mApp / at the trip level (mV) | 772 / 87 | 816 / 92 | 680 / 82 | trip level ≥ 40 (architecture) | `gainstep` |
+| TIA loop phase margin, high / low gain (°) | 68.7 / 62.6 | 68.5 / 65.9 | 72.7 / 63.7 | pm_high, pm_low: ≥ 50 | `loop` |
+| Largest loop gain above the first crossover, high / low gain | 0.10 / 0.24 | 0.04 / 0.12 | 0.19 / 0.36 | below 0.5 (architecture) | `loop` |
+| Zt at ta, high gain (kΩ) | 2.89 | 3.35 | 2.43 | zt_high, printed | `ac` |
+| Zt at ta, low gain (Ω) | 413 | 482 | 341 | zt_low, printed | `ac` |
+| Bandwidth to the LA output, high gain, photodiode, bond wire and pad in place (GHz) | 1.16 | 1.06 | 1.02 | bandwidth: ≥ 0.85 at ss | `ac` |
+| Bandwidth at ta, high / low gain (GHz) | 1.70 / 1.60 | 1.32 / 1.10 | 1.77 / 2.17 | | `ac` |
+| Input-referred noise to 1.25 GHz, high gain (µA rms) | 0.266 | 0.330 | not measured | noise: ≤ 0.4 at ss | `noise` |
+| Sensitivity at 1e-12 with 10 ps rms jitter, estimate (µApp) | 3.76 | 4.67 | not measured | sensitivity: ≤ 12 at ss, stretch | `noise` |
+| Settling after a switch to low / to high gain (UI) | 2.24 / 1.44 | 1.24 / 1.33 | 1.24 / 1.59 | settle_to_low, settle_to_high: ≤ 12 at ss | `gainstep` |
+| Low-gain swing at 1.6 mApp / at the trip level (mV) | 778 / 87 | 830 / 91 | 674 / 83 | trip level ≥ 40 (architecture) | `gainstep` |
 | hold_rst width (UI) | 11.2 | 11.0 | 11.3 | 12 (architecture) | `gainstep` |
-| Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | −2.1 / −1.2 | −3.5 / −5.2 | +0.9 / −1.8 | 2 (architecture) | `gainstep` |
+| Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | −1.8 / −1.1 | −3.3 / −5.7 | −0.7 / −1.8 | 2 (architecture) | `gainstep` |
 | Low-gain DC transfer to 2 mA, rising steps | 0 | 0 | 0 | tia_low_gain_monotonic: 0 | `tia_dc` |
-| Offset at the LA input, untrimmed 3σ / trimmed worst, 30 samples (mV) | −11.9 to +17.0 / 14.8 | | | offset_trimmed: ≤ 6 | `offset` |
+| Low-gain swing at the trip level, DC (mV) | 49.3 | 50.1 | 48.3 | tia_swing_at_trip: ≥ 40 | `tia_dc` |
+| Offset at the LA input, untrimmed mean ± 3σ / trimmed worst, 30 samples (mV) | 3.7 ± 10.0 / 21.1 | | | offset_trimmed: ≤ 6 | `offset` |
 
-The gainstep figures come from `signoff sim signoff/ancor.toml gainstep --corner tt,ss,ff`
-and the noise figures at tt and ff from the same command for `noise`, on the design of commit
-7219963, whose front end is unchanged since, because their rows hold at ss only (the ss figures
-equal those of the CI run). At ff
-the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN drain noise for
-the gain detector's hysteresis switch at −40 °C, and the budget refuses a NaN rather than
-dropping it. At ss the 150 µApp burst trips to low gain (its trip level is 149 µApp there), so
-that threshold error is taken at low gain. The sensitivity is an estimate from the noise figure
-with Q 7.03, full extinction, a threshold where the two levels' error rates meet, shot noise on
-the "1" level and 10 ps rms jitter turned into a vertical penalty through the edge's slope.
+The gainstep and noise rows hold at ss only, so CI runs those benches there; their tt and ff
+figures come from `signoff sim signoff/ancor.toml gainstep --corner tt` (and ff, and `noise
+--corner tt` and ff) on the design of commit aa8e6c1, whose circuits and layout equal those of
+77ca3ce. At ff the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN
+drain noise for the gain detector's hysteresis switch at −40 °C, and the budget refuses a NaN
+rather than dropping it. At ss the 150 µApp burst trips to low gain (its trip level is
+149 µApp there), so that threshold error is taken at low gain. The sensitivity is an estimate
+from the noise figure with Q 7.03, full extinction, a threshold where the two levels' error
+rates meet, shot noise on the "1" level and 10 ps rms jitter turned into a vertical penalty
+through the edge's slope. The offset bench's trimmed residual is at most 2.3 mV in the dark;
+the held 40 µApp bottom leaves more than 6 mV in 24 of 30 samples (median 9.6 mV), the level
+detector's hold error listed under Not met.
+
+### The TIA as drawn: schematic against extracted
+
+The schematic column is the present sheet alone, with no wire load (`signoff sim
+signoff/ancor.toml BENCH --corner C --schematic` on the design of commit 77ca3ce); the
+extracted column is the CI run. The TIA's configuration, `signoff/ancor_tia.toml`, passed in
+the same run: DRC with no error in Magic's full rules and in the kit's KLayout deck, LVS
+matched in netgen, area 7,947 µm² (135 µm by 59 µm) for main and dummy, 504 fF of extracted
+wiring capacitance, and pm_high 68.5° to 72.7° over tt, ss and ff on the TIA alone.
+
+| Row | Corner | Schematic | Extracted | Limit |
+|---|---|---|---|---|
+| pm_high (°) | tt / ss / ff | 70.2 / 70.2 / 73.8 | 68.7 / 68.5 / 72.7 | ≥ 50 |
+| pm_low (°) | tt / ss / ff | 67.7 / 70.3 / 69.9 | 62.6 / 65.9 / 63.7 | ≥ 50 |
+| pm_high_cold / pm_low_cold (°) | ss, −40 °C, 1.89 V | 59.0 / 59.9 | 57.4 / 53.0 | ≥ 50 |
+| bandwidth (GHz) | ss | 1.054 | 1.063 | ≥ 0.85 |
+| noise (µA rms) | ss | 0.325 | 0.330 | ≤ 0.4 |
+| settle_to_low / settle_to_high (UI) | ss | 1.22 / 1.36 | 1.24 / 1.33 | ≤ 12 |
+| tia_low_gain_monotonic_cold (rising steps) | ss, −40 °C, 1.71 V | 0 | 0 | 0 |
+
+Extraction took most from the low-gain margin: the first drawing gave 47.0° at the cold
+crossing, because the schematic's diffusion resistance of the compensation switch MSC2 is
+absent from the extracted netlist and the wiring on x1, x2 and ta adds about 4°. MSC2 and its
+dummy twin went from 8 µm to 5 µm in the sheet and the layout (`doc/notes/tia-layout-cold-low-gain-margin.md`).
 
 The cases that failed at a crossing of the specification's ranges and were mended are kept as
-rows of `signoff/ancor.toml`, and they ran in the same `signoff run`:
+rows of `signoff/ancor.toml`, and they ran in the same `signoff run` (the TIA's rows extracted,
+the others schematic):
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
-| pm_high_cold, pm_low_cold | ss, −40 °C, 1.89 V | 57.4° / 51.9° | ≥ 50° |
+| pm_high_cold, pm_low_cold | ss, −40 °C, 1.89 V | 57.4° / 53.0° | ≥ 50° |
 | tia_low_gain_monotonic_cold | ss, −40 °C, 1.71 V | 0 rising steps | 0 |
-| gain_trip_cold | ss, −40 °C, 1.71 V | 0.380 V, hysteresis 11.1 mV | 0.34 to 0.46 V |
-| gain_trip_hot, gain_hysteresis_hot | ff, 95 °C, 1.71 V | 0.414 V, hysteresis 9.1 mV | 0.34 to 0.46 V, ≥ 5 mV |
+| gain_trip_cold | ss, −40 °C, 1.71 V | 0.381 V, hysteresis 11.1 mV | 0.34 to 0.46 V |
+| gain_trip_hot, gain_hysteresis_hot | ff, 95 °C, 1.71 V | 0.415 V, hysteresis 9.1 mV | 0.34 to 0.46 V, ≥ 5 mV |
 | slicer_resolve_cold | ss, −40 °C, 1.71 V | 315 ps | ≤ 350 ps |
 
 ### Blocks at the corners and crossings
@@ -161,7 +193,8 @@ rows of `signoff/ancor.toml`, and they ran in the same `signoff run`:
 `make crossings` runs each block's shortest bench once at tt, ss, ff and the nine crossings of
 the architecture (section Corners and crossings), and writes the table in `doc/crossings.md`
 with signoff's verdict on each of the architecture's block budgets, which are rows of
-`benches/crossings.toml`. In the last sweep, run on the design of commit 7219963, 135 runs
+`benches/crossings.toml`. In the last sweep, run on the design of commit 7219963 with the TIA
+still a schematic, 135 runs
 passed every row they hold and 21 missed one: the level detector's threshold error and attack,
 the gain latch delay and the offset DAC's range at the cold crossings, all listed below. The
 gain detector's timing bench and the chain benches (ac, noise, gainstep) are not part of the
@@ -169,9 +202,10 @@ sweep.
 
 ### Not met
 
-- offset_trimmed: in the dark the trim leaves at most 1.8 mV, but with a held 40 µApp bottom 19
-  of 30 samples exceed 6 mV at tt (worst 14.8 mV), because the level detector's hold settles
-  2 to 31 mV off the "1" level with the mismatch of its current mirror
+- offset_trimmed: in the dark the trim leaves at most 2.3 mV, but with a held 40 µApp bottom 24
+  of 30 samples exceed 6 mV at tt (worst 21.1 mV, median 9.6 mV; on the schematic TIA before it
+  was drawn, 19 of 30 and 14.8 mV, its devices other instances than the extracted fingers), because the level detector's hold
+  settles off the "1" level with the mismatch of its current mirror
   (`doc/notes/offset-held-bottom.md`, `doc/notes/level_det-corner-hold-error.md`).
 - The level detector's static threshold error (−3.9 % of swing at tt, −18.5 % to +3.4 % over
   the crossings, against 2 %) and its attack on the loud preamble (4.1 UI at tt, up to 15.6 UI,
@@ -194,7 +228,7 @@ prints, with the reason for each.
 ## Getting started
 
 The project needs the SKY130 process kit under `$PDK_ROOT` (sky130A), ngspice, xschem,
-Verilator 5, Icarus Verilog, Yosys with read_slang, GNU make, Python 3 with the packages of
+Magic, netgen, KLayout, Verilator 5, Icarus Verilog, Yosys with read_slang, GNU make, Python 3 with the packages of
 `requirements.txt`, and `signoff`, the project's
 sign-off tool. Only a last line of SIGNOFF PASS from `signoff` means signed off; a run that
 ends SIGNOFF OPEN still has open items, listed in `signoff/pending`.
@@ -205,7 +239,9 @@ ends SIGNOFF OPEN still has open items, listed in `signoff/pending`.
 | `make model` | the Verilator build of the model with the logic (part of `make all`) |
 | `make lint` | Verilator lint with -Wall and a Yosys synthesis of the logic |
 | `signoff sim signoff/ancor.toml model --corner tt` | the model bench at tt, with the training plot `training_trace.png` in its run folder |
-| `make test` | the unit tests: measurement code, the characterisation's measurements, the block models' own benches, the schematics against their scripts, the gain detector's arming-window deck |
+| `make test` | the unit tests: measurement code, the characterisation's measurements, the block models' own benches, the layout view's script, the gain detector's arming-window deck |
+| `make layout` | the TIA's GDS from `layout/tia.tcl` in Magic (part of `make all`); `make layout-png` redraws `doc/img/tia_layout.png` |
+| `signoff run signoff/ancor_tia.toml` | the drawn TIA alone: DRC, LVS, extraction, the loop at tt, ss and ff and the layout fault, in about 15 s |
 | `make offset` | the offset bench's 30 mismatch samples at tt |
 | `make crossings` | every block bench at the locked corners and the crossings, and `doc/crossings.md` |
 | `signoff sim signoff/ancor.toml BENCH --corner tt` | one bench at one corner |
@@ -367,21 +403,43 @@ model, and the acquire row fails.
 | `tia_dc` | The TIA's low-gain DC transfer to 2 mA: rising steps, the swing at the trip level and at 1.6 mApp, and the feedback switch's share of its branch. |
 
 The planted circuit fault `tests/faults/lead_cap_on_input.patch` wires the TIA's low-gain lead
-capacitor to the input instead of the switch node, so it sits across RF at both gains; the
-loop bench catches it at every corner.
+capacitor to the input instead of the switch node, in the sheet and in the layout script alike,
+so that the drawn TIA still matches its schematic; the capacitor then sits across RF at both
+gains, and the loop bench catches it on the extracted TIA at every corner.
+
+## TIA layout
+
+The TIA core, main and dummy with their switches, is drawn in Magic by one script,
+`layout/tia.tcl`; `make layout` (part of `make all`) writes `build/layout/tia.gds`. Its devices
+are the kit's own cells, placed through the sky130 device procedures of Magic's set-up, and
+the script paints every wire, via, tap, well and label itself, with no router. One amplifier
+is drawn once and placed twice, the dummy mirrored about the axis between them, so that both
+see the same neighbours and wiring; the dummy's copy of Rd and the pad sits beside its input.
+`doc/tia_layout.md` describes the floorplan.
+
+![The TIA core as drawn: main on the left, the dummy mirrored on the right, the dummy's Rd and pad copy beside it](doc/img/tia_layout.png)
+
+The view is written by `tools/layout_png.py` from the GDS (`make layout-png`, outside `make
+all`). `signoff/ancor.toml` names the layout, so every bench that holds the TIA simulates its
+extracted netlist (Magic's capacitances, no wire resistance) while the other blocks stay
+schematics. `signoff/ancor_tia.toml`, of kind analog, holds the TIA alone: DRC in Magic's full
+rules and the kit's KLayout deck, LVS in netgen, the extraction, and the loop at tt, ss and ff
+(row pm_high). Its planted layout fault, `tests/faults/tia_switch_gate_on_g_low.patch`, lands
+the p-channel feedback switch's gate on g_low instead of g_low_b, and LVS fails on it.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf schematics |
-| `tools/` | schematic scripts, the corner headers for hand runs, the standard cells' junction areas and the crossings table |
+| `cells/` | leaf schematics, drawn in xschem |
+| `layout/` | the TIA's layout script for Magic |
+| `tools/` | the corner headers for hand runs, the standard cells' junction areas, the crossings table and the layout view |
 | `spice/` | hand-written front end and lane |
 | `rtl/` | the logic |
 | `model/` | real-number models of the blocks and the model top |
-| `mk/` | make fragments for the model and logic builds |
+| `mk/` | make fragments for the model, logic and layout builds |
 | `benches/` | the benches of `signoff/ancor.toml`, the block benches and crossings of `benches/crossings.toml`, and the gain detector's window deck; the level and gain detector's benches, fed through the TIA, are in `benches/blocks/` |
 | `ancor/` | measurement code of the benches and the model's characterisation |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, the crossings table, design notes in `doc/notes/` |
+| `signoff/` | sign-off configurations (the lane's, of kind models, and the drawn TIA's, of kind analog), the locked limits and the pending list |
+| `doc/` | design review, the crossings table, the TIA layout, design notes in `doc/notes/` |

@@ -16,9 +16,19 @@ Within each transistor, the kit's m1 covers only the upper 40 % of a drain finge
 
 ## Checks and figures
 
-`signoff run signoff/ancor_tia.toml --only drc,lvs,pex` passes DRC in Magic's full rules and the kit's KLayout deck, and LVS in netgen. `signoff/ancor.toml` names the GDS, so every bench simulates the extracted netlist, with Magic's wiring capacitances and no wiring resistance.
+`signoff/ancor_tia.toml` checks the cell alone: DRC in Magic's full rules and the kit's
+KLayout deck, LVS in netgen and the extraction, and the loop at tt, ss and ff. `signoff/ancor.toml`
+names the GDS, so every bench simulates the extracted netlist, with Magic's wiring
+capacitances and no wiring resistance. The view above is written by `tools/layout_png.py`
+from the GDS (`make layout-png`).
 
-| Figure (ss unless stated) | Schematic with estimated wire loads | Extracted | Row |
+In the clean-clone CI run of commit 77ca3ce both configurations ran whole: DRC had no error
+in either deck, LVS matched, the extraction holds 504 fF of wiring capacitance, and the
+figures of the rows on the extracted TIA are in the README's results, beside the schematic's.
+During the drawing, runs of `signoff sim` on the first extracted drawing (MSC2 still 8 µm)
+gave these, against the schematic with its former estimated wire loads:
+
+| Figure (ss unless stated) | Schematic with estimated wire loads | First drawing, extracted | Row |
 |---|---|---|---|
 | pm_high / pm_low at tt (°) | 69.0 / 62.3 | 68.5 / 58.4 | ≥ 50 |
 | pm_high / pm_low (°) | 68.9 / 64.8 | 68.2 / 61.6 | ≥ 50 |
@@ -29,4 +39,6 @@ Within each transistor, the kit's m1 covers only the upper 40 % of a drain finge
 | Input-referred noise (µA rms) | 0.331 | 0.331 | ≤ 0.4 |
 | Settling to low / to high gain (UI) | 1.21 / 1.35 | 1.23 / 1.32 | ≤ 12 |
 
-The schematic's tt loop figures and the extracted tt and ff ones come from `signoff sim` of the loop bench in `signoff/ancor.toml` and `signoff/ancor_tia.toml`, with the same photodiode, bond wire and pad. The whole lane at tt on the extracted TIA (`signoff sim signoff/ancor.toml lane --corner tt`) decodes its 96 payload bits with no error, with the model's eye within 0.24 % of the transistors' and 24.8 pJ a bit. The model, characterised on it at tt (`signoff sim signoff/ancor.toml model --corner tt`), acquires every one of its 1,000 bursts within 16 UI. The cold low-gain margin is missed on the extracted TIA; `notes/tia-layout-cold-low-gain-margin.md` gives the cause and a circuit change for it.
+The cold low-gain margin was missed on that drawing; `notes/tia-layout-cold-low-gain-margin.md`
+gives the cause and the circuit change that mended it (MSC2 and MDSC2 at 5 µm, 53.0° at that
+crossing).
