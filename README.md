@@ -115,9 +115,13 @@ the threshold.
 | Cases | 12 | logic_cases: at least 6 |
 | Outputs unknown after reset (Icarus) | 0 | logic_unknown: 0 |
 
-The three planted faults ran in the same `signoff run`, and each failed its row:
-`lead_cap_on_input` (pm_high), `offset_cal_kept_bit_sign` (logic_failures) and
-`threshold_cap_oversized` (acquire).
+Four faults are planted. In the same run `lead_cap_on_input` failed pm_high (1.18° at ff),
+`offset_cal_kept_bit_sign` failed logic_failures (18 checks) and, in the TIA's configuration,
+`tia_switch_gate_on_g_low` failed LVS. `threshold_cap_oversized` stopped with an error in that
+run: its patch still edited the level detector's former generated sheet and no longer applied
+to the drawn one. It was remade for the drawn sheet in commit aa8e6c1; on a copy of that
+commit with the patch applied, `signoff sim signoff/ancor.toml model --corner tt` gave acquire
+46 UI against 32, with 21 payload errors.
 
 ### Front end (extracted TIA)
 
@@ -252,17 +256,17 @@ CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`
 `signoff run` on every configuration in `signoff/` and prints the open items and the wall
 time of each step. That run ends SIGNOFF OPEN today, because the rows listed in
 `signoff/pending` are not built or not met yet. Its wall times on eight cores, from the run on
-a clean clone of a7f6cf7 that gave the figures above:
+a clean clone of 77ca3ce that gave the figures above:
 
 | Step | Wall time |
 |---|---|
 | install | 2 s |
-| build (netlists, corner headers, standard cells with junction areas, the Verilator and Icarus builds, the logic's lint and Yosys read) | 12 s |
-| unit tests | 116 s |
-| signoff run (lane, model bench and characterisation at tt, ss and ff, logic bench, front-end benches, 30 offset samples, kept rows, three planted faults) | 1558 s |
+| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 17 s |
+| unit tests | 125 s |
+| signoff run of both configurations side by side: the lane's (lane, model bench and characterisation at tt, ss and ff, logic bench, front-end benches, 30 offset samples, kept rows, three planted faults; 1615 s) and the TIA's (DRC, LVS, extraction, loop, layout fault; 21 s of checks) | 1615 s |
 | open items | under 1 s |
 
-CI takes about 28 minutes. The lane at ff is the longest single run. Alone beside two other
+CI takes about 29 minutes. The lane at ff is the longest single run. Alone beside two other
 runs (`signoff sim signoff/ancor.toml lane --corner ff` on the design of commit df42f17) it
 took 17 minutes: characterisation 1.4 min, the transistors' search 0.2 min, the eye-centre
 run 4.7 min and the two bursts 10.7 min.
