@@ -48,7 +48,8 @@ marked extracted. A figure marked schematic comes from schematics alone, and one
 from the real-number model, with parameters from block runs of the same netlists at the same
 corner. Unless a row says otherwise, the figures come from the `signoff run` of
 `signoff/ancor.toml` and `signoff/ancor_tia.toml` that `.ci/run` made on a clean clone of
-commit 77ca3ce (2026-12-21). The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
+commit 77ca3ce (2026-12-21); the clean-clone run of b3c4f6b, whose circuits and layout are the
+same, gave the same figures. The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
 ff (−40 °C, 1.89 V, low R and C).
 
 ### Lane on transistors (extracted TIA)
@@ -115,13 +116,12 @@ the threshold.
 | Cases | 12 | logic_cases: at least 6 |
 | Outputs unknown after reset (Icarus) | 0 | logic_unknown: 0 |
 
-Four faults are planted. In the same run `lead_cap_on_input` failed pm_high (1.18° at ff),
-`offset_cal_kept_bit_sign` failed logic_failures (18 checks) and, in the TIA's configuration,
-`tia_switch_gate_on_g_low` failed LVS. `threshold_cap_oversized` stopped with an error in that
-run: its patch still edited the level detector's former generated sheet and no longer applied
-to the drawn one. It was remade for the drawn sheet in commit aa8e6c1; on a copy of that
-commit with the patch applied, `signoff sim signoff/ancor.toml model --corner tt` gave acquire
-46 UI against 32, with 21 payload errors.
+Four faults are planted, and in the clean-clone run of b3c4f6b each was caught:
+`lead_cap_on_input` failed pm_high (1.18° at ff), `offset_cal_kept_bit_sign` failed
+logic_failures (18 checks), `threshold_cap_oversized` failed acquire (63 UI at ss) and, in the
+TIA's configuration, `tia_switch_gate_on_g_low` failed LVS. In the run of 77ca3ce
+`threshold_cap_oversized` had stopped with an error instead, because its patch still edited the
+level detector's former generated sheet (`doc/notes/faults-after-the-redraw.md`).
 
 ### Front end (extracted TIA)
 
@@ -245,7 +245,7 @@ ends SIGNOFF OPEN still has open items, listed in `signoff/pending`.
 | `signoff sim signoff/ancor.toml model --corner tt` | the model bench at tt, with the training plot `training_trace.png` in its run folder |
 | `make test` | the unit tests: measurement code, the characterisation's measurements, the block models' own benches, the layout view's script, the gain detector's arming-window deck |
 | `make layout` | the TIA's GDS from `layout/tia.tcl` in Magic (part of `make all`); `make layout-png` redraws `doc/img/tia_layout.png` |
-| `signoff run signoff/ancor_tia.toml` | the drawn TIA alone: DRC, LVS, extraction, the loop at tt, ss and ff and the layout fault, in about 15 s |
+| `signoff run signoff/ancor_tia.toml` | the drawn TIA alone: DRC, LVS, extraction, the loop at tt, ss and ff and the layout fault, in under a minute |
 | `make offset` | the offset bench's 30 mismatch samples at tt |
 | `make crossings` | every block bench at the locked corners and the crossings, and `doc/crossings.md` |
 | `signoff sim signoff/ancor.toml BENCH --corner tt` | one bench at one corner |
@@ -256,17 +256,17 @@ CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`
 `signoff run` on every configuration in `signoff/` and prints the open items and the wall
 time of each step. That run ends SIGNOFF OPEN today, because the rows listed in
 `signoff/pending` are not built or not met yet. Its wall times on eight cores, from the run on
-a clean clone of 77ca3ce that gave the figures above:
+a clean clone of b3c4f6b:
 
 | Step | Wall time |
 |---|---|
-| install | 2 s |
-| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 17 s |
-| unit tests | 125 s |
-| signoff run of both configurations side by side: the lane's (lane, model bench and characterisation at tt, ss and ff, logic bench, front-end benches, 30 offset samples, kept rows, three planted faults; 1615 s) and the TIA's (DRC, LVS, extraction, loop, layout fault; 21 s of checks) | 1615 s |
+| install | 3 s |
+| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 20 s |
+| unit tests (702) | 134 s |
+| signoff run of both configurations side by side: the lane's (lane, model bench and characterisation at tt, ss and ff, logic bench, front-end benches, 30 offset samples, kept rows, three planted faults; 1527 s) and the TIA's (DRC, LVS, extraction, loop, layout fault; 24 s of checks) | 1527 s |
 | open items | under 1 s |
 
-CI takes about 29 minutes. The lane at ff is the longest single run. Alone beside two other
+CI takes about 28 minutes (29 minutes in the run of 77ca3ce). The lane at ff is the longest single run. Alone beside two other
 runs (`signoff sim signoff/ancor.toml lane --corner ff` on the design of commit df42f17) it
 took 17 minutes: characterisation 1.4 min, the transistors' search 0.2 min, the eye-centre
 run 4.7 min and the two bursts 10.7 min.
