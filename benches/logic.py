@@ -162,7 +162,7 @@ def main():
     (folder / "logic_bench.log").write_text(output)
     failures, cases, failed = bench_result(output)
     for line in output.splitlines():
-        if line.startswith(("FAIL", "os_code", "pad_to_word_ui")):
+        if line.startswith(("FAIL", "case ", "os_code", "pad_to_word_ui")):
             print(line)
 
     # the reset test is a case of its own

@@ -5,10 +5,12 @@
 module logic_reset_tb;
 
   localparam int LCLK_PS = 12800;
-  localparam int CHECKED_CYCLES = 160;
+  localparam int CHECKED_CYCLES = 240;
   localparam int OUTPUT_BITS = 16 + 1 + 6 + 1 + 16 + 16;
-  // two synchroniser edges, the settling wait, then six steps of four cycles and four words
-  localparam logic [15:0] CAL_EDGES = 16'(2 + 16 + 6 * (4 + 4));
+  // two synchroniser edges, burst_rst, the hold's settling, then six steps of four cycles
+  // and four words
+  localparam logic [15:0] CAL_EDGES = 16'(2 + 16 + 128 + 6 * (4 + 4));
+  localparam logic [15:0] CAL_RESET_EDGES = 16'(2 + 16);
 
   logic        lclk;
   logic        rst_n;
@@ -35,6 +37,7 @@ module logic_reset_tb;
   logic [OUTPUT_BITS-1:0] ever_unknown;
   int value_failures = 0;
   int busy_edges = 0;
+  int reset_edges = 0;
 
   function automatic int unknown_bits(input logic [OUTPUT_BITS-1:0] value);
     int count;
@@ -82,6 +85,8 @@ module logic_reset_tb;
       @(posedge lclk);
       #1;
       busy_edges++;
+      if (burst_rst === 1'b1)
+        reset_edges++;
     end while (cal_busy === 1'b1 && busy_edges < CHECKED_CYCLES);
   end
 
@@ -128,6 +133,8 @@ module logic_reset_tb;
     expect_value("tx_word with the generator off", tx_word, 16'd0);
     expect_value("lclk edges from reset release to the end of calibration", 16'(busy_edges),
                  CAL_EDGES);
+    expect_value("lclk edges of calibration with burst_rst high", 16'(reset_edges),
+                 CAL_RESET_EDGES);
     $display("reset_failures = %0d", value_failures);
     $display("x_outputs = %0d", $countones(ever_unknown));
     $finish;

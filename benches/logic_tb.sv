@@ -16,6 +16,12 @@ module logic_tb;
   localparam int PREAMBLE_WORDS = 2;
   localparam int PAYLOAD_WORDS = 6;
   localparam real OUT_OF_RANGE = 0.12;
+  // calibration: the hold loop settles for at least 1 us before the six steps
+  localparam real HOLD_SETTLE_PS = 1.0e6;
+  localparam int SEARCH_CYCLES = 6 * 8;
+  localparam int DARK_WORDS = 24;
+  // 24 mV at the limiting amplifier's input, which no dark noise crosses
+  localparam int FORCED_STEPS = 12;
 
   // registers
   localparam logic [2:0] CTRL = 3'd0;
@@ -31,6 +37,9 @@ module logic_tb;
   localparam int BURST_TIMEOUT_BIT = 2;
   localparam int ACQ_TIMEOUT_BIT = 3;
   localparam int G_LOW_BIT = 4;
+  localparam int PRBS_SYNC_BIT = 5;
+  localparam logic [15:0] CAL_BUSY_MASK = 16'h0001;
+  localparam logic [15:0] TIMEOUT_MASK = 16'h000C;
 
   logic        tick;
   logic        light;
@@ -125,18 +134,14 @@ module logic_tb;
   int cycle = 0;
   logic [15:0] word_log[MAX_CYCLES];
   bit  start_plan[MAX_CYCLES];
-  bit  hold_front_end = 1'b0;
   realtime rst_rises[$];
   realtime rst_falls[$];
-  int  cal_hold_breaks = 0;
 
   initial forever begin
     @(posedge lclk);
     cycle++;
     if (cycle >= MAX_CYCLES)
       $fatal(1, "logic bench: the run exceeded %0d lclk cycles", MAX_CYCLES);
-    if (cal_busy && !burst_rst)
-      cal_hold_breaks++;
   end
 
   logic [15:0] tx_log[MAX_CYCLES];
@@ -145,7 +150,7 @@ module logic_tb;
     @(negedge lclk);
     word_log[cycle] = word;
     tx_log[cycle] = tx_word;
-    burst_start = start_plan[cycle] || hold_front_end;
+    burst_start = start_plan[cycle];
   end
 
   always @(posedge burst_rst)
@@ -189,7 +194,8 @@ module logic_tb;
 
   // burst_rst at the pad rises >= 1 UI after the guard starts and falls 0 to 4 UI after
   // the next burst's first bit
-  function automatic void check_guard(input int g, input string what);
+  function automatic void check_guard(input int g, input string what,
+                                      input bit burst_follows = 1'b1);
     realtime guard_start;
     realtime rise;
     realtime fall;
@@ -205,6 +211,11 @@ module logic_tb;
     check(found, $sformatf("%s: no burst_rst rise at the guard of cycle %0d", what, g));
     if (!found)
       return;
+    check(rise - guard_start >= UI_PS,
+          $sformatf("%s: burst_rst rises %.2f UI after the last bit, at least 1 UI wanted",
+                    what, (rise - guard_start) / UI_PS));
+    if (!burst_follows)
+      return;
     found = 1'b0;
     foreach (rst_falls[i])
       if (!found && rst_falls[i] + FRONT_END_DELAY_PS > rise) begin
@@ -214,12 +225,20 @@ module logic_tb;
     check(found, $sformatf("%s: burst_rst never falls after the guard of cycle %0d", what, g));
     if (!found)
       return;
-    check(rise - guard_start >= UI_PS,
-          $sformatf("%s: burst_rst rises %.2f UI after the last bit, at least 1 UI wanted",
-                    what, (rise - guard_start) / UI_PS));
     check(fall - guard_start >= WORD_UI * UI_PS && fall - guard_start <= (WORD_UI + 4) * UI_PS,
           $sformatf("%s: burst_rst falls %.2f UI after the first bit, 0 to 4 UI wanted",
                     what, (fall - guard_start) / UI_PS - WORD_UI));
+  endfunction
+
+  // burst_rst rises at the front end inside pad cycles first to last
+  function automatic int rises_within(input int first, input int last);
+    int count;
+    count = 0;
+    foreach (rst_rises[i])
+      if (rst_rises[i] + FRONT_END_DELAY_PS > realtime'(pad_ui(first)) * UI_PS
+          && rst_rises[i] + FRONT_END_DELAY_PS < realtime'(pad_ui(last + 1)) * UI_PS)
+        count++;
+    return count;
   endfunction
 
   // pad-to-word latency in UI, found on a payload
@@ -290,6 +309,9 @@ module logic_tb;
     data = bus_rdata;
   endtask
 
+  realtime cal_end_time;
+  int      cal_end_cycle;
+
   task automatic wait_calibration(input int limit, output bit done);
     int waited;
     waited = 0;
@@ -303,9 +325,41 @@ module logic_tb;
       waited++;
     end
     done = !cal_busy;
+    cal_end_time = $realtime;
+    cal_end_cycle = cycle;
   endtask
 
-  // majority of 64 dark decisions with a forced code, front end held
+  // The calibration that ended at cal_end_time resets the front end once and releases it,
+  // and the search runs with the hold loop closed and settled. No burst_rst may follow.
+  function automatic void check_calibration_hold(input realtime since);
+    int falls;
+    int late_rises;
+    realtime fall;
+    falls = 0;
+    late_rises = 0;
+    fall = 0.0;
+    foreach (rst_falls[i])
+      if (rst_falls[i] > since && rst_falls[i] < cal_end_time) begin
+        falls++;
+        fall = rst_falls[i];
+      end
+    check(falls == 1, $sformatf("burst_rst falls %0d times during calibration, once wanted",
+                                falls));
+    if (falls != 1)
+      return;
+    foreach (rst_rises[i])
+      if (rst_rises[i] > fall && rst_rises[i] < cal_end_time)
+        late_rises++;
+    check(late_rises == 0, $sformatf("burst_rst rises %0d times after the hold's release",
+                                     late_rises));
+    check(cal_end_time - fall >= HOLD_SETTLE_PS + SEARCH_CYCLES * WORD_UI * UI_PS,
+          $sformatf("hold loop closed %.2f us before the end of calibration, at least %.2f wanted",
+                    (cal_end_time - fall) * 1e-6,
+                    (HOLD_SETTLE_PS + SEARCH_CYCLES * WORD_UI * UI_PS) * 1e-6));
+  endfunction
+
+  // Majority of 64 dark decisions with a forced code, in calibration's own state: the hold
+  // loop closed and settled in the dark since the last calibration.
   task automatic dark_ones(input logic [5:0] code, output int ones);
     int start;
     bus_write(OS_CODE, {10'd0, code});
@@ -317,16 +371,27 @@ module logic_tb;
       ones += $countones(word_log[c]);
   endtask
 
-  // codes as signed steps, where the sign bit lowers lo
+  // codes from signed steps, where a larger step lowers lo and gives more ones
+  function automatic logic [5:0] code_of_step(input int step);
+    if (step > 31)
+      step = 31;
+    if (step < -31)
+      step = -31;
+    return step >= 0 ? {1'b1, 5'(step)} : {1'b0, 5'(-step)};
+  endfunction
+
+  function automatic int step_of_code(input logic [5:0] code);
+    return code[5] ? int'(code[4:0]) : -int'(code[4:0]);
+  endfunction
+
   function automatic int code_distance(input logic [5:0] a, input logic [5:0] b);
-    int step_a;
-    int step_b;
-    step_a = a[5] ? int'(a[4:0]) : -int'(a[4:0]);
-    step_b = b[5] ? int'(b[4:0]) : -int'(b[4:0]);
-    return step_a > step_b ? step_a - step_b : step_b - step_a;
+    int difference;
+    difference = step_of_code(a) - step_of_code(b);
+    return difference >= 0 ? difference : -difference;
   endfunction
 
   logic [15:0] reset_ctrl, reset_status, reset_max_burst, reset_prbs_err, reset_unmapped;
+  logic [15:0] power_up_status;
   logic [5:0]  trimmed_code;
 
   task automatic power_up_calibration();
@@ -343,7 +408,9 @@ module logic_tb;
     bus_read(3'd5, reset_unmapped);
     wait_calibration(400, done);
     check(done, "calibration still busy after 400 cycles");
-    check(cal_hold_breaks == 0, $sformatf("burst_rst low in %0d calibration cycles", cal_hold_breaks));
+    check_calibration_hold(0.0);
+    wait_cycle(cal_end_cycle + 16);
+    bus_read(STATUS, power_up_status);
     bus_read(STATUS, value);
     check(!value[CAL_FAIL_BIT], "cal_fail set");
     bus_read(OS_CODE, value);
@@ -355,7 +422,6 @@ module logic_tb;
     // The code lies at the sign change. The sign bit set lowers lo, which makes more ones,
     // so one step below the code the decisions keep the untrimmed side, and two steps
     // above they have crossed over. Each probe lies at least one step from the change.
-    hold_front_end = 1'b1;
     if (trimmed_code[4:0] >= 5'd1) begin
       dark_ones({trimmed_code[5], trimmed_code[4:0] - 5'd1}, below);
       check((below > 32) != trimmed_code[5],
@@ -367,7 +433,6 @@ module logic_tb;
             $sformatf("%0d of 64 ones two steps above code %0d", above, trimmed_code));
     end
     bus_write(CTRL, 16'h0000);
-    hold_front_end = 1'b0;
     end_case();
   endtask
 
@@ -375,11 +440,14 @@ module logic_tb;
                                           input logic [5:0] expected);
     logic [15:0] value;
     bit done;
+    realtime since;
     begin_case(name);
     offset_inject = inject;
+    since = $realtime;
     bus_write(CTRL, CAL_START);
     wait_calibration(400, done);
     check(done, "calibration still busy after 400 cycles");
+    check_calibration_hold(since);
     bus_read(STATUS, value);
     check(value[CAL_FAIL_BIT], "cal_fail not set");
     check(os_code == expected, $sformatf("os_code %0d kept, %0d expected", os_code, expected));
@@ -526,6 +594,19 @@ module logic_tb;
     end_case();
   endtask
 
+  function automatic int longest_run(input int from_ui, input int to_ui, input bit value);
+    int run;
+    int longest;
+    run = 0;
+    longest = 0;
+    for (int k = from_ui; k < to_ui; k++) begin
+      run = pad_bit[k] == value ? run + 1 : 0;
+      if (run > longest)
+        longest = run;
+    end
+    return longest;
+  endfunction
+
   // five single-bit errors in a quiet payload; each counts three times
   task automatic prbs_checker();
     int g;
@@ -550,6 +631,8 @@ module logic_tb;
       last = last_word_in(to_ui, latency_ui);
       for (int k = 0; k < 5; k++)
         pad_bit[from_ui + 96 + 41 * k] = !pad_bit[from_ui + 96 + 41 * k];
+      check(longest_run(from_ui, to_ui, 1'b0) < 7 && longest_run(from_ui, to_ui, 1'b1) < 8,
+            "an injected bit lengthens a run beyond PRBS7's, so it counts more than three times");
       bus_write(PRBS_ERR, 16'h0000);
       wait_cycle(first - 1);
       bus_write(CTRL, PRBS_CHK);
@@ -577,6 +660,158 @@ module logic_tb;
     end
     bus_write(CTRL, 16'h0000);
     wait_cycle(g + PREAMBLE_WORDS + 28);
+    end_case();
+  endtask
+
+  // STATUS 16 cycles after a calibration in the dark: neither time-out
+  task automatic status_after_calibration();
+    logic [15:0] value;
+    bit done;
+    realtime since;
+    begin_case("status_after_calibration");
+    check((power_up_status & (CAL_BUSY_MASK | TIMEOUT_MASK)) == 16'h0000,
+          $sformatf("STATUS %h 16 cycles after power-up calibration", power_up_status));
+
+    // after the last guard's preamble watch, so that the start is taken at once
+    wait_cycle(cycle + 8);
+    bus_write(STATUS, TIMEOUT_MASK);
+    since = $realtime;
+    bus_write(CTRL, CAL_START);
+    wait_calibration(400, done);
+    check(done, "calibration still busy after 400 cycles");
+    check_calibration_hold(since);
+    wait_cycle(cal_end_cycle + 16);
+    bus_read(STATUS, value);
+    check((value & (CAL_BUSY_MASK | TIMEOUT_MASK)) == 16'h0000,
+          $sformatf("STATUS %h 16 cycles after a calibration on CAL_START", value));
+    check(!value[CAL_FAIL_BIT], "cal_fail set");
+    check(code_distance(os_code, trimmed_code) <= 1,
+          $sformatf("recalibrated code %0d, power-up code %0d", os_code, trimmed_code));
+    end_case();
+  endtask
+
+  // Checker on for the words of cycles first + 1 to last, which must all be dark. With
+  // PRBS_CHK written in cycle first and cleared in cycle last, it counts exactly those.
+  task automatic checked_dark_words(input logic [15:0] ctrl, output int first, output int last,
+                                    output logic [15:0] errors, output int in_sync);
+    logic [15:0] value;
+    bus_write(PRBS_ERR, 16'h0000);
+    wait_cycle(cycle + 1);
+    first = cycle;
+    bus_write(CTRL, ctrl | PRBS_CHK);
+    in_sync = 0;
+    for (int k = 0; k < DARK_WORDS / 4; k++) begin
+      bus_read(STATUS, value);
+      if (value[PRBS_SYNC_BIT])
+        in_sync++;
+    end
+    // a read ends at a falling edge, and the write must start in cycle last
+    wait_cycle(cycle < first + DARK_WORDS ? first + DARK_WORDS : cycle + 1);
+    last = cycle;
+    bus_write(CTRL, ctrl);
+    bus_read(PRBS_ERR, errors);
+  endtask
+
+  function automatic int lit_words(input int first, input int last, input logic [15:0] dark);
+    int count;
+    count = 0;
+    for (int c = first; c <= last; c++)
+      if (word_log[c] != dark)
+        count++;
+    return count;
+  endfunction
+
+  // No light: the calibrated code reads noise, and codes FORCED_STEPS either side of it
+  // read all zeros and all ones, which satisfy the self-synchronising rule.
+  task automatic dark_payload();
+    logic [15:0] errors;
+    logic [5:0] base;
+    int first;
+    int last;
+    int in_sync;
+    begin_case("dark_payload");
+    base = os_code;
+
+    checked_dark_words(16'h0000, first, last, errors, in_sync);
+    $display("dark_payload: %0d errors in %0d noise words", errors, last - first);
+    check(errors >= 16'(last - first),
+          $sformatf("PRBS_ERR %0d over %0d dark words at code %0d", errors, last - first, base));
+    check(in_sync == 0, $sformatf("PRBS_SYNC set in %0d reads at code %0d", in_sync, base));
+
+    bus_write(OS_CODE, {10'd0, code_of_step(step_of_code(base) - FORCED_STEPS)});
+    bus_write(CTRL, OS_OVERRIDE);
+    wait_cycle(cycle + 8);
+    checked_dark_words(OS_OVERRIDE, first, last, errors, in_sync);
+    check(lit_words(first, last, 16'h0000) == 0,
+          $sformatf("%0d words not all zero at code %0d", lit_words(first, last, 16'h0000),
+                    os_code));
+    check(errors == 16'(16 * (last - first)),
+          $sformatf("PRBS_ERR %0d over %0d words of zeros, %0d expected", errors, last - first,
+                    16 * (last - first)));
+    check(in_sync == 0, $sformatf("PRBS_SYNC set in %0d reads on zeros", in_sync));
+
+    bus_write(OS_CODE, {10'd0, code_of_step(step_of_code(base) + FORCED_STEPS)});
+    wait_cycle(cycle + 8);
+    checked_dark_words(OS_OVERRIDE, first, last, errors, in_sync);
+    check(lit_words(first, last, 16'hFFFF) == 0,
+          $sformatf("%0d words not all one at code %0d", lit_words(first, last, 16'hFFFF),
+                    os_code));
+    check(errors == 16'(16 * (last - first)),
+          $sformatf("PRBS_ERR %0d over %0d words of ones, %0d expected", errors, last - first,
+                    16 * (last - first)));
+    check(in_sync == 0, $sformatf("PRBS_SYNC set in %0d reads on ones", in_sync));
+
+    bus_write(CTRL, 16'h0000);
+    bus_write(PRBS_ERR, 16'h0000);
+    end_case();
+  endtask
+
+  // CAL_START in the middle of a payload waits for the guard that ends the burst: the burst
+  // is received whole, and calibration starts with that guard's burst_rst.
+  task automatic cal_start_in_burst();
+    int g;
+    int end_guard;
+    logic [15:0] value;
+    logic [5:0] code_before;
+    bit done;
+    realtime since;
+    begin_case("cal_start_in_burst");
+    g = cycle + 6;
+    end_guard = g + 1 + PREAMBLE_WORDS + 12;
+    plan_guard(g);
+    plan_burst(g + 1, PREAMBLE_WORDS, 12, QUIET);
+    plan_guard(end_guard);
+    wait_cycle(g - 3);
+    bus_write(STATUS, TIMEOUT_MASK);
+    code_before = os_code;
+
+    wait_cycle(g + 1 + PREAMBLE_WORDS + 4);
+    since = $realtime;
+    bus_write(CTRL, CAL_START);
+    bus_read(STATUS, value);
+    check(value[0], "CAL_BUSY not set while the request waits for the end of the burst");
+    wait_cycle(end_guard - 1);
+    check(os_code == code_before, $sformatf("os_code %0d in the burst, %0d before the request",
+                                            os_code, code_before));
+    wait_calibration(400, done);
+    check(done, "calibration still busy after 400 cycles");
+    check(rises_within(g + 2, end_guard - 1) == 0,
+          $sformatf("burst_rst rises %0d times inside the burst", rises_within(g + 2, end_guard - 1)));
+    check_guard(g, "guard ahead of the burst");
+    check_guard(end_guard, "guard that ends the burst", 1'b0);
+    check(rises_within(end_guard, end_guard) == 1 && rises_within(end_guard + 1, cal_end_cycle) == 0,
+          "calibration does not start with the guard's burst_rst");
+    check_calibration_hold(since);
+    check(payload_errors(pad_ui(g + 1 + PREAMBLE_WORDS), pad_ui(end_guard)) == 0,
+          $sformatf("%0d payload bits wrong",
+                    payload_errors(pad_ui(g + 1 + PREAMBLE_WORDS), pad_ui(end_guard))));
+    wait_cycle(cal_end_cycle + 16);
+    bus_read(STATUS, value);
+    check((value & (CAL_BUSY_MASK | TIMEOUT_MASK)) == 16'h0000,
+          $sformatf("STATUS %h 16 cycles after the calibration", value));
+    check(!value[CAL_FAIL_BIT], "cal_fail set");
+    check(code_distance(os_code, trimmed_code) <= 1,
+          $sformatf("recalibrated code %0d, power-up code %0d", os_code, trimmed_code));
     end_case();
   endtask
 
@@ -643,6 +878,7 @@ module logic_tb;
     power_up_calibration();
     data_path_latency();
     if (!scan_only) begin
+      status_after_calibration();
       calibration_out_of_range("calibration_out_of_range_positive", OUT_OF_RANGE, 6'd63);
       calibration_out_of_range("calibration_out_of_range_negative", -OUT_OF_RANGE, 6'd31);
       run_train();
@@ -652,6 +888,8 @@ module logic_tb;
       burst_timeout();
       acquisition_timeout();
       prbs_checker();
+      dark_payload();
+      cal_start_in_burst();
       register_access();
     end
 

@@ -1,8 +1,8 @@
 // ANCOR logic on lclk: word assembly, burst sequencing, offset calibration, PRBS7 and registers
 //
 // rst_n is asserted asynchronously and released through a two-flop synchroniser, so every
-// flop leaves reset on the same lclk edge. Calibration starts at that release and holds
-// burst_rst high until it ends. g_low is asynchronous to lclk and only read as status.
+// flop leaves reset on the same lclk edge. Calibration starts at that release and owns
+// burst_rst until it ends. g_low is asynchronous to lclk and only read as status.
 
 module ancor_logic (
   input  logic        lclk,
@@ -26,6 +26,8 @@ module ancor_logic (
   logic [1:0]  g_low_sync;
 
   logic        cal_start;
+  logic        cal_active;
+  logic        cal_reset;
   logic        cal_fail;
   logic [5:0]  cal_code;
   logic        os_override;
@@ -36,6 +38,8 @@ module ancor_logic (
   logic        prbs_sync;
   logic [15:0] prbs_errors;
   logic [15:0] max_burst;
+  logic        guard;
+  logic        receiving;
   logic        burst_timeout;
   logic        acq_timeout;
 
@@ -59,16 +63,19 @@ module ancor_logic (
     .clk(lclk), .rst_n(reset_n), .d(d), .word(word));
 
   offset_cal calibration (
-    .clk(lclk), .rst_n(reset_n), .start(cal_start), .word(word),
-    .code(cal_code), .busy(cal_busy), .fail(cal_fail));
+    .clk(lclk), .rst_n(reset_n), .start(cal_start), .receiving(receiving), .guard(guard),
+    .word(word), .code(cal_code), .busy(cal_busy), .active(cal_active), .front_reset(cal_reset),
+    .fail(cal_fail));
 
-  // the search drives the DAC itself; the override applies only outside it
-  assign os_code = os_override && !cal_busy ? override_code : cal_code;
+  // The search drives the DAC itself, and the override applies only outside it. A request
+  // that waits for the end of a burst leaves the code in use alone.
+  assign os_code = os_override && !cal_active ? override_code : cal_code;
 
   burst_seq sequencer (
-    .clk(lclk), .rst_n(reset_n), .burst_start(burst_start), .cal_hold(cal_busy),
-    .max_burst(max_burst), .late_byte(word[15:8]), .burst_rst(burst_rst),
-    .burst_timeout(burst_timeout), .acq_timeout(acq_timeout));
+    .clk(lclk), .rst_n(reset_n), .burst_start(burst_start), .calibrating(cal_active),
+    .cal_reset(cal_reset), .max_burst(max_burst), .late_byte(word[15:8]), .guard(guard),
+    .receiving(receiving), .burst_rst(burst_rst), .burst_timeout(burst_timeout),
+    .acq_timeout(acq_timeout));
 
   prbs7_gen prbs_generator (
     .clk(lclk), .rst_n(reset_n), .enable(prbs_gen_enable), .word(tx_word));

@@ -6,7 +6,7 @@
 //                  1 OS_OVERRIDE  os_code from OS_CODE's value
 //                  2 PRBS_GEN  generator runs on tx_word
 //                  3 PRBS_CHK  checker counts into PRBS_ERR
-// 1     STATUS     0 CAL_BUSY                                     0x0001  R
+// 1     STATUS     0 CAL_BUSY, waiting or running                 0x0001  R
 //                  1 CAL_FAIL, cleared by the next calibration            R
 //                  2 BURST_TIMEOUT, sticky                                R/W1C
 //                  3 ACQ_TIMEOUT, sticky                                  R/W1C
@@ -16,10 +16,11 @@
 // 3     MAX_BURST  15:0 burst time-out in lclk cycles, 0 is off   0x0400  RW
 // 4     PRBS_ERR   15:0 saturating error count, any write clears  0x0000  R/W clears
 //
-// STATUS resets to 0x0001 because calibration starts at reset release. A calibration holds
-// burst_rst high for 64 cycles, and CAL_START is ignored while one runs. tx_word is
-// 0 while PRBS_GEN is clear, and the generator restarts from all ones when it is set.
-// Other addresses read 0.
+// STATUS resets to 0x0001 because calibration starts at reset release. A calibration runs
+// for 192 cycles and CAL_START is ignored while one waits or runs. A CAL_START during a
+// burst waits for the guard that ends it, so the burst is received whole. tx_word is 0
+// while PRBS_GEN is clear, and the generator restarts from all ones when it is set. Other
+// addresses read 0.
 
 module regs (
   input  logic        clk,
