@@ -8,11 +8,12 @@ T {Level detector: matched PMOS followers, closed-loop bottom hold, threshold di
 T {M3, M5 and M7 run at the same current density, so their Vsg cancels in la_p - la_n.} 100 -260 0 0 0.35 0.35 {}
 T {bias} 160 -160 0 0 0.4 0.4 {}
 T {track switch and hold capacitor} 500 -160 0 0 0.4 0.4 {}
-T {bottom-hold loop: the pair compares held with ta, pull takes the excess of the ta side} 1480 -160 0 0 0.4 0.4 {}
+T {bottom-hold loop: the pair compares held with ta, pull takes the excess of the ta side, a bleed gives it a resting point} 1480 -160 0 0 0.4 0.4 {}
 T {matched followers} 2700 -160 0 0 0.4 0.4 {}
 T {threshold divider, wire loads} 3900 -160 0 0 0.4 0.4 {}
-T {W 10 u lvt: Vsg about 0.7 V
-leaves 0.35 V for the sources} 270 100 0 1 0.2 0.2 {}
+T {W 10 u lvt: Vsg about 0.7 V leaves
+0.35 V for the sources at tt, 0.15 V
+at ss, -40 C, 1.71 V} 270 100 0 1 0.2 0.2 {}
 T {W 4 u: 40 uA,
 twice the bias diode} 290 690 0 0 0.2 0.2 {}
 T {minimum inverter} 590 388 0 0 0.2 0.2 {}
@@ -31,11 +32,13 @@ T {small: pull is a
 fast, light node} 2050 690 0 1 0.2 0.2 {}
 T {1:1, so a balanced pair
 leaves M18 dark} 2270 690 0 1 0.2 0.2 {}
-T {wide: sense sits near the level
-where pull turns M18 on} 2530 690 0 0 0.2 0.2 {}
+T {L 1 u: output resistance, so the
+resting offset moves little as
+the sink current falls to the bleed} 2530 690 0 0 0.2 0.2 {}
 T {twin of M14} 2290 448 0 0 0.2 0.2 {}
-T {lvt pair: works
-down to ta = 0.18 V} 2530 448 0 0 0.2 0.2 {}
+T {24 u lvt pair: works down to
+ta = 0.18 V, and its gm charges
+pull within one preamble bit} 2530 448 0 0 0.2 0.2 {}
 T {2 x M2: 80 uA} 2410 98 0 0 0.2 0.2 {}
 T {feedforward across Cgs:
 lifts the LA-loaded pole
@@ -52,8 +55,8 @@ the same density} 3350 448 0 0 0.2 0.2 {}
 T {twin of C7} 3675 340 0 0 0.2 0.2 {}
 T {twin of M6} 3790 28 0 0 0.2 0.2 {}
 T {twin of M5} 3790 448 0 0 0.2 0.2 {}
-T {L 30 u: 31 kOhm, divider
-load 0.6 % of swing} 4055 322 0 0 0.2 0.2 {}
+T {L 15 u: 16 kOhm, divider
+load 1.2 % of swing, tau 1.1 UI} 4055 322 0 0 0.2 0.2 {}
 T {twin of R1} 4055 552 0 0 0.2 0.2 {}
 T {about 50 fF: holds la_n
 against the LA input's
@@ -66,7 +69,9 @@ runs to gain_det} 4875 722 0 0 0.2 0.2 {}
 T {est. wire load} 5055 722 0 0 0.2 0.2 {}
 N 100 -60 280 -60 {}
 N 280 -60 580 -60 {}
-N 580 -60 2400 -60 {}
+N 580 -60 1420 -60 {}
+N 1420 -60 1540 -60 {}
+N 1540 -60 2400 -60 {}
 N 2400 -60 2940 -60 {}
 N 2940 -60 3340 -60 {}
 N 3340 -60 3780 -60 {}
@@ -126,7 +131,8 @@ N 820 450 820 520 {}
 N 820 520 1120 520 {}
 N 1120 450 1120 520 {}
 N 1120 520 1260 520 {}
-N 1260 520 1600 520 {}
+N 1260 520 1540 520 {}
+N 1540 520 1600 520 {}
 N 1600 520 2460 520 {}
 N 2460 520 3560 520 {}
 N 820 420 850 420 {}
@@ -253,6 +259,55 @@ N 4200 730 4200 840 {}
 N 4680 730 4680 840 {}
 N 4860 730 4860 840 {}
 N 5040 730 5040 840 {}
+N 1420 -60 1420 40 {}
+N 1420 70 1440 70 {}
+N 1440 70 1440 40 {}
+N 1440 40 1420 40 {}
+N 1420 100 1420 130 {}
+N 1380 70 1360 70 {}
+N 1360 70 1360 100 {}
+N 1360 100 1360 130 {}
+N 1360 130 1420 130 {}
+N 1420 130 1420 290 {}
+N 1420 350 1420 370 {}
+N 1360 320 1380 320 {}
+N 1360 400 1380 400 {}
+N 1360 320 1360 360 {}
+N 1360 360 1360 400 {}
+N 1420 320 1440 320 {}
+N 1420 400 1440 400 {}
+N 1420 130 1480 130 {}
+N 1480 70 1480 130 {}
+N 1480 130 1480 150 {}
+N 1480 150 1480 310 {}
+N 1480 310 1480 390 {}
+N 1480 390 1480 470 {}
+N 1480 70 1500 70 {}
+N 1480 150 1500 150 {}
+N 1480 310 1500 310 {}
+N 1480 390 1500 390 {}
+N 1480 470 1500 470 {}
+N 1540 -60 1540 40 {}
+N 1540 100 1540 120 {}
+N 1540 180 1540 280 {}
+N 1540 340 1540 360 {}
+N 1540 420 1540 440 {}
+N 1540 500 1540 520 {}
+N 1540 70 1560 70 {}
+N 1540 150 1560 150 {}
+N 1540 310 1560 310 {}
+N 1540 390 1560 390 {}
+N 1540 470 1560 470 {}
+T {20 x 1/8 diode at
+the sinks' 0.2 uA} 1230 40 0 1 0.2 0.2 {}
+T {two 0.42/8 in series
+on nbias: about 0.2 uA} 1230 300 0 1 0.2 0.2 {}
+T {five 1/8 in series against
+the 20 x 1/8 diode, 1/100:
+about 2.5 nA into held, droop
+1 % of the quiet swing over
+64 UI, and the sink comes to
+rest at that current} 1590 300 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 60 250 0 0 {name=p1 lab=ta}
 C {devices/ipin.sym} 60 220 0 0 {name=p2 lab=td}
 C {devices/ipin.sym} 60 760 0 0 {name=p3 lab=hold_rst}
@@ -451,7 +506,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 420 0 0 {name=M14
 L=0.35
-W=8
+W=24
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -465,7 +520,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2260 420 0 0 {name=M15
 L=0.35
-W=8
+W=24
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -478,7 +533,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 660 0 0 {name=M16
-L=0.5
+L=1
 W=6
 nf=2
 mult=1
@@ -492,7 +547,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 660 0 1 {name=M17
-L=0.5
+L=1
 W=6
 nf=2
 mult=1
@@ -548,12 +603,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 4040 400 0 0 {name=R1
-L=30
+L=15
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4040 520 0 0 {name=R2
-L=30
+L=15
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -590,3 +645,125 @@ C {devices/lab_wire.sym} 820 520 0 1 {name=l9 lab=held}
 C {devices/lab_wire.sym} 2280 340 0 0 {name=l10 lab=tail}
 C {devices/lab_wire.sym} 1660 580 0 1 {name=l11 lab=pull}
 C {devices/lab_wire.sym} 2440 600 0 1 {name=l12 lab=sense}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 70 0 0 {name=MB2
+L=8
+W=1
+nf=1
+mult=20
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MB1
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MB1B
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 70 0 0 {name=MB7
+L=8
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 150 0 0 {name=MB6
+L=8
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 310 0 0 {name=MB5
+L=8
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 390 0 0 {name=MB4
+L=8
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 470 0 0 {name=MB3
+L=8
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 360 0 0 {name=l13 lab=nbias}
+C {devices/lab_pin.sym} 1440 320 0 1 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 1440 400 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 1420 430 0 1 {name=l16 lab=vss}
+C {devices/lab_pin.sym} 1560 70 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 1560 150 0 1 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 1560 310 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 1560 390 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 1560 470 0 1 {name=l21 lab=vdd}
+C {devices/lab_wire.sym} 1360 100 0 0 {name=l22 lab=bleed_bias}
