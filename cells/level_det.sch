@@ -36,9 +36,9 @@ T {L 1 u: output resistance, so the
 resting offset moves little as
 the sink current falls to the bleed} 2530 690 0 0 0.2 0.2 {}
 T {twin of M14} 2290 448 0 0 0.2 0.2 {}
-T {24 u lvt pair: works down to
-ta = 0.18 V, and its gm charges
-pull within one preamble bit} 2530 448 0 0 0.2 0.2 {}
+T {16 u lvt pair: works down to
+ta = 0.18 V; twice the gm of 8 u
+charges pull sooner on the preamble} 2530 448 0 0 0.2 0.2 {}
 T {2 x M2: 80 uA} 2410 98 0 0 0.2 0.2 {}
 T {feedforward across Cgs:
 lifts the LA-loaded pole
@@ -506,7 +506,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 420 0 0 {name=M14
 L=0.35
-W=24
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -520,7 +520,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2260 420 0 0 {name=M15
 L=0.35
-W=24
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
