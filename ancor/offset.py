@@ -10,39 +10,45 @@ from ancor import lane
 from ancor.waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+AFE = ROOT / "spice" / "afe.spice"
 
-# One transient after the search, in three phases. A bench current at the pad moves the
+# One transient after the search, in four phases. A bench current at the pad moves the
 # LA input through the decision on a rising and on a falling ramp, and the input is read
 # where the LA output crosses zero on each, which with the two slopes removes the LA's delay.
-# dark: found code, hold tracking ta, +-5 uA (about +-7 mV at the LA input)
+# The decision level of the LA and DAC does not depend on the hold, so it is read while the
+# hold tracks ta, where the LA input is linear in the current. A ramp of light with the hold
+# loop closed would drag the hold down, so the closed loop is only read in the dark.
+# closed: found code, burst_rst low, hold loop closed and settled in the dark, no current
+# dark: found code, hold tracking ta, +-40 uA, wide enough for the hold loop's own offset
 # untrimmed: os_code 0 through the enable, +-40 uA, the offset DAC's range
-# held: found code, 40 uA held after burst_rst falls, ramps to the dark level and back
+# held: found code, burst_rst falls in the dark, 40 uA arrives, ramps to the dark level and back
 HELD_CURRENT = 40e-6
-DARK_SPAN = 5e-6
-UNTRIMMED_SPAN = 40e-6
+SPAN = 40e-6
 MAX_STEP = 100e-12
 SETTLED = 1e-3
 NS = 1e-9
 
 
 def schedule():
-    """Photocurrent points, enable and burst_rst edges, and the windows of each phase."""
-    dark, wide, held = DARK_SPAN, UNTRIMMED_SPAN, HELD_CURRENT
-    times = [0, 1, 1.3, 2, 4, 4.7, 6.7, 7,
-             7.8, 8.5, 13.5, 14.2, 19.2, 19.9,
-             20.4, 26.5, 31.5, 33.5, 38.5, 39]
-    currents = [0, 0, -dark, -dark, dark, dark, -dark, 0,
+    """Photocurrent points, logic edges, and the windows of each phase."""
+    wide, held = SPAN, HELD_CURRENT
+    times = [0, 4, 4.7, 5.5, 15.5, 16.2, 26.2, 26.9,
+             27.8, 28.5, 33.5, 34.2, 39.2, 39.9,
+             42, 42.5, 48.6, 53.6, 55.6, 60.6, 61.1]
+    currents = [0, 0, -wide, -wide, wide, wide, -wide, 0,
                 -wide, -wide, wide, wide, -wide, 0,
-                held, held, 0, 0, held, held]
+                0, held, held, 0, 0, held, held]
     points = [(time * NS, current) for time, current in zip(times, currents)]
     windows = {name: (start * NS, stop * NS) for name, (start, stop) in {
-        "dark_level": (0.5, 1),
-        "dark_rise": (2, 4), "dark_fall": (4.7, 6.7),
-        "untrimmed_rise": (8.5, 13.5), "untrimmed_fall": (14.2, 19.2),
-        "one": (25.5, 26.5), "zero": (32.5, 33.5),
-        "held_fall": (26.5, 31.5), "held_rise": (33.5, 38.5),
+        "closed": (0, 1.4), "tracking": (2.5, 39.9), "released": (41.5, 61.1),
+        "dark_level": (0.5, 1.4),
+        "dark_rise": (5.5, 15.5), "dark_fall": (16.2, 26.2),
+        "untrimmed_rise": (28.5, 33.5), "untrimmed_fall": (34.2, 39.2),
+        "one": (47.6, 48.6), "zero": (54.6, 55.6),
+        "held_fall": (48.6, 53.6), "held_rise": (55.6, 60.6),
     }.items()}
-    edges = {"enable_fall": 7.1 * NS, "enable_rise": 20 * NS, "rst_fall": 22.5 * NS}
+    edges = {"rst_rise": 1.5 * NS, "keeper_release": 2 * NS, "enable_fall": 27.1 * NS,
+             "enable_rise": 40 * NS, "rst_fall": 40.5 * NS}
     return points, windows, edges, points[-1][0]
 
 
@@ -50,6 +56,7 @@ SEARCH_BITS = [16, 8, 4, 2, 1]
 
 PROBES = ["v(lo_p)", "v(lo_n)", "v(xafe.la_p)", "v(xafe.la_n)", "v(xafe.hold_rst)",
           "v(xafe.g_low)", "v(xafe.hold)", "v(xafe.td_f)"]
+STATE_PROBES = ("v(xafe.g_low)", "v(xafe.hold_rst)")
 
 
 class OffsetError(RuntimeError):
@@ -58,17 +65,26 @@ class OffsetError(RuntimeError):
 
 # trim search in ngspice's control language
 
-def search_control(vdd):
+def search_control(vdd, state_probes=STATE_PROBES):
     """Control lines of the six-step search on the sign of v(lo_p) - v(lo_n).
 
     The drivers Vos5 .. Vos0 must start at 0 V. Each step prints 'offset step CODE SIGN'
-    and the search leaves the code in the variable 'code', with its drivers set.
+    and 'offset state G_LOW HOLD_RST' from state_probes, and the search leaves the code
+    in the variable 'code', with its drivers set.
     """
-    lines = [
-        "* sign step at os_code 0",
-        "op",
-        "let lo = v(lo_p) - v(lo_n)",
-        "echo \"offset lo $&lo\"",
+    g_low, hold_rst = state_probes
+
+    def decision(indent):
+        return [indent + line for line in [
+            "op",
+            "let lo = v(lo_p) - v(lo_n)",
+            f"let g_low_level = {g_low}",
+            f"let hold_rst_level = {hold_rst}",
+            "echo \"offset lo $&lo\"",
+            "echo \"offset state $&g_low_level $&hold_rst_level\"",
+        ]]
+
+    lines = ["* sign step at os_code 0"] + decision("") + [
         "set untrimmed = -1",
         "if lo > 0",
         "  set untrimmed = 1",
@@ -91,15 +107,12 @@ def search_control(vdd):
             f"  let level = floor($trial / {1 << index}) % 2 * {vdd}",
             f"  alter vos{index} dc = $&level",
         ]
-    lines += [
-        "  op",
-        "  let lo = v(lo_p) - v(lo_n)",
+    lines += decision("  ") + [
         "  let step = $sign_bit + $trial",
         "  set sign = -1",
         "  if lo > 0",
         "    set sign = 1",
         "  end",
-        "  echo \"offset lo $&lo\"",
         "  echo \"offset step $&step $sign\"",
         "  if $sign = $untrimmed",
         "    set magnitude = $trial",
@@ -120,6 +133,7 @@ def search_control(vdd):
 
 
 STEP = re.compile(r"^offset step (\S+) (\S+)\s*$", re.MULTILINE)
+STATE = re.compile(r"^offset state (.*)$", re.MULTILINE)
 CODE = re.compile(r"^offset code (\S+)\s*$", re.MULTILINE)
 
 
@@ -165,6 +179,40 @@ def search_steps(log):
     return code, steps
 
 
+def check_range(code, steps):
+    """Fail a search that ends at either end of the range without a change of sign, as cal_fail does."""
+    if (code & 31) == 31 and all(sign == steps[0][1] for _, sign in steps):
+        raise OffsetError(f"the search ended at os_code {code} without a change of sign: the dark "
+                          f"LA input with the hold loop closed is outside the offset DAC's range")
+
+
+def search_states(log, vdd):
+    """Check that every operating point of the search had g_low and hold_rst low.
+
+    The search runs with burst_rst low, where the gain latch holds either state at DC,
+    so a step that found g_low high, or the hold still tracking, voids the search.
+    """
+    states = STATE.findall(log)
+    steps = STEP.findall(log)
+    if len(states) != len(steps) or not states:
+        raise OffsetError(f"the search printed {len(states)} states for {len(steps)} steps")
+    for number, text in enumerate(states):
+        fields = text.split()
+        if len(fields) != 2:
+            raise OffsetError(f"operating point {number}: state {text!r} is not two levels")
+        try:
+            g_low, hold_rst = (float(field) for field in fields)
+        except ValueError:
+            raise OffsetError(f"operating point {number}: state {text!r} is not a number") from None
+        if not (np.isfinite(g_low) and np.isfinite(hold_rst)):
+            raise OffsetError(f"operating point {number}: state {text!r} is not a number")
+        if g_low > vdd / 2:
+            raise OffsetError(f"operating point {number}: g_low is high ({g_low:.3g} V), the gain left high")
+        if hold_rst > vdd / 2:
+            raise OffsetError(f"operating point {number}: hold_rst is high ({hold_rst:.3g} V), "
+                              f"the hold loop is not closed")
+
+
 # bench deck
 
 @dataclass
@@ -180,11 +228,94 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def logic_edge(start_level, time, vdd):
-    """PWL of one logic edge, DC at the starting level for the operating points."""
-    level, new = start_level * vdd, (1 - start_level) * vdd
+def rst_source(edges, vdd):
+    """burst_rst: low at DC for the search, high while the hold tracks ta, low again to hold."""
+    return "DC 0 " + lane.step_pwl(0, [(edges["rst_rise"], 1), (edges["rst_fall"], 0)], vdd)
+
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
+INVERTER = re.compile(r"^sky130_fd_sc_\w+__(clk)?inv_\d+$", re.IGNORECASE)
+BUFFER = re.compile(r"^sky130_fd_sc_\w+__(clk)?buf_\d+$", re.IGNORECASE)
+
+
+def spice_lines(text):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_body(text, name):
+    body, inside = [], False
+    for line in spice_lines(text):
+        match = SUBCKT.match(line)
+        if match:
+            inside = match.group(1).lower() == name
+            continue
+        if ENDS.match(line):
+            inside = False
+        elif inside:
+            body.append(line)
+    return body
+
+
+def instance_nets(line):
+    """Nets and cell of an X line, parameters dropped."""
+    fields = [field for field in line.split()[1:] if "=" not in field]
+    return fields[:-1], fields[-1]
+
+
+KEEPER_CONDUCTANCE = 1e-2
+
+
+def latch_keepers(netlist_text, afe_text, release):
+    """Bench lines that hold the gain latch with g_low low until release.
+
+    With burst_rst low the latch holds either state at DC, and a .nodeset is dropped
+    before gmin stepping resolves it. So a 100 ohm pull toward the state with g_low low
+    sits on the inputs of the gates that drive g_low and g_low_b, found in the gain
+    detector's netlist. It carries no current in that state. Calibration runs after the
+    arming window has closed, where a trip can't set the latch, and the keeper stands
+    for that closed window, because ck_e is idle here and the window's flops are
+    arbitrary at DC. It is released once burst_rst holds the latch itself.
+    """
+    instances = [line for line in subckt_body(afe_text, "afe") if line[0] in "xX"]
+    gain = [line.split()[0].lower() for line in instances if instance_nets(line)[1].lower() == "gain_det"]
+    if len(gain) != 1:
+        raise OffsetError(f"the front end holds {len(gain)} gain detectors, not one")
+    body = subckt_body(netlist_text, "gain_det")
+    if not body:
+        raise OffsetError("the netlist holds no gain_det subcircuit")
+
     half = lane.DRIVER_EDGE / 2
-    return f"DC {level} " + pwl([(0.0, level), (time - half, level), (time + half, new)])
+    lines = ["Vkeep keep 0 DC 1 " + pwl([(0.0, 1.0), (release - half, 1.0), (release + half, 0.0)])]
+    for port, level in (("g_low", 0), ("g_low_b", 1)):
+        drivers = [instance_nets(line) for line in body
+                   if line[0] in "xX" and instance_nets(line)[0][-1:] == [port]]
+        if len(drivers) != 1:
+            raise OffsetError(f"{port} has {len(drivers)} drivers in gain_det, not one standard cell")
+        nets, cell = drivers[0]
+        if INVERTER.match(cell):
+            high = not level
+        elif BUFFER.match(cell):
+            high = bool(level)
+        else:
+            raise OffsetError(f"{port} is driven by {cell}, whose input the bench can't set")
+        node = f"xafe.{gain[0]}.{nets[0].lower()}"
+        pull = KEEPER_CONDUCTANCE
+        if high:
+            lines.append(f"Bkeep_{port} vbench {node} I = {pull:g} * v(keep) * (v(vbench) - v({node}))")
+        else:
+            lines.append(f"Bkeep_{port} {node} 0 I = {pull:g} * v(keep) * v({node})")
+    return "\n".join(lines)
 
 
 def driver(name, node, source):
@@ -208,11 +339,12 @@ def deck(bench):
     vdd = bench.vdd
     points, _, edges, stop = schedule()
     probes = " ".join(PROBES)
+    keepers = latch_keepers(Path(bench.netlist).read_text(), AFE.read_text(), edges["keeper_release"])
     return f"""* ANCOR offset: trim search, then the offset at the limiting-amplifier input
 .include {bench.header}
 .include {bench.stdcells}
 .include {bench.netlist}
-.include {ROOT / "spice" / "afe.spice"}
+.include {AFE}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
@@ -222,12 +354,15 @@ Ipd pd_k pd_a DC 0 {pwl(points)}
 Cpd pd_a pd_k {lane.PD_CAPACITANCE}
 Lbond pd_a pad {lane.BOND_WIRE}
 
-* logic drivers: burst_rst high keeps the hold tracking ta, ck_e idle
-{driver("rst", "burst_rst", logic_edge(1, edges["rst_fall"], vdd))}
+* logic drivers: burst_rst low closes the hold loop, high keeps the hold tracking ta, ck_e idle
+{driver("rst", "burst_rst", rst_source(edges, vdd))}
 {driver("ck", "ck_e", "DC 0")}
 {code_drivers(vdd, edges)}
 
 Xafe pad burst_rst ck_e os5 os4 os3 os2 os1 os0 lo_p lo_n vdd 0 afe
+
+* gain latch held low through the operating points
+{keepers}
 
 * every operating point here needs gmin stepping, so skip the first plain Newton attempt
 .option noopiter
@@ -240,7 +375,7 @@ save {probes}
 
 {search_control(vdd)}
 
-* the three phases at the found code
+* the four phases at the found code
 tran 5p {stop:.6g} 0 {MAX_STEP:.6g}
 wrdata offset.txt {probes}
 rusage everything
@@ -296,8 +431,9 @@ def figures(wave, windows, vdd):
     """Untrimmed, dark and held offsets at the LA input, in volts, and the held swing.
 
     An offset is the LA input at the reference point less the LA input that brings the
-    output to zero, so a positive offset reads as a "0". The reference is the input at
-    zero bench current in the dark, and the midpoint of the "0" and "1" levels when held.
+    output to zero, so a positive offset reads as a "0". The reference is the input in
+    the dark with the hold loop closed (dark_la), and the midpoint of the "0" and "1"
+    levels when held.
     """
     t = wave["time"]
     if t.size < 2 or np.any(np.diff(t) <= 0):
@@ -306,10 +442,10 @@ def figures(wave, windows, vdd):
     la = wave["v(xafe.la_p)"] - wave["v(xafe.la_n)"]
     lo = wave["v(lo_p)"] - wave["v(lo_n)"]
 
-    result = {}
-    level = window_mean(t, la, windows["dark_level"], "the dark LA input")
+    result = {"dark_la": window_mean(t, la, windows["dark_level"], "the dark LA input, hold loop closed")}
     for name in ("dark", "untrimmed"):
-        result[name] = level - decision_level(t, la, lo, windows[f"{name}_rise"], windows[f"{name}_fall"], name)
+        result[name] = result["dark_la"] - decision_level(t, la, lo, windows[f"{name}_rise"],
+                                                          windows[f"{name}_fall"], name)
 
     la_p = wave["v(xafe.la_p)"]
     one = window_mean(t, la_p, windows["one"], "the \"1\" level")
@@ -332,15 +468,18 @@ def trimmed(dark, held):
 
 
 def check_states(wave, vdd, windows):
-    """hold_rst high while tracking and low while held, g_low low throughout."""
+    """hold_rst low with the loop closed, high while tracking, low once released; g_low low throughout."""
     t = wave["time"]
-    tracking = t <= windows["untrimmed_fall"][1]
-    held = (t >= windows["one"][0]) & (t <= windows["held_rise"][1])
-    if not np.any(tracking) or not np.any(held):
-        raise OffsetError("the run does not cover the tracking and held phases")
-    if np.any(wave["v(xafe.hold_rst)"][tracking] < vdd / 2):
+    hold_rst = wave["v(xafe.hold_rst)"]
+    phases = {name: (t >= windows[name][0]) & (t <= windows[name][1])
+              for name in ("closed", "tracking", "released")}
+    if not all(np.any(inside) for inside in phases.values()):
+        raise OffsetError("the run does not cover the closed, tracking and released phases")
+    if np.any(hold_rst[phases["closed"]] > vdd / 2):
+        raise OffsetError("hold_rst was high while the hold loop should be closed in the dark")
+    if np.any(hold_rst[phases["tracking"]] < vdd / 2):
         raise OffsetError("hold_rst fell while the hold should track ta")
-    if np.any(wave["v(xafe.hold_rst)"][held] > vdd / 2):
+    if np.any(hold_rst[phases["released"]] > vdd / 2):
         raise OffsetError("hold_rst was high while the held bottom was measured")
     if np.any(wave["v(xafe.g_low)"] > vdd / 2):
         raise OffsetError("g_low rose: the gain left high")

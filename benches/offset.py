@@ -18,6 +18,8 @@ def main():
     log = ngspice.run(offset.deck(bench), "offset", bench.folder)
     code, steps = offset.search_steps(log)
     print("offset search: " + ", ".join(f"{c}:{s:+d}" for c, s in steps))
+    offset.search_states(log, bench.vdd)
+    offset.check_range(code, steps)
 
     _, windows, _, _ = offset.schedule()
     wave = offset.read_run(bench.folder / "offset.txt")
@@ -25,7 +27,7 @@ def main():
     trimmed = offset.trimmed(figures["dark"], figures["held"])
 
     print(f"os_code = {code}")
-    for name in ("untrimmed", "dark", "held", "held_swing", "hold_error"):
+    for name in ("dark_la", "untrimmed", "dark", "held", "held_swing", "hold_error"):
         print(f"{name}_mv = {figures[name] * 1e3:.4f}")
     print(f"trimmed_mv = {trimmed * 1e3:.4f}")
     return 0

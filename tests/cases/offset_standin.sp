@@ -13,3 +13,7 @@ Blo lo_p 0 V = 0.2 * tanh(31 * v(in) / 0.2)
 Vlon lo_n 0 DC 0
 Rin in 0 1meg
 Rlo lo_p 0 1meg
+
+* gain latch and hold reset as the search reads them
+Vglow g_low 0 DC 0
+Vhrst hold_rst 0 DC 0
