@@ -107,13 +107,42 @@ foreach burst 0 1
   let dark_error_mv = (tdf_end - zero)*1000
   let swing_mv = swing*1000
 
-  * attack from the release to 95 % of the final held bottom
+  * attack from the release until the hold stays within 5 % of the swing of la_p's settled "1"
+  * A hold that is still outside that band at the end of the preamble, its static error
+  * included, prints the whole time from the release to the end of the preamble instead.
+  let t_release = -1
   meas tran t_release when v(hold_rst)=$vhalf fall=1
-  meas tran hold_release find v(hold) at=$&t_release
+  if (t_release lt t0) or (t_release gt tail_end)
+    echo "level_det_tran: hold_rst does not fall inside the preamble"
+    quit 1
+  end
   meas tran hold_final find v(hold) at=$&tail_end
-  let target = hold_final + 0.05*(hold_release - hold_final)
-  meas tran t_attack when v(hold)=$&target cross=last
-  let attack_ui = (t_attack - t_release)/ui
+  let band = 0.05*swing
+  let outside = abs(v(hold) - one) gt band
+  let released = (time gt t_release) and (time le tail_end)
+  let t_outside = vecmax(time * outside * released)
+  let attack_ui = (tail_end - t_release)/ui
+  let acquired = 0
+  if abs(hold_final - one) le band
+    let acquired = 1
+    let attack_ui = 0
+    if t_outside gt t_release
+      meas tran hold_outside find v(hold) at=$&t_outside
+      let bound = one - band
+      if hold_outside gt one
+        let bound = one + band
+      end
+      * the last sample outside the band is at t_outside, so start just ahead of it
+      let t_search = t_outside - 1p
+      let t_attack = -1
+      meas tran t_attack when v(hold)=$&bound cross=1 td=$&t_search
+      if t_attack lt t_search
+        echo "level_det_tran: the hold's last entry into the band was not found"
+        quit 1
+      end
+      let attack_ui = (t_attack - t_release)/ui
+    end
+  end
 
   * common mode at the limiting amplifier over the burst
   let common = (v(la_p) + v(la_n))/2
@@ -127,6 +156,7 @@ foreach burst 0 1
   echo "dark_error_mv_$label = $&dark_error_mv"
   echo "overshoot_mv_$label = $&overshoot_mv"
   echo "attack_ui_$label = $&attack_ui"
+  echo "attack_acquired_$label = $&acquired"
   echo "la_cm_min_$label = $&cm_min"
   echo "la_cm_max_$label = $&cm_max"
 
