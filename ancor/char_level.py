@@ -15,11 +15,11 @@ CLOCK_PERIOD_UI = 2
 EARLY = 1e-12
 MID_CODE = 32
 
-# Timed run, in UI from T0. burst_rst falls to open the arming window in the dark. A
-# quiet 1010 burst after the window has closed gives the attack, the hold error and the
-# followers' transfer, and the dark after it the droop. burst_rst then pulls the hold
-# back to ta, which steps the threshold, and falls again ahead of a loud 1010 burst that
-# trips the comparator and starts the hold_rst counter.
+# Timed run, in UI from T0. burst_rst falls to open the arming window in the dark. A quiet
+# 1010 burst after the window has closed gives the attack and the followers' transfer, and
+# the dark after it the droop. burst_rst then pulls the hold back to ta, which steps the
+# threshold, and falls again ahead of a loud 1010 burst that trips the comparator and starts
+# the hold_rst counter.
 T0 = 2e-9
 RELEASE_UI = 1.5
 QUIET = (10, 14)
@@ -31,6 +31,17 @@ LENGTH_UI = LOUD[0] + LOUD[1] + 1
 
 # the last UIs of the quiet burst, over which the levels count as settled
 SETTLED_UI = 4
+
+# Resting run. burst_rst falls in the dark and a steady "1" of the quiet current follows, which
+# holds until 13.1 us (MAX_BURST's default of 1024 words) after the release. The closed hold
+# loop should rest by the first point, where a burst becomes valid, and the threshold should
+# stay put to the second. Once the attack is over nothing moves fast, so the time step may grow.
+REST_RELEASE_UI = 2
+REST_LIGHT_UI = 4
+REST_FIRST_UI = 32
+REST_LAST = 1024 * 16 * UI
+REST_MAX_STEP = 20e-9
+REST_PROBES = ["v(burst_rst)", "v(xafe.ta)", "v(xafe.xlevel.held)", "v(xafe.la_n)"]
 
 # Comparator ramps of the photocurrent at high gain with the hold tracking ta. The fast
 # ramp moves td_f - hold by about 10 mV/ns, the slow one by about 0.3 mV/ns, so that the
@@ -44,7 +55,8 @@ RAMP_MAX_STEP = 0.5e-9
 RAMP_PROBES = ["v(xafe.td_f)", "v(xafe.hold)", "v(xafe.xgain.trip)"]
 
 PROBES = ["v(ck_e)", "v(burst_rst)", "v(xafe.ta)", "v(xafe.la_p)", "v(xafe.la_n)",
-          "v(xafe.hold)", "v(xafe.td_f)", "v(xafe.g_low)", "v(xafe.hold_rst)",
+          "v(xafe.hold)", "v(xafe.xlevel.held)", "v(xafe.td_f)", "v(xafe.g_low)",
+          "v(xafe.hold_rst)",
           "v(xafe.xgain.disarmed)", "v(xafe.xgain.window1)", "v(xafe.xgain.blank1)"]
 
 # Some corners reach the dark operating point only after dynamic gmin stepping has
@@ -184,6 +196,23 @@ def value_at_crossing(x, difference, output, level, edge):
     return float(np.interp(times[0], x, difference))
 
 
+def resting(t, burst_rst, ta, held, threshold, level, first=REST_FIRST_UI * UI, last=REST_LAST):
+    """Resting error and drift of the closed hold on a steady level after its release.
+
+    The resting error is held - ta at first after burst_rst fell through level, and the
+    drift is how far the threshold moves from there to last. Each is a mean over one UI.
+    Returns (error, drift) in V.
+    """
+    try:
+        released = gainstep.switch_time(t, burst_rst, level, "fall", t[0])
+    except gainstep.GainstepError as error:
+        raise LevelError(f"resting run: {error}") from None
+    error = mean(t, held - ta, released + first, released + first + UI)
+    start = mean(t, threshold, released + first, released + first + UI)
+    end = mean(t, threshold, released + last, released + last + UI)
+    return error, end - start
+
+
 def follower(input_levels, output_levels):
     """Gain and shift of a follower from two (input, output) levels: out = gain * in + shift."""
     (in_a, in_b), (out_a, out_b) = input_levels, output_levels
@@ -316,6 +345,34 @@ wrdata {data_file}.txt {probes}
 """
 
 
+def rest_deck(setup, options, data_file):
+    """Hold released in the dark, then a steady "1", with ck_e parked low.
+
+    The quiet current lies far below the trip, so the gain detector, armed for as long as
+    its counter stands, never trips.
+    """
+    stop = at(REST_RELEASE_UI) + REST_LAST + 10 * UI
+    light = at(REST_LIGHT_UI)
+    photocurrent = lane.photodiode_lines([(0.0, 0.0), (light - 0.1e-9, 0.0),
+                                          (light + 0.1e-9, QUIET_CURRENT), (stop, QUIET_CURRENT)])
+    clock = (f"Vckp ckp_src 0 DC 0\nRckp ckp_src ck_p 50\n"
+             f"Vckn ckn_src 0 DC {setup.vdd}\nRckn ckn_src ck_n 50")
+    probes = " ".join(REST_PROBES)
+    return f"""* ANCOR level characterisation: closed hold loop at rest on a steady "1"
+{front_end(setup, photocurrent, clock, lane.step_pwl(1, [(at(REST_RELEASE_UI), 0)], setup.vdd))}
+{options}
+.save {probes}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:.6g} 0 {REST_MAX_STEP:g}
+wrdata {data_file}.txt {probes}
+.endc
+.end
+"""
+
+
 def run(setup, make_deck, name):
     """Run a deck under the first options that give a clean operating point."""
     errors = []
@@ -349,6 +406,15 @@ def comparator(setup):
     return {"gain_trip": trip, "gain_hysteresis": trip - release}
 
 
+def rest(setup):
+    """Resting error and drift of the closed hold, from the resting run."""
+    run(setup, rest_deck, "level_rest")
+    wave = read(setup.folder / "level_rest.txt", REST_PROBES)
+    error, drift = resting(wave["time"], wave["v(burst_rst)"], wave["v(xafe.ta)"],
+                           wave["v(xafe.xlevel.held)"], wave["v(xafe.la_n)"], setup.vdd / 2)
+    return {"level_rest_error": error, "level_drift": drift}
+
+
 def timed(setup, trip):
     run(setup, timed_deck, "level_timed")
     wave = read(setup.folder / "level_timed.txt", PROBES)
@@ -356,7 +422,7 @@ def timed(setup, trip):
     half = setup.vdd / 2
     ck = wave["v(ck_e)"]
     ta, la_p, la_n = wave["v(xafe.ta)"], wave["v(xafe.la_p)"], wave["v(xafe.la_n)"]
-    hold, td_f = wave["v(xafe.hold)"], wave["v(xafe.td_f)"]
+    hold, held, td_f = wave["v(xafe.hold)"], wave["v(xafe.xlevel.held)"], wave["v(xafe.td_f)"]
     figures = {}
 
     # Arming window and hold_rst, each counted in ck_e edges from the one that its counter's
@@ -371,8 +437,7 @@ def timed(setup, trip):
         raise LevelError(f"the arming window closed {(closed - released) / UI:.1f} UI after the "
                          f"release, after the quiet burst began")
 
-    # Followers from the dark and the bottoms of the last quiet bits. The hold error is the
-    # held bottom against la_p's bottom, as the model's bottom hold sees it.
+    # followers from the dark and the bottoms of the last quiet bits
     dark = (at(QUIET[0] - 2), at(QUIET[0]))
     settled = (at(sum(QUIET) - SETTLED_UI), at(sum(QUIET)))
     ta_levels = (mean(t, ta, *dark), bottom(t, ta, *settled))
@@ -380,18 +445,20 @@ def timed(setup, trip):
     gain, shift = follower(ta_levels, la_p_levels)
     figures["level_follower_gain"] = gain
     figures["level_follower_shift"] = shift
-    hold_error = mean(t, hold, at(sum(QUIET) - 1), at(sum(QUIET))) - la_p_levels[1]
-    figures["level_hold_error"] = hold_error
     figures["level_feedthrough"] = feedthrough(t, la_p, la_n, *settled)
 
-    # attack towards the burst's bottom, droop in the dark after it
-    figures["level_attack"] = attack_tau(t, la_p + hold_error, hold, at(QUIET[0]), at(sum(QUIET)))
-    figures["level_droop"] = slope(t, hold, at(DROOP_UI[0]), at(DROOP_UI[1]))
+    # The attack is timed towards the level that held reaches by the end of this burst. On a
+    # steady "1" held goes further (the resting error), because the pull stops on every "0".
+    reached = mean(t, held, at(sum(QUIET) - 1), at(sum(QUIET))) - ta_levels[1]
+    figures["level_attack"] = attack_tau(t, ta + reached, held, at(QUIET[0]), at(sum(QUIET)))
+
+    # droop in the dark after the burst
+    figures["level_droop"] = slope(t, held, at(DROOP_UI[0]), at(DROOP_UI[1]))
 
     # Hold pulled back to ta through its switch once hold_rst rises, and the threshold
     # behind it. The divider's static offset is the one it had settled to before.
     reset = gainstep.switch_time(t, wave["v(xafe.hold_rst)"], half, "rise", at(RESET_UI) - UI)
-    figures["level_track_tau"] = first_order_tau(t, la_p, hold, reset, at(RETRY_UI))
+    figures["level_track_tau"] = first_order_tau(t, ta, held, reset, at(RETRY_UI))
     middle = 0.5 * (td_f + hold)
     divider_offset = mean(t, middle - la_n, reset - UI, reset)
     figures["level_threshold_tau"] = first_order_tau(t, middle, la_n, reset, at(RETRY_UI),
@@ -417,6 +484,7 @@ def characterise(setup):
     """Every level_* and gain_* parameter at the corner of setup, in SI units (UI for windows)."""
     try:
         figures = comparator(setup)
+        figures.update(rest(setup))
         figures.update(timed(setup, figures["gain_trip"]))
     except (gainstep.GainstepError, measure.MeasureError) as error:
         raise LevelError(str(error)) from None

@@ -39,6 +39,8 @@ SWITCH_LOW_UI = 4.5
 SWITCH_HIGH_UI = 4.5
 MIN_SWING_LOW = 0.3
 MIN_SWING_HIGH = 0.06
+# bits at the end of each switched burst over which the levels count as final
+SETTLED_WINDOW = 8
 
 PROBES = ["v(ta)", "v(td)", "v(g_low)", "v(core)"]
 
@@ -370,18 +372,85 @@ def gain_figures(folder, gain):
     }
 
 
-def switch_settling(t, ta, g_low, vdd):
-    """UI from each g_low edge until ta's 1010 levels stay within 10 % of their final swing."""
+def level_step(t, ta, first_time, bits, phase, switched, window=SETTLED_WINDOW):
+    """Largest distance of ta one UI ahead of a switch from the settled levels, in final swings.
+
+    The settled levels are the means over the last window bits, sampled at phase as
+    gainstep.settling samples them. ta is read a UI ahead of the switch's mid-edge, because
+    the slow g_low edge already kicks the output before it.
+    """
+    bits = np.asarray(bits)
+    indices = np.arange(bits.size - window, bits.size)
+    samples = measure.sample(t, ta, first_time + (indices + phase) * UI)
+    tail = bits[indices]
+    if not (tail == 1).any() or not (tail == 0).any():
+        raise TiaCharError("the settled window needs both ones and zeros")
+    one = float(np.mean(samples[tail == 1]))
+    zero = float(np.mean(samples[tail == 0]))
+    if not zero - one > 0:
+        raise TiaCharError("ones sit above zeros after the switch: levels swapped")
+    before = float(measure.sample(t, ta, [switched - UI])[0])
+    return max(abs(before - one), abs(before - zero)) / (zero - one)
+
+
+def switch_times(t, g_low, vdd):
+    """Mid-edge times of g_low as it reached the TIA, as [(time, 1), (time, 0)] like switch_edges."""
     try:
-        to_low = gainstep.switch_time(t, g_low, vdd / 2, "rise", at(LOUD[0]))
-        settle_low, _, _ = gainstep.settling(t, ta, at(LOUD[0]), gainstep.alternating(LOUD[1]),
-                                             UI, to_low, min_swing=MIN_SWING_LOW)
-        to_high = gainstep.switch_time(t, g_low, vdd / 2, "fall", at(QUIET[0]))
-        settle_high, _, _ = gainstep.settling(t, ta, at(QUIET[0]), gainstep.alternating(QUIET[1]),
-                                              UI, to_high, min_swing=MIN_SWING_HIGH)
+        return [(gainstep.switch_time(t, g_low, vdd / 2, "rise", at(LOUD[0])), 1),
+                (gainstep.switch_time(t, g_low, vdd / 2, "fall", at(QUIET[0])), 0)]
     except (gainstep.GainstepError, measure.MeasureError) as error:
         raise TiaCharError(str(error)) from None
-    return settle_low * UI, settle_high * UI
+
+
+def measured_switches(folder, vdd):
+    """g_low's mid-edge times in the switching run's file in folder."""
+    wave = read_waves(folder / f"{SWITCH}.txt", ["v(g_low)"], "time")
+    return switch_times(wave["time"], wave["v(g_low)"], vdd)
+
+
+def switch_response(t, ta, g_low, vdd):
+    """Settling (s) and level step of each switch, as {"to_low": (s, step), "to_high": (s, step)}.
+
+    Settling is the time from g_low's mid-edge until ta's 1010 levels stay within 10 % of
+    their final swing (gainstep.settling), and the step is level_step's.
+    """
+    figures = {}
+    for name, segment, edge, min_swing in (("to_low", LOUD, "rise", MIN_SWING_LOW),
+                                           ("to_high", QUIET, "fall", MIN_SWING_HIGH)):
+        first = at(segment[0])
+        bits = gainstep.alternating(segment[1])
+        try:
+            switched = gainstep.switch_time(t, g_low, vdd / 2, edge, first)
+            settle, _, phase = gainstep.settling(t, ta, first, bits, UI, switched,
+                                                 window=SETTLED_WINDOW, min_swing=min_swing)
+            step = level_step(t, ta, first, bits, phase, switched)
+        except (gainstep.GainstepError, measure.MeasureError) as error:
+            raise TiaCharError(str(error)) from None
+        figures[name] = (settle * UI, step)
+    return figures
+
+
+def switch_settling(t, ta, g_low, vdd):
+    """Seconds from each g_low edge until ta's 1010 levels stay within 10 % of their final swing."""
+    figures = switch_response(t, ta, g_low, vdd)
+    return figures["to_low"][0], figures["to_high"][0]
+
+
+def switching_stimulus(step, edges=None):
+    """The switching run's photocurrent and g_low (0 or 1) on a grid of step, from time 0.
+
+    g_low steps at the mid-edge times of edges, switch_edges() unless given. The kit buffer
+    that drives g_low in the run delays its edges by a corner's share of a UI, so a model
+    run that compares with the transistors takes their measured times (switch_times).
+    """
+    total = QUIET[0] + QUIET[1] + 2
+    t = np.arange(int(round(at(total) / step))) * step
+    points = pwl_points(burst_currents([LOUD, QUIET], total), UI, 0.2e-9, T0)
+    current = np.interp(t, [time for time, _ in points], [value for _, value in points])
+    g_low = np.zeros(t.size, dtype=int)
+    for time, level in (switch_edges() if edges is None else edges):
+        g_low[t >= time] = level
+    return t, current, g_low
 
 
 def input_capacitance(t, v_in, ta, current, zt, start, stop):
@@ -426,11 +495,14 @@ def photocurrent(t):
 def switching_figures(folder, vdd, zt_high):
     wave = read_waves(folder / f"{SWITCH}.txt", PROBES, "time")
     t, ta = wave["time"], wave["v(ta)"]
-    to_low, to_high = switch_settling(t, ta, wave["v(g_low)"], vdd)
+    switches = switch_response(t, ta, wave["v(g_low)"], vdd)
     start, stop = overload_window(t, ta)
     capacitance = input_capacitance(t, wave["v(core)"], ta, photocurrent(t), zt_high, start, stop)
-    return {"tia_settle_to_low": to_low, "tia_settle_to_high": to_high,
-            "tia_input_cap": capacitance}
+    figures = {"tia_input_cap": capacitance}
+    for name, (settle, step) in switches.items():
+        figures[f"tia_settle_{name}"] = settle
+        figures[f"tia_switch_step_{name}"] = step
+    return figures
 
 
 def input_headroom(folder):

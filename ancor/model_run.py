@@ -8,14 +8,19 @@ from pathlib import Path
 
 import numpy as np
 
-from ancor import lane, measure
+from ancor import char_level, char_tia, lane, measure
 from ancor.characterise import read_params, write_params
-from ancor.pattern import UI
+from ancor.pattern import QUIET_CURRENT, UI
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "model_tb"
 
 UI_PS = UI * 1e12
+# the models' fixed step
+MODEL_STEP = 16e-12
+# resting run: UIs of start-up ahead of the release, and model steps between trace lines
+REST_START_UI = 64
+REST_TRACE_EVERY = 10
 WORD_UI = 16
 # the slicer samples lo this long before its clock edge
 SLICER_LAG_PS = 64.0
@@ -261,6 +266,124 @@ def noiseless_params(source, path, floor=NOISE_FLOOR):
     return names
 
 
+# settling after a gain switch
+
+def write_switching(current, g_low, path):
+    """One line a model step: photocurrent (A) and g_low."""
+    current = np.asarray(current, dtype=float)
+    g_low = np.asarray(g_low)
+    if current.ndim != 1 or current.size == 0 or current.size != g_low.size:
+        raise ModelError("switching stimulus needs equal, non-empty lists of current and g_low")
+    if not np.all(np.isfinite(current)) or np.any((current < 0) | (current >= 2.5e-3)):
+        raise ModelError("switching currents must lie between 0 and 2.5 mA")
+    if np.any((g_low != 0) & (g_low != 1)):
+        raise ModelError("g_low must be 0 or 1")
+    Path(path).write_text("".join(f"{value:.9e} {int(level)}\n" for value, level in zip(current, g_low)))
+
+
+def read_switch_trace(path, steps):
+    """ta of each step of a switching run; the trace must hold exactly steps lines of ta and td."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"switching trace {path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path}: unreadable switching trace ({error})") from None
+    if data.shape != (steps, 2) or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: expected {steps} lines of ta and td, got {data.shape}")
+    return data[:, 0]
+
+
+def switch_settling(params, folder, edges=None, binary=BINARY):
+    """Settling (s) after the switch to low gain and back, of the model's TIA alone.
+
+    The stimulus is the TIA characterisation's switching run on the model's step, with g_low's
+    edges at edges (char_tia.switching_stimulus), and the rule is the same,
+    char_tia.switch_settling.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    t, current, g_low = char_tia.switching_stimulus(MODEL_STEP, edges)
+    stimulus = folder / "model_switch_stimulus.txt"
+    trace = folder / "model_switch_trace.txt"
+    write_switching(current, g_low, stimulus)
+    run_bench(params, folder, "model_switch",
+              {"mode": "switch", "switch": stimulus, "switch_trace": trace,
+               "sample_delay_ps": "800"}, binary=binary, required=("switch_steps",))
+    ta = read_switch_trace(trace, t.size)
+    vdd = read_params(params).get("tia_supply")
+    if vdd is None:
+        raise ModelError(f"{params} has no tia_supply")
+    try:
+        return char_tia.switch_settling(t, ta, g_low * vdd, vdd)
+    except char_tia.TiaCharError as error:
+        raise ModelError(f"model switching run: {error}") from None
+
+
+def settle_error_ui(model, transistors):
+    """Larger |model - transistors| of the two switches' settling, in UI.
+
+    Each argument is (to_low, to_high) in seconds.
+    """
+    if len(model) != 2 or len(transistors) != 2:
+        raise ModelError("settling needs (to_low, to_high) for the model and the transistors")
+    values = [float(value) for value in (*model, *transistors)]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ModelError(f"settling times must be positive numbers, got {values}")
+    return max(abs(m - t) for m, t in zip(values[:2], values[2:])) / UI
+
+
+# the closed hold at rest
+
+def rest_pattern():
+    """Light, amplitude and front-end burst_rst of every UI of the level characterisation's
+    resting run: start-up with burst_rst high, its fall in the dark, then a steady "1"."""
+    release = REST_START_UI
+    light = release + char_level.REST_LIGHT_UI - char_level.REST_RELEASE_UI
+    total = release + int(round(char_level.REST_LAST / UI)) + 10
+    bits = [1 if n >= light else 0 for n in range(total)]
+    amplitudes = [QUIET_CURRENT] * total
+    burst_rst = [1 if n < release else 0 for n in range(total)]
+    return bits, amplitudes, burst_rst
+
+
+def read_hold_trace(path):
+    """Time (s), burst_rst at the front end, ta, held and threshold of a hold trace."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"hold trace {path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path}: unreadable hold trace ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: expected five columns of time, burst_rst, ta, held and threshold")
+    return data[:, 0] * 1e-12, data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+
+
+def hold_rest(params, folder, binary=BINARY):
+    """Resting error and drift (V) of the model's hold, by the level characterisation's rule."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bits, amplitudes, burst_rst = rest_pattern()
+    pattern = folder / "model_rest_pattern.txt"
+    trace = folder / "model_rest_trace.txt"
+    write_pattern(bits, amplitudes, burst_rst, pattern)
+    figures = run_bench(params, folder, "model_rest",
+                        {"mode": "pattern", "pattern": pattern, "hold_trace": trace,
+                         "hold_trace_every": REST_TRACE_EVERY, "os_code": 32,
+                         "sample_delay_ps": "800"},
+                        binary=binary, required=("uis", "window_violations"))
+    if figures["window_violations"]:
+        raise ModelError("g_low moved after the arming window had closed in the resting run")
+    t, rst, ta, held, threshold = read_hold_trace(trace)
+    try:
+        return char_level.resting(t, rst, ta, held, threshold, 0.5)
+    except (char_level.LevelError, measure.MeasureError) as error:
+        raise ModelError(f"model resting run: {error}") from None
+
+
 # calibration and the eye for the lane
 
 def calibrate(params, folder, offset_inject=0.0, sample_delay_ps=800.0, binary=BINARY):
@@ -324,13 +447,13 @@ def la_eye(t, la, bits, first, stop, burst_first=None):
     burst_first = first if burst_first is None else burst_first
     if not 0 <= burst_first <= first < stop <= len(bits):
         raise ModelError(f"bit range {burst_first}, {first} .. {stop} lies outside the pattern")
-    delay = lane.sampling_phase(t, la, burst_first, stop, t0=0.0, ui=UI)
+    delay = lane.sampling_phase(t, la, [bool(bit) for bit in bits], burst_first, stop, t0=0.0, ui=UI)
     samples = measure.sample(t, la, [index * UI + delay for index in range(first, stop)])
     return measure.eye_height(samples, list(bits[first:stop]), one_low=True)
 
 
 def model_eye(params, folder, bits, amplitudes, burst_rst, os_code, first, stop,
-              burst_first=None, binary=BINARY):
+              burst_first=None, binary=BINARY, seed=1):
     """Vertical eye (V) at the LA input of the model on a bit range of a pattern.
 
     burst_rst holds the level at the front end for every UI, os_code the code in use, and
@@ -343,8 +466,12 @@ def model_eye(params, folder, bits, amplitudes, burst_rst, os_code, first, stop,
     write_pattern(bits, amplitudes, burst_rst, pattern)
     if not 0 <= os_code < 64:
         raise ModelError(f"os_code {os_code} out of range")
-    run_bench(params, folder, "model_pattern",
-              {"mode": "pattern", "pattern": pattern, "la_trace": trace, "os_code": os_code,
-               "sample_delay_ps": "800"}, binary=binary, required=("uis",))
+    figures = run_bench(params, folder, "model_pattern",
+                        {"mode": "pattern", "pattern": pattern, "la_trace": trace,
+                         "os_code": os_code, "sample_delay_ps": "800", "seed": seed},
+                        binary=binary, required=("uis", "window_violations"))
+    if figures["window_violations"]:
+        raise ModelError(f"g_low moved {figures['window_violations']:.0f} times after the arming "
+                         "window had closed")
     t, la = read_la_trace(trace)
     return la_eye(t, la, bits, first, stop, burst_first)

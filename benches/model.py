@@ -9,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ancor import characterise, environment, lane, measure, model_run  # noqa: E402
+from ancor import char_tia, characterise, environment, lane, measure, model_run  # noqa: E402
+from ancor.pattern import UI  # noqa: E402
 
 LOW = 40e-6
 HIGH = 1.6e-3
@@ -25,6 +26,9 @@ TRIP_CASES = [("trip_plus", 1 + 1e-4, 0), ("trip_minus", 1 - 1e-4, 0),
               ("trip_1sigma", 1, 1), ("trip_2sigma", 1, 2), ("trip_3sigma", 1, 3)]
 TRACE_BURSTS = 6
 
+# g_low rises inside the arming window and g_low edges after it, over every bursts run
+window = {"g_low_rises": 0, "violations": 0}
+
 
 def bursts_run(params, folder, name, amplitudes, delay, extra=None):
     path = folder / f"{name}_bursts.txt"
@@ -36,7 +40,10 @@ def bursts_run(params, folder, name, amplitudes, delay, extra=None):
     plusargs.update(extra or {})
     figures = model_run.run_bench(params, folder, name, plusargs,
                                   required=("os_code", "cal_fail", "bursts_run", "comparison_noise_v",
-                                            "prbs_checker_errors", "prbs_checker_bits"))
+                                            "prbs_checker_errors", "prbs_checker_bits",
+                                            "window_g_low_rises", "window_violations"))
+    window["g_low_rises"] += int(figures["window_g_low_rises"])
+    window["violations"] += int(figures["window_violations"])
     if figures["cal_fail"]:
         raise model_run.ModelError(f"{name}: the logic's calibration failed "
                                    f"(os_code {figures['os_code']:.0f})")
@@ -61,16 +68,46 @@ def find_eye_centre(params, folder):
     return model_run.eye_centre_delay(SWEEP_PS, errors), errors
 
 
-def find_trip_level(params, folder, delay):
-    """Smallest amplitude that sets low gain, by bisection in the model with noise at its floor."""
-    quiet = folder / "params_noiseless.txt"
-    names = model_run.noiseless_params(params, quiet)
+def hold_rest(params_path, quiet, folder):
+    """The model's resting error and drift on the level characterisation's resting run."""
+    params = characterise.read_params(params_path)
+    transistors = [params.get(name) for name in ("level_rest_error", "level_drift")]
+    if None in transistors:
+        raise model_run.ModelError(f"{params_path} has no level_rest_error or level_drift")
+    model = model_run.hold_rest(quiet, folder)
+    for name, simulated, measured in zip(("rest_error", "drift"), model, transistors):
+        print(f"{name}_model_mv = {simulated * 1e3:.4f}")
+        print(f"{name}_tran_mv = {measured * 1e3:.4f}")
 
+
+def find_trip_level(quiet, folder, delay):
+    """Smallest amplitude that sets low gain, by bisection in the model with noise at its floor."""
     def tripped(amplitude):
         _, records = bursts_run(quiet, folder, "trip", [amplitude], delay)
         return records[0].g_low == 1
 
-    return model_run.bisect_trip(tripped, LOW, HIGH), names
+    return model_run.bisect_trip(tripped, LOW, HIGH)
+
+
+def switch_settling(params_path, quiet, folder):
+    """The model's settling after each switch beside the transistors', and the larger error."""
+    transistors = [characterise.read_params(params_path).get(f"tia_settle_{name}")
+                   for name in ("to_low", "to_high")]
+    if None in transistors:
+        raise model_run.ModelError(f"{params_path} has no tia_settle_to_low or tia_settle_to_high")
+    # g_low switches where it did on the transistors
+    vdd = characterise.read_params(params_path).get("tia_supply")
+    if vdd is None:
+        raise model_run.ModelError(f"{params_path} has no tia_supply")
+    try:
+        edges = char_tia.measured_switches(folder, vdd)
+    except char_tia.TiaCharError as error:
+        raise model_run.ModelError(f"the TIA's switching run: {error}") from None
+    model = model_run.switch_settling(quiet, folder, edges)
+    for name, simulated, measured in zip(("to_low", "to_high"), model, transistors):
+        print(f"settle_{name}_model_ui = {simulated / UI:.4f}")
+        print(f"settle_{name}_tran_ui = {measured / UI:.4f}")
+    print(f"settle_error_ui = {model_run.settle_error_ui(model, transistors):.4f}")
 
 
 def trip_cases(trip, sigma):
@@ -143,10 +180,15 @@ def run(params_path, folder, corner):
     print(f"sample_delay_ps = {delay:.1f}")
     print(f"lclk_lag = {model_run.lclk_lag(delay)}")
 
-    # trip level with the noise at its floor
-    trip, silenced = find_trip_level(params_path, folder, delay)
-    print(f"trip level by bisection in the model with {', '.join(silenced)} at "
-          f"{model_run.NOISE_FLOOR:g}")
+    # settling after a switch, the hold at rest and the trip level, with the noise at its floor
+    quiet = folder / "params_noiseless.txt"
+    silenced = model_run.noiseless_params(params_path, quiet)
+    print(f"with {', '.join(silenced)} at {model_run.NOISE_FLOOR:g}: settling after a switch "
+          f"on the TIA characterisation's switching run, the hold at rest on the level "
+          f"characterisation's resting run, and the trip level by bisection")
+    switch_settling(params_path, quiet, folder)
+    hold_rest(params_path, quiet, folder)
+    trip = find_trip_level(quiet, folder, delay)
     print(f"trip_level_uapp = {trip * 1e6:.4f}")
 
     # the random bursts, then the fixed cases with sigma turned into amplitude
@@ -190,11 +232,18 @@ def run(params_path, folder, corner):
     falls = [record.rst_fall_ui for record in everything]
     print(f"rst_rise_min_ui = {min(rises):.3f}")
     print(f"rst_fall_max_ui = {max(falls):.3f}")
+    print("arming window: g_low edges over every bursts run, counted in ck_e rises from "
+          "burst_rst's fall at the front end by the testbench")
+    print(f"window_g_low_rises = {window['g_low_rises']}")
+    print(f"window_violations = {window['violations']}")
 
     if corner == "tt":
         png = folder / "training_trace.png"
         training_plot(folder / "training_trace.txt", png, corner)
         print(f"training trace plot: {png}")
+    if window["violations"]:
+        raise model_run.ModelError(f"g_low moved {window['violations']} times after the arming "
+                                   "window had closed")
     return 0
 
 

@@ -39,7 +39,11 @@ module model_tb;
   localparam int STATUS_CAL_FAIL = 1;
   localparam logic [15:0] CTRL_PRBS_CHK = 16'h0008;
 
+  // the gain comparator is armed for 6 UI after burst_rst falls
+  localparam int ARM_RISES = 3;
+
   localparam int CAL_LIMIT_CYCLES = 4000;
+  localparam int NOISE_CYCLES = 48;
   localparam int TAIL_WORDS = 8;
 
   // stimulus and front end
@@ -84,6 +88,20 @@ module model_tb;
     .lclk, .d, .g_low, .la, .hold, .threshold, .ta, .td
   );
 
+  // a TIA of its own for the switching run, clocked only in that mode
+  logic switch_mode = 1'b0;
+  logic switch_tick;
+  real switch_current = 0.0;
+  logic switch_g_low = 1'b0;
+  real switch_ta, switch_td;
+
+  assign switch_tick = tick && switch_mode;
+
+  tia #(.STREAM(90)) u_switch_tia (
+    .tick(switch_tick), .current(switch_current), .g_low(switch_g_low), .ta(switch_ta),
+    .td(switch_td)
+  );
+
   ancor_logic u_logic (
     .lclk, .rst_n, .d, .g_low, .burst_start, .bus_wr, .bus_addr, .bus_wdata, .bus_rdata,
     .burst_rst(logic_burst_rst), .os_code(logic_os_code), .cal_busy, .word, .tx_word
@@ -126,6 +144,8 @@ module model_tb;
   int trace_bursts = 0;
   real trace_until_ps = 1.0e15;
   int la_trace_fd = 0;
+  int hold_trace_fd = 0;
+  int hold_trace_every = 1;
 
   // noise at the gain comparison while the hold tracks ta in the dark
   real noise_sum = 0.0;
@@ -210,7 +230,7 @@ module model_tb;
     end
     la_previous = la;
 
-    if (noise_window) begin
+    if (noise_window && u_model.hold_rst) begin
       real difference;
       difference = u_model.td_f - hold;
       noise_sum += difference;
@@ -224,6 +244,50 @@ module model_tb;
               hold, threshold, ta, td, amplitude * 1e6, u_model.la_front + threshold, u_model.td_f);
     if (la_trace_fd != 0)
       $fwrite(la_trace_fd, "%.1f %.7f\n", now, la);
+    if (hold_trace_fd != 0 && (ticks - 1) % hold_trace_every == 0)
+      $fwrite(hold_trace_fd, "%.1f %0d %.7f %.7f %.7f\n", now, front_burst_rst, ta,
+              u_model.u_level.held, threshold);
+  end
+
+  // Arming window, counted here in ck_e rises from burst_rst's fall at the front end and not
+  // taken from the gain detector's own counter. g_low may move only up to the rise that ends
+  // the window, and then not until burst_rst rises again.
+  int window_rises = 0;
+  real window_closed_ps = 0.0;
+  int window_violations = 0;
+  int window_g_low_rises = 0;
+  logic g_low_before = 1'b0;
+
+  logic front_burst_rst;
+  logic front_ck_e;
+
+  assign front_burst_rst = u_model.burst_rst_front;
+  assign front_ck_e = u_model.ck_e;
+
+  always @(negedge front_burst_rst)
+    window_rises = 0;
+
+  always @(posedge front_ck_e)
+    if (!front_burst_rst && window_rises < ARM_RISES) begin
+      window_rises++;
+      if (window_rises == ARM_RISES)
+        window_closed_ps = $realtime;
+    end
+
+  // g_low moves on the model's step, half a step ahead of this check
+  always @(negedge tick) begin
+    real moved_ps;
+    moved_ps = $realtime - TICK_PS / 2;
+    if (g_low !== g_low_before && !front_burst_rst) begin
+      if (window_rises >= ARM_RISES && moved_ps > window_closed_ps) begin
+        if (window_violations == 0)
+          $display("window violation: g_low went to %0d at %.1f ps, %.1f ps after the window closed",
+                   g_low, moved_ps, moved_ps - window_closed_ps);
+        window_violations++;
+      end else if (g_low)
+        window_g_low_rises++;
+    end
+    g_low_before = g_low;
   end
 
   // burst_rst edges as the front end sees them
@@ -446,16 +510,12 @@ module model_tb;
       if (cycles > CAL_LIMIT_CYCLES)
         $fatal(1, "model_tb: calibration never started");
     end
-    noise_window = 1'b0;
     while (cal_busy) begin
       @(posedge lclk);
       cycles++;
-      // skip the hold's start-up before taking the noise
-      noise_window = (cycles > 16);
       if (cycles > CAL_LIMIT_CYCLES)
         $fatal(1, "model_tb: calibration still busy after %0d cycles", CAL_LIMIT_CYCLES);
     end
-    noise_window = 1'b0;
   endtask
 
   task automatic run_pattern();
@@ -466,11 +526,20 @@ module model_tb;
       $fatal(1, "model_tb: pattern mode needs +pattern=FILE");
     if (!$value$plusargs("os_code=%d", code) || code < 0 || code > 63)
       $fatal(1, "model_tb: pattern mode needs +os_code=0..63");
-    if (!$value$plusargs("la_trace=%s", path))
-      $fatal(1, "model_tb: pattern mode needs +la_trace=FILE");
-    la_trace_fd = $fopen(path, "w");
-    if (la_trace_fd == 0)
-      $fatal(1, "model_tb: cannot write %s", path);
+    if ($value$plusargs("la_trace=%s", path)) begin
+      la_trace_fd = $fopen(path, "w");
+      if (la_trace_fd == 0)
+        $fatal(1, "model_tb: cannot write %s", path);
+    end
+    // burst_rst at the front end, ta, the held node and the threshold
+    if ($value$plusargs("hold_trace=%s", path)) begin
+      hold_trace_fd = $fopen(path, "w");
+      if (hold_trace_fd == 0)
+        $fatal(1, "model_tb: cannot write %s", path);
+      void'($value$plusargs("hold_trace_every=%d", hold_trace_every));
+    end
+    if (la_trace_fd == 0 && hold_trace_fd == 0)
+      $fatal(1, "model_tb: pattern mode needs +la_trace=FILE or +hold_trace=FILE");
     pattern_mode = 1'b1;
     pattern_os_code = 6'(code);
     pattern_burst_rst = ui_burst_rst[0];
@@ -485,9 +554,60 @@ module model_tb;
     end
     last_ps = ui_light.size() * UI_PS;
     #(last_ps - $realtime);
-    $fclose(la_trace_fd);
+    if (la_trace_fd != 0)
+      $fclose(la_trace_fd);
+    if (hold_trace_fd != 0)
+      $fclose(hold_trace_fd);
     la_trace_fd = 0;
+    hold_trace_fd = 0;
     $display("uis = %0d", ui_light.size());
+    $display("window_g_low_rises = %0d", window_g_low_rises);
+    $display("window_violations = %0d", window_violations);
+    $finish;
+  endtask
+
+  // Switching run: photocurrent and g_low of every model step from a file, and ta and td
+  // after the step that took each line to another.
+  task automatic run_switch();
+    string path;
+    int stimulus_fd;
+    int output_fd;
+    int count;
+    int level;
+    int lines;
+    real value;
+    if (!$value$plusargs("switch=%s", path))
+      $fatal(1, "model_tb: switch mode needs +switch=FILE");
+    stimulus_fd = $fopen(path, "r");
+    if (stimulus_fd == 0)
+      $fatal(1, "model_tb: cannot open %s", path);
+    if (!$value$plusargs("switch_trace=%s", path))
+      $fatal(1, "model_tb: switch mode needs +switch_trace=FILE");
+    output_fd = $fopen(path, "w");
+    if (output_fd == 0)
+      $fatal(1, "model_tb: cannot write %s", path);
+    switch_mode = 1'b1;
+    lines = 0;
+    while (!$feof(stimulus_fd)) begin
+      count = $fscanf(stimulus_fd, "%g %d\n", value, level);
+      if (count == -1)
+        break;
+      if (count != 2 || !(level inside {0, 1}))
+        $fatal(1, "model_tb: unreadable line %0d in switching stimulus", lines + 1);
+      @(negedge tick);
+      if (lines > 0)
+        $fwrite(output_fd, "%.9e %.9e\n", switch_ta, switch_td);
+      switch_current = value;
+      switch_g_low = level[0];
+      lines++;
+    end
+    if (lines == 0)
+      $fatal(1, "model_tb: the switching stimulus holds no line");
+    @(negedge tick);
+    $fwrite(output_fd, "%.9e %.9e\n", switch_ta, switch_td);
+    $fclose(stimulus_fd);
+    $fclose(output_fd);
+    $display("switch_steps = %0d", lines);
     $finish;
   endtask
 
@@ -501,7 +621,7 @@ module model_tb;
     real end_ps;
 
     if (!$value$plusargs("mode=%s", mode))
-      $fatal(1, "model_tb: no +mode=cal|bursts|pattern given");
+      $fatal(1, "model_tb: no +mode=cal|bursts|pattern|switch given");
     if (!$value$plusargs("sample_delay_ps=%f", sample_delay_ps))
       $fatal(1, "model_tb: no +sample_delay_ps=N given");
     if (!$value$plusargs("offset_inject=%f", offset_inject))
@@ -513,6 +633,8 @@ module model_tb;
       read_pattern(path);
       run_pattern();
     end
+    if (mode == "switch")
+      run_switch();
     if (mode != "cal" && mode != "bursts")
       $fatal(1, "model_tb: unknown mode %s", mode);
 
@@ -535,6 +657,13 @@ module model_tb;
     #(release_ps);
     rst_b = 1'b1;
     repeat (4) @(negedge lclk);
+
+    // The logic's reset holds burst_rst high, so the hold tracks ta in the dark. The noise at
+    // the gain comparison is taken here, ahead of calibration, which may release burst_rst
+    // to let the hold loop settle.
+    noise_window = 1'b1;
+    repeat (NOISE_CYCLES) @(negedge lclk);
+    noise_window = 1'b0;
     rst_n = 1'b1;
 
     // power-up calibration in the dark
@@ -590,6 +719,8 @@ module model_tb;
       $fclose(trace_fd);
 
     $display("bursts_run = %0d", burst_count);
+    $display("window_g_low_rises = %0d", window_g_low_rises);
+    $display("window_violations = %0d", window_violations);
     $display("prbs_checker_errors = %0d", checker_errors);
     $display("prbs_checker_bits = %0d", checker_bits);
     $display("prbs_err_register = %0d", checker_total);

@@ -74,8 +74,10 @@ module gain_det (
     // trip late in the window can miss it.
     trip_late = (delay_steps == 0) ? trip_next : trip_history[delay_steps - 1];
 
+    // The rise that completes the count closes the window at once, because the counter's
+    // flops take it on that edge.
     ck_rise = ck_e && !ck_last;
-    armed = !burst_rst && window_count < arm_cycles;
+    armed = !burst_rst && window_count + int'(ck_rise) < arm_cycles;
 
     if (burst_rst) begin
       g_low_next = 1'b0;

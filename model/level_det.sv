@@ -13,20 +13,29 @@ module level_det (
   output real  threshold
 );
 
+  // resting error and drift are read at these times after the hold's release
+  localparam real REST_FIRST = 32 * model_params::UI;
+  localparam real REST_LAST = 1024 * 16 * model_params::UI;
+
   // follower transfer, v(out) = gain * v(in) + shift, the same for all three twins
   real follower_gain;
   real follower_shift;
   real attack;
   real droop;
-  real hold_error;
+  real rest_error;
+  real held_drift;
   real track_tau;
   real threshold_tau;
   real feedthrough;
 
   real  ta_f;
   real  dark_f;
+  real  held;
+  real  held_next;
   real  bottom;
   real  hold_next;
+  real  released;
+  real  drift_share;
   real  middle;
   real  threshold_next;
   real  divider;
@@ -40,11 +49,15 @@ module level_det (
     follower_shift = model_params::ranged("level_follower_shift", 0.0, 1.5);
     attack         = model_params::ranged("level_attack", 1e-12, 20e-9);
     droop          = model_params::ranged("level_droop", -1e8, 1e8);
-    hold_error     = model_params::ranged("level_hold_error", -0.1, 0.1);
+    rest_error     = model_params::ranged("level_rest_error", -0.1, 0.1);
+    // the threshold is half the held node after its follower
+    held_drift     = 2.0 * model_params::ranged("level_drift", -0.1, 0.1) / follower_gain;
     track_tau      = model_params::ranged("level_track_tau", 1e-12, 10e-9);
     threshold_tau  = model_params::ranged("level_threshold_tau", 1e-12, 20e-9);
     feedthrough    = model_params::ranged("level_feedthrough", -0.1, 0.5);
     started = 1'b0;
+    held = 0.0;
+    released = 0.0;
     hold = 0.0;
     threshold = 0.0;
     divider = 0.0;
@@ -57,17 +70,24 @@ module level_det (
     ta_f = follower_gain * ta + follower_shift;
     dark_f = follower_gain * td + follower_shift;
 
+    // The closed hold rests at ta plus the resting error, and from REST_FIRST after the
+    // release that point drifts with the log of the time, as a subthreshold pull does, by
+    // held_drift up to REST_LAST.
+    drift_share = $ln((released > REST_FIRST ? released : REST_FIRST) / REST_FIRST)
+                  / $ln(REST_LAST / REST_FIRST);
+    bottom = ta + rest_error + held_drift * drift_share;
+
     // Tracking, the held node follows ta through its own switch. Holding, it falls towards
-    // the bottom of ta with the attack time constant and otherwise drifts at the droop.
-    bottom = ta_f + hold_error;
+    // the bottom with the attack time constant and otherwise drifts at the droop.
     if (!started)
-      hold_next = ta_f;
+      held_next = ta;
     else if (hold_rst)
-      hold_next = model_params::lowpass(hold, ta_f, track_tau);
-    else if (bottom < hold)
-      hold_next = model_params::lowpass(hold, bottom, attack);
+      held_next = model_params::lowpass(held, ta, track_tau);
+    else if (bottom < held)
+      held_next = model_params::lowpass(held, bottom, attack);
     else
-      hold_next = hold + droop * model_params::DT;
+      held_next = held + droop * model_params::DT;
+    hold_next = follower_gain * held_next + follower_shift;
 
     // threshold, the midpoint of the dark level and the held bottom through the divider's RC
     middle = 0.5 * (dark_f + hold_next);
@@ -93,7 +113,9 @@ module level_det (
       else $fatal(1, "level_det: hold_rst is unknown");
 
     td_f <= dark_f;
+    held <= held_next;
     hold <= hold_next;
+    released <= hold_rst ? 0.0 : released + model_params::DT;
     divider <= divider_next;
     ta_slow <= ta_slow_next;
     threshold <= threshold_next;

@@ -15,6 +15,8 @@ module tia #(
   localparam real TWO_PI = 6.283185307179586;
   localparam real NOISE_BAND = 1.25e9;
   localparam int HISTORY = 32;
+  // settling after a switch ends within this share of the final swing
+  localparam real SETTLED = 0.1;
 
   // per gain, index 0 high and 1 low
   real zt [2];
@@ -25,6 +27,7 @@ module tia #(
   real offset [2];
   real vmin [2];
   real noise_step [2];
+  real fade_tau [2];
   real input_cap;
   real input_headroom;
   real current_max;
@@ -34,12 +37,26 @@ module tia #(
   real main1, main2, dummy1, dummy2;
   real delayed, noisy, target;
   real current_limit, excess;
+  real fade, main_from, dummy_from;
   bit gain;
+  bit gain_before;
   bit started;
   // read through gauss()'s ref argument, which the linter does not follow
   /* verilator lint_off UNUSEDSIGNAL */
   longint unsigned state;
   /* verilator lint_on UNUSEDSIGNAL */
+
+  // After a switch the outputs fade from where they were into the new gain's response as
+  // exp(-t / tau). From a step of the given size, in final swings, the fade is within SETTLED
+  // of the swing after the block run's settling time. That time counts to the first bit
+  // sampled inside the band, on average half a UI after the fade entered it.
+  function automatic real switch_tau(string settle_name, string step_name);
+    real time_in_band;
+    real step;
+    time_in_band = model_params::ranged(settle_name, 0.5e-9, 20e-9) - 0.5 * model_params::UI;
+    step = model_params::ranged(step_name, 0.2, 100.0);
+    return time_in_band / $ln(step / SETTLED);
+  endfunction
 
   function automatic real pole_tau(string name);
     return 1.0 / (TWO_PI * model_params::ranged(name, 0.2e9, 20e9));
@@ -73,6 +90,8 @@ module tia #(
     input_headroom = model_params::ranged("tia_input_headroom", 0.1, 3.0);
     current_max = model_params::ranged("tia_current_max", 100e-6, 10e-3);
     supply = model_params::ranged("tia_supply", 1.5, 2.0);
+    fade_tau[0] = switch_tau("tia_settle_to_high", "tia_switch_step_to_high");
+    fade_tau[1] = switch_tau("tia_settle_to_low", "tia_switch_step_to_low");
 
     // White input current whose density gives the rms figure over the noise band. A sample
     // held for one step carries a one-sided density of 2 sigma^2 DT.
@@ -107,8 +126,20 @@ module tia #(
       dummy1 = dark[gain] - offset[gain];
       dummy2 = dummy1;
       excess = 0.0;
+      fade = 0.0;
+      main_from = main2;
+      dummy_from = dummy2;
+      gain_before = gain;
       started = 1;
     end
+
+    // a switch starts the fade from the outputs as they stand
+    if (gain != gain_before) begin
+      fade = 1.0;
+      main_from = ta;
+      dummy_from = td;
+    end
+    gain_before = gain;
 
     for (int index = HISTORY - 1; index > 0; index--)
       history[index] = history[index - 1];
@@ -140,8 +171,9 @@ module tia #(
 
     assert (main2 > 0.0 && main2 < supply && dummy2 > 0.0 && dummy2 < supply)
       else $fatal(1, "tia: output ta %g V or td %g V outside the rails", main2, dummy2);
-    ta <= main2;
-    td <= dummy2;
+    ta <= main2 + fade * (main_from - main2);
+    td <= dummy2 + fade * (dummy_from - dummy2);
+    fade = fade * $exp(-model_params::DT / fade_tau[gain]);
   end
   /* verilator lint_on BLKSEQ */
 

@@ -220,3 +220,43 @@ def test_feedthrough_without_swing_or_points_fails():
         char_level.feedthrough(t, flat, flat, 1e-9, 7e-9)
     with pytest.raises(char_level.LevelError):
         char_level.feedthrough(t, flat + t, flat, 9e-9, 10e-9)
+
+
+# closed hold at rest on a steady level
+
+def resting_wave(error, drift, release=1.6e-9, stop=13.2e-6):
+    """held settling to ta + error after the release, and the threshold drifting as log(t)."""
+    t = np.concatenate((np.arange(0, 40e-9, STEP), np.geomspace(40e-9, stop, 4000)[1:]))
+    burst_rst = step(t, 1.8, 0.0, release)
+    ta = np.full(t.size, 0.729)
+    since = np.clip(t - release, 1e-12, None)
+    held = ta + error * (1 - np.exp(-since / 1e-9))
+    first = 32 * UI
+    share = np.log(np.clip(since, first, None) / first) / np.log(char_level.REST_LAST / first)
+    threshold = 1.33 + drift * share
+    return t, burst_rst, ta, held, threshold
+
+
+@pytest.mark.parametrize("error, drift", [(-0.031, -0.012), (-0.004, 0.002), (0.003, -0.0005)])
+def test_resting_error_and_drift_known_answer(error, drift):
+    measured = char_level.resting(*resting_wave(error, drift), 0.9)
+    assert measured[0] == pytest.approx(error, abs=2e-5)
+    # each end is a mean over one UI, and the first has drifted by 0.25 % already
+    assert measured[1] == pytest.approx(drift, rel=5e-3)
+
+
+def test_resting_counts_from_the_release():
+    early = char_level.resting(*resting_wave(-0.03, -0.01, release=1.6e-9), 0.9)
+    late = char_level.resting(*resting_wave(-0.03, -0.01, release=20e-9), 0.9)
+    assert late == (pytest.approx(early[0], abs=2e-5), pytest.approx(early[1], abs=2e-5))
+
+
+def test_resting_without_a_release_fails():
+    t, _, ta, held, threshold = resting_wave(-0.03, -0.01)
+    with pytest.raises(LevelError, match="resting run"):
+        char_level.resting(t, np.full(t.size, 1.8), ta, held, threshold, 0.9)
+
+
+def test_resting_run_that_stops_short_fails():
+    with pytest.raises(LevelError, match="outside the wave"):
+        char_level.resting(*resting_wave(-0.03, -0.01, stop=5e-6), 0.9)

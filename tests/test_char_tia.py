@@ -154,6 +154,84 @@ def test_switch_settling_tells_the_directions_apart():
     assert slow_high[1] > base[1] + UI and slow_high[0] == pytest.approx(base[0])
 
 
+def test_level_step_known_answer():
+    # A UI ahead of each switch ta sits at a "0": 0.85 V at high gain, then 1.01 V at low.
+    # To low the "1" moves furthest, 0.55 V on a 0.71 V swing, and to high the "1" again,
+    # 0.28 V on 0.12 V.
+    figures = char_tia.switch_response(*levels_wave(1.0 * UI, 1.0 * UI), 1.8)
+    assert figures["to_low"][1] == pytest.approx(0.55 / 0.71, rel=1e-3)
+    assert figures["to_high"][1] == pytest.approx(0.28 / 0.12, rel=1e-3)
+    assert figures["to_low"][0] == char_tia.switch_settling(*levels_wave(1.0 * UI, 1.0 * UI), 1.8)[0]
+
+
+def test_level_step_ignores_the_kick_at_the_switch():
+    t, ta, g_low = levels_wave(0.5 * UI, 0.5 * UI)
+    (_, _), (switch_high, _) = char_tia.switch_edges()
+    kicked = ta + np.where(np.abs(t - switch_high) < 0.4 * UI, 0.3, 0.0)
+    plain = char_tia.switch_response(t, ta, g_low, 1.8)["to_high"][1]
+    assert char_tia.switch_response(t, kicked, g_low, 1.8)["to_high"][1] == pytest.approx(plain)
+
+
+def test_level_step_with_swapped_levels_fails():
+    t = np.linspace(0, 10 * UI, 2001)
+    bits = (np.floor(t / UI) % 2 == 0).astype(float)
+    # ones above zeros
+    ta = 0.7 + 0.1 * bits
+    with pytest.raises(TiaCharError, match="swapped"):
+        char_tia.level_step(t, ta, 0.0, gainstep.alternating(10), 0.5, 4 * UI)
+
+
+def test_switching_stimulus_on_a_grid():
+    step = 16e-12
+    t, current, g_low = char_tia.switching_stimulus(step)
+    (switch_low, _), (switch_high, _) = char_tia.switch_edges()
+    assert t[1] - t[0] == pytest.approx(step)
+    assert t[-1] == pytest.approx(char_tia.at(char_tia.QUIET[0] + char_tia.QUIET[1] + 2) - step, abs=0.1 * step)
+    assert current.max() == pytest.approx(char_tia.LOUD[2])
+    quiet = t >= char_tia.at(char_tia.QUIET[0])
+    assert current[quiet].max() == pytest.approx(char_tia.QUIET[2])
+    assert current[t < char_tia.at(char_tia.LOUD[0]) - 0.2e-9].max() == 0.0
+    assert set(np.unique(g_low)) == {0, 1}
+    rise = t[np.argmax(g_low == 1)]
+    fall = t[np.argmax((t > rise) & (g_low == 0))]
+    assert switch_low <= rise < switch_low + step
+    assert switch_high <= fall < switch_high + step
+
+
+def test_switch_times_are_the_mid_edges_of_g_low(tmp_path):
+    t, ta, g_low = levels_wave(1.0 * UI, 1.0 * UI)
+    late = np.interp(t - 0.6 * UI, t, g_low)
+    (low, _), (high, _) = char_tia.switch_edges()
+    edges = char_tia.switch_times(t, late, 1.8)
+    assert edges == [(pytest.approx(low + 0.6 * UI, abs=10e-12), 1),
+                     (pytest.approx(high + 0.6 * UI, abs=10e-12), 0)]
+
+    rows = ["time v(g_low)"] + [f"{time:.6e} {value:.6e}" for time, value in zip(t, late)]
+    (tmp_path / f"{char_tia.SWITCH}.txt").write_text("\n".join(rows) + "\n")
+    measured = char_tia.measured_switches(tmp_path, 1.8)
+    assert [level for _, level in measured] == [1, 0]
+    assert [time for time, _ in measured] == pytest.approx([time for time, _ in edges], abs=1e-15)
+
+
+def test_switch_times_without_an_edge_or_a_file_fail(tmp_path):
+    t, _, _ = levels_wave(1.0 * UI, 1.0 * UI)
+    with pytest.raises(TiaCharError, match="no rise"):
+        char_tia.switch_times(t, np.zeros(t.size), 1.8)
+    with pytest.raises(TiaCharError, match="no such"):
+        char_tia.measured_switches(tmp_path, 1.8)
+
+
+def test_switching_stimulus_takes_given_edges():
+    step = 16e-12
+    (low, _), (high, _) = char_tia.switch_edges()
+    edges = [(low + 0.7 * UI, 1), (high + 0.4 * UI, 0)]
+    t, _, g_low = char_tia.switching_stimulus(step, edges)
+    rise = t[np.argmax(g_low == 1)]
+    fall = t[np.argmax((t > rise) & (g_low == 0))]
+    assert low + 0.7 * UI <= rise < low + 0.7 * UI + step
+    assert high + 0.4 * UI <= fall < high + 0.4 * UI + step
+
+
 def test_missing_switch_fails():
     t, ta, _ = levels_wave(1.0 * UI, 1.0 * UI)
     with pytest.raises(TiaCharError, match="no rise"):

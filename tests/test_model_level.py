@@ -81,7 +81,7 @@ def test_trip_on_a_slow_ramp_at_the_trip_level(bench, tmp_path):
 
 
 def test_g_low_follows_the_trip_by_the_latch_delay(bench, tmp_path):
-    delay = 1.6e-9
+    delay = 1.2e-9
     found = figures(bench, "ramp", params_file(tmp_path, gain_latch_delay=delay))
     # the ramp starts 5 mV below the trip at 2.5 mV/ns, 2 ns after the start
     crossing = 2e-9 + 5e-3 / 2.5e6
@@ -101,14 +101,36 @@ def test_no_trip_after_the_window(bench):
     assert late["g_low_edges"] == 0
 
 
+def resting_point(rest_error, drift, released_ui):
+    """held - ta where the closed hold rests, released_ui after its release."""
+    share = math.log(max(released_ui, 32) / 32) / math.log(16384 / 32)
+    return rest_error + 2 * drift / parameter("level_follower_gain") * share
+
+
 def test_attack_reaches_95_percent_in_three_time_constants(bench):
     found = figures(bench, "attack", PARAMS)
     assert found["attack_fraction_3tau"] == pytest.approx(1 - math.exp(-3), abs=2e-3)
-    assert found["hold_minus_ta_f"] == pytest.approx(parameter("level_hold_error"), abs=1e-4)
-    assert found["ta_f"] == pytest.approx(parameter("level_follower_gain") * 1.28
-                                          + parameter("level_follower_shift"), abs=1e-6)
+    # released about 8 UI before, ahead of any drift
+    expected = resting_point(parameter("level_rest_error"), parameter("level_drift"),
+                             found["released_ui"])
+    assert found["released_ui"] == pytest.approx(7.9, abs=0.2)
+    assert found["held_minus_ta"] == pytest.approx(expected, abs=1e-5)
+    gain, shift = parameter("level_follower_gain"), parameter("level_follower_shift")
+    assert found["ta_f"] == pytest.approx(gain * 1.28 + shift, abs=1e-6)
+    assert found["hold"] == pytest.approx(gain * (1.28 + found["held_minus_ta"]) + shift, abs=1e-6)
     assert found["threshold_minus_middle"] == pytest.approx(0, abs=1e-4)
     assert found["droop_v_per_s"] == pytest.approx(parameter("level_droop"), rel=0.02)
+
+
+@pytest.mark.parametrize("rest_error, drift", [(-3e-3, -2e-3), (-8e-3, 1.5e-3), (2e-3, 0.0)])
+def test_resting_error_and_drift_on_a_steady_one(bench, tmp_path, rest_error, drift):
+    found = figures(bench, "rest", params_file(tmp_path, level_rest_error=rest_error,
+                                                 level_drift=drift))
+    assert found["rest_held_minus_ta"] == pytest.approx(rest_error, abs=2e-5)
+    assert found["rest_drift"] == pytest.approx(drift, abs=5e-5)
+    # the log of the time puts 1024 UI at 5/9 of the way from 32 UI to 16384 UI
+    assert found["rest_held_minus_ta_1024"] == pytest.approx(
+        resting_point(rest_error, drift, 1024), abs=5e-5)
 
 
 def test_threshold_time_constant(bench, tmp_path):
@@ -123,7 +145,8 @@ def test_hold_tracks_ta_with_its_time_constant(bench):
 
 
 @pytest.mark.parametrize("changes", [{"level_attack": 1.0}, {"gain_trip": 0.9},
-                                     {"gain_hold_rst_ui": 80}, {"level_threshold_tau": None}])
+                                     {"gain_hold_rst_ui": 80}, {"level_threshold_tau": None},
+                                     {"level_rest_error": None}, {"level_drift": 0.3}])
 def test_bad_or_missing_parameter_fails_the_run(bench, tmp_path, changes):
     result = run(bench, "attack", params_file(tmp_path, **changes))
     assert result.returncode != 0

@@ -4,7 +4,7 @@ import stat
 import numpy as np
 import pytest
 
-from ancor import model_run
+from ancor import lane, model_run
 from ancor.characterise import read_params
 from ancor.model_run import BurstResult, ModelError
 from ancor.pattern import UI
@@ -223,8 +223,9 @@ def test_la_eye_known_answer_and_sign():
     t, la = synthetic_la(bits, 300e-12)
     # a "1" at -40 mV and a "0" at +50 mV give a 90 mV eye at the centre
     assert model_run.la_eye(t, la, bits, 40, 104) == pytest.approx(0.09, abs=0.004)
-    # with the sign swapped the eye reads closed
-    assert model_run.la_eye(t, -la, bits, 40, 104) < -0.05
+    # with the sign swapped no delay matches the bits sent, so the eye is refused
+    with pytest.raises(lane.LaneError):
+        model_run.la_eye(t, -la, bits, 40, 104)
 
 
 def test_la_eye_refuses_a_range_outside_the_pattern():
@@ -261,3 +262,86 @@ def test_pattern_inputs_follow_the_lane_pattern():
     assert levels[25] == 1 and levels[26] == 0
     assert levels[89] == 0 and levels[90] == 1
     assert levels[105] == 1 and levels[106] == 0 and levels[-1] == 0
+
+
+# settling after a switch
+
+def test_settle_error_is_the_larger_direction_in_ui():
+    model, transistors = (2.0 * UI, 1.5 * UI), (2.5 * UI, 1.0 * UI)
+    assert model_run.settle_error_ui(model, transistors) == pytest.approx(0.5)
+    assert model_run.settle_error_ui((2.0 * UI, 3.3 * UI), (2.4 * UI, 1.0 * UI)) == pytest.approx(2.3)
+    assert model_run.settle_error_ui((3.3 * UI, 2.0 * UI), (1.0 * UI, 2.4 * UI)) == pytest.approx(2.3)
+    # the sign does not matter
+    assert model_run.settle_error_ui((1.0 * UI, 1.0 * UI), (1.7 * UI, 1.0 * UI)) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    ((2e-9,), (2e-9, 1e-9)),
+    ((2e-9, math.nan), (2e-9, 1e-9)),
+    ((2e-9, 1e-9), (2e-9, -1e-9)),
+    ((2e-9, 1e-9), (2e-9, 0.0)),
+])
+def test_settle_error_refuses_missing_or_unreal_values(model, transistors):
+    with pytest.raises(ModelError):
+        model_run.settle_error_ui(model, transistors)
+
+
+def test_switching_stimulus_file_round_trip(tmp_path):
+    path = tmp_path / "switch.txt"
+    model_run.write_switching([0.0, 1.6e-3, 40e-6], [0, 1, 0], path)
+    lines = [line.split() for line in path.read_text().splitlines()]
+    assert [(float(a), int(b)) for a, b in lines] == [(0.0, 0), (1.6e-3, 1), (40e-6, 0)]
+
+
+@pytest.mark.parametrize("current, g_low", [
+    ([0.0, 1e-3], [0]), ([], []), ([0.0, 3e-3], [0, 1]), ([0.0, -1e-6], [0, 1]),
+    ([0.0, 1e-3], [0, 2]), ([math.nan], [0]),
+])
+def test_switching_stimulus_refuses_garbled_input(tmp_path, current, g_low):
+    with pytest.raises(ModelError):
+        model_run.write_switching(current, g_low, tmp_path / "switch.txt")
+
+
+def test_switch_trace_must_cover_every_step(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("0.8 0.8\n0.7 0.8\n0.6 0.8\n")
+    assert list(model_run.read_switch_trace(path, 3)) == [0.8, 0.7, 0.6]
+    with pytest.raises(ModelError, match="expected 4"):
+        model_run.read_switch_trace(path, 4)
+    path.write_text("0.8 0.8\n0.7\n0.6 0.8\n")
+    with pytest.raises(ModelError):
+        model_run.read_switch_trace(path, 3)
+    with pytest.raises(ModelError, match="missing"):
+        model_run.read_switch_trace(tmp_path / "none.txt", 3)
+
+
+# the closed hold at rest
+
+def test_rest_pattern_releases_in_the_dark_before_a_steady_one():
+    bits, amplitudes, burst_rst = model_run.rest_pattern()
+    release = burst_rst.index(0)
+    assert release == model_run.REST_START_UI and set(burst_rst[release:]) == {0}
+    assert bits.index(1) == release + 2 and set(bits[release + 2:]) == {1}
+    # the run reaches 13.1 us after the release
+    assert (len(bits) - release) * UI > 13.1072e-6
+    assert set(amplitudes) == {40e-6}
+
+
+def test_hold_trace_reads_five_columns(tmp_path):
+    path = tmp_path / "hold.txt"
+    path.write_text("8.0 1 0.84 0.84 1.39\n24.0 0 0.73 0.70 1.33\n")
+    t, rst, ta, held, threshold = model_run.read_hold_trace(path)
+    assert list(t) == [8e-12, 24e-12] and list(rst) == [1, 0] and list(held) == [0.84, 0.70]
+
+
+@pytest.mark.parametrize("text", ["8.0 1 0.84 0.84\n24.0 0 0.73 0.70\n",
+                                  "8.0 1 0.84 0.84 1.39\n",
+                                  "8.0 1 0.84 0.84 1.39\n24.0 0 0.73 nan 1.33\n",
+                                  "8.0 1 0.84 0.84 1.39\n24.0 0 0.73 x 1.33\n"])
+def test_hold_trace_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "hold.txt"
+    path.write_text(text)
+    with pytest.raises(ModelError):
+        model_run.read_hold_trace(path)
+    with pytest.raises(ModelError, match="missing"):
+        model_run.read_hold_trace(tmp_path / "none.txt")

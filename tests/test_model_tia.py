@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ancor import char_tia
-from ancor.pattern import UI, pwl_points
+from ancor.pattern import UI
 from tests import verilate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,26 +147,35 @@ def test_dark_noise_matches_its_density(bench, tmp_path):
     assert float(np.std(ta[200:])) == pytest.approx(expected, rel=0.1)
 
 
-def switching_stimulus():
-    """The characterisation's switching pattern on the model's step grid."""
-    total_ui = char_tia.QUIET[0] + char_tia.QUIET[1] + 2
-    t = np.arange(int(round((char_tia.T0 + total_ui * UI) / DT))) * DT
-    currents = char_tia.burst_currents([char_tia.LOUD, char_tia.QUIET], total_ui)
-    points = pwl_points(currents, UI, 0.2e-9, char_tia.T0)
-    current = np.interp(t, [time for time, _ in points], [value for _, value in points])
-    g_low = np.zeros(t.size, dtype=bool)
-    for time, level in char_tia.switch_edges():
-        g_low[t >= time] = bool(level)
-    return t, current, g_low
+def switch_settling(bench, folder, values):
+    t, current, g_low = char_tia.switching_stimulus(DT)
+    _, ta, _ = run(bench, folder, current, g_low, values)
+    return char_tia.switch_settling(t + DT, ta, g_low * VDD, VDD)
 
 
 def test_settling_after_a_switch_matches_the_transistors(bench, tmp_path):
     values = parameters()
-    t, current, g_low = switching_stimulus()
-    _, ta, _ = run(bench, tmp_path, current, g_low, values)
-    to_low, to_high = char_tia.switch_settling(t + DT, ta, g_low * VDD, VDD)
-    assert to_low == pytest.approx(values["tia_settle_to_low"], abs=UI)
-    assert to_high == pytest.approx(values["tia_settle_to_high"], abs=UI)
+    to_low, to_high = switch_settling(bench, tmp_path, values)
+    assert to_low == pytest.approx(values["tia_settle_to_low"], abs=0.5 * UI)
+    assert to_high == pytest.approx(values["tia_settle_to_high"], abs=0.5 * UI)
+
+
+# A measured settling lies on the grid of the bits that err most, every other UI after a
+# switch to low gain, where the "0" level moves furthest. The model's sampling phase may
+# differ from the transistors' by a fraction of a UI.
+@pytest.mark.parametrize("to_low, to_high", [(3.55e-9, 1.35e-9), (1.95e-9, 2.95e-9)])
+def test_settling_follows_its_own_direction(bench, tmp_path, to_low, to_high):
+    values = parameters(tia_settle_to_low=to_low, tia_settle_to_high=to_high)
+    measured = switch_settling(bench, tmp_path, values)
+    assert measured[0] == pytest.approx(to_low, abs=0.5 * UI)
+    assert measured[1] == pytest.approx(to_high, abs=0.5 * UI)
+
+
+def test_a_larger_step_with_the_same_settling_fades_faster(bench, tmp_path):
+    base = switch_settling(bench, tmp_path, parameters())
+    fast = switch_settling(bench, tmp_path, parameters(tia_switch_step_to_low=12.0))
+    assert fast[0] < base[0] - 0.5 * UI
+    assert fast[1] == pytest.approx(base[1])
 
 
 # parameters and operating assumptions that must stop the run
@@ -176,6 +185,10 @@ def test_settling_after_a_switch_matches_the_transistors(bench, tmp_path):
     ({"tia_p2_low": 50e9}, "tia_p2_low"),
     ({"tia_noise_high": -1e-7}, "tia_noise_high"),
     ({"tia_delay_low": None}, "tia_delay_low is missing"),
+    ({"tia_settle_to_high": None}, "tia_settle_to_high is missing"),
+    ({"tia_settle_to_low": 0.2e-9}, "tia_settle_to_low"),
+    ({"tia_switch_step_to_low": 0.05}, "tia_switch_step_to_low"),
+    ({"tia_switch_step_to_high": None}, "tia_switch_step_to_high is missing"),
     ({"tia_vmin_high": 0.8}, "within 0.1 V of the dark level"),
 ])
 def test_bad_parameters_fail(bench, tmp_path, changes, message):

@@ -153,19 +153,39 @@ module level_tb;
     level_hold_rst = 1'b0;
     wait_ps(1000.0);
     ta = DARK - 0.12;
-    start = hold;
+    start = level.held;
     ticks(int'(3.0 * attack / model_params::DT));
-    $display("attack_fraction_3tau = %.6f", (start - hold) / (start - (level.ta_f + model_params::get("level_hold_error"))));
+    $display("attack_fraction_3tau = %.6f", (start - level.held) / (start - level.bottom));
     wait_ps(30.0 * attack / PS);
-    final_level = hold;
-    $display("hold_minus_ta_f = %.6f", hold - level.ta_f);
+    final_level = level.held;
+    $display("held_minus_ta = %.7f", level.held - ta);
+    $display("released_ui = %.4f", level.released / model_params::UI);
+    $display("hold = %.6f", hold);
     $display("ta_f = %.6f", level.ta_f);
     wait_ps(20.0 * model_params::get("level_threshold_tau") / PS);
     $display("threshold_minus_middle = %.6f", threshold - 0.5 * (td_f + hold));
     $display("la_minus_swing = %.6f", la - (level.ta_f - threshold));
     ta = DARK;
     wait_ps(10000.0);
-    $display("droop_v_per_s = %.6g", (hold - final_level) / 10000.0 / PS);
+    $display("droop_v_per_s = %.6g", (level.held - final_level) / 10000.0 / PS);
+  endtask
+
+  // released in the dark, then a steady "1" from 2 UI on, to 13.1 us after the release
+  task automatic rest_case();
+    real released;
+    real early;
+    wait_ps(2000.0);
+    level_hold_rst = 1'b0;
+    released = $realtime;
+    wait_ps(2.0 * UI_PS);
+    ta = DARK - 0.12;
+    wait_ps(released + 32.0 * UI_PS - $realtime);
+    early = threshold;
+    $display("rest_held_minus_ta = %.7f", level.held - ta);
+    wait_ps(released + 1024.0 * UI_PS - $realtime);
+    $display("rest_held_minus_ta_1024 = %.7f", level.held - ta);
+    wait_ps(released + 16384.0 * UI_PS - $realtime);
+    $display("rest_drift = %.7f", threshold - early);
   endtask
 
   // threshold settling after hold_rst pulls the hold back to ta
@@ -211,6 +231,7 @@ module level_tb;
       "attack":    attack_case();
       "threshold": threshold_case();
       "track":     track_case();
+      "rest":      rest_case();
       "overload":  begin wait_ps(1000.0); ta = 1.95; wait_ps(1000.0); end
       default:     $fatal(1, "level_tb: unknown case %s", name);
     endcase

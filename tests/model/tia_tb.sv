@@ -14,8 +14,6 @@ module tia_tb;
 
   initial begin
     tick = 0;
-    current = 0.0;
-    g_low = 0;
     forever #(model_params::DT * 0.5e12) tick = ~tick;
   end
 
@@ -26,6 +24,7 @@ module tia_tb;
     string trace_path;
     int stimulus;
     int trace;
+    int count;
     real value;
     int level;
     if (!$value$plusargs("stimulus=%s", stimulus_path))
@@ -39,11 +38,16 @@ module tia_tb;
     if (trace == 0)
       $fatal(1, "tia_tb: cannot write %s", trace_path);
 
-    while ($fscanf(stimulus, "%g %d", value, level) == 2) begin
+    // the first tick already takes the first line
+    count = $fscanf(stimulus, "%g %d", value, level);
+    current = value;
+    g_low = level != 0;
+    while (count == 2) begin
       @(negedge tick);
       $fwrite(trace, "%.9e %.9e\n", ta, td);
       current = value;
       g_low = level != 0;
+      count = $fscanf(stimulus, "%g %d", value, level);
     end
     $fclose(stimulus);
     $fclose(trace);
