@@ -391,32 +391,45 @@ def read_run(path):
 
 # clock placement
 
-def sampling_phase(t, difference, burst_first, stop_bit, t0=T0, ui=UI):
+def sampling_phase(t, difference, light, burst_first, stop_bit, t0=T0, ui=UI):
     """Delay from a pad bit's start to its eye centre, for a signal that a "1" pulls low.
 
-    The fraction of a UI comes from the zero crossings inside the burst, the whole
-    UIs from the burst's first falling crossing. In the dark the signal sits near
-    zero with small ripple, so only a crossing followed within half a UI by half the
-    burst's swing counts as the first bit's edge.
+    The fraction of a UI comes from the zero crossings inside the burst. The whole UIs
+    are the shift at which the signal's signs at the eye centres best match the bits
+    sent (light[k] true for a "1"), over the burst's bits from 16 after burst_first on,
+    where the threshold has settled. A dark level on either side of zero therefore
+    cannot move the count, as a search for the first edge could. The best shift must
+    match at least 95 % of those bits and the next best at most 90 %.
     """
     start = t0 + (burst_first + 8) * ui
     stop = t0 + stop_bit * ui
-    falls = measure.crossings(t, difference, 0.0, "fall")
-    times = np.concatenate([measure.crossings(t, difference, 0.0, "rise"), falls])
+    times = np.concatenate([measure.crossings(t, difference, 0.0, "rise"),
+                            measure.crossings(t, difference, 0.0, "fall")])
     inside = times[(times > start) & (times < stop)]
     if inside.size < 8:
         raise LaneError(f"only {inside.size} crossings at the amplifier output in the burst")
     phase = measure.eye_centre(inside, t0, ui)
 
-    burst = (t > start) & (t < stop)
-    swing = np.percentile(np.abs(difference[burst]), 90)
-    first_edge = t0 + burst_first * ui
-    for crossing in falls[falls > first_edge - ui / 2]:
-        following = (t > crossing) & (t < crossing + ui / 2)
-        if following.any() and difference[following].min() < -swing / 2:
-            whole = round((crossing - first_edge + ui / 2 - phase) / ui)
-            return phase + whole * ui
-    raise LaneError("no falling edge with the burst's swing after the burst starts")
+    light = np.asarray(light, dtype=bool)
+    if stop_bit > light.size or burst_first < 0 or stop_bit - burst_first < 32:
+        raise LaneError("the bits sent do not cover the burst")
+    bits = np.arange(burst_first + 16, stop_bit)
+    expected = np.where(light[bits], -1.0, 1.0)
+    matches = []
+    for whole in range(MAX_DELAY_UI):
+        centres = t0 + bits * ui + phase + whole * ui
+        sampled = centres < t[-1]
+        if np.count_nonzero(sampled) < 16:
+            break
+        signs = np.sign(np.interp(centres[sampled], t, difference))
+        matches.append((np.mean(signs == expected[sampled]), whole))
+    if not matches:
+        raise LaneError("the run ends before the burst's eye centres")
+    matches.sort(reverse=True)
+    best, whole = matches[0]
+    if best < 0.95 or (len(matches) > 1 and matches[1][0] > 0.9):
+        raise LaneError(f"no single whole-UI delay matches the bits sent (best {best:.2f} at {whole} UI)")
+    return phase + whole * ui
 
 
 def clock_delay(t, source, buffered, vdd, start):
@@ -457,6 +470,8 @@ def captured_words(t, lclk, flops_rise, flops_fall, vdd):
 # pre-run: quiet burst alone, for the eye centre and the clock buffer's delay
 
 PRERUN_LEAD = 16
+# the pad-to-amplifier delay is searched up to this many UI
+MAX_DELAY_UI = 16
 PRERUN_BITS = 64
 PRERUN_TAIL = 8
 

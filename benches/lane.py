@@ -37,8 +37,8 @@ def prerun(setup, pattern, code):
     wave = lane.read_run(setup.folder / "prerun.txt")
     t = wave["time"]
     difference = wave["v(xlane.lo_p)"] - wave["v(xlane.lo_n)"]
-    delay = lane.sampling_phase(t, difference, lane.PRERUN_LEAD,
-                                len(currents) - lane.PRERUN_TAIL)
+    delay = lane.sampling_phase(t, difference, [current > 0 for current in currents],
+                                lane.PRERUN_LEAD, len(currents) - lane.PRERUN_TAIL)
     clock = lane.clock_delay(t, wave["v(ckp_src)"], wave["v(xlane.ck_e)"], setup.vdd, lane.T0)
     return delay, clock
 
@@ -87,12 +87,17 @@ def main():
     figures = analyse(lane.read_run(setup.folder / "lane.txt"), pattern, delay, setup.vdd,
                       setup.folder / "eye_la_quiet.png", corner)
 
-    # the same stimulus on the model, with the same burst_rst edges and code
+    # The same stimulus on the model, with the same burst_rst edges and code. The transistor
+    # lane carries no noise, so the model's eye is taken with its noise at the floor.
     quiet = pattern.bursts[-1]
     bits, amplitudes, levels = model_run.pattern_inputs(pattern, rise_after_last_ui=2,
                                                         fall_after_first_ui=2)
-    eye_model = model_run.model_eye(params, setup.folder / "model_lane", bits, amplitudes, levels,
-                                    code, quiet.payload.start, quiet.payload.stop,
+    noiseless = setup.folder / "params_noiseless.txt"
+    silenced = model_run.noiseless_params(params, noiseless)
+    print(f"model eye with {', '.join(silenced)} at {model_run.NOISE_FLOOR:g}, against the "
+          f"noiseless transistor eye")
+    eye_model = model_run.model_eye(noiseless, setup.folder / "model_lane", bits, amplitudes,
+                                    levels, code, quiet.payload.start, quiet.payload.stop,
                                     burst_first=quiet.first)
     figures["eye_model_mv"] = eye_model * 1e3
     figures["eye_error_pct"] = eye_error_pct(eye_model * 1e3, figures["eye_tran_mv"])
@@ -150,7 +155,8 @@ def analyse(wave, pattern, delay, vdd, eye_path, corner):
     # eye at the limiting-amplifier input, quiet burst
     quiet = pattern.bursts[-1]
     la = wave["v(xlane.xafe.la_p)"] - wave["v(xlane.xafe.la_n)"]
-    la_delay = lane.sampling_phase(t, la, quiet.first, quiet.payload.stop)
+    la_delay = lane.sampling_phase(t, la, [current > 0 for current in pattern.currents],
+                                   quiet.first, quiet.payload.stop)
     payload = list(quiet.payload)
     samples = measure.sample(t, la, [t0 + index * UI + la_delay for index in payload])
     eye = measure.eye_height(samples, [pattern.bits[index] for index in payload], one_low=True)

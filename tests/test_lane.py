@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ancor import lane
+from ancor import prbs, lane
 from ancor.pattern import UI
 
 STDCELLS = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
@@ -203,29 +203,52 @@ def square(t, edges, low=0.0, high=1.0):
     return v
 
 
-def test_sampling_phase_known_delay():
-    # crossings 1.3 UI after each pad bit boundary: eye centre 1.8 UI after the bit's start
-    t = np.linspace(0, 60 * UI, 60001)
-    bits = [0] * 10 + [1, 0] * 20 + [0] * 10
-    edges = [((k + 1.3) * UI, -1.0 if bits[k] else 1.0) for k in range(1, len(bits))
-             if bits[k] != bits[k - 1]]
-    wave = square(t, edges, low=-1.0, high=1.0)
-    delay = lane.sampling_phase(t, wave, burst_first=10, stop_bit=50, t0=0.0)
-    assert delay == pytest.approx(1.8 * UI, abs=5e-12)
+def burst_bits():
+    """10 dark bits, a 16-bit 1010 preamble, 24 PRBS7 bits and 10 dark bits."""
+    payload = prbs.prbs7(24)
+    return [0] * 10 + [1, 0] * 8 + list(payload) + [0] * 10
 
 
-def test_sampling_phase_ignores_dark_ripple():
-    # crossings 0.05 UI ahead of the pad edges, and a dark line rippling by 1 mV
-    # around zero: the burst's first edge crosses just before its pad bit starts
-    t = np.linspace(0, 60 * UI, 60001)
-    bits = [0] * 10 + [1, 0] * 20 + [0] * 10
-    edges = [((k - 0.05) * UI, -1.0 if bits[k] else 1.0) for k in range(1, len(bits))
+def burst_wave(t, bits, lag, low=-1.0, high=1.0):
+    edges = [((k + lag) * UI, low if bits[k] else high) for k in range(1, len(bits))
              if bits[k] != bits[k - 1]]
-    wave = square(t, edges, low=-1.0, high=1.0)
-    dark = t < 9.9 * UI
-    wave[dark] = 1e-3 * np.sin(2 * np.pi * t[dark] / (0.7 * UI))
-    delay = lane.sampling_phase(t, wave, burst_first=10, stop_bit=50, t0=0.0)
-    assert delay == pytest.approx(0.45 * UI, abs=5e-12)
+    return square(t, edges, low=low, high=high)
+
+
+@pytest.mark.parametrize("lag", [1.3, 2.3, 3.7])
+def test_sampling_phase_known_delay(lag):
+    # crossings lag UI after each pad bit boundary: eye centre half a UI later
+    t = np.linspace(0, 60 * UI, 60001)
+    bits = burst_bits()
+    wave = burst_wave(t, bits, lag)
+    delay = lane.sampling_phase(t, wave, bits, burst_first=10, stop_bit=50, t0=0.0)
+    assert delay == pytest.approx((lag + 0.5) * UI, abs=5e-12)
+
+
+def test_sampling_phase_ignores_the_dark_level():
+    # crossings 0.05 UI ahead of the pad edges; the dark line sits near zero or well
+    # below it, as when the code trims an offset that the dark state does not show
+    t = np.linspace(0, 60 * UI, 60001)
+    bits = burst_bits()
+    for dark_level in (1e-3, -0.6):
+        wave = burst_wave(t, bits, -0.05)
+        dark = t < 9.9 * UI
+        wave[dark] = dark_level + 1e-3 * np.sin(2 * np.pi * t[dark] / (0.7 * UI))
+        delay = lane.sampling_phase(t, wave, bits, burst_first=10, stop_bit=50, t0=0.0)
+        assert delay == pytest.approx(0.45 * UI, abs=5e-12)
+
+
+def test_sampling_phase_needs_matching_bits():
+    t = np.linspace(0, 60 * UI, 60001)
+    bits = burst_bits()
+    wave = burst_wave(t, bits, 1.3)
+    inverted = [0 if bit else 1 for bit in bits]
+    with pytest.raises(lane.LaneError):
+        lane.sampling_phase(t, wave, inverted, burst_first=10, stop_bit=50, t0=0.0)
+    with pytest.raises(lane.LaneError):
+        lane.sampling_phase(t, wave, bits[:40], burst_first=10, stop_bit=50, t0=0.0)
+    with pytest.raises(lane.LaneError):
+        lane.sampling_phase(t, np.zeros_like(t), bits, burst_first=10, stop_bit=50, t0=0.0)
 
 
 def test_clock_delay_known_and_sign():
