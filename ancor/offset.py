@@ -241,16 +241,7 @@ BUFFER = re.compile(r"^sky130_fd_sc_\w+__(clk)?buf_\d+$", re.IGNORECASE)
 
 def spice_lines(text):
     """Lines of a SPICE file with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    return lane.netlist_lines(text)
 
 
 def subckt_body(text, name):

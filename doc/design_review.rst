@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 worked concrete cases through it and reported only faults they could show. A
 second review of the plan and specification added cases 9 and 10. A review of the
 first transistor lane on its schematic added cases 11 to 20, each shown by a short
-run at a locked corner or at a crossing of the specification's ranges. Each row
+run at a locked corner or at a crossing of the specification's ranges. A review
+of commit 8fe9487, with the TIA drawn, added cases 21 to 28. Each row
 gives the failing case, what it blocks, the fix in the design, and the test or run
 that covers it. A run named for a later bench is not built yet and stands in the
 project's pending list.
@@ -32,8 +33,8 @@ project's pending list.
        gives no g_low edge, and a burst above the trip trips inside the window.
        The ``model`` bench runs bursts at the trip level × (1 ± 1e-4) and 1, 2
        and 3 noise σ below it, after a loud and after a quiet burst, at tt, ss
-       and ff, and the gain detector model asserts that g_low never moves
-       outside the arming window except on burst_rst.
+       and ff, and its testbench counts ck_e rises from burst_rst's fall at the
+       front end itself and fails on any g_low edge after the third (row 28).
    * - 2
      - burst_rst placed on the guard's closing edge lands on the next burst's
        first word, and a loud burst is valid only at 35 to 38 UI. Released early,
@@ -60,9 +61,9 @@ project's pending list.
      - The ``offset`` bench (30 mismatch samples at tt, ss and ff) measures the
        trimmed offset in the dark and with a held 40 µApp bottom and reports the
        worse; its tests check that a main-to-dummy offset weighs one half both
-       tracking and held. The logic's ``offset_cal`` holds burst_rst high
-       through its search, so the hold tracks ta while it calibrates, and the
-       lane uses the code that it finds on the model.
+       tracking and held. The logic's ``offset_cal`` gives burst_rst first, so
+       the hold is reset to ta, then searches with the hold loop closed (row 22),
+       and the lane uses the code that it finds on the model.
    * - 4
      - An RC one-shot for hold_rst lasts 9.1 UI at ff and 15.6 UI at ss, and does
        not re-arm between back-to-back bursts, so the hold keeps the TIA's
@@ -248,3 +249,84 @@ project's pending list.
        log and fails on an unrecovered stepping failure, a transient operating
        point, an abort, a singular matrix or an iteration limit.
      - ``tests/test_ngspice.py``.
+   * - 21
+     - With ta steady at its "1", the closed bottom hold never comes to rest: its
+       sink runs in subthreshold and decays instead of stopping, so held keeps
+       falling (held − ta −26 mV at 32 UI, −53 mV at 13.1 µs at tt).
+     - blocks offset_trimmed and the threshold over long bursts
+     - A bleed of about 2.5 nA on held, inside the droop budget, gives the loop a
+       resting point where its sink equals the bleed.
+     - ``benches/blocks/level_det_rest.sp``: the resting offset in the dark, on a
+       40 µA "1" and against extra sink current, at tt, ss and ff
+       (``doc/notes/level_det-hold-resting-point.md``).
+   * - 22
+     - offset_trimmed failed with no mismatch at all (9.85 mV at tt), every hold
+       error was negative, and the random part came mostly from the hold loop's
+       own lvt pair, while the records named the mirror's mismatch. The bench also
+       released the hold with ta already at its "1", which hides a loop offset of
+       the positive sign.
+     - blocks offset_trimmed
+     - Calibration runs in the dark with the hold loop closed and settled, so the
+       code absorbs the loop's offset with the main-to-dummy and follower
+       offsets; the records name the missing resting point.
+     - The ``offset`` bench: the search as DC operating points with the loop
+       closed (burst_rst low), the dark residual in that state, and the held
+       bottom with the hold released in the dark before the 40 µA "1" arrives.
+       The logic bench's ``power_up_calibration`` checks that burst_rst falls
+       before the search.
+   * - 23
+     - The threshold drifts through any burst longer than the benches: −3.7 % to
+       −9.1 % of the swing from 8 to 468 ns on a long preamble, and no row saw it.
+     - degrades the payload margin of long bursts
+     - The resting point of row 21 bounds the drift; the loop's speed on the
+       preamble does not yet.
+     - ``threshold_drift`` in ``signoff/ancor.toml`` at tt, ss and ff (32-bit
+       1010 preamble, then a steady "1" to 13.1 µs); not met, listed as pending.
+   * - 24
+     - The hold error was put down to TIA ringing that the extracted TIA does not
+       show, and attack was timed to 95 % of the hold's own final value, so a
+       drifting hold read as a slow attack.
+     - hides the hold's error
+     - Attack counts from the release until the hold stays within 5 % of the
+       swing of la_p's settled "1", and a hold that never gets there is printed
+       as not acquired.
+     - ``benches/blocks/level_det_tran.sp`` (``attack_ui_*`` and
+       ``attack_acquired_*``), at tt, ss, ff and the crossings.
+   * - 25
+     - The level detector's current sources run in triode in the cold at ss and
+       1.71 V: M4, M8 and M13 have 0.15 V across them against a Vdsat of about
+       0.16 V, and M4 carries 409 µA of its 649 µA.
+     - degrades the hold and follower speed at that crossing
+     - Not fixed. Lowering their Vdsat needs wider devices on la_p, which costs
+       the follower bandwidth that has no margin at ss, −40 °C, 1.89 V.
+     - ``level_det_tran`` and ``level_det_ac`` at the crossings; listed as
+       pending.
+   * - 26
+     - The PRBS checker read a dark receiver as error-free: an all-zero stream
+       satisfies its self-synchronising rule.
+     - hides a dead receiver
+     - A run longer than PRBS7 allows (seven zeros or eight ones) counts as
+       errors and drops PRBS_SYNC.
+     - The logic bench's ``dark_payload`` case; the PRBS7 run-length unit tests
+       in ``tests/test_logic_bench.py``.
+   * - 27
+     - ACQ_TIMEOUT was raised after every calibration, because burst_rst stayed
+       high one cycle after calibration and burst_seq watched for a preamble.
+     - false status
+     - The preamble watch starts only on a real guard. A CAL_START during a burst
+       waits for the guard that ends it.
+     - The logic bench's ``status_after_calibration`` and ``cal_start_in_burst``
+       cases.
+   * - 28
+     - The model's acquisition rested on dynamics nothing compared: the TIA model
+       ignored the measured settling after a switch (1.41 UI both ways against
+       2.44 and 1.69 UI on transistors at tt), the arming-window assertion checked
+       the model against its own gate, and eye_error_pct set a model eye with noise
+       against a noiseless transistor eye, so its value belonged to one seed.
+     - makes acquire and model_eye unverified
+     - The TIA's settling after a switch and the hold's attack, resting error and
+       drift come from the characterisation at the corner; the testbench counts
+       ck_e edges itself; the lane's model eye runs with the noise at its floor.
+     - ``model_settle_error_ui`` in ``signoff/ancor.toml`` (the model bench at
+       tt, ss and ff prints both settlings and their difference), the model
+       bench's ``window_violations``, and ``eye_error_pct`` in the lane bench.

@@ -232,7 +232,8 @@ def test_sampling_phase_ignores_the_dark_level():
     bits = burst_bits()
     for dark_level in (1e-3, -0.6):
         wave = burst_wave(t, bits, -0.05)
-        dark = t < 9.9 * UI
+        # the dark line runs into the first "1" with no crossing when it sits below zero
+        dark = t < 9.97 * UI
         wave[dark] = dark_level + 1e-3 * np.sin(2 * np.pi * t[dark] / (0.7 * UI))
         delay = lane.sampling_phase(t, wave, bits, burst_first=10, stop_bit=50, t0=0.0)
         assert delay == pytest.approx(0.45 * UI, abs=5e-12)

@@ -101,8 +101,9 @@ of the model, not a bit error rate.
 
 Each fixed case runs twice, after a loud and after a quiet burst. Close to the trip level
 noise decides whether the burst switches to low gain, and it does so inside the arming window,
-so no case loses payload bits. The gain detector model asserts that g_low never changes outside
-that window.
+so no case loses payload bits. The testbench counts ck_e rises from burst_rst's fall at the
+front end itself, apart from the gain detector model's own counter, and every g_low edge after
+the third rise and before the next burst_rst counts as a window violation and fails the bench.
 
 ![The model's power-up calibration and first bursts at tt](doc/img/training_trace_tt.png)
 
@@ -287,7 +288,9 @@ iteration limit. It runs in three steps.
 
 1. The blocks are characterised and the logic's calibration on the model sets os_code (below).
 2. A short run of the quiet burst alone measures the delay from a pad bit's start to its eye
-   centre at the limiting amplifier's output, and the clock buffer's delay. The bench clock
+   centre at the limiting amplifier's output, and the clock buffer's delay. The fraction of a UI
+   comes from the output's zero crossings and the whole UIs from the shift that best matches the
+   bits sent (`doc/notes/lane-eye-centre-dark-level.md`). The bench clock
    (625 MHz, complementary, through 50 Ω with 60 ps edges) is then placed so that ck_e rises
    at the eye centre of the even pad bits.
 3. The full stimulus runs: 24 dark bits, the loud burst (1.6 mApp, 32-bit 1010 preamble and
@@ -313,12 +316,15 @@ against the pad's burst grid.
 
 The lane takes os_code from the logic. Before it simulates the transistor lane, the lane bench
 characterises the blocks at its corner, builds the model's parameter file and runs the RTL's
-power-up calibration (`offset_cal`) on the model in the dark, with the hold tracking ta. That
+power-up calibration (`offset_cal`) on the model in the dark, with the hold loop closed. That
 code drives the transistor lane. For comparison the bench also runs the same six-step search on
-the transistors, as DC operating points of the front end, and prints both codes and their
-difference in LSB (`os_code`, `os_code_transistor_search`, `os_code_difference_lsb`). It then
+the transistors, as DC operating points of the front end with the hold tracking ta, and prints
+both codes and their difference in LSB (`os_code`, `os_code_transistor_search`,
+`os_code_difference_lsb`). That search does not see the hold loop's resting offset, which the
+logic's code absorbs, so the two codes differ by it (7 LSB at tt). It then
 runs the model on the lane's own stimulus, with the same burst_rst edges and code, and prints
-the model's vertical eye at the limiting-amplifier input on the quiet payload beside the
+the model's vertical eye at the limiting-amplifier input on the quiet payload, with the model's
+noise at its 1 nA floor because the transistor lane carries no noise, beside the
 transistors' (`eye_model_mv`, `eye_tran_mv`) and their difference relative to the transistors'
 (`eye_error_pct`, the model_eye row). The two runs share nothing but the stimulus, and the
 bench writes no cache.
@@ -330,14 +336,23 @@ asynchronously and released through a two-flop synchroniser. `deser16` captures 
 both lclk edges and gives word[15:0] with word[0] the earliest bit. `burst_seq` registers the
 host's burst_start, raised in the last cycle of a burst, and gives burst_rst for the one cycle
 that spans the guard. With no burst_start for MAX_BURST cycles it gives its own burst_rst and
-sets BURST_TIMEOUT. After each burst_rst it watches two to five cycles later for the
+sets BURST_TIMEOUT. After each such guard it watches two to five cycles later for the
 preamble's 1010 pattern in a word's later byte, because a loud burst settles about 20 UI into
-its 32-bit preamble, and sets ACQ_TIMEOUT when none comes. `offset_cal` runs after reset and
-on CAL_START: it holds burst_rst high (high gain, hold tracking ta), decides the sign at
-magnitude 0 and then the magnitude bits 4 to 0, each step a majority of 64 decisions taken
-after a wait for the data path, and sets CAL_FAIL when the search ends at magnitude 31
-without a change of sign, keeping that code. `prbs7_gen` and the self-synchronising
-`prbs7_chk` use x^7 + x^6 + 1, 16 bits a cycle. The logic lints clean in `verilator
+its 32-bit preamble, and sets ACQ_TIMEOUT when none comes. Calibration is not a burst and
+starts no watch. `offset_cal` runs after reset and on CAL_START. It gives burst_rst for 16
+cycles (high gain, hold reset to ta), releases it so that the hold loop closes in the dark,
+waits 128 cycles (1.64 µs) for the hold to reach its resting point, and then decides the sign
+at magnitude 0 and the magnitude bits 4 to 0, each step a majority of 64 decisions taken after
+a wait for the data path. The code therefore absorbs the hold loop's own offset together with
+the main-to-dummy and follower offsets. CAL_FAIL is set when the search ends at magnitude 31
+without a change of sign, and that code is kept. A calibration takes 192 cycles (2.46 µs). A
+CAL_START that arrives during a burst waits for the guard that ends it, so the burst is
+received whole, and calibration starts with that guard's burst_rst; the input must then stay
+dark until CAL_BUSY clears, and burst_start is ignored while calibration runs. `prbs7_gen` and
+the self-synchronising `prbs7_chk` use x^7 + x^6 + 1, 16 bits a cycle. PRBS7 holds at most six
+zeros or seven ones in a row, so the checker also counts the seventh zero and the eighth one of
+a run as wrong bits, and a dark or stuck input reads as 16 errors a word instead of a clean
+stream. The logic lints clean in `verilator
 --lint-only -Wall` and synthesises in Yosys (`make lint`).
 
 The register bus is synchronous to lclk. Read data arrives one cycle after bus_addr, and other
@@ -345,21 +360,24 @@ addresses read 0.
 
 | Address | Register | Bits | Reset | Access |
 |---|---|---|---|---|
-| 0 | CTRL | 0 CAL_START (starts calibration, reads 0, ignored while busy), 1 OS_OVERRIDE, 2 PRBS_GEN (tx_word is 0 when off, restarts from 0x7F), 3 PRBS_CHK | 0x0000 | read, write |
-| 1 | STATUS | 0 CAL_BUSY, 1 CAL_FAIL (cleared at the next start), 2 BURST_TIMEOUT, 3 ACQ_TIMEOUT (both sticky, write 1 to clear), 4 G_LOW (through a two-flop synchroniser), 5 PRBS_SYNC (last checked word clean) | 0x0001 | read, write 1 to clear |
+| 0 | CTRL | 0 CAL_START (starts calibration, reads 0, ignored while a calibration waits or runs; during a burst it is taken at the guard that ends the burst), 1 OS_OVERRIDE (not applied while calibration runs), 2 PRBS_GEN (tx_word is 0 when off, restarts from 0x7F), 3 PRBS_CHK | 0x0000 | read, write |
+| 1 | STATUS | 0 CAL_BUSY (calibration waiting for the end of a burst, or running), 1 CAL_FAIL (cleared at the next start), 2 BURST_TIMEOUT, 3 ACQ_TIMEOUT (both sticky, write 1 to clear, neither raised by calibration), 4 G_LOW (through a two-flop synchroniser), 5 PRBS_SYNC (last checked word clean) | 0x0001 | read, write 1 to clear |
 | 2 | OS_CODE | 5:0 the code in use on read, the override value on write | 0x0000 | read, write |
 | 3 | MAX_BURST | 15:0 burst time-out in lclk cycles, 0 turns it off | 0x0400 | read, write |
-| 4 | PRBS_ERR | 15:0 saturating error count; each wrong bit is counted three times by the self-synchronising checker; any write clears | 0x0000 | read, write clears |
+| 4 | PRBS_ERR | 15:0 saturating count of wrong bits: a bit that breaks x^7 + x^6 + 1 or is the seventh zero or the eighth one in a row; a single wrong bit counts three times, a dark or stuck input every bit; any write clears | 0x0000 | read, write clears |
 
 The `logic` bench (`benches/logic.py`) characterises the blocks at tt itself, builds a
 Verilator testbench (`benches/logic_tb.sv`) that closes the logic around the model, finds the
-eye centre by a sweep of the sampling delay on a quiet burst, and runs twelve named cases:
-power-up calibration, the data path's latency, calibration that cannot succeed with an offset
+eye centre by a sweep of the sampling delay on a quiet burst, and runs fifteen named cases:
+power-up calibration (burst_rst released before the search), STATUS free of time-outs 16
+cycles after power-up calibration and after a CAL_START, the data path's latency, calibration
+that cannot succeed with an offset
 beyond the DAC's range in each direction (CAL_FAIL set, the end code kept), quiet to loud, loud
 to quiet and loud to loud with burst_rst's cycle checked against the pad's burst grid (rising at
 least 1 UI after a burst's last bit and falling 0 to 4 UI after the next one's first bit at the
 front end), the burst time-out, the acquisition time-out, the PRBS checker against errors
-injected at known bits, register access, and an Icarus reset test (`benches/logic_reset_tb.sv`)
+injected at known bits, a dark payload that the checker must count as errors with PRBS_SYNC
+low, a CAL_START during a burst, register access, and an Icarus reset test (`benches/logic_reset_tb.sv`)
 that drives every input unknown through reset and counts output bits still unknown after it
 (`x_outputs`). A failed case is named in the bench's output and counts in `failures`. The
 planted logic fault `tests/faults/offset_cal_kept_bit_sign.patch` makes `offset_cal` keep a
@@ -374,14 +392,14 @@ Verilator. Its parameters come from short ngspice runs of the block cells at the
 makes for itself, and one build serves every corner. Every parameter is read through a range
 assertion, and each block asserts its operating assumptions at run time (the TIA's input
 current, the followers' input range, the amplifier's input within the overdrive that the
-characterisation checked, no g_low edge outside the arming window), so that a firing assertion
-ends the run with an error. Noise is seeded and sized from .noise, and the sampling clock
+characterisation checked), so that a firing assertion ends the run with an error. The arming
+window is checked by the testbench, which counts ck_e rises itself. Noise is seeded and sized from .noise, and the sampling clock
 carries 10 ps rms of seeded jitter.
 
 | Block | Parameters from the block runs |
 |---|---|
-| `tia` | per gain: Zt, two poles and a delay for the leftover phase, dark level, main-to-dummy offset, lowest output under overload, the input node's overload charge, settling after a switch, input-referred noise |
-| `level_det` | followers' gain and shift, attack, droop, hold error, tracking and threshold time constants, the limiting amplifier's feedthrough onto the threshold |
+| `tia` | per gain: Zt, two poles and a delay for the leftover phase, dark level, main-to-dummy offset, lowest output under overload, the input node's overload charge, settling after a switch and the level step at it, for each direction, input-referred noise |
+| `level_det` | followers' gain and shift, attack, droop, the closed hold's resting error and drift, tracking and threshold time constants, the limiting amplifier's feedthrough onto the threshold |
 | `gain_det` | trip and hysteresis, latch delay, arming window and hold_rst width counted in ck_e edges on the transistor counter |
 | `lim_amp` | gain, two poles and a delay, limited swing, offset, DAC step and range |
 | `slicer` | offset and the smallest input resolved in time |
@@ -403,7 +421,8 @@ model, and the acquire row fails.
 | `ac` | Photodiode, bond wire, pad, TIA, level detector, limiting amplifier with its DAC at mid code and the slicers as load. The hold sits on a 1 F bench capacitor at its dark DC value, so that it carries no AC signal, and the reference gain is taken at 10 MHz in that state. |
 | `noise` | The same chain at high gain with the sparse solver. Output noise at the LA output integrated to 1.25 GHz over the midband transimpedance to that node; `benches/noise_post.py` turns the .noise results into a budget by block and device and the sensitivity estimate. |
 | `gainstep` | The front end fed through the bond wire: 1.6 mApp switched to low gain by the gain detector, a guard with burst_rst, then 40 µApp switched back; then 64 bits at 1.6 mApp, a guard and 150 µApp. Settling is the time from the gain switch until both levels of ta stay within 10 % of the final swing. |
-| `offset` | The front end in the dark at high gain, once a mismatch sample: the six-step search as DC operating points, then one transient in which a bench current moves the LA input through the decision in the dark, at os_code 0 and with a held 40 µApp bottom. The trimmed figure is the worse of the dark and held residuals. |
+| `offset` | The front end in the dark at high gain, once a mismatch sample, in calibration's own state: the six-step search as DC operating points with burst_rst low, so that the hold loop is closed at its resting point (a 100 Ω bench pull on the gain latch's gate inputs holds g_low low at DC, where the latch is bistable, and is released at 2 ns). One transient then reads the LA input in that state (dark_la), measures the LA's decision level at the found code and at os_code 0 with ±40 µA ramps while the hold tracks ta, releases the hold in the dark and brings a 40 µA "1" 1.5 to 2 ns later, and ramps from that "1" to the dark level and back. The dark residual is dark_la less the decision level, and the trimmed figure is the worse of the dark and held residuals. |
+| `threshold_drift` | The front end with the hold released in the dark 1 UI ahead of a 40 µApp burst: the 32-bit 1010 preamble, then a steady "1" to 13.1 µs, which lets the hold loop alone move the hold for the whole burst. The figure is the largest movement of la_n from its value over the preamble's last period (32 UI after the release) to 13.1 µs, ends and extremes, as a share of the quiet swing at la_p. |
 | `tia_dc` | The TIA's low-gain DC transfer to 2 mA: rising steps, the swing at the trip level and at 1.6 mApp, and the feedback switch's share of its branch. |
 
 The planted circuit fault `tests/faults/lead_cap_on_input.patch` wires the TIA's low-gain lead

@@ -161,3 +161,13 @@ allows about 4 nA on 0.1 pF, so a keep-alive large enough to hold pull near M19'
 not give. A useful next step is a sink whose gate node cannot collapse: a folded or cascoded
 subtraction that keeps M17 at M16's drain voltage, so the mirror error and the 0.35 V
 excursion of pull both go away.
+
+## Correction
+
+The ringing figures above were taken on the TIA's schematic before it was drawn. On the
+extracted TIA, `signoff sim benches/crossings.toml level_det_tran --corner C` prints
+`overshoot_mv_quiet`, la_p's bottom below its eye-centre "1" on the quiet preamble, as 2.4 mV
+at tt, 0.9 mV at ss and 0.5 mV at ff (2 to 3 % of the swing), and 15 mV only at ss, −40 °C,
+1.89 V. Ringing therefore does not explain the hold's error at the locked corners. The error
+comes from the hold loop itself: it had no resting point, and its attack was timed to its own
+drifting value (`doc/notes/level_det-hold-resting-point.md`).

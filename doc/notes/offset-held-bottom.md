@@ -11,3 +11,16 @@ In the failing samples the hold settles well below the "1" level. The bench prin
 ## Fix
 
 The fix belongs in level_det, where the hold is being redesigned as a closed loop. The offset bench measures through the front end's ports and the level detector's hold port, so it runs unchanged on the new cell. The row offset_trimmed stays open until the held figure meets the limit in all 30 samples.
+
+## Correction
+
+The held residual does not need mismatch, and the mirror is not its cause. The hold loop had
+no resting point: with ta steady its sink decayed in subthreshold instead of stopping, so held
+kept falling below the "1" for as long as the bench ran. `benches/blocks/level_det_rest.sp` on
+the sheet of commit 224e3b7 shows it at DC, where the released hold sits 570 mV below ta at tt
+(`doc/notes/level_det-hold-resting-point.md`). The bench also released the hold with ta
+already at its "1", so a loop offset of the positive sign could not show.
+
+The level detector now has a bleed that gives the loop a resting point, and calibration runs in
+the dark with the loop closed, so the code absorbs the loop's own offset. The offset bench
+trims in that state and releases the hold in the dark before the 40 µA "1" arrives.
