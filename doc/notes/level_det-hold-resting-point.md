@@ -80,3 +80,29 @@ subtraction lowered the shift per decade to about 1.4 mV but left either the qui
 preamble unacquired. Meeting the row needs a loop that settles within one preamble bit, for
 example a gain stage ahead of the rectifying node, together with a subtraction whose output
 resistance is high.
+
+## Block budgets at the crossings
+
+`signoff sim benches/crossings.toml level_det_tran --corner C` on the committed sheet (TIA
+extracted, attack counted until the hold stays within 5 % of the swing of la_p's settled "1";
+8.47 UI means not acquired within the preamble):
+
+| Corner | Quiet threshold error (%) | Loud attack (UI) | Droop (%) |
+|---|---|---|---|
+| tt | −4.4 | 8.47 | 0.96 |
+| ss | −1.1 | 8.47 | 0.62 |
+| ff | −14.4 | 7.67 | 1.51 |
+| ss, −40 °C, 1.89 V, high | +6.0 | 8.47 | 0.76 |
+| ss, −40 °C, 1.71 V, high | −4.3 | 8.47 | 0.91 |
+| ff, 95 °C, 1.71 V, high | −5.8 | 4.91 | 0.54 |
+| ff, 95 °C, 1.71 V, low | −22.5 | 8.47 | 0.18 |
+| sf, 95 °C, 1.71 V, high | −1.5 | 8.47 | 0.52 |
+| fs, −40 °C, 1.89 V, low | −12.1 | 1.50 | 1.27 |
+| fs, 95 °C, 1.71 V, high | −4.0 | 7.00 | 0.58 |
+| tt, 27 °C, 1.8 V, high | +0.5 | 8.47 | 0.75 |
+| tt, 27 °C, 1.8 V, low | −12.2 | 1.58 | 1.39 |
+
+The threshold error here is taken without calibration, so it carries the loop's resting offset,
+which the trim removes in use. Droop is met at every corner. The static error and attack stay
+in the pending list.
+
