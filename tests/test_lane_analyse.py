@@ -142,11 +142,13 @@ def test_flipped_preamble_bit_is_no_payload_error(pattern, tmp_path):
     assert figures["payload_errors"] == 0
 
 
-def test_inverted_la_input_closes_the_eye(pattern, tmp_path):
+def test_inverted_la_input_fails(pattern, tmp_path):
+    # swapped la_p and la_n match the bits sent at no delay, so no eye is measured
     wave = synthetic_lane(pattern)
     wave["v(xlane.xafe.la_p)"], wave["v(xlane.xafe.la_n)"] = (wave["v(xlane.xafe.la_n)"],
                                                               wave["v(xlane.xafe.la_p)"])
-    assert analyse(wave, pattern, tmp_path)["eye_tran_mv"] < 0
+    with pytest.raises(lane.LaneError, match="no single whole-UI delay"):
+        analyse(wave, pattern, tmp_path)
 
 
 def test_inverted_burst_rst_fails(pattern, tmp_path):
