@@ -48,26 +48,27 @@ marked extracted. A figure marked schematic comes from schematics alone, and one
 from the real-number model, with parameters from block runs of the same netlists at the same
 corner. Unless a row says otherwise, the figures come from the `signoff run` of
 `signoff/ancor.toml` and `signoff/ancor_tia.toml` that `.ci/run` made on a clean clone of
-commit 77ca3ce (2026-12-21); the clean-clone run of b3c4f6b, whose circuits and layout are the
-same, gave the same figures. The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
+commit d73fa38 (2026-12-21), with the level detector's resting hold and calibration in the
+closed-loop state. The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
 ff (−40 °C, 1.89 V, low R and C).
 
 ### Lane on transistors (extracted TIA)
 
 ngspice's devices are silent in transient, so 96 compared bits prove the lane works, not a bit
-error rate. The logic's calibration on the model found os_code 32 at tt, ss and ff, and the
-transistor lane ran on that code. The transistors' own six-step search found 33, one LSB away,
-on a schematic without mismatch.
+error rate. The logic's calibration on the model, in the dark with the hold loop closed, found
+os_code 40, 41 and 39 at tt, ss and ff, and the transistor lane ran on that code. The
+transistors' own six-step search, taken with the hold tracking ta, found 33 at each corner; it
+does not see the hold loop's resting offset, which the logic's code absorbs.
 
 | Lane | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Payload errors (of 96 bits compared) | 0 | 0 | 0 | 0 |
 | Payload bits compared | 96 | 96 | 96 | at least 96 |
-| os_code from the logic's calibration on the model (model) | 32 | 32 | 32 | |
-| os_code from the transistors' own search, difference (LSB) | 33, 1 | 33, 1 | 33, 1 | |
-| Vertical eye at the LA input, quiet burst (mV) | 83.5 | 100.6 | 68.1 | |
-| The same eye in the model on the lane's stimulus (mV, model) | 83.4 | 97.3 | 68.3 | |
-| Model against transistors, eye_error_pct (%) | 0.07 | 3.2 | 0.35 | model_eye: at most 20 |
+| os_code from the logic's calibration on the model (model) | 40 | 41 | 39 | |
+| os_code from the transistors' own search with the hold tracking, difference (LSB) | 33, −7 | 33, −8 | 33, −6 | |
+| Vertical eye at the LA input, quiet burst (mV) | 84.3 | 102.3 | 69.7 | |
+| The same eye in the model on the lane's stimulus, noise at its floor (mV, model) | 87.3 | 100.1 | 73.1 | |
+| Model against transistors, eye_error_pct (%) | 3.5 | 2.2 | 4.8 | model_eye: at most 20 |
 | Energy per bit, bench clock excluded (pJ) | 24.8 | 19.8 | 31.3 | 40 at tt (stretch) |
 | Pad-to-lclk latency, loud burst's first bit (ns) | 10.85 | 11.13 | 10.69 | |
 | burst_rst fall after a burst's first bit, bench driver (UI) | 2.16 | 2.20 | 2.13 | 0 to 4 |
@@ -76,7 +77,8 @@ on a schematic without mismatch.
 ![Eye at the limiting-amplifier input on the quiet burst's payload, tt](doc/img/eye_la_quiet_tt.png)
 
 The eye plot is written by the lane bench (`ancor/eyeplot.py`) at tt in the same run. Its
-levels sit about 12 mV off centre, which is the level detector's threshold error listed below.
+levels sit off centre by the hold loop's resting offset, which the code trims after the LA's
+first stage, so the LA input itself is not centred.
 The burst_rst rows measure the bench's own driver through a kit buffer, not the design: in the
 lane burst_rst still comes from the bench, while the logic and model benches take it from the
 logic.
@@ -91,13 +93,18 @@ of the model, not a bit error rate.
 
 | Model bench (model) | tt | ss | ff | Row, limit |
 |---|---|---|---|---|
-| Worst valid_ui over every burst (UI), at burst power (µApp) | 18 at 167 | 15 at 154 | 18 at 197 | acquire: at most 32 |
-| Random bursts, of which switched to low gain | 1000, 615 | 1000, 639 | 1000, 576 | acquire_bursts: at least 1000 |
+| Worst valid_ui over every burst (UI), at burst power (µApp) | 18 at 154 | 18 at 139 | 18 at 194 | acquire: at most 32 |
+| Random bursts, of which switched to low gain | 1000, 624 | 1000, 670 | 1000, 584 | acquire_bursts: at least 1000 |
 | Payload errors, random bursts | 0 | 0 | 0 | |
-| Trip level without noise (µApp), noise σ at the comparison (µApp) | 158.9, 0.126 | 142.2, 0.115 | 187.6, 0.124 | |
-| valid_ui at the trip level × (1 + 1e-4) / × (1 − 1e-4) | 11 / 11 | 15 / 15 | 18 / 18 | |
-| valid_ui at 1, 2 and 3 σ below the trip level | 11, 4, 4 | 15, 15, 4 | 18, 2, 2 | |
-| burst_rst at the front end, rise into the guard and fall after the first bit (UI) | 2.42 | 2.52 | 2.33 | 1 to 4 |
+| Trip level without noise (µApp), noise σ at the comparison (µApp) | 150.2, 0.127 | 129.9, 0.114 | 181.3, 0.126 | |
+| valid_ui at the trip level × (1 + 1e-4) / × (1 − 1e-4) | 18 / 18 | 18 / 18 | 16 / 16 | |
+| valid_ui at 1, 2 and 3 σ below the trip level | 2, 2, 2 | 2, 18, 2 | 2, 2, 2 | |
+| burst_rst at the front end, rise into the guard and fall after the first bit (UI) | 2.39 | 2.52 | 2.33 | 1 to 4 |
+| Settling after a switch to low / to high gain, model and transistors (UI) | 1.75, 2.44 / 1.93, 1.69 | 1.61, 1.60 / 1.77, 1.65 | 1.81, 1.37 / 2.05, 1.81 | |
+| Larger settling error, model against transistors (UI) | 0.69 | 0.12 | 0.44 | model_settle_error_ui: at most 1 |
+| Hold's resting error on a steady 40 µA "1", model and transistors (mV) | −38.2, −38.2 | −38.5, −38.5 | −38.4, −38.5 | |
+| Threshold drift in the characterisation's resting run, model and transistors (mV) | −0.20, −0.20 | −5.50, −5.50 | 3.44, 3.44 | |
+| g_low rises inside the arming window, edges after it (testbench count) | 641, 0 | 687, 0 | 603, 0 | |
 
 Each fixed case runs twice, after a loud and after a quiet burst. Close to the trip level
 noise decides whether the burst switches to low gain, and it does so inside the arming window,
@@ -114,15 +121,13 @@ the threshold.
 | Logic bench | Figure | Row, limit |
 |---|---|---|
 | Failed checks | 0 | logic_failures: 0 |
-| Cases | 12 | logic_cases: at least 6 |
+| Cases | 15 | logic_cases: at least 6 |
 | Outputs unknown after reset (Icarus) | 0 | logic_unknown: 0 |
 
-Four faults are planted, and in the clean-clone run of b3c4f6b each was caught:
-`lead_cap_on_input` failed pm_high (1.18° at ff), `offset_cal_kept_bit_sign` failed
-logic_failures (18 checks), `threshold_cap_oversized` failed acquire (63 UI at ss) and, in the
-TIA's configuration, `tia_switch_gate_on_g_low` failed LVS. In the run of 77ca3ce
-`threshold_cap_oversized` had stopped with an error instead, because its patch still edited the
-level detector's former generated sheet (`doc/notes/faults-after-the-redraw.md`).
+Four faults are planted, and in the same run each was caught: `lead_cap_on_input` failed
+pm_high (1.18° at ff), `offset_cal_kept_bit_sign` failed logic_failures (26 checks),
+`threshold_cap_oversized` failed acquire (36 UI at ss) and, in the TIA's configuration,
+`tia_switch_gate_on_g_low` failed LVS.
 
 ### Front end (extracted TIA)
 
@@ -132,30 +137,33 @@ level detector's former generated sheet (`doc/notes/faults-after-the-redraw.md`)
 | Largest loop gain above the first crossover, high / low gain | 0.10 / 0.24 | 0.04 / 0.12 | 0.19 / 0.36 | below 0.5 (architecture) | `loop` |
 | Zt at ta, high gain (kΩ) | 2.89 | 3.35 | 2.43 | zt_high, printed | `ac` |
 | Zt at ta, low gain (Ω) | 413 | 482 | 341 | zt_low, printed | `ac` |
-| Bandwidth to the LA output, high gain, photodiode, bond wire and pad in place (GHz) | 1.16 | 1.06 | 1.02 | bandwidth: ≥ 0.85 at ss | `ac` |
-| Bandwidth at ta, high / low gain (GHz) | 1.70 / 1.60 | 1.32 / 1.10 | 1.77 / 2.17 | | `ac` |
-| Input-referred noise to 1.25 GHz, high gain (µA rms) | 0.266 | 0.330 | not measured | noise: ≤ 0.4 at ss | `noise` |
-| Sensitivity at 1e-12 with 10 ps rms jitter, estimate (µApp) | 3.76 | 4.67 | not measured | sensitivity: ≤ 12 at ss, stretch | `noise` |
+| Bandwidth to the LA output, high gain, photodiode, bond wire and pad in place (GHz) | 1.18 | 1.07 | 1.03 | bandwidth: ≥ 0.85 at ss | `ac` |
+| Bandwidth at ta, high / low gain (GHz) | 1.70 / 1.60 | 1.33 / 1.10 | 1.78 / 2.17 | | `ac` |
+| Input-referred noise to 1.25 GHz, high gain (µA rms) | 0.266 | 0.332 | not measured | noise: ≤ 0.4 at ss | `noise` |
+| Sensitivity at 1e-12 with 10 ps rms jitter, estimate (µApp) | 3.76 | 4.69 | not measured | sensitivity: ≤ 12 at ss, stretch | `noise` |
 | Settling after a switch to low / to high gain (UI) | 2.24 / 1.44 | 1.24 / 1.33 | 1.24 / 1.59 | settle_to_low, settle_to_high: ≤ 12 at ss | `gainstep` |
 | Low-gain swing at 1.6 mApp / at the trip level (mV) | 778 / 87 | 830 / 91 | 674 / 83 | trip level ≥ 40 (architecture) | `gainstep` |
 | hold_rst width (UI) | 11.2 | 11.0 | 11.3 | 12 (architecture) | `gainstep` |
 | Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | −1.8 / −1.1 | −3.3 / −5.7 | −0.7 / −1.8 | 2 (architecture) | `gainstep` |
 | Low-gain DC transfer to 2 mA, rising steps | 0 | 0 | 0 | tia_low_gain_monotonic: 0 | `tia_dc` |
 | Low-gain swing at the trip level, DC (mV) | 49.3 | 50.1 | 48.3 | tia_swing_at_trip: ≥ 40 | `tia_dc` |
-| Offset at the LA input, untrimmed mean ± 3σ / trimmed worst, 30 samples (mV) | 3.7 ± 10.0 / 21.1 | | | offset_trimmed: ≤ 6 | `offset` |
+| Offset at the LA input, untrimmed mean ± 3σ / trimmed worst, 30 samples (mV) | 19.2 ± 20.0 / 5.40 | | | offset_trimmed: ≤ 6 | `offset` |
+| Threshold movement from 32 UI to 13.1 µs into a 40 µApp burst (% of the quiet swing) | 5.4 | 10.1 | 7.2 | threshold_drift: ≤ 2, not met | `threshold_drift` |
 
 The gainstep and noise rows hold at ss only, so CI runs those benches there; their tt and ff
 figures come from `signoff sim signoff/ancor.toml gainstep --corner tt` (and ff, and `noise
---corner tt` and ff) on the design of commit aa8e6c1, whose circuits and layout equal those of
-77ca3ce. At ff the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN
+--corner tt` and ff) on the design of commit aa8e6c1, whose TIA equals today's; the noise at tt
+and the gainstep figures at tt and ff were not rerun on the new level detector. At ff the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN
 drain noise for the gain detector's hysteresis switch at −40 °C, and the budget refuses a NaN
 rather than dropping it. At ss the 150 µApp burst trips to low gain (its trip level is
 149 µApp there), so that threshold error is taken at low gain. The sensitivity is an estimate
 from the noise figure with Q 7.03, full extinction, a threshold where the two levels' error
 rates meet, shot noise on the "1" level and 10 ps rms jitter turned into a vertical penalty
-through the edge's slope. The offset bench's trimmed residual is at most 2.3 mV in the dark;
-the held 40 µApp bottom leaves more than 6 mV in 24 of 30 samples (median 9.6 mV), the level
-detector's hold error listed under Not met.
+through the edge's slope. The offset bench trims in calibration's own state, with the hold loop
+closed in the dark, so the untrimmed figure holds the loop's resting offset of about 19 mV at
+the LA input. After trim the dark residual is at most 2.5 mV and the held 40 µApp bottom, released
+in the dark before the burst, at most 5.40 mV over the 30 samples (sample 17). The threshold
+drift is the level detector's, listed under Not met.
 
 ### The TIA as drawn: schematic against extracted
 
@@ -203,18 +211,26 @@ still a schematic, 135 runs
 passed every row they hold and 21 missed one: the level detector's threshold error and attack,
 the gain latch delay and the offset DAC's range at the cold crossings, all listed below. The
 gain detector's timing bench and the chain benches (ac, noise, gainstep) are not part of the
-sweep.
+sweep. The level detector's bench alone was rerun at every corner on the present sheet and the
+extracted TIA; its table is in `doc/notes/level_det-hold-resting-point.md`.
 
 ### Not met
 
-- offset_trimmed: in the dark the trim leaves at most 2.3 mV, but with a held 40 µApp bottom 24
-  of 30 samples exceed 6 mV at tt (worst 21.1 mV, median 9.6 mV; on the schematic TIA before it
-  was drawn, 19 of 30 and 14.8 mV, its devices other instances than the extracted fingers), because the level detector's hold
-  settles off the "1" level with the mismatch of its current mirror
-  (`doc/notes/offset-held-bottom.md`, `doc/notes/level_det-corner-hold-error.md`).
-- The level detector's static threshold error (−3.9 % of swing at tt, −18.5 % to +3.4 % over
-  the crossings, against 2 %) and its attack on the loud preamble (4.1 UI at tt, up to 15.6 UI,
-  against 3 UI). The TIA's ringing on the 1010 preamble is counted in the error.
+- threshold_drift (a row of the project's own): from 32 UI to 13.1 µs after the hold is
+  released into a 40 µApp burst, the threshold moves by 5.4 %, 10.1 % and 7.2 % of the quiet
+  swing at tt, ss and ff against 2 %. The hold now has a resting point, but the 1010 preamble
+  leaves it short of it, because the loop must lift pull from ground within each "1", and a
+  long run of ones then lets it go on to the resting point, which itself moves with the sink
+  current. Three attempts are recorded (`doc/notes/level_det-hold-resting-point.md`).
+- The level detector's static threshold error without calibration (−4.4 % of swing at tt,
+  −22.5 % to +6.0 % over the crossings, against 2 %) and its attack on the loud preamble, now
+  counted until the hold stays within 5 % of the swing of la_p's settled "1" (within 3 UI at two
+  of twelve corners, not within the preamble at seven). Both carry the hold loop's resting
+  offset of 30 to 50 mV below ta, which calibration in the closed-loop state absorbs in use. The
+  TIA's ringing is not the cause: it is 2 to 3 % of the swing at tt, ss and ff on the extracted
+  TIA (`doc/notes/level_det-corner-hold-error.md`).
+- The level detector's current sources M4, M8 and M13 run at the edge of triode at ss, −40 °C,
+  1.71 V; widening them would cost the follower bandwidth, which has no margin there.
 - The gain latch sets 1.27 UI after the trip at ss and up to 1.18 UI at the 1.71 V crossings,
   against 1 UI (`doc/notes/gain_det-latch-delay.md`).
 - The offset DAC's range is 46.5 to 51.8 mV at the three cold crossings, against 62 mV
@@ -224,8 +240,9 @@ sweep.
   the specification's bandwidth row, at ss, is met.
 - At the low resistor crossings the bias current rises about 40 %, and the level detector
   draws up to 1.85 mA (budget 1.5 mA at tt).
-- The threshold's time constant, measured by the model's characterisation, is 2.17 UI at tt
-  and 2.63 UI at ss against its 2 UI budget (`doc/notes/level_det-threshold-time-constant.md`).
+- The threshold's time constant, now 1.11, 1.34 and 0.91 UI at tt, ss and ff with the divider at
+  half its former resistance, is measured by the model's characterisation at the locked corners
+  only, so the crossings are not covered.
 
 Rows of the specification that are not built or not met stand in `signoff/pending`, which CI
 prints, with the reason for each.
@@ -254,23 +271,27 @@ ends SIGNOFF OPEN still has open items, listed in `signoff/pending`.
 Install the Python packages first with `python3 -m pip install -r requirements.txt`.
 
 CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`, runs
-`signoff run` on every configuration in `signoff/` and prints the open items and the wall
-time of each step. That run ends SIGNOFF OPEN today, because the rows listed in
-`signoff/pending` are not built or not met yet. Its wall times on eight cores, from the run on
-a clean clone of b3c4f6b:
+`signoff run` on every configuration in `signoff/` and prints the open items, and the wall and
+CPU time (user and system, of the step and its children) of each step and in total. That run
+ends SIGNOFF OPEN today, because the rows listed in `signoff/pending` are not built or not met
+yet. Its times on eight cores, from the run on a clean clone of d73fa38 with an empty HOME:
 
-| Step | Wall time |
-|---|---|
-| install | 3 s |
-| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 20 s |
-| unit tests (702) | 134 s |
-| signoff run of both configurations side by side: the lane's (lane, model bench and characterisation at tt, ss and ff, logic bench, front-end benches, 30 offset samples, kept rows, three planted faults; 1527 s) and the TIA's (DRC, LVS, extraction, loop, layout fault; 24 s of checks) | 1527 s |
-| open items | under 1 s |
+| Step | Wall time | CPU, user / system |
+|---|---|---|
+| install | 3 s | 2.7 s / 0.3 s |
+| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 24 s | 77 s / 7 s |
+| unit tests (814) | 198 s | 189 s / 11 s |
+| signoff run of both configurations side by side: the lane's (lane, model bench and characterisation at tt, ss and ff, logic bench, front-end benches, threshold_drift, 30 offset samples, kept rows; 2168 s, then three planted faults, 559 s) and the TIA's (DRC, LVS, extraction, loop, layout fault) | 2729 s | 9642 s / 112 s |
+| open items | under 1 s | 0.1 s / 0 s |
+| total | 2954 s (49 min) | 9910 s / 130 s (167 CPU-minutes) |
 
-CI takes about 28 minutes (29 minutes in the run of 77ca3ce). The lane at ff is the longest single run. Alone beside two other
-runs (`signoff sim signoff/ancor.toml lane --corner ff` on the design of commit df42f17) it
-took 17 minutes: characterisation 1.4 min, the transistors' search 0.2 min, the eye-centre
-run 4.7 min and the two bursts 10.7 min.
+CI took 49 minutes, against the aim of 30, and 167 CPU-minutes, so a 2-core machine needs at
+least 84 minutes of the 120-minute limit. The lane is the longest run: at ff it took 36 minutes
+of that run, with the characterisation 5 minutes, the eye-centre run 9 minutes and the two
+bursts 21 minutes, about twice what the same steps took alone beside two other runs in an
+earlier session (17 minutes for the lane at ff on the design of commit df42f17). The planted
+faults start only once every row has run, and the model bench that `threshold_cap_oversized`
+reruns at three corners costs most of their 9 minutes.
 
 ## The lane bench
 
