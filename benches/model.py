@@ -3,6 +3,8 @@
 
 import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,8 +28,14 @@ TRIP_CASES = [("trip_plus", 1 + 1e-4, 0), ("trip_minus", 1 - 1e-4, 0),
               ("trip_1sigma", 1, 1), ("trip_2sigma", 1, 2), ("trip_3sigma", 1, 3)]
 TRACE_BURSTS = 6
 
-# g_low rises inside the arming window and g_low edges after it, over every bursts run
+# Model runs that need no result of another go side by side, each a single-threaded process:
+# the eye-centre sweep, then the settling, resting, trip and random runs, then the fixed cases.
+WORKERS = 4
+
+# g_low rises inside the arming window and g_low edges after it, over every bursts run,
+# added up from the runs' threads under the lock
 window = {"g_low_rises": 0, "violations": 0}
+window_lock = threading.Lock()
 
 
 def bursts_run(params, folder, name, amplitudes, delay, extra=None,
@@ -43,8 +51,9 @@ def bursts_run(params, folder, name, amplitudes, delay, extra=None,
                                   required=("os_code", "cal_fail", "bursts_run", "comparison_noise_v",
                                             "prbs_checker_errors", "prbs_checker_bits",
                                             "window_g_low_rises", "window_violations"))
-    window["g_low_rises"] += int(figures["window_g_low_rises"])
-    window["violations"] += int(figures["window_violations"])
+    with window_lock:
+        window["g_low_rises"] += int(figures["window_g_low_rises"])
+        window["violations"] += int(figures["window_violations"])
     if figures["cal_fail"]:
         raise model_run.ModelError(f"{name}: the logic's calibration failed "
                                    f"(os_code {figures['os_code']:.0f})")
@@ -61,26 +70,34 @@ def bursts_run(params, folder, name, amplitudes, delay, extra=None,
     return figures, records
 
 
-def find_eye_centre(params, folder):
+def find_eye_centre(params, folder, pool):
     # Away from the eye centre burst_rst reaches the front end outside its window, which the
-    # sweep leaves unjudged.
-    errors = []
-    for delay in SWEEP_PS:
-        _, records = bursts_run(params, folder, "sweep", [LOW], delay, check_rst=False)
-        errors.append(records[0].payload_errors)
+    # sweep leaves unjudged. Each delay's run has files of its own in the sweep folder.
+    sweep = folder / "sweep"
+    sweep.mkdir(exist_ok=True)
+
+    def errors_at(delay):
+        _, records = bursts_run(params, sweep, f"delay_{delay:.0f}ps", [LOW], delay,
+                                check_rst=False)
+        return records[0].payload_errors
+
+    errors = list(pool.map(errors_at, SWEEP_PS))
     return model_run.eye_centre_delay(SWEEP_PS, errors), errors
 
 
 def hold_rest(params_path, quiet, folder):
-    """The model's resting error and drift on the level characterisation's resting run."""
+    """The model's resting error and drift on the level characterisation's resting run, as
+    lines to print."""
     params = characterise.read_params(params_path)
     transistors = [params.get(name) for name in ("level_rest_error", "level_drift")]
     if None in transistors:
         raise model_run.ModelError(f"{params_path} has no level_rest_error or level_drift")
     model = model_run.hold_rest(quiet, folder)
+    lines = []
     for name, simulated, measured in zip(("rest_error", "drift"), model, transistors):
-        print(f"{name}_model_mv = {simulated * 1e3:.4f}")
-        print(f"{name}_tran_mv = {measured * 1e3:.4f}")
+        lines.append(f"{name}_model_mv = {simulated * 1e3:.4f}")
+        lines.append(f"{name}_tran_mv = {measured * 1e3:.4f}")
+    return lines
 
 
 def find_trip_level(quiet, folder, delay):
@@ -93,7 +110,8 @@ def find_trip_level(quiet, folder, delay):
 
 
 def switch_settling(params_path, quiet, folder):
-    """The model's settling after each switch beside the transistors', and the larger error."""
+    """The model's settling after each switch beside the transistors', and the larger error,
+    as lines to print."""
     transistors = [characterise.read_params(params_path).get(f"tia_settle_{name}")
                    for name in ("to_low", "to_high")]
     if None in transistors:
@@ -107,10 +125,12 @@ def switch_settling(params_path, quiet, folder):
     except char_tia.TiaCharError as error:
         raise model_run.ModelError(f"the TIA's switching run: {error}") from None
     model = model_run.switch_settling(quiet, folder, edges)
+    lines = []
     for name, simulated, measured in zip(("to_low", "to_high"), model, transistors):
-        print(f"settle_{name}_model_ui = {simulated / UI:.4f}")
-        print(f"settle_{name}_tran_ui = {measured / UI:.4f}")
-    print(f"settle_error_ui = {model_run.settle_error_ui(model, transistors):.4f}")
+        lines.append(f"settle_{name}_model_ui = {simulated / UI:.4f}")
+        lines.append(f"settle_{name}_tran_ui = {measured / UI:.4f}")
+    lines.append(f"settle_error_ui = {model_run.settle_error_ui(model, transistors):.4f}")
+    return lines
 
 
 def trip_cases(trip, sigma):
@@ -175,31 +195,39 @@ def run(params_path, folder, corner):
     """Every model figure of the bench from one parameter file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return figures_from_runs(params_path, folder, corner, pool)
 
+
+def figures_from_runs(params_path, folder, corner, pool):
     # eye centre on a quiet burst
-    delay, sweep_errors = find_eye_centre(params_path, folder)
+    delay, sweep_errors = find_eye_centre(params_path, folder, pool)
     print("eye-centre sweep, payload errors by delay (ps): "
           + ", ".join(f"{d:.0f}:{e}" for d, e in zip(SWEEP_PS, sweep_errors)))
     print(f"sample_delay_ps = {delay:.1f}")
 
-    # settling after a switch, the hold at rest and the trip level, with the noise at its floor
+    # settling after a switch, the hold at rest and the trip level, with the noise at its
+    # floor, beside the random bursts at both ends of the logic's burst_rst delay, the late
+    # end traced
     quiet = folder / "params_noiseless.txt"
     silenced = model_run.noiseless_params(params_path, quiet)
+    settling = pool.submit(switch_settling, params_path, quiet, folder)
+    resting = pool.submit(hold_rest, params_path, quiet, folder)
+    tripping = pool.submit(find_trip_level, quiet, folder, delay)
+    amplitudes = model_run.burst_powers(BURSTS, LOW, HIGH, POWER_SEED)
+    trace = {"trace": folder / "training_trace.txt", "trace_bursts": TRACE_BURSTS}
+    pending = {end: pool.submit(bursts_run, params_path, folder, f"random_{end}", amplitudes,
+                                delay, trace if end == "max_delay" else None,
+                                burst_rst_delay=routed)
+               for end, routed in model_run.BURST_RST_DELAYS_PS.items()}
     print(f"with {', '.join(silenced)} at {model_run.NOISE_FLOOR:g}: settling after a switch "
           f"on the TIA characterisation's switching run, the hold at rest on the level "
           f"characterisation's resting run, and the trip level by bisection")
-    switch_settling(params_path, quiet, folder)
-    hold_rest(params_path, quiet, folder)
-    trip = find_trip_level(quiet, folder, delay)
+    for line in settling.result() + resting.result():
+        print(line)
+    trip = tripping.result()
     print(f"trip_level_uapp = {trip * 1e6:.4f}")
-
-    # the random bursts at both ends of the logic's burst_rst delay, the late end traced
-    amplitudes = model_run.burst_powers(BURSTS, LOW, HIGH, POWER_SEED)
-    trace = {"trace": folder / "training_trace.txt", "trace_bursts": TRACE_BURSTS}
-    random = {}
-    for end, routed in model_run.BURST_RST_DELAYS_PS.items():
-        random[end] = bursts_run(params_path, folder, f"random_{end}", amplitudes, delay,
-                                 trace if end == "max_delay" else None, burst_rst_delay=routed)
+    random = {end: run.result() for end, run in pending.items()}
     figures, records = random["max_delay"]
 
     # the fixed cases, with sigma turned into amplitude, at both ends
@@ -214,9 +242,10 @@ def run(params_path, folder, corner):
     fixed_amplitudes = []
     for _, amplitude in cases:
         fixed_amplitudes += [HIGH, amplitude, LOW, amplitude]
-    fixed = {end: bursts_run(params_path, folder, f"fixed_{end}", fixed_amplitudes, delay,
-                             burst_rst_delay=routed)
-             for end, routed in model_run.BURST_RST_DELAYS_PS.items()}
+    pending = {end: pool.submit(bursts_run, params_path, folder, f"fixed_{end}",
+                                fixed_amplitudes, delay, burst_rst_delay=routed)
+               for end, routed in model_run.BURST_RST_DELAYS_PS.items()}
+    fixed = {end: run.result() for end, run in pending.items()}
 
     # figures at each end
     ends = {end: random[end][1] + fixed[end][1] for end in model_run.BURST_RST_DELAYS_PS}
