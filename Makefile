@@ -56,24 +56,29 @@ clean:
 	rm -rf build
 
 # Each block's shortest bench at the locked corners and the crossings, outside CI. One
-# signoff sim a corner, so that signoff's own verdict names each corner's status.
+# signoff sim a bench and corner, each into its own run folder so that corners of one bench
+# can run side by side, and signoff's own verdict names each corner's status.
 CROSSING_CORNERS := tt ss ff ss_m40_1v89_hi ss_m40_1v71_hi ff_95_1v71_hi ff_95_1v71_lo \
   sf_95_1v71_hi fs_m40_1v89_lo fs_95_1v71_hi tt_27_1v8_hi tt_27_1v8_lo
 CROSSING_BENCHES := loop tia_dc level_det_tran level_det_rest threshold_drift level_det_ac gain_det_trip \
   rx_pad_load bias_startup lim_amp_ac os_dac_transfer slicer_resolve clk_buf_duty clk_div_reset \
-  demux_latency
+  demux_latency level_char ac
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log))
 
-.PHONY: crossings
-crossings: $(CROSSING_BENCHES:%=build/crossings/%.done)
+.PHONY: crossings crossings-clean
+crossings: crossings-clean
+	$(MAKE) $(CROSSING_LOGS)
 	python3 tools/crossings_table.py --run "Run on the design of commit $$(git rev-parse --short HEAD)." build/crossings doc/crossings.md $(CROSSING_BENCHES)
 
-build/crossings/%.done: all
+crossings-clean: all
+	rm -rf build/crossings
+
+# $* is BENCH.CORNER
+build/crossings/%.log:
 	@mkdir -p $(@D)
-	for corner in $(CROSSING_CORNERS); do \
-	  signoff sim benches/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
-	  echo "exit $$?" >> build/crossings/$*.$$corner.log; \
-	done
-	touch $@
+	signoff sim benches/crossings.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) \
+	  --out build/crossings/runs/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	mv $@.part $@
 
 # logic and model builds
 -include mk/*.mk

@@ -21,6 +21,10 @@ op
 let supply = v(vdd)
 set vsup = "$&supply"
 
+* main and dummy in the dark, pad diodes included
+let supply_dark_ma = -i(Vdd)*1e3
+echo "supply_dark_ma = $&supply_dark_ma"
+
 * high gain: the current that takes ta 0.34 V below its dark level, the trip at its low tolerance
 dc Ipd 0 400u 1u
 let drop = v(ta)[0] - v(ta)

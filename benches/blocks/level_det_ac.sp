@@ -42,8 +42,19 @@ meas ac dc_gain_a find gain_a at=10meg
 meas ac dc_gain_d find gain_d at=10meg
 let edge_a = dc_gain_a - 3
 let edge_d = dc_gain_d - 3
-meas ac bw_a when gain_a=$&edge_a fall=1
-meas ac bw_d when gain_d=$&edge_d fall=1
+
+* A response that stays within 3 dB to the sweep's end is given the sweep's end, 40 GHz,
+* as its bandwidth: C7 and M5's Cgs leave td_f flat there at several corners.
+let bw_a = 40e9
+let bw_d = 40e9
+let below_a = gain_a lt edge_a
+let below_d = gain_d lt edge_d
+if vecmax(below_a) gt 0
+  meas ac bw_a when gain_a=$&edge_a fall=1
+end
+if vecmax(below_d) gt 0
+  meas ac bw_d when gain_d=$&edge_d fall=1
+end
 
 * peaking of the feedforward, below the TIA's own output resonance
 meas ac peak_a max gain_a from=10meg to=10g

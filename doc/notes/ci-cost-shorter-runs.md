@@ -32,6 +32,14 @@ The level detector's trip, resting and timed runs share one deck, as do the TIA'
 
 Much of what is left is fixed cost: expanding a deck costs about the square of its transistor count, because each kit transistor copies its binned model set (250, 500 and 1000 nfet_01v8 instances took 1.8, 5.6 and 28 s to expand).
 
+## Model bench
+
+The model bench ran its model runs one after another once the characterisation had ended: 64 one-burst runs of the eye-centre sweep, the settling and resting runs, the trip bisection, the 1,000 random bursts at each end of burst_rst's delay and the fixed cases. Runs that need no result of another now go side by side, four at a time: the sweep's delays, then the settling, resting, trip and random runs, then the fixed cases at both ends. At ss, run alone with `signoff sim` before and after the change, the model runs after the characterisation took 94 s and then 26 s of wall time, and every printed figure was identical. This matters twice in CI, because the planted fault on the threshold capacitor reruns the model bench at all three corners after the rows.
+
+## Priorities
+
+Every bench starts at once, so the lane's first minutes share the cores with everything else. The model, logic, flow and gainstep benches now run at nice 5, as the unit tests run at nice 10, so that the lane's corners are served first.
+
 ## The result
 
 The clean-clone CI run of 7c691c9 took 1853 s of wall time and 148.0 CPU-minutes, and one of ae3e78f, the same design, 1803 s and 142.3 CPU-minutes. The lane's main deck at ff took 1034 s of CPU there, and the lane at ff with its characterisation and eye-centre run still sets the wall time, now at the aim of 30 minutes rather than inside it.
