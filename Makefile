@@ -63,12 +63,14 @@ CROSSING_CORNERS := tt ss ff ss_m40_1v89_hi ss_m40_1v71_hi ff_95_1v71_hi ff_95_1
 CROSSING_BENCHES := loop tia_dc level_det_tran level_det_rest threshold_drift level_det_ac gain_det_trip \
   rx_pad_load bias_startup lim_amp_ac os_dac_transfer slicer_resolve clk_buf_duty clk_div_reset \
   demux_latency level_char ac
-CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log))
+CROSSING_TT_BENCHES := supply_tia supply_level_det supply_gain_det supply_lim_amp
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log)) \
+  $(CROSSING_TT_BENCHES:%=build/crossings/%.tt.log)
 
 .PHONY: crossings crossings-clean
 crossings: crossings-clean
 	$(MAKE) $(CROSSING_LOGS)
-	python3 tools/crossings_table.py --run "Run on the design of commit $$(git rev-parse --short HEAD)." build/crossings doc/crossings.md $(CROSSING_BENCHES)
+	python3 tools/crossings_table.py --run "Run on the design of commit $$(git rev-parse --short HEAD)." build/crossings doc/crossings.md $(CROSSING_BENCHES) $(CROSSING_TT_BENCHES:%=%@tt)
 
 crossings-clean: all
 	rm -rf build/crossings

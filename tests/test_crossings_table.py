@@ -72,3 +72,20 @@ def test_run_note_is_written(tmp_path):
     ct.main(["crossings_table.py", "--run", "Run on the design of commit abc1234.", str(tmp_path),
              str(output), "loop"])
     assert "Run on the design of commit abc1234." in output.read_text()
+
+
+def test_bench_at_one_corner_reads_that_log_alone(tmp_path):
+    (tmp_path / "supply_tia.tt.log").write_text(
+        "supply_tia tt: supply_dark_ma=9.93\n"
+        "row tia_supply, met on the schematic: 9.93 mA (at most 10) at tt\nexit 0\n")
+    head, body = ct.table(tmp_path, ["supply_tia@tt"])
+    assert head.startswith("1 runs passed every row they hold, 0 missed a row and 0 failed")
+    assert "## supply_tia, at tt only" in body
+    assert body.count("\n| ") == 2
+
+
+def test_bench_at_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(ct.TableError, match="not one of the corners"):
+        ct.table(tmp_path, ["supply_tia@typical"])
+    with pytest.raises(ct.TableError, match="missing"):
+        ct.table(tmp_path, ["supply_tia@ss"])
