@@ -13,6 +13,8 @@ drops from 3 kΩ to 375 Ω. Everything else is plain: a bottom-hold threshold, a
 limiting amplifier with an offset DAC, two half-rate StrongARM slicers and two CMOS 1:4
 demultiplexers.
 
+The datasheet, `doc/datasheet.md`, gives the slice's pins, registers and figures, each with the run that made it.
+
 ## Block diagram
 
 ```
@@ -232,15 +234,18 @@ the others schematic):
 ### Blocks at the corners and crossings
 
 `make crossings` runs each block's shortest bench once at tt, ss, ff and the nine crossings of
-the architecture (section Corners and crossings), and writes the table in `doc/crossings.md`
-with signoff's verdict on each of the architecture's block budgets, which are rows of
-`benches/crossings.toml`. In the last sweep, run on the design of commit 7219963 with the TIA
-still a schematic, 135 runs
-passed every row they hold and 21 missed one: the level detector's threshold error and attack,
-the gain latch delay and the offset DAC's range at the cold crossings, all listed below. The
-gain detector's timing bench and the chain benches (ac, noise, gainstep) are not part of the
-sweep. The level detector's bench alone was rerun at every corner on the present sheet and the
-extracted TIA; its table is in `doc/notes/level_det-hold-resting-point.md`.
+the architecture (section Corners and crossings), a bench and corner at a time side by side,
+and writes the table in `doc/crossings.md` with signoff's verdict on each of the
+architecture's block budgets, which are rows of `benches/crossings.toml`. The block supplies,
+which the architecture budgets at tt, run at tt alone. In the last sweep, on the design of
+commit edd8cfb with the TIA extracted (40 minutes on six jobs, 227 CPU-minutes), 162 runs
+passed every row they hold, 45 missed one and 1 failed to run. Every block supply is met at
+tt, the threshold's time constant at every corner (at most 1.17 ns at ff, 95 °C, 1.71 V, high
+R and C, against 1.6 ns), and the misses are those listed below. The threshold_drift row of
+the specification misses at every corner, worst at 95 °C with fast models (58.7 % at ff,
+95 °C, 1.71 V, low R and C). The chain's bandwidth to the LA output, a row that the
+specification sets at ss, falls to 0.78 and 0.55 GHz at the two ff crossings at 95 °C, with the
+TIA's own bandwidth there.
 
 ### Not met
 
@@ -251,26 +256,27 @@ extracted TIA; its table is in `doc/notes/level_det-hold-resting-point.md`.
   long run of ones then lets it go on to the resting point, which itself moves with the sink
   current. Three attempts are recorded (`doc/notes/level_det-hold-resting-point.md`).
 - The level detector's static threshold error without calibration (−4.4 % of swing at tt,
-  −22.5 % to +6.0 % over the crossings, against 2 %) and its attack on the loud preamble, now
+  −22.5 % to +6.0 % over the crossings, against 2 %) and its attack on the loud preamble,
   counted until the hold stays within 5 % of the swing of la_p's settled "1" (within 3 UI at two
   of twelve corners, not within the preamble at seven). Both carry the hold loop's resting
-  offset of 30 to 50 mV below ta, which calibration in the closed-loop state absorbs in use. The
-  TIA's ringing is not the cause: it is 2 to 3 % of the swing at tt, ss and ff on the extracted
-  TIA (`doc/notes/level_det-corner-hold-error.md`).
-- The level detector's current sources M4, M8 and M13 run at the edge of triode at ss, −40 °C,
-  1.71 V; widening them would cost the follower bandwidth, which has no margin there.
-- The gain latch sets 1.27 UI after the trip at ss and up to 1.18 UI at the 1.71 V crossings,
-  against 1 UI (`doc/notes/gain_det-latch-delay.md`).
-- The offset DAC's range is 46.5 to 51.8 mV at the three cold crossings, against 62 mV
-  (`doc/notes/os_dac-lsb-over-corners.md`).
-- The TIA's high-gain bandwidth at ta is 0.80 to 1.20 GHz at the 95 °C, 1.71 V crossings with
-  fast or mixed models, against its 1.15 GHz budget (`doc/notes/tia-hot-fast-bandwidth.md`);
-  the specification's bandwidth row, at ss, is met.
-- At the low resistor crossings the bias current rises about 40 %, and the level detector
-  draws up to 1.85 mA (budget 1.5 mA at tt).
-- The threshold's time constant, now 1.11, 1.34 and 0.91 UI at tt, ss and ff with the divider at
-  half its former resistance, is measured by the model's characterisation at the locked corners
-  only, so the crossings are not covered.
+  offset of 30 to 50 mV below ta, which calibration in the closed-loop state absorbs in use
+  (`doc/notes/level_det-corner-hold-error.md`).
+- The level detector's source M4 has 9.9 mV less Vds than its Vdsat at ss, −40 °C, 1.71 V
+  (`level_sources_saturated`, met at the other eleven corners). Three attempts are recorded
+  (`doc/notes/level_det-current-sources.md`): the one that kept every block budget, wider
+  followers with the hold pair's tail on its own bias, raised the worst trimmed offset at tt
+  above 6 mV, so none was kept.
+- The gain latch sets 1.26 UI after the trip at ss and up to 1.19 UI at four crossings,
+  against 1 UI (`doc/notes/gain_det-latch-delay.md`). At fs, 95 °C, 1.71 V the bench gives no
+  figure, because g_low rises and stops the run before td_f − hold reaches the slow ramp's trip
+  level.
+- The offset DAC's range is 46.5 to 51.8 mV at the three cold crossings, against 62 mV. Three
+  attempts with a unit current from a replica of the first-stage pair hold 62 mV everywhere but
+  raise the trimmed offset and the DAC's current (`doc/notes/os_dac-range-cold.md`).
+- The TIA's high-gain bandwidth at ta is 1.01 and 0.83 GHz at the ff crossings at 95 °C and
+  1.71 V, against its 1.15 GHz budget. Three attempts are recorded, and the note's analysis
+  shows about 2 mA more per amplifier would be needed within the cell's ports
+  (`doc/notes/tia-hot-fast-bandwidth.md`).
 
 Rows of the specification that are not built or not met stand in `signoff/pending`, which CI
 prints, with the reason for each.
@@ -294,7 +300,9 @@ ends SIGNOFF OPEN still has open items, listed in `signoff/pending`.
 | `make layout` | the TIA's GDS from `layout/tia.tcl` in Magic (part of `make all`); `make layout-png` redraws `doc/img/tia_layout.png` |
 | `signoff run signoff/ancor_tia.toml` | the drawn TIA alone: DRC, LVS, extraction, the loop at tt, ss and ff and the layout fault, in under a minute |
 | `make offset` | the offset bench's 30 mismatch samples at tt |
-| `make crossings` | every block bench at the locked corners and the crossings, and `doc/crossings.md` |
+| `make crossings` | every block bench at the locked corners and the crossings, and `doc/crossings.md`, about 40 minutes on six jobs |
+| `make margin-scan` | the model bench at tt if its run folder is missing, then the model's payload errors and eye over 23 burst powers from 20 µApp to 2 mApp, and `doc/img/margin_scan_tt.png` |
+| `make channel-plot` | the channel from the photodiode to the TIA input at tt (`benches/channel_loss.sp`), and `doc/img/channel_loss_tt.png` |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd into `build/flow`, about 6 minutes on two threads |
 | `signoff sim signoff/ancor.toml BENCH --corner tt` | one bench at one corner |
 
