@@ -26,7 +26,7 @@ LOGIC_WAIVERS := -Wno-BLKSEQ -Wno-ZERODLY
 
 $(LOGIC_BUILD)/Vlogic_tb: $(RTL) $(LOGIC_MODEL_SOURCES) benches/logic_tb.sv mk/logic.mk
 	@mkdir -p $(@D)
-	TMPDIR=/tmp verilator --binary --timing -Wall --assert $(LOGIC_WAIVERS) -j 1 --top-module logic_tb \
+	TMPDIR=/tmp verilator --binary --timing -Wall --assert $(LOGIC_WAIVERS) -j 1 $(VERILATOR_CXX_OPT) --top-module logic_tb \
 	  -Mdir $(LOGIC_BUILD)/verilator -o ../Vlogic_tb $(LOGIC_MODEL_SOURCES) $(RTL) benches/logic_tb.sv
 
 $(LOGIC_BUILD)/logic_reset_tb.vvp: $(RTL) benches/logic_reset_tb.sv
