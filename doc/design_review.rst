@@ -113,8 +113,11 @@ project's pending list.
      - degrades margin, risks CI's limit
      - The offset search runs as DC operating points, the lane once a corner, and
        circuit faults aim at short benches.
-     - ``.ci/run`` prints the wall time of every step, and the README's table
-       records them. The lane's own offset search is six DC points.
+     - ``.ci/run`` prints the wall and CPU time of every step, and the README's
+       table records them from a clean-clone run on eight cores, beside one on two
+       cores. The lane's own offset search is six DC points. The circuit fault
+       that must move a model row reruns the model bench, whose model runs go side
+       by side.
    * - 9
      - In the ac and noise benches the hold follows ta at a dark operating point,
        so the low-frequency gain is halved and a reference taken at 1 or 10 MHz
@@ -303,10 +306,14 @@ project's pending list.
        1.71 V: M4, M8 and M13 have 0.15 V across them against a Vdsat of about
        0.16 V, and M4 carries 409 µA of its 649 µA.
      - degrades the hold and follower speed at that crossing
-     - Not fixed. Lowering their Vdsat needs wider devices on la_p, which costs
-       the follower bandwidth that has no margin at ss, −40 °C, 1.89 V.
-     - ``level_det_tran`` and ``level_det_ac`` at the crossings; listed as
-       pending.
+     - Not fixed after three recorded attempts. M4 is 9.9 mV short of saturation
+       there, and most of its lost current is its output conductance, not
+       triode. Wider sources cost the follower bandwidth, and wider followers
+       raised the trimmed offset at tt above 6 mV.
+     - ``level_det_rest`` prints each source's Vds − Vdsat at the dark operating
+       point, held by the ``level_sources_saturated`` budget at the twelve
+       corners of ``make crossings``; ``level_det_ac`` for the followers;
+       listed as pending.
    * - 26
      - The PRBS checker read a dark receiver as error-free: an all-zero stream
        satisfies its self-synchronising rule.

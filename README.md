@@ -50,8 +50,9 @@ marked extracted. A figure marked schematic comes from schematics alone, and one
 from the real-number model, with parameters from block runs of the same netlists at the same
 corner. Unless a row says otherwise, the figures come from the `signoff run` of
 `signoff/ancor.toml` and `signoff/ancor_tia.toml` that `.ci/run` made on a clean clone of
-commit 7c691c9 (2026-12-22), with burst_rst retimed in the front end and the logic through the
-flow. The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
+commit 7825f0c (2026-12-22), with burst_rst retimed in the front end and the logic through the
+flow. Its figures equal those of the earlier run of 7c691c9, the same design, except the CPU
+times. The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
 ff (−40 °C, 1.89 V, low R and C).
 
 ### Lane on transistors (extracted TIA)
@@ -78,7 +79,7 @@ does not see the hold loop's resting offset, which the logic's code absorbs.
 | burst_rst at the front end, fall after the loud and the quiet burst's first bit (UI) | 1.87, 1.87 | 2.38, 2.38 | 1.54, 1.54 | 0 to 4 |
 | burst_rst at the front end, rise after the loud burst's last bit (UI) | 2.09 | 2.70 | 1.73 | at least 1 |
 | d[7:0] settled before and held after each lclk edge (ns) | 3.12, 2.40 | 3.10, 2.40 | 3.15, 2.41 | flow's budget 1.6, 1.6 |
-| CPU of the eye-centre run and the main deck (s), main deck's CPU per simulated bit (s) | 131, 742, 3.6 | 126, 670, 3.3 | 169, 1034, 5.0 | |
+| CPU of the eye-centre run and the main deck (s), main deck's CPU per simulated bit (s) | 158, 739, 3.6 | 153, 698, 3.4 | 212, 950, 4.6 | |
 
 ![Eye at the limiting-amplifier input on the quiet burst's payload, tt](doc/img/eye_la_quiet_tt.png)
 
@@ -169,12 +170,12 @@ itself has margin on the transistors.
 | Zt at ta, low gain (Ω) | 413 | 482 | 341 | zt_low, printed | `ac` |
 | Bandwidth to the LA output, high gain, photodiode, bond wire and pad in place (GHz) | 1.18 | 1.07 | 1.03 | bandwidth: ≥ 0.85 at ss | `ac` |
 | Bandwidth at ta, high / low gain (GHz) | 1.70 / 1.60 | 1.33 / 1.10 | 1.78 / 2.17 | | `ac` |
-| Input-referred noise to 1.25 GHz, high gain (µA rms) | 0.266 | 0.332 | not measured | noise: ≤ 0.4 at ss | `noise` |
-| Sensitivity at 1e-12 with 10 ps rms jitter, estimate (µApp) | 3.76 | 4.69 | not measured | sensitivity: ≤ 12 at ss, stretch | `noise` |
+| Input-referred noise to 1.25 GHz, high gain (µA rms) | 0.267 | 0.332 | not measured | noise: ≤ 0.4 at ss | `noise` |
+| Sensitivity at 1e-12 with 10 ps rms jitter, estimate (µApp) | 3.78 | 4.69 | not measured | sensitivity: ≤ 12 at ss, stretch | `noise` |
 | Settling after a switch to low / to high gain (UI) | 2.24 / 1.44 | 1.24 / 1.33 | 1.24 / 1.59 | settle_to_low, settle_to_high: ≤ 12 at ss | `gainstep` |
-| Low-gain swing at 1.6 mApp / at the trip level (mV) | 778 / 87 | 830 / 91 | 674 / 83 | trip level ≥ 40 (architecture) | `gainstep` |
+| Low-gain swing at 1.6 mApp / at the trip level (mV) | 779 / 90 | 831 / 97 | 676 / 86 | trip level ≥ 40 (architecture) | `gainstep` |
 | hold_rst width (UI) | 11.2 | 11.0 | 11.3 | 12 (architecture) | `gainstep` |
-| Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | −1.8 / −1.1 | −3.3 / −5.7 | −0.7 / −1.8 | 2 (architecture) | `gainstep` |
+| Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | −0.5 / +0.8 | −2.4 / +0.9 | +0.1 / −0.4 | 2 (architecture) | `gainstep` |
 | Low-gain DC transfer to 2 mA, rising steps | 0 | 0 | 0 | tia_low_gain_monotonic: 0 | `tia_dc` |
 | Low-gain swing at the trip level, DC (mV) | 49.3 | 50.1 | 48.3 | tia_swing_at_trip: ≥ 40 | `tia_dc` |
 | Offset at the LA input, untrimmed mean ± 3σ / trimmed worst, 30 samples (mV) | 19.2 ± 20.0 / 5.40 | | | offset_trimmed: ≤ 6 | `offset` |
@@ -182,11 +183,10 @@ itself has margin on the transistors.
 
 The gainstep and noise rows hold at ss only, so CI runs those benches there; their tt and ff
 figures come from `signoff sim signoff/ancor.toml gainstep --corner tt` (and ff, and `noise
---corner tt` and ff) on the design of commit aa8e6c1, whose TIA equals today's; the noise at tt
-and the gainstep figures at tt and ff were not rerun on the new level detector. At ff the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN
+--corner tt`) on commit edd8cfb, whose design equals 7825f0c's. At ff the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN
 drain noise for the gain detector's hysteresis switch at −40 °C, and the budget refuses a NaN
-rather than dropping it. At ss the 150 µApp burst trips to low gain (its trip level is
-149 µApp there), so that threshold error is taken at low gain. The sensitivity is an estimate
+rather than dropping it. The 150 µApp burst stays at high gain at every corner, because
+gainstep's own trip search puts the trip between 154 and 206 µApp. The sensitivity is an estimate
 from the noise figure with Q 7.03, full extinction, a threshold where the two levels' error
 rates meet, shot noise on the "1" level and 10 ps rms jitter turned into a vertical penalty
 through the edge's slope. The offset bench trims in calibration's own state, with the hold loop
@@ -312,25 +312,30 @@ CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`
 `signoff run` on every configuration in `signoff/`, prints the open items, and prints the wall
 and CPU time (user and system, of the step and its children) of each step and in total. That
 run ends SIGNOFF OPEN today, because the rows listed in `signoff/pending` are not built or not
-met yet. Its times on eight cores, from the run on a clean clone of 7c691c9 with an empty HOME:
+met yet. Its times on eight cores, from the run on a clean clone of 7825f0c with an empty HOME:
 
 | Step | Wall time | CPU, user / system |
 |---|---|---|
-| install | 3 s | 2.4 s / 0.3 s |
-| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 24 s | 81 s / 7 s |
-| unit tests (819, 793 s of wall time, niced) beside the signoff run of both configurations: the lane's (lane, model bench and characterisation at tt, ss and ff, logic bench, flow, front-end benches, threshold_drift, 30 offset samples, kept rows; 1484 s, then three planted faults, 340 s) and the TIA's (DRC, LVS, extraction, loop, layout fault) | 1826 s | 8662 s / 129 s |
+| install | 2 s | 1.7 s / 0.3 s |
+| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 20 s | 66 s / 6 s |
+| unit tests (841, 951 s of wall time, niced) beside the signoff run of both configurations: the lane's (lane, model bench and characterisation at tt, ss and ff, logic bench, flow, front-end benches, threshold_drift, 30 offset samples, kept rows; 1382 s, then three planted faults, 187 s) and the TIA's (DRC, LVS, extraction, loop, layout fault) | 1570 s | 8856 s / 124 s |
 | open items | under 1 s | 0 s / 0 s |
-| total | 1853 s (30.9 min) | 8746 s / 136 s (148.0 CPU-minutes) |
+| total | 1592 s (26.5 min) | 8924 s / 130 s (150.9 CPU-minutes) |
 
-An earlier clean-clone run of ae3e78f, the same design without the nice, took 1803 s (30.1
-min) and 142.3 CPU-minutes, so the two runs differ by about a minute of wall time and six
-CPU-minutes with the machine's load. CI is therefore at the aim of 30 minutes, not inside it,
-and under 150 CPU-minutes, so a 2-core machine needs at least 74 minutes of the 120-minute
-limit. The lane at ff sets the wall time: in the run of 7c691c9 its main deck took 1034 s of
-CPU (5.0 s a simulated bit, against 3.3 s at ss), and the planted faults, which start only once
-every row has run, add 340 s, mostly the model bench that `threshold_cap_oversized` reruns at
-three corners. What each shortening of a run moved is in the design note "CI cost: shorter runs, and what
-each moved".
+The lane at ff sets the wall time: its characterisation, eye-centre run (212 s of CPU) and main
+deck (950 s, 4.6 s a simulated bit against 3.4 s at ss) take about 1380 s, and the planted
+faults follow the rows. The faults now take 187 s instead of 340 s, because the model bench
+that `threshold_cap_oversized` reruns at three corners runs its model runs side by side, and
+the benches beside the lane run niced. The CPU time moves by a few CPU-minutes with the
+machine's load: the same design took 147.7 CPU-minutes in a clean-clone run of f6ef205 and
+150.9 here, over the 150 aimed at. The model and logic testbenches have since been compiled at
+-O2, which takes 17 % off a model run with the same results.
+
+On two cores (`taskset -c 6,7 bash .ci/run` on a clean clone of c2a7efc, with other jobs on the
+machine sharing those cores), CI took 5311 s (88.5 min) and 161.0 CPU-minutes: install 4 s,
+build 62 s, unit tests beside signoff 5245 s (rows 4549 s, faults 695 s), inside the hard
+limit of 120 minutes. What each shortening of a run moved is in the design note "CI cost:
+shorter runs, and what each moved".
 
 ## The lane bench
 

@@ -40,6 +40,13 @@ The model bench ran its model runs one after another once the characterisation h
 
 Every bench starts at once, so the lane's first minutes share the cores with everything else. The model, logic, flow and gainstep benches now run at nice 5, as the unit tests run at nice 10, so that the lane's corners are served first.
 
+## Model and logic testbenches at -O2
+
+Verilator compiles its C++ at -Os by default. The model testbench compiled at -O2 ran the
+1,000 random bursts of the model bench at tt in 8.47 s against 10.17 s, with results identical
+to the byte, and the whole model bench at tt printed the same figures as before. The build
+takes about 8 s more of CPU. The logic testbench is compiled the same way.
+
 ## The result
 
-The clean-clone CI run of 7c691c9 took 1853 s of wall time and 148.0 CPU-minutes, and one of ae3e78f, the same design, 1803 s and 142.3 CPU-minutes. The lane's main deck at ff took 1034 s of CPU there, and the lane at ff with its characterisation and eye-centre run still sets the wall time, now at the aim of 30 minutes rather than inside it.
+The clean-clone CI run of 7c691c9 took 1853 s of wall time and 148.0 CPU-minutes, and one of ae3e78f, the same design, 1803 s and 142.3 CPU-minutes. After the model bench's runs went side by side and the benches beside the lane were niced, a clean-clone run of 7825f0c took 1592 s and 150.9 CPU-minutes: the rows 1382 s, as before, because the lane at ff sets them, and the planted faults 187 s instead of 340 s. The CPU time moves by a few CPU-minutes from run to run with the machine's load.
