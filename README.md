@@ -312,24 +312,25 @@ CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`
 `signoff run` on every configuration in `signoff/`, prints the open items, and prints the wall
 and CPU time (user and system, of the step and its children) of each step and in total. That
 run ends SIGNOFF OPEN today, because the rows listed in `signoff/pending` are not built or not
-met yet. Its times on eight cores, from the run on a clean clone of 7825f0c with an empty HOME:
+met yet. Its times on eight cores, from the run on a clean clone of 2bcfd48 with an empty HOME:
 
 | Step | Wall time | CPU, user / system |
 |---|---|---|
-| install | 2 s | 1.7 s / 0.3 s |
-| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 20 s | 66 s / 6 s |
-| unit tests (841, 951 s of wall time, niced) beside the signoff run of both configurations: the lane's (lane, model bench and characterisation at tt, ss and ff, logic bench, flow, front-end benches, threshold_drift, 30 offset samples, kept rows; 1382 s, then three planted faults, 187 s) and the TIA's (DRC, LVS, extraction, loop, layout fault) | 1570 s | 8856 s / 124 s |
+| install | 2 s | 1.9 s / 0.3 s |
+| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 35 s | 90 s / 7 s |
+| unit tests (841, 709 s of wall time, niced) beside the signoff run of both configurations: the lane's (lane, model bench and characterisation at tt, ss and ff, logic bench, flow, front-end benches, threshold_drift, 30 offset samples, kept rows; 1174 s, then three planted faults, 194 s) and the TIA's (DRC, LVS, extraction, loop, layout fault) | 1369 s | 7220 s / 108 s |
 | open items | under 1 s | 0 s / 0 s |
-| total | 1592 s (26.5 min) | 8924 s / 130 s (150.9 CPU-minutes) |
+| total | 1406 s (23.4 min) | 7312 s / 115 s (123.8 CPU-minutes) |
 
-The lane at ff sets the wall time: its characterisation, eye-centre run (212 s of CPU) and main
-deck (950 s, 4.6 s a simulated bit against 3.4 s at ss) take about 1380 s, and the planted
-faults follow the rows. The faults now take 187 s instead of 340 s, because the model bench
-that `threshold_cap_oversized` reruns at three corners runs its model runs side by side, and
-the benches beside the lane run niced. The CPU time moves by a few CPU-minutes with the
-machine's load: the same design took 147.7 CPU-minutes in a clean-clone run of f6ef205 and
-150.9 here, over the 150 aimed at. The model and logic testbenches have since been compiled at
--O2, which takes 17 % off a model run with the same results.
+The lane at ff sets the wall time: its characterisation, eye-centre run (148 s of CPU) and main
+deck (832 s, 4.1 s a simulated bit against 2.6 s at ss and 2.8 s at tt) take about 1170 s, and
+the planted faults follow the rows. The faults take about 190 s instead of 340 s, because the
+model bench that `threshold_cap_oversized` reruns at three corners runs its model runs side by
+side, and the benches beside the lane run niced. The model and logic testbenches are compiled
+at -O2, which takes 17 % off a model run with the same results. The CPU time moves with the
+machine's load far more than any of these: the run of 7825f0c before it, the same design with
+the testbenches at -Os, took 1592 s and 150.9 CPU-minutes, its lane decks 739, 698 and 950 s of
+CPU at tt, ss and ff against 578, 531 and 832 s here, with every figure the same.
 
 On two cores (`taskset -c 6,7 bash .ci/run` on a clean clone of c2a7efc, with other jobs on the
 machine sharing those cores), CI took 5311 s (88.5 min) and 161.0 CPU-minutes: install 4 s,

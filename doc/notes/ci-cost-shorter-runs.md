@@ -49,4 +49,4 @@ takes about 8 s more of CPU. The logic testbench is compiled the same way.
 
 ## The result
 
-The clean-clone CI run of 7c691c9 took 1853 s of wall time and 148.0 CPU-minutes, and one of ae3e78f, the same design, 1803 s and 142.3 CPU-minutes. After the model bench's runs went side by side and the benches beside the lane were niced, a clean-clone run of 7825f0c took 1592 s and 150.9 CPU-minutes: the rows 1382 s, as before, because the lane at ff sets them, and the planted faults 187 s instead of 340 s. The CPU time moves by a few CPU-minutes from run to run with the machine's load.
+The clean-clone CI run of 7c691c9 took 1853 s of wall time and 148.0 CPU-minutes, and one of ae3e78f, the same design, 1803 s and 142.3 CPU-minutes. After the model bench's runs went side by side and the benches beside the lane were niced, a clean-clone run of 7825f0c took 1592 s and 150.9 CPU-minutes: the rows 1382 s, as before, because the lane at ff sets them, and the planted faults 187 s instead of 340 s. The CPU time moves by a few CPU-minutes from run to run with the machine's load. The next clean-clone run, of 2bcfd48 with the testbenches at -O2, took 1406 s and 123.8 CPU-minutes, with every figure the same: its lane decks took 578, 531 and 832 s of CPU at tt, ss and ff against 739, 698 and 950 s in the run of 7825f0c, so most of the difference is the machine, not the change.
