@@ -82,5 +82,10 @@ build/crossings/%.log:
 	  --out build/crossings/runs/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
 	mv $@.part $@
 
+# Verilator testbenches of the model and the logic: their C++ at -O2 instead of Verilator's
+# -Os, because the benches run them many times and a 1,000-burst run takes 17 % less time,
+# with the same results
+VERILATOR_CXX_OPT := -MAKEFLAGS OPT_FAST=-O2
+
 # logic and model builds
 -include mk/*.mk

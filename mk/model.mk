@@ -13,10 +13,6 @@ MODEL_BINARY := build/model/model_tb
 #  PROCASSINIT   the bench's counters and flags start from their declared values
 MODEL_TB_WAIVERS := -Wno-BLKSEQ -Wno-INITIALDLY -Wno-ZERODLY -Wno-DECLFILENAME -Wno-PROCASSINIT
 
-# The C++ is compiled at -O2 instead of Verilator's -Os: a 1,000-burst run takes 17 % less
-# time with the same results, and the benches run the binary many times.
-VERILATOR_CXX_OPT := -MAKEFLAGS OPT_FAST=-O2
-
 .PHONY: model
 all: model
 model: $(MODEL_BINARY)

@@ -43,7 +43,7 @@ burst whose "1" takes td_f more than about 0.4 V below the hold sets low gain, a
 then reset for another 12 UI so that it does not keep the settling undershoot. The bottom hold
 and td_f set the threshold midway between the burst's levels. A 32-bit 1010 preamble is
 enough for every burst power from 40 µApp to 1.6 mApp; the payload is valid 18 UI after the
-burst's first bit in the model at every corner.
+burst's first bit at every corner (model, CI run).
 
 At power-up, and on CAL_START, the logic holds burst_rst for 16 cycles, lets the hold loop
 close in the dark, waits 1.64 µs and searches the offset code in six steps of 64 decisions
