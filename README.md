@@ -268,8 +268,8 @@ TIA's own bandwidth there.
   above 6 mV, so none was kept.
 - The gain latch sets 1.26 UI after the trip at ss and up to 1.19 UI at four crossings,
   against 1 UI (`doc/notes/gain_det-latch-delay.md`). At fs, 95 °C, 1.71 V the bench gives no
-  figure, because g_low rises and stops the run before td_f − hold reaches the slow ramp's trip
-  level.
+  figure in the crossings run, because its slow ramp read the trip 7 mV high; two repeats of
+  the deck there give 1.06 UI (`doc/notes/gain_det-trip-fs-hot-no-figure.md`).
 - The offset DAC's range is 46.5 to 51.8 mV at the three cold crossings, against 62 mV. Three
   attempts with a unit current from a replica of the first-stage pair hold 62 mV everywhere but
   raise the trimmed offset and the DAC's current (`doc/notes/os_dac-range-cold.md`).

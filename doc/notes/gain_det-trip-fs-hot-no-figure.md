@@ -7,20 +7,31 @@ In the crossings run of commit edd8cfb, `signoff sim benches/crossings.toml gain
 log ends with the stop condition of the latch-delay run being met, then `meas tran t_cross when
 diff=0.428774 rise=1 failed!` and the deck's own message, no trip on the burst of 200.6 µA.
 
-## What the log shows
+## What the runs show
 
 The latch delay is timed from the moment td_f − hold first reaches the trip level that the slow
-ramp measured (0.429 V at this corner) to g_low's rise. Each burst run stops once g_low is
-above 0.75 vdd, which the shorter runs of the CI-cost work introduced. On the burst at 1.5 times
-the trip current the stop came first, so the crossing that the delay starts from is not inside
-the run. ngspice also printed "Too many iterations without convergence" in that run. The same
-deck with `.option itl4=50` added ran to the end and printed 1.06 UI for the loud burst and
-0.19 UI for the one at 1.5 times the trip, with the same message, so the two runs do not agree
-on where the crossing falls.
+ramp measured to g_low's rise, and each burst run stops once g_low is above 0.75 vdd. In the
+failing run the ramp read the trip as 0.4288 V, and on the burst at 1.5 times the trip current
+g_low rose and stopped the run before td_f − hold reached that level.
+
+We ran the same deck twice more by hand on the header that signoff wrote for this corner:
+
+| Deck | Ramp's trip | Latch delay, 1.6 mApp | Latch delay, 1.5 × trip |
+|---|---|---|---|
+| as in the crossings run | 0.4288 V | 1.06 UI (from its log) | no crossing before the stop |
+| with `.option itl4=50` | 0.4219 V | 1.06 UI | 0.19 UI |
+| with every stop on g_low removed | 0.4219 V | 1.06 UI | 0.19 UI |
+
+The second deck has no early stop, so it is the simpler check, and it agrees with the first
+repeat. The ramp's trip reading therefore depends on the time steps near g_low's rise, by
+7 mV here, and at the higher reading the 1.5 × trip burst's crossing falls after the latch. The
+message "Too many iterations without convergence" that the failing log shows follows every
+`stop when` in all three runs, including the stops on time, so it marks the stop and not a
+failed solution.
 
 ## Status
 
-Not mended. The cause is read off this one run and was not checked against a second, simpler
-deck. A fix would stop each run a fixed time after g_low rises, so that a crossing just after
-the latch still falls inside it, and would have to be rerun at every crossing. The gain latch
-delay itself is pending for the corners where it is over 1 UI.
+Not mended in the bench. Both repeats put the loud burst's latch delay at 1.06 UI, over the 1 UI
+budget, like the other corners listed as pending. A fix would read the trip on a finer ramp
+step near g_low's rise, or time the delay from the crossing whenever it falls, and would have
+to be rerun at every crossing.
