@@ -607,6 +607,21 @@ def sampling_phase(t, difference, light, burst_first, stop_bit, t0=T0, ui=UI):
     return phase + whole * ui
 
 
+def sampling_phase_about_middle(t, signal, light, burst_first, stop_bit, t0=T0, ui=UI):
+    """sampling_phase of a signal whose decision level is not zero, such as the limiting
+    amplifier's input, whose offset the DAC trims behind it. The crossings are taken about
+    the middle of the signal's two levels over the burst from 8 bits after its first, read
+    as halfway between its 10th and 90th percentiles, which a burst with unequal numbers of
+    "1"s and "0"s does not move as it would move a mean or a median."""
+    t = np.asarray(t, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    window = (t > t0 + (burst_first + 8) * ui) & (t < t0 + stop_bit * ui)
+    if np.count_nonzero(window) < 2 or not np.all(np.isfinite(signal[window])):
+        raise LaneError("the signal does not cover the burst with finite values")
+    low, high = np.percentile(signal[window], [10, 90])
+    return sampling_phase(t, signal - (low + high) / 2, light, burst_first, stop_bit, t0, ui)
+
+
 def clock_delay(t, source, buffered, vdd, start):
     """Mean delay from the bench clock source's rising mid-edge to ck_e's."""
     src = measure.crossings(t, source, vdd / 2, "rise")

@@ -441,13 +441,15 @@ def read_la_trace(path):
 def la_eye(t, la, bits, first, stop, burst_first=None):
     """Vertical eye of la on pad bits first .. stop - 1, sampled at la's own eye centre.
 
-    The centre comes from la's crossings from burst_first on (first unless given), as on
-    the transistors (lane.sampling_phase), and the eye is measure.eye_height with a "1" low.
+    The centre comes from la's crossings about its middle from burst_first on (first unless
+    given), as on the transistors (lane.sampling_phase_about_middle), and the eye is
+    measure.eye_height with a "1" low.
     """
     burst_first = first if burst_first is None else burst_first
     if not 0 <= burst_first <= first < stop <= len(bits):
         raise ModelError(f"bit range {burst_first}, {first} .. {stop} lies outside the pattern")
-    delay = lane.sampling_phase(t, la, [bool(bit) for bit in bits], burst_first, stop, t0=0.0, ui=UI)
+    delay = lane.sampling_phase_about_middle(t, la, [bool(bit) for bit in bits], burst_first, stop,
+                                             t0=0.0, ui=UI)
     samples = measure.sample(t, la, [index * UI + delay for index in range(first, stop)])
     return measure.eye_height(samples, list(bits[first:stop]), one_low=True)
 

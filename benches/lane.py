@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Lane at one corner: model calibration, clock placement, the two bursts on transistors and on the model."""
 
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -64,9 +65,15 @@ def signed_code(code):
     return -(code & 31) if code & 32 else code & 31
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--logic-end", choices=sorted(lane.LOGIC_DELAY),
+                        help="the corner whose end of the logic's output delay range the run "
+                             "takes, where it is not the run's own corner")
+    args = parser.parse_args(argv)
     setup = environment.from_signoff()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    logic_end = args.logic_end or corner
     pattern = Pattern(lead=LEAD_BITS, tail=TAIL_BITS)
     t0 = lane.T0
 
@@ -75,7 +82,7 @@ def main():
     # own. Both end before the prerun, whose CPU time is counted alone.
     with ThreadPoolExecutor(max_workers=1) as pool:
         search = pool.submit(lane.find_os_code, setup)
-        flop = pool.submit(lane.clock_to_q, setup, corner)
+        flop = pool.submit(lane.clock_to_q, setup, logic_end)
 
         # model parameters from block runs at this corner
         params = setup.folder / "params.txt"
@@ -110,7 +117,7 @@ def main():
                                code, stop, "lane.txt")
     _, cpu_lane = lane.timed_ngspice(deck, "lane", setup)
     figures = analyse(lane.read_run(setup.folder / "lane.txt"), pattern, delay, setup.vdd,
-                      setup.folder / "eye_la_quiet.png", corner)
+                      setup.folder / "eye_la_quiet.png", corner, logic_end)
 
     # The same stimulus on the model, with burst_rst's edges at the front end on the UI
     # grid, and the same code. The transistor lane carries no noise, so the model's eye
@@ -170,8 +177,10 @@ ANALYSED = (["time", "v(lclk)", "v(xlane.ck_e)", "v(xlane.xafe.la_p)", "v(xlane.
             + [f"v(d{i})" for i in range(8)])
 
 
-def analyse(wave, pattern, delay, vdd, eye_path, corner):
-    """Figures of one lane run from its waveforms."""
+def analyse(wave, pattern, delay, vdd, eye_path, corner, logic_end=None):
+    """Figures of one lane run from its waveforms; logic_end names the corner whose end of
+    the logic's delay range the run took, the run's own corner unless given."""
+    logic_end = logic_end or corner
     missing = [name for name in ANALYSED if name not in wave]
     if missing:
         raise lane.LaneError("lane waveforms lack " + ", ".join(missing))
@@ -205,8 +214,8 @@ def analyse(wave, pattern, delay, vdd, eye_path, corner):
     # eye at the limiting-amplifier input, quiet burst
     quiet = pattern.bursts[-1]
     la = wave["v(xlane.xafe.la_p)"] - wave["v(xlane.xafe.la_n)"]
-    la_delay = lane.sampling_phase(t, la, [current > 0 for current in pattern.currents],
-                                   quiet.first, quiet.payload.stop)
+    la_delay = lane.sampling_phase_about_middle(t, la, [current > 0 for current in pattern.currents],
+                                                quiet.first, quiet.payload.stop)
     payload = list(quiet.payload)
     samples = measure.sample(t, la, [t0 + index * UI + la_delay for index in payload])
     eye = measure.eye_height(samples, [pattern.bits[index] for index in payload], one_low=True)
@@ -225,10 +234,10 @@ def analyse(wave, pattern, delay, vdd, eye_path, corner):
                            for edge in ("rise", "fall")])
     if port.size != 3:
         raise lane.LaneError(f"the logic's burst_rst makes {port.size} edges, not 3")
-    logic_delay = lane.bound_side(lane.launch_delays(lclk_rises, np.sort(port)), corner)
-    if abs(logic_delay - lane.logic_delay(corner)) > lane.LOGIC_DELAY_TOLERANCE:
+    logic_delay = lane.bound_side(lane.launch_delays(lclk_rises, np.sort(port)), logic_end)
+    if abs(logic_delay - lane.logic_delay(logic_end)) > lane.LOGIC_DELAY_TOLERANCE:
         raise lane.LaneError(f"the logic's burst_rst trails lclk by {logic_delay * 1e9:.3f} ns, "
-                             f"not {lane.logic_delay(corner) * 1e9:.3f} ns")
+                             f"not {lane.logic_delay(logic_end) * 1e9:.3f} ns")
 
     # d at the logic's input flops, from rst_b's release on
     rst_b_rises = measure.crossings(t, wave["v(rst_b)"], vdd / 2, "rise")

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ancor import prbs, lane
+from ancor import prbs, lane, measure
 from ancor.pattern import UI, Pattern
 
 STDCELLS = "".join(f".subckt sky130_fd_sc_hd__{cell}\n.ends\n" for cell in
@@ -736,3 +736,39 @@ def test_clock_to_q_deck_loads_lclk_and_leaves_no_node_floating():
     assert lane.LCLK_PIN_LOADS in lines
     # nothing drives d in this deck, so its pin loads would leave d floating
     assert not any(line.startswith("Cd") for line in lines)
+
+
+@pytest.mark.parametrize("middle", [1.5, -1.3])
+def test_sampling_phase_about_middle_known_delay_off_zero(middle):
+    # a signal whose eye middle sits beyond one of its levels from zero, as the LA input
+    # with a trimmed offset: it never crosses zero, but crosses its middle on every edge
+    t = np.linspace(0, 60 * UI, 60001)
+    bits = burst_bits()
+    wave = middle + burst_wave(t, bits, 1.3)
+    delay = lane.sampling_phase_about_middle(t, wave, bits, burst_first=10, stop_bit=50, t0=0.0)
+    assert delay == pytest.approx(1.8 * UI, abs=5e-12)
+    with pytest.raises((lane.LaneError, measure.MeasureError)):
+        lane.sampling_phase(t, wave, bits, burst_first=10, stop_bit=50, t0=0.0)
+
+
+def test_sampling_phase_about_middle_unbalanced_burst():
+    # about three "1"s in four bits: a mean or median would sit off the middle, the percentiles don't
+    t = np.linspace(0, 60 * UI, 60001)
+    bits = prbs.prbs7(30)
+    payload = [x | y | z for x, y, z in zip(bits[:24], bits[3:27], bits[5:29])]
+    bits = [0] * 10 + [1, 0] * 8 + payload + [0] * 10
+    assert sum(payload) >= 17
+    wave = 0.3 + burst_wave(t, bits, 0.7)
+    delay = lane.sampling_phase_about_middle(t, wave, bits, burst_first=10, stop_bit=50, t0=0.0)
+    assert delay == pytest.approx(1.2 * UI, abs=5e-12)
+
+
+def test_sampling_phase_about_middle_refuses_garbled_input():
+    t = np.linspace(0, 60 * UI, 60001)
+    bits = burst_bits()
+    wave = burst_wave(t, bits, 1.3)
+    wave[30000] = np.nan
+    with pytest.raises(lane.LaneError):
+        lane.sampling_phase_about_middle(t, wave, bits, burst_first=10, stop_bit=50, t0=0.0)
+    with pytest.raises(lane.LaneError):
+        lane.sampling_phase_about_middle(t[:5], wave[:5], bits, burst_first=10, stop_bit=50, t0=0.0)

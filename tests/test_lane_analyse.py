@@ -188,6 +188,21 @@ def test_logic_delay_off_its_bound_fails(pattern, tmp_path, corner, delay):
         analyse(synthetic_lane(pattern, logic_delay=delay), pattern, tmp_path, corner)
 
 
+def test_logic_delay_at_another_corners_end(pattern, tmp_path):
+    # a crossing at ff that takes the typical end: 1.2 ns holds, the fast end's 0.2 ns fails
+    wave = synthetic_lane(pattern, logic_delay=1.2e-9)
+    figures = BENCH.analyse(wave, pattern, DELAY, VDD, tmp_path / "eye.png", "ff", "tt")
+    assert figures["logic_burst_rst_delay_ns"] == pytest.approx(1.2, abs=0.002)
+    with pytest.raises(lane.LaneError, match="trails lclk by"):
+        BENCH.analyse(synthetic_lane(pattern, logic_delay=0.2e-9), pattern, DELAY, VDD,
+                      tmp_path / "eye2.png", "ff", "tt")
+
+
+def test_logic_end_must_name_a_corner():
+    with pytest.raises(SystemExit):
+        BENCH.main(["--logic-end", "hot"])
+
+
 def test_grid_offsets_round_to_whole_ui():
     assert BENCH.grid_offsets(2.3, 1.6, 2.4) == (2, 2)
     assert BENCH.grid_offsets(2.6, 2.2, 2.7) == (2, 3)

@@ -70,6 +70,16 @@ set sat_mb1 = "$&mb1"
 set sat_mb3 = "$&mb3"
 set sat_min = "$&margin_min"
 
+* The mirror's output M17 works at pull's voltage, which at rest is the sink mirror's Vgs at
+* the bleed's nanoamperes, while M16 works at its own Vgs. Its saturation margin and its
+* current against M16's show how far the pair must tilt to balance the mirror at rest.
+let m17 = (@m.x1.xm17.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x1.xm17.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
+let mirror = @m.x1.xm17.msky130_fd_pr__nfet_01v8_lvt[id] / @m.x1.xm16.msky130_fd_pr__nfet_01v8_lvt[id]
+let pull = v(x1.pull)
+set sat_m17 = "$&m17"
+set mirror_ratio = "$&mirror"
+set pull_dark = "$&pull"
+
 alter Ipd dc = 40u
 op
 let offset = (v(x1.held) - v(ta))*1000
@@ -101,5 +111,8 @@ echo "sat_margin_m13_mv = $sat_m13"
 echo "sat_margin_mb1_mv = $sat_mb1"
 echo "sat_margin_mb3_mv = $sat_mb3"
 echo "sat_margin_min_mv = $sat_min"
+echo "pull_dark_v = $pull_dark"
+echo "sat_margin_m17_dark_mv = $sat_m17"
+echo "mirror_ratio_dark = $mirror_ratio"
 .endc
 .end
