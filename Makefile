@@ -62,7 +62,7 @@ CROSSING_CORNERS := tt ss ff ss_m40_1v89_hi ss_m40_1v71_hi ff_95_1v71_hi ff_95_1
   sf_95_1v71_hi fs_m40_1v89_lo fs_95_1v71_hi tt_27_1v8_hi tt_27_1v8_lo
 CROSSING_BENCHES := loop tia_dc level_det_tran level_det_rest threshold_drift level_det_ac gain_det_trip \
   rx_pad_load bias_startup lim_amp_ac os_dac_transfer slicer_resolve clk_buf_duty clk_div_reset \
-  demux_latency level_char ac
+  demux_latency level_char ac cal_residual
 CROSSING_TT_BENCHES := supply_tia supply_level_det supply_gain_det supply_lim_amp
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log)) \
   $(CROSSING_TT_BENCHES:%=build/crossings/%.tt.log)
