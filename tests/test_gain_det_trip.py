@@ -10,10 +10,14 @@ DECK = ROOT / "benches" / "blocks" / "gain_det_trip.sp"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
-def run_deck(folder, standin_params="", keep_stops=True):
-    """The deck's .control section on the stand-in; returns (exit code, figures, log)."""
+def run_deck(folder, standin_params="", keep_stops=True, edit=None):
+    """The deck's .control section on the stand-in, with edit = (old, new) applied to it if
+    given; returns (exit code, figures, log)."""
     text = DECK.read_text()
     control = text[text.index("\n.control") + 1:text.index("\n.endc") + 6]
+    if edit:
+        assert edit[0] in control
+        control = control.replace(edit[0], edit[1])
     if not keep_stops:
         control = "\n".join(line for line in control.split("\n") if not line.strip().startswith("stop "))
     standin = (CASES / "gain_det_trip_standin.sp").read_text()
@@ -70,3 +74,20 @@ def test_comparator_that_never_trips_fails(tmp_path):
     code, _, log = run_deck(tmp_path, "on=0.9 hysteresis=0.01")
     assert code == 1
     assert "did not trip and release on the triangle" in log
+
+
+def test_latch_run_without_a_trip_crossing_leaves_only_the_latch_delay_unmeasured(tmp_path):
+    # g_low rises but td_f - hold never reaches the level taken as the trip
+    code, figures, log = run_deck(tmp_path, edit=("if diff_top ge $trip", "if diff_top ge 9"))
+    assert code == 0
+    assert "before td_f - hold reached the trip, so no latch delay" in log
+    assert figures["trip"] == pytest.approx(0.399, abs=2e-3)
+    assert "hysteresis_mv" in figures
+    assert "latch_delay_ui" not in figures and "latch_delay_mid_ui" not in figures
+
+
+def test_latch_run_without_g_low_fails(tmp_path):
+    code, _, log = run_deck(tmp_path, edit=("meas tran t_set when v(g_low)=g_half rise=1",
+                                            "meas tran t_set when v(g_low)=9 rise=1"))
+    assert code == 1
+    assert "g_low did not rise on the burst" in log

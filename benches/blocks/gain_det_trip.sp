@@ -141,7 +141,18 @@ set trip = $&trip
 set td_f = $&td_f
 set supply_ua = $&supply_ua
 
-* latch delay: a loud 1010 burst just after burst_rst falls, then one at 1.5 times the trip current
+echo "comparator_trip = $comparator_trip"
+echo "comparator_release = $comparator_release"
+echo "hysteresis_mv = $hysteresis_mv"
+echo "trip = $trip"
+echo "td_f = $td_f"
+echo "supply_ua = $supply_ua"
+
+* latch delay: a loud 1010 burst just after burst_rst falls, then one at 1.5 times the trip
+* current. Where g_low rises before td_f - hold reaches the trip read on the slow ramp, the
+* delay has no start: the deck says so and prints no latch delay, so that only the rows of the
+* latch delay go unmeasured, while the trip and hysteresis above stand.
+set latch_found = 1
 let i_near = 1.5 * $i_trip
 set i_near = $&i_near
 set first = 1
@@ -163,28 +174,32 @@ foreach i_amp 1.6m $i_near
   let t_cross = -1
   let t_set = -1
   let g_half = 0.5 * $vsup
-  meas tran t_cross when diff=$trip rise=1
+  let diff_top = vecmax(diff)
+  if diff_top ge $trip
+    meas tran t_cross when diff=$trip rise=1
+  end
   meas tran t_set when v(g_low)=g_half rise=1
-  if (t_cross < 0) or (t_set < 0)
-    echo "gain_det_trip: no trip on the burst of $i_amp A"
+  if t_set < 0
+    echo "gain_det_trip: g_low did not rise on the burst of $i_amp A"
     quit 1
   end
-  let delay = (t_set - t_cross) / 0.8e-9
-  if $first = 1
-    set latch_delay_ui = $&delay
+  if t_cross < 0
+    echo "gain_det_trip: g_low rose on the burst of $i_amp A before td_f - hold reached the trip, so no latch delay"
+    set latch_found = 0
   else
-    set latch_delay_mid_ui = $&delay
+    let delay = (t_set - t_cross) / 0.8e-9
+    if $first = 1
+      set latch_delay_ui = $&delay
+    else
+      set latch_delay_mid_ui = $&delay
+    end
   end
   set first = 0
 end
 
-echo "comparator_trip = $comparator_trip"
-echo "comparator_release = $comparator_release"
-echo "hysteresis_mv = $hysteresis_mv"
-echo "trip = $trip"
-echo "td_f = $td_f"
-echo "latch_delay_ui = $latch_delay_ui"
-echo "latch_delay_mid_ui = $latch_delay_mid_ui"
-echo "supply_ua = $supply_ua"
+if $latch_found = 1
+  echo "latch_delay_ui = $latch_delay_ui"
+  echo "latch_delay_mid_ui = $latch_delay_mid_ui"
+end
 .endc
 .end
