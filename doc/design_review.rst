@@ -6,7 +6,8 @@ worked concrete cases through it and reported only faults they could show. A
 second review of the plan and specification added cases 9 and 10. A review of the
 first transistor lane on its schematic added cases 11 to 20, each shown by a short
 run at a locked corner or at a crossing of the specification's ranges. A review
-of commit 8fe9487, with the TIA drawn, added cases 21 to 28. Each row
+of commit 8fe9487, with the TIA drawn, added cases 21 to 28, and a lane run at a hot
+crossing added case 29. Each row
 gives the failing case, what it blocks, the fix in the design, and the test or run
 that covers it. A run named for a later bench is not built yet and stands in the
 project's pending list.
@@ -343,3 +344,9 @@ project's pending list.
      - ``model_settle_error_ui`` in ``signoff/ancor.toml`` (the model bench at
        tt, ss and ff prints both settlings and their difference), the model
        bench's ``window_violations``, and ``eye_error_pct`` in the lane bench.
+   * - 29
+     - At ff, 95 °C, 1.71 V with low R and C the quiet burst failed: calibration
+       trimmed a dark hold rest 145 mV below ta that bursts never reach.
+     - blocks prbs
+     - Standard-threshold sink mirror; residual still up to 20 mV, pending.
+     - ``lane_hot``; ``cal_residual`` at the crossings.

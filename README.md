@@ -50,36 +50,40 @@ marked extracted. A figure marked schematic comes from schematics alone, and one
 from the real-number model, with parameters from block runs of the same netlists at the same
 corner. Unless a row says otherwise, the figures come from the `signoff run` of
 `signoff/ancor.toml` and `signoff/ancor_tia.toml` that `.ci/run` made on a clean clone of
-commit 7825f0c (2026-12-22), with burst_rst retimed in the front end and the logic through the
-flow. Its figures equal those of the earlier run of 7c691c9, the same design, except the CPU
-times. The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
+commit 84b6910 (2026-12-22), with burst_rst retimed in the front end and the logic through the
+flow. The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
 ff (−40 °C, 1.89 V, low R and C).
 
 ### Lane on transistors (extracted TIA)
 
 ngspice's devices are silent in transient, so 96 compared bits prove the lane works, not a bit
-error rate. The logic's calibration on the model, in the dark with the hold loop closed, found
-os_code 40, 41 and 39 at tt, ss and ff, and the transistor lane ran on that code. The
-transistors' own six-step search, taken with the hold tracking ta, found 33 at each corner; it
-does not see the hold loop's resting offset, which the logic's code absorbs.
+error rate. The lane also runs at ff, 95 °C, 1.71 V with low R and C (bench `lane_hot`), where
+the hold rests furthest below ta in the dark. The logic's calibration on the model, in the
+dark with the hold loop closed, found os_code 39, 40 and 37 at tt, ss and ff and 44 at that
+crossing, and the transistor lane ran on that code. The transistors' own six-step search,
+taken with the hold tracking ta, found 33 at each; it does not see the hold loop's resting
+offset, which the logic's code absorbs. Within a burst the hold does not sit at that resting
+point, and the threshold lies 6.5 to 20.2 mV from the trimmed null at tt, ss and the 95 °C
+crossings (the calibration residual, under Not met); the lane still receives every bit at all
+four.
 
-| Lane | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Payload errors (of 96 bits compared) | 0 | 0 | 0 | 0 |
-| Payload bits compared | 96 | 96 | 96 | at least 96 |
-| os_code from the logic's calibration on the model (model) | 40 | 41 | 39 | |
-| os_code from the transistors' own search with the hold tracking, difference (LSB) | 33, −7 | 33, −8 | 33, −6 | |
-| Vertical eye at the LA input, quiet burst (mV) | 86.4 | 102.4 | 69.7 | |
-| The same eye in the model on the lane's stimulus, noise at its floor (mV, model) | 87.2 | 100.2 | 73.0 | |
-| Model against transistors, eye_error_pct (%) | 1.0 | 2.2 | 4.8 | model_eye: at most 20 |
-| Energy per bit, bench clock excluded (pJ) | 24.8 | 19.8 | 31.3 | 40 at tt (stretch) |
-| Pad-to-lclk latency, loud burst's first bit (ns) | 10.86 | 11.15 | 10.70 | |
-| The logic's lclk-to-burst_rst delay in the bench, at the flow's bound (ns) | 1.20 | 2.20 | 0.20 | 0.2 to 2.2 |
-| Retimer's setup and hold around the wclk fall that takes burst_rst (ns) | 1.92, 4.45 | 0.92, 5.44 | 2.90, 3.48 | |
-| burst_rst at the front end, fall after the loud and the quiet burst's first bit (UI) | 1.87, 1.87 | 2.38, 2.38 | 1.54, 1.54 | 0 to 4 |
-| burst_rst at the front end, rise after the loud burst's last bit (UI) | 2.09 | 2.70 | 1.73 | at least 1 |
-| d[7:0] settled before and held after each lclk edge (ns) | 3.12, 2.40 | 3.10, 2.40 | 3.15, 2.41 | flow's budget 1.6, 1.6 |
-| CPU of the eye-centre run and the main deck (s), main deck's CPU per simulated bit (s) | 158, 739, 3.6 | 153, 698, 3.4 | 212, 950, 4.6 | |
+| Lane | tt | ss | ff | ff, 95 °C, 1.71 V, low | Limit |
+|---|---|---|---|---|---|
+| Payload errors (of 96 bits compared) | 0 | 0 | 0 | 0 | 0 (prbs, prbs_hot) |
+| Payload bits compared | 96 | 96 | 96 | 96 | at least 96 |
+| os_code from the logic's calibration on the model (model) | 39 | 40 | 37 | 44 | |
+| os_code from the transistors' own search with the hold tracking, difference (LSB) | 33, −6 | 33, −7 | 33, −4 | 33, −11 | |
+| Vertical eye at the LA input, quiet burst (mV) | 85.1 | 102.4 | 69.6 | 59.1 | |
+| The same eye in the model on the lane's stimulus, noise at its floor (mV, model) | 87.0 | 100.2 | 72.7 | 62.7 | |
+| Model against transistors, eye_error_pct (%) | 2.3 | 2.1 | 4.5 | 6.1 | model_eye: at most 20 |
+| Energy per bit, bench clock excluded (pJ) | 24.8 | 19.8 | 31.3 | 26.6 | 40 at tt (stretch) |
+| Pad-to-lclk latency, loud burst's first bit (ns) | 10.86 | 11.15 | 10.70 | 10.87 | |
+| The logic's lclk-to-burst_rst delay in the bench (ns) | 1.20 | 2.20 | 0.20 | 1.20 | 0.2 to 2.2 |
+| Retimer's setup and hold around the wclk fall that takes burst_rst (ns) | 1.92, 4.45 | 0.92, 5.44 | 2.90, 3.48 | 1.90, 4.48 | |
+| burst_rst at the front end, fall after the loud and the quiet burst's first bit (UI) | 1.87, 1.87 | 2.38, 2.38 | 1.54, 1.54 | 1.82, 1.82 | 0 to 4 |
+| burst_rst at the front end, rise after the loud burst's last bit (UI) | 2.09 | 2.70 | 1.73 | 1.99 | at least 1 |
+| d[7:0] settled before and held after each lclk edge (ns) | 3.12, 2.40 | 3.10, 2.40 | 3.15, 2.41 | 3.14, 2.41 | flow's budget 1.6, 1.6 |
+| CPU of the eye-centre run and the main deck (s), main deck's CPU per simulated bit (s) | 54, 304, 1.5 | 51, 277, 1.4 | 77, 371, 1.8 | 40, 273, 1.3 | |
 
 ![Eye at the limiting-amplifier input on the quiet burst's payload, tt](doc/img/eye_la_quiet_tt.png)
 
@@ -87,7 +91,8 @@ The eye plot is written by the lane bench (`ancor/eyeplot.py`) at tt in the same
 levels sit off centre by the hold loop's resting offset, which the code trims after the LA's
 first stage, so the LA input itself is not centred.
 burst_rst comes from a kit flop on the lane's own lclk with the delay that the flow bounds, set
-to its upper end at ss, its lower end at ff and the middle at tt, and the front end's retimer
+to its upper end at ss, its lower end at ff and the middle at tt and at ff, 95 °C, where the kit
+flop alone takes the lower end's 0.2 ns, and the front end's retimer
 takes it on wclk's fall, so the burst_rst rows measure the divider and the retimer.
 
 ### Model and logic
@@ -101,19 +106,19 @@ of the model, not a bit error rate.
 
 | Model bench (model) | tt | ss | ff | Row, limit |
 |---|---|---|---|---|
-| Worst valid_ui over every burst (UI), at burst power (µApp) | 18 at 148.8 | 18 at 129.1 | 18 at 181.3 | acquire: at most 32 |
-| Random bursts at each end of the delay, of which switched to low gain | 1000, 626 | 1000, 671 | 1000, 589 | acquire_bursts: at least 1000 |
+| Worst valid_ui over every burst (UI), at burst power (µApp) | 18 at 150.6 | 18 at 130.0 | 18 at 193.6 | acquire: at most 32 |
+| Random bursts at each end of the delay, of which switched to low gain | 1000, 623 | 1000, 669 | 1000, 582 | acquire_bursts: at least 1000 |
 | Bursts whose results differ between the two ends of the delay | 0 | 0 | 0 | |
 | Payload errors, random bursts | 0 | 0 | 0 | |
-| Trip level without noise (µApp), noise σ at the comparison (µApp) | 148.8, 0.127 | 129.1, 0.114 | 179.4, 0.126 | |
-| valid_ui at the trip level × (1 + 1e-4) / × (1 − 1e-4) | 18 / 18 | 18 / 18 | 2 / 16 | |
-| valid_ui at 1, 2 and 3 σ below the trip level | 18, 18, 2 | 18, 18, 2 | 2, 16, 2 | |
+| Trip level without noise (µApp), noise σ at the comparison (µApp) | 150.6, 0.126 | 130.0, 0.114 | 182.9, 0.126 | |
+| valid_ui at the trip level × (1 + 1e-4) / × (1 − 1e-4) | 18 / 18 | 18 / 18 | 16 / 16 | |
+| valid_ui at 1, 2 and 3 σ below the trip level | 18, 18, 2 | 18, 18, 2 | 16, 2, 2 | |
 | burst_rst at the front end, rise into the guard and fall after the first bit, both ends of the delay (UI) | 1.52 | 1.64 | 1.46 | 1 to 4 |
 | Settling after a switch to low / to high gain, model and transistors (UI) | 1.75, 2.44 / 1.93, 1.69 | 1.61, 1.60 / 1.77, 1.65 | 1.81, 1.37 / 2.05, 1.81 | |
 | Larger settling error, model against transistors (UI) | 0.69 | 0.12 | 0.44 | model_settle_error_ui: at most 1 |
-| Hold's resting error on a steady 40 µA "1", model and transistors (mV) | −38.2, −38.2 | −38.5, −38.5 | −38.4, −38.5 | |
-| Threshold drift in the characterisation's resting run, model and transistors (mV) | −0.20, −0.20 | −5.50, −5.50 | 3.44, 3.44 | |
-| g_low rises inside the arming window, edges after it (testbench count, both ends) | 1279, 0 | 1373, 0 | 1205, 0 | |
+| Hold's resting error on a steady 40 µA "1", model and transistors (mV) | −36.1, −36.1 | −38.5, −38.5 | −32.3, −32.3 | |
+| Threshold drift in the characterisation's resting run, model and transistors (mV) | 1.14, 1.14 | −2.37, −2.37 | 3.39, 3.39 | |
+| g_low rises inside the arming window, edges after it (testbench count, both ends) | 1276, 0 | 1367, 0 | 1193, 0 | |
 
 Each fixed case runs twice, after a loud and after a quiet burst. Close to the trip level
 noise decides whether the burst switches to low gain, and it does so inside the arming window,
@@ -136,8 +141,8 @@ the threshold.
 | Outputs unknown after reset (Icarus) | 0 | logic_unknown: 0 |
 
 Four faults are planted, and in the same run each was caught: `lead_cap_on_input` failed
-pm_high (1.18° at ff), `offset_cal_kept_bit_sign` failed logic_failures (54 checks, 27 at each
-end of the delay), `threshold_cap_oversized` failed acquire (37 UI at ss) and, in the TIA's configuration,
+pm_high (1.18° at ff), `offset_cal_kept_bit_sign` failed logic_failures (54 checks),
+`threshold_cap_oversized` failed acquire (36 UI at ss) and, in the TIA's configuration,
 `tia_switch_gate_on_g_low` failed LVS.
 
 ### Logic through the flow
@@ -173,26 +178,28 @@ itself has margin on the transistors.
 | Input-referred noise to 1.25 GHz, high gain (µA rms) | 0.267 | 0.332 | not measured | noise: ≤ 0.4 at ss | `noise` |
 | Sensitivity at 1e-12 with 10 ps rms jitter, estimate (µApp) | 3.78 | 4.69 | not measured | sensitivity: ≤ 12 at ss, stretch | `noise` |
 | Settling after a switch to low / to high gain (UI) | 2.24 / 1.44 | 1.24 / 1.33 | 1.24 / 1.59 | settle_to_low, settle_to_high: ≤ 12 at ss | `gainstep` |
-| Low-gain swing at 1.6 mApp / at the trip level (mV) | 779 / 90 | 831 / 97 | 676 / 86 | trip level ≥ 40 (architecture) | `gainstep` |
-| hold_rst width (UI) | 11.2 | 11.0 | 11.3 | 12 (architecture) | `gainstep` |
-| Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | −0.5 / +0.8 | −2.4 / +0.9 | +0.1 / −0.4 | 2 (architecture) | `gainstep` |
+| Low-gain swing at 1.6 mApp / at the trip level (mV) | 779 / 93 | 831 / 97 | 676 / 86 | trip level ≥ 40 (architecture) | `gainstep` |
+| hold_rst width (UI) | 11.2 | 11 | 11.3 | 12 (architecture) | `gainstep` |
+| Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | +0.1 / +1.8 | −1.7 / +1.8 | +0.6 / +0.3 | 2 (architecture) | `gainstep` |
 | Low-gain DC transfer to 2 mA, rising steps | 0 | 0 | 0 | tia_low_gain_monotonic: 0 | `tia_dc` |
 | Low-gain swing at the trip level, DC (mV) | 49.3 | 50.1 | 48.3 | tia_swing_at_trip: ≥ 40 | `tia_dc` |
-| Offset at the LA input, untrimmed mean ± 3σ / trimmed worst, 30 samples (mV) | 19.2 ± 20.0 / 5.40 | | | offset_trimmed: ≤ 6 | `offset` |
-| Threshold movement from 32 UI to 13.1 µs into a 40 µApp burst (% of the quiet swing) | 5.4 | 10.1 | 7.2 | threshold_drift: ≤ 2, not met | `threshold_drift` |
+| Offset at the LA input, untrimmed mean ± 3σ / trimmed worst, 30 samples (mV) | 16.5 ± 17.1 / 6.00 | | | offset_trimmed: ≤ 6 | `offset` |
+| Threshold movement from 32 UI to 13.1 µs into a 40 µApp burst (% of the quiet swing) | 5.4 | 7.4 | 7.4 | threshold_drift: ≤ 2, not met | `threshold_drift` |
 
 The gainstep and noise rows hold at ss only, so CI runs those benches there; their tt and ff
-figures come from `signoff sim signoff/ancor.toml gainstep --corner tt` (and ff, and `noise
---corner tt`) on commit edd8cfb, whose design equals 7825f0c's. At ff the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN
+figures come from `signoff sim signoff/ancor.toml gainstep --corner tt` (and ff) on commit
+84b6910, and `noise --corner tt` on commit edd8cfb, before the level detector's sink mirror
+changed (the CI run gives the same 0.332 µA at ss as edd8cfb's). At ff the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN
 drain noise for the gain detector's hysteresis switch at −40 °C, and the budget refuses a NaN
 rather than dropping it. The 150 µApp burst stays at high gain at every corner, because
-gainstep's own trip search puts the trip between 154 and 206 µApp. The sensitivity is an estimate
+gainstep's own trip search puts the trip between 159 and 206 µApp. The sensitivity is an estimate
 from the noise figure with Q 7.03, full extinction, a threshold where the two levels' error
 rates meet, shot noise on the "1" level and 10 ps rms jitter turned into a vertical penalty
 through the edge's slope. The offset bench trims in calibration's own state, with the hold loop
-closed in the dark, so the untrimmed figure holds the loop's resting offset of about 19 mV at
-the LA input. After trim the dark residual is at most 2.5 mV and the held 40 µApp bottom, released
-in the dark before the burst, at most 5.40 mV over the 30 samples (sample 17). The threshold
+closed in the dark, so the untrimmed figure holds the loop's resting offset of about 17 mV at
+the LA input. After trim the dark residual is at most 2.2 mV and the held 40 µApp bottom, released
+in the dark before the burst, at most 6.00 mV over the 30 samples (5.9973 mV, sample 6), on the
+limit. The threshold
 drift is the level detector's, listed under Not met.
 
 ### The TIA as drawn: schematic against extracted
@@ -238,11 +245,12 @@ the architecture (section Corners and crossings), a bench and corner at a time s
 and writes the table in `doc/crossings.md` with signoff's verdict on each of the
 architecture's block budgets, which are rows of `benches/crossings.toml`. The block supplies,
 which the architecture budgets at tt, run at tt alone. In the last sweep, on the design of
-commit edd8cfb with the TIA extracted (40 minutes on six jobs, 227 CPU-minutes), 162 runs
-passed every row they hold, 45 missed one and 1 failed to run. Every block supply is met at
-tt, the threshold's time constant at every corner (at most 1.17 ns at ff, 95 °C, 1.71 V, high
-R and C, against 1.6 ns), and the misses are those listed below. The threshold_drift row of
-the specification misses at every corner, worst at 95 °C with fast models (58.7 % at ff,
+commit 84b6910 with the TIA extracted (about 22 minutes on six jobs), 165 runs passed every row
+they hold, 54 missed one and 1 failed to run (gain_det_trip at fs, 95 °C, 1.71 V, whose burst
+at 1.5 times the trip current set no g_low). Every block supply is met at tt, the threshold's
+time constant at every corner (at most 1.17 ns at ff, 95 °C, 1.71 V, high R and C, against
+1.6 ns), and the misses are those listed below. The
+threshold_drift row of the specification misses at every corner, worst at 95 °C (31.5 % at ff,
 95 °C, 1.71 V, low R and C). The chain's bandwidth to the LA output, a row that the
 specification sets at ss, falls to 0.78 and 0.55 GHz at the two ff crossings at 95 °C, with the
 TIA's own bandwidth there.
@@ -250,26 +258,38 @@ TIA's own bandwidth there.
 ### Not met
 
 - threshold_drift (a row of the project's own): from 32 UI to 13.1 µs after the hold is
-  released into a 40 µApp burst, the threshold moves by 5.4 %, 10.1 % and 7.2 % of the quiet
-  swing at tt, ss and ff against 2 %. The hold now has a resting point, but the 1010 preamble
-  leaves it short of it, because the loop must lift pull from ground within each "1", and a
-  long run of ones then lets it go on to the resting point, which itself moves with the sink
-  current. Three attempts are recorded (`doc/notes/level_det-hold-resting-point.md`).
-- The level detector's static threshold error without calibration (−4.4 % of swing at tt,
-  −22.5 % to +6.0 % over the crossings, against 2 %) and its attack on the loud preamble,
-  counted until the hold stays within 5 % of the swing of la_p's settled "1" (within 3 UI at two
-  of twelve corners, not within the preamble at seven). Both carry the hold loop's resting
-  offset of 30 to 50 mV below ta, which calibration in the closed-loop state absorbs in use
-  (`doc/notes/level_det-corner-hold-error.md`).
+  released into a 40 µApp burst, the threshold moves by 5.4 %, 7.4 % and 7.4 % of the quiet
+  swing at tt, ss and ff against 2 %. The hold has a resting point, but the 1010 preamble
+  leaves it short of it, and a long run of ones then lets it go on to the resting point, which
+  itself moves with the sink current. Three attempts are recorded
+  (`doc/notes/level_det-hold-resting-point.md`).
+- The calibration residual: within a quiet burst the threshold lies −6.5 and −9.1 mV from the
+  dark state that calibration trims at tt and ss, −6.3 mV at tt, 27 °C, 1.8 V with high R and
+  C, and −12.1 to −20.2 mV at the four 95 °C crossings, against the 6 mV residual offset
+  (`calibration_residual`, met at ff and four crossings). In the dark the hold rests 14 to
+  86 mV below ta, further when hot, while within a burst it ends near the bottom. The sink
+  mirror on standard-threshold devices halved the figure at the 95 °C crossings (it was −39.6
+  mV at ff, 95 °C, 1.71 V with low R and C, where the lane's quiet burst failed); the lane now
+  receives every bit at tt, ss, ff and there. Three attempts at a hold whose dark rest equals
+  its place within a burst are recorded in the level detector's note on the dark resting offset
+  at hot crossings.
+- The level detector's static threshold error without calibration (+0.1 % of swing at tt,
+  −13.6 % to +9.3 % over the crossings, against 2 %) and its attack on the loud preamble,
+  counted until the hold stays within 5 % of the swing of la_p's settled "1" (within 3 UI at
+  three of twelve corners, not within the preamble at eight). Calibration in the closed-loop
+  state trims the dark state, which leaves the threshold within a burst off by the calibration
+  residual above (`doc/notes/level_det-corner-hold-error.md`).
 - The level detector's source M4 has 9.9 mV less Vds than its Vdsat at ss, −40 °C, 1.71 V
   (`level_sources_saturated`, met at the other eleven corners). Three attempts are recorded
   (`doc/notes/level_det-current-sources.md`): the one that kept every block budget, wider
   followers with the hold pair's tail on its own bias, raised the worst trimmed offset at tt
   above 6 mV, so none was kept.
-- The gain latch sets 1.26 UI after the trip at ss and up to 1.19 UI at four crossings,
-  against 1 UI (`doc/notes/gain_det-latch-delay.md`). At fs, 95 °C, 1.71 V the bench gives no
-  figure in the crossings run, because its slow ramp read the trip 7 mV high; two repeats of
-  the deck there give 1.06 UI (`doc/notes/gain_det-trip-fs-hot-no-figure.md`).
+- The gain latch sets 1.27 UI after the trip at ss and 1.03 to 1.20 UI at five crossings,
+  against 1 UI (`doc/notes/gain_det-latch-delay.md`); the standard-threshold sink mirror added
+  0.02 to 0.05 UI. At ff, 95 °C, 1.71 V with low R and C the 1.5 × trip burst sets g_low before
+  td_f − hold reaches the trip read on the slow ramp, so the deck prints no latch delay there,
+  and at fs, 95 °C, 1.71 V g_low does not rise on that burst at all
+  (`doc/notes/gain_det-trip-fs-hot-no-figure.md`).
 - The offset DAC's range is 46.5 to 51.8 mV at the three cold crossings, against 62 mV. Three
   attempts with a unit current from a replica of the first-stage pair hold 62 mV everywhere but
   raise the trimmed offset and the DAC's current (`doc/notes/os_dac-range-cold.md`).
@@ -312,30 +332,31 @@ CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`
 `signoff run` on every configuration in `signoff/`, prints the open items, and prints the wall
 and CPU time (user and system, of the step and its children) of each step and in total. That
 run ends SIGNOFF OPEN today, because the rows listed in `signoff/pending` are not built or not
-met yet. Its times on eight cores, from the run on a clean clone of 2bcfd48 with an empty HOME:
+met yet. Its times on eight cores, from the run on a clean clone of 84b6910 with an empty HOME:
 
 | Step | Wall time | CPU, user / system |
 |---|---|---|
-| install | 2 s | 1.9 s / 0.3 s |
-| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 35 s | 90 s / 7 s |
-| unit tests (841, 709 s of wall time, niced) beside the signoff run of both configurations: the lane's (lane, model bench and characterisation at tt, ss and ff, logic bench, flow, front-end benches, threshold_drift, 30 offset samples, kept rows; 1174 s, then three planted faults, 194 s) and the TIA's (DRC, LVS, extraction, loop, layout fault) | 1369 s | 7220 s / 108 s |
+| install | 2 s | 1.2 s / 0.3 s |
+| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 20 s | 47 s / 5 s |
+| unit tests (858, 423 s of wall time, niced) beside the signoff run of both configurations: the lane's (lane, model bench and characterisation at tt, ss and ff, the lane at ff, 95 °C, 1.71 V, logic bench, flow, front-end benches, threshold_drift, 30 offset samples, kept rows; 605 s, then three planted faults, 91 s) and the TIA's (DRC, LVS, extraction, loop, layout fault) | 696 s | 4008 s / 101 s |
 | open items | under 1 s | 0 s / 0 s |
-| total | 1406 s (23.4 min) | 7312 s / 115 s (123.8 CPU-minutes) |
+| total | 718 s (12.0 min) | 4056 s / 106 s (69.4 CPU-minutes) |
 
-The lane at ff sets the wall time: its characterisation, eye-centre run (148 s of CPU) and main
-deck (832 s, 4.1 s a simulated bit against 2.6 s at ss and 2.8 s at tt) take about 1170 s, and
-the planted faults follow the rows. The faults take about 190 s instead of 340 s, because the
-model bench that `threshold_cap_oversized` reruns at three corners runs its model runs side by
-side, and the benches beside the lane run niced. The model and logic testbenches are compiled
-at -O2, which takes 17 % off a model run with the same results. The CPU time moves with the
-machine's load far more than any of these: the run of 7825f0c before it, the same design with
-the testbenches at -Os, took 1592 s and 150.9 CPU-minutes, its lane decks 739, 698 and 950 s of
-CPU at tt, ss and ff against 578, 531 and 832 s here, with every figure the same.
+The lane at ff sets the wall time: its characterisation, eye-centre run (77 s of CPU) and main
+deck (371 s, 1.8 s a simulated bit against 1.4 s at ss, 1.5 s at tt and 1.3 s at ff, 95 °C)
+take most of the 605 s, and the planted faults follow the rows. The model bench that
+`threshold_cap_oversized` reruns at three corners runs its model runs side by side, the benches
+beside the lane run niced, and the model and logic testbenches are compiled at -O2, which takes
+17 % off a model run with the same results. The CPU time moves with the machine's load far more
+than with any of these: the run of 2bcfd48, one lane fewer on the same benches, took 1406 s and
+123.8 CPU-minutes, its lane decks 578, 531 and 832 s of CPU at tt, ss and ff against 304, 277
+and 371 s here.
 
 On two cores (`taskset -c 6,7 bash .ci/run` on a clean clone of c2a7efc, with other jobs on the
 machine sharing those cores), CI took 5311 s (88.5 min) and 161.0 CPU-minutes: install 4 s,
 build 62 s, unit tests beside signoff 5245 s (rows 4549 s, faults 695 s), inside the hard
-limit of 120 minutes. What each shortening of a run moved is in the design note "CI cost:
+limit of 120 minutes. The lane at ff, 95 °C, added since, took 313 s of ngspice CPU in the
+eight-core run above besides its characterisation. What each shortening of a run moved is in the design note "CI cost:
 shorter runs, and what each moved".
 
 ## The lane bench
@@ -395,7 +416,7 @@ code drives the transistor lane. For comparison the bench also runs the same six
 the transistors, as DC operating points of the front end with the hold tracking ta, and prints
 both codes and their difference in LSB (`os_code`, `os_code_transistor_search`,
 `os_code_difference_lsb`). That search does not see the hold loop's resting offset, which the
-logic's code absorbs, so the two codes differ by it (7 LSB at tt). It then
+logic's code absorbs, so the two codes differ by it (6 LSB at tt, 11 LSB at ff, 95 °C). It then
 runs the model on the lane's own stimulus, with the same burst_rst edges and code, and prints
 the model's vertical eye at the limiting-amplifier input on the quiet payload, with the model's
 noise at its 1 nA floor because the transistor lane carries no noise, beside the
@@ -417,8 +438,10 @@ starts no watch. `offset_cal` runs after reset and on CAL_START. It gives burst_
 cycles (high gain, hold reset to ta), releases it so that the hold loop closes in the dark,
 waits 128 cycles (1.64 µs) for the hold to reach its resting point, and then decides the sign
 at magnitude 0 and the magnitude bits 4 to 0, each step a majority of 64 decisions taken after
-a wait for the data path. The code therefore absorbs the hold loop's own offset together with
-the main-to-dummy and follower offsets. CAL_FAIL is set when the search ends at magnitude 31
+a wait for the data path. The code therefore absorbs the hold loop's resting offset together
+with the main-to-dummy and follower offsets. Within a burst the hold sits above that resting
+point, which moves the threshold by up to 19 mV at the LA input at 95 °C (the calibration
+residual, under Not met). CAL_FAIL is set when the search ends at magnitude 31
 without a change of sign, and that code is kept. A calibration takes 192 cycles (2.46 µs). A
 CAL_START that arrives during a burst waits for the guard that ends it, so the burst is
 received whole, and calibration starts with that guard's burst_rst; the input must then stay

@@ -22,12 +22,12 @@ and names its run. The runs are:
 
 | Run | What it is |
 |---|---|
-| CI | the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 7825f0c |
-| crossings | `make crossings` on commit edd8cfb, each block's shortest bench at tt, ss, ff and the nine crossings (`doc/crossings.md`) |
-| margin | `make margin-scan` on commit edd8cfb (model bench at tt, then 23 burst powers of 32 bursts each) |
+| CI | the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 84b6910 |
+| crossings | `make crossings` on commit 84b6910, each block's shortest bench at tt, ss, ff and the nine crossings (`doc/crossings.md`) |
+| margin | `make margin-scan` on commit edd8cfb, before the level detector's sink mirror changed (model bench at tt, then 23 burst powers of 32 bursts each) |
 | channel | `make channel-plot` on commit edd8cfb (`benches/channel_loss.sp` at tt) |
 | flow | the `flow` bench in the CI run (stock OpenROAD flow scripts on sky130hd) |
-| blocks | `signoff sim signoff/ancor.toml BENCH --corner C` on commit edd8cfb: noise at tt and ss, gainstep at tt and ff |
+| blocks | `signoff sim signoff/ancor.toml BENCH --corner C`: noise at tt and ss on commit edd8cfb, before the level detector's sink mirror changed (the CI run of 84b6910 gives the same 0.332 µA at ss); gainstep at tt and ff on commit 84b6910 |
 
 The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and ff (−40 °C,
 1.89 V, low R and C).
@@ -48,6 +48,10 @@ burst's first bit at every corner (model, CI run).
 At power-up, and on CAL_START, the logic holds burst_rst for 16 cycles, lets the hold loop
 close in the dark, waits 1.64 µs and searches the offset code in six steps of 64 decisions
 each. The code therefore trims the main-to-dummy, follower and hold-loop offsets together.
+Within a burst the hold sits above its dark resting point, and the threshold lies 6.5 and 9.1 mV
+from the trimmed null at tt and ss and 12.1 to 20.2 mV at the four 95 °C crossings, against
+the 6 mV residual offset; the lane still receives every bit at tt, ss, ff and at ff, 95 °C,
+1.71 V with low R and C (crossings, `cal_residual`; CI, `lane` and `lane_hot`).
 
 ## Pins
 
@@ -134,7 +138,7 @@ Nyquist. (extracted, channel run)
 | Payload valid after the burst's first bit, worst burst (UI) | 18 | 18 | 18 | model; CI, `model` (limit 32) |
 | Settling after a switch to low / to high gain (UI) | 2.24 / 1.44 | 1.24 / 1.33 | 1.24 / 1.59 | extracted; blocks and CI, `gainstep` |
 | hold_rst width after g_low rises (UI) | 11.2 | 11.0 | 11.3 | extracted; blocks and CI, `gainstep` |
-| Gain latch set after the trip (UI) | 0.97 | 1.26 | 0.78 | extracted; crossings, `gain_det_trip` (budget 1) |
+| Gain latch set after the trip (UI) | 0.997 | 1.27 | 0.81 | extracted; crossings, `gain_det_trip` (budget 1) |
 | Threshold time constant (ns) | 0.89 | 1.07 | 0.72 | extracted; crossings, `level_char` (budget 1.6) |
 | burst_rst at the front end: fall after a burst's first bit, rise after its last (UI) | 1.87, 2.09 | 2.38, 2.70 | 1.54, 1.73 | extracted; CI, `lane` (0 to 4, at least 1) |
 | Pad to the lclk edge that captures a burst's first bit (ns) | 10.86 | 11.15 | 10.70 | extracted; CI, `lane` |
@@ -186,13 +190,13 @@ ss, against 12 µApp. (extracted, blocks run)
 
 | Figure | Value | Mark, run |
 |---|---|---|
-| Offset at the LA input before trim, mean ± 3σ over 30 mismatch samples at tt | 19.2 ± 20.0 mV | extracted; CI run, `offset` |
-| Worst residual after the logic's trim, the held 40 µApp bottom or the dark, whichever is larger | 5.40 mV (limit 6) | extracted; CI run, `offset` |
+| Offset at the LA input before trim, mean ± 3σ over 30 mismatch samples at tt | 16.5 ± 17.1 mV | extracted; CI run, `offset` |
+| Worst residual after the logic's trim, the held 40 µApp bottom or the dark, whichever is larger | 6.00 mV, 5.9973 mV (limit 6) | extracted; CI run, `offset` |
 | DAC step at the LA input, tt / ss / ff | 2.15 / 2.19 / 2.17 mV | schematic; crossings, `os_dac_transfer` |
 | DAC range at the LA input, tt | +66.8 / −66.3 mV | schematic; crossings, `os_dac_transfer` |
 | DAC range at the three cold crossings | 46.5 to 51.8 mV (budget 62) | schematic; crossings, `os_dac_transfer` |
 
-The untrimmed figure holds the hold loop's resting offset of about 19 mV, because the offset
+The untrimmed figure holds the hold loop's resting offset of about 17 mV, because the offset
 bench trims in calibration's own state, with the loop closed in the dark.
 
 ## Power and area
@@ -201,7 +205,7 @@ bench trims in calibration's own state, with the loop closed in the dark.
 |---|---|---|---|---|
 | TIA, main and dummy | 9.93 | 17.9 | 18 | extracted; crossings, `supply_tia` |
 | Level detector | 1.34 | 2.42 | 2.7 | extracted; crossings, `supply_level_det` |
-| Gain detector | 0.233 | 0.42 | 0.5 | extracted; crossings, `supply_gain_det` |
+| Gain detector | 0.245 | 0.44 | 0.5 | extracted; crossings, `supply_gain_det` |
 | Limiting amplifier | 3.37 | 6.07 | 9 with the DAC | schematic; crossings, `supply_lim_amp` |
 | Offset DAC at code 0 | 0.384 | 0.69 | | schematic; crossings, `supply_lim_amp` |
 | Bias | 0.121 | 0.22 | 0.5 | schematic; crossings, `bias_startup` |
@@ -233,9 +237,12 @@ flow's slow corner (ss, 100 °C, 1.60 V) with 0.049 ns of setup slack and at the
 ![Eye at the LA input, quiet burst, tt](img/eye_la_quiet_tt.png)
 ![Eye at the LA input, quiet burst, ss](img/eye_la_quiet_ss.png)
 ![Eye at the LA input, quiet burst, ff](img/eye_la_quiet_ff.png)
+![Eye at the LA input, quiet burst, ff, 95 °C, 1.71 V, low R and C](img/eye_la_quiet_ff_95_1v71_lo.png)
 
 The eyes are the lane's, on transistors with the extracted TIA, at the limiting amplifier's
-input over the quiet burst's 64 payload bits (CI run, lane bench at each corner).
+input over the quiet burst's 64 payload bits (CI run, lane bench at each corner and lane_hot
+at ff, 95 °C, 1.71 V, low R and C, whose plot is titled ff). Their middles lie off zero by
+the offset that the DAC trims behind the LA input.
 
 ![Margin scan](img/margin_scan_tt.png)
 
@@ -263,14 +270,15 @@ gives each with its design note.
 
 | Item | Figure | Requirement |
 |---|---|---|
-| Threshold movement from 32 UI to 13.1 µs into a 40 µApp burst (threshold_drift) | 5.4 / 10.1 / 7.2 % of the quiet swing at tt / ss / ff, up to 58.7 % at the crossings | 2 % |
-| Level detector's static threshold error on the quiet preamble, before calibration | −4.4 % at tt, −22.5 to +6.0 % over the twelve corners | 2 % of swing |
-| Level detector's attack on the loud preamble | 1.5 UI at two corners, 4.9 to 7.7 UI at three, not within the preamble at seven | 3 UI |
+| Threshold movement from 32 UI to 13.1 µs into a 40 µApp burst (threshold_drift) | 5.4 / 7.4 / 7.4 % of the quiet swing at tt / ss / ff, up to 31.5 % at the crossings | 2 % |
+| Threshold within a quiet burst against the trimmed dark state (calibration residual) | −6.5 / −9.1 mV at tt / ss, −12.1 to −20.2 mV at the four 95 °C crossings | 6 mV |
+| Level detector's static threshold error on the quiet preamble, before calibration | +0.1 % at tt, −13.6 to +9.3 % over the twelve corners | 2 % of swing |
+| Level detector's attack on the loud preamble | 1.55 to 1.67 UI at three corners, 4.9 UI at one, not within the preamble at eight | 3 UI |
 | Level detector's source M4 in saturation at ss, −40 °C, 1.71 V | 9.9 mV short | at least 0 |
-| Gain latch after the trip | 1.26 UI at ss, up to 1.19 UI at four crossings | 1 UI |
+| Gain latch after the trip | 1.27 UI at ss, 1.03 to 1.20 UI at five crossings, no figure at two 95 °C crossings | 1 UI |
 | Offset DAC's range at the cold crossings | 46.5 to 51.8 mV | 62 mV |
 | TIA's high-gain bandwidth at ff, 95 °C, 1.71 V | 1.01 GHz (high R and C), 0.83 GHz (low R and C) | 1.15 GHz |
 
-Each has at least three recorded attempts in its design note. The threshold drift and the level
-detector's hold error come from the same cause, the hold loop's resting point, and they matter
-for long bursts at 95 °C with fast transistors.
+Each has at least three recorded attempts in its design note. The threshold drift, the
+calibration residual and the level detector's hold error come from the same cause, the hold
+loop's resting point, and they matter most at 95 °C.

@@ -35,3 +35,16 @@ Not mended in the bench. Both repeats put the loud burst's latch delay at 1.06 U
 budget, like the other corners listed as pending. A fix would read the trip on a finer ramp
 step near g_low's rise, or time the delay from the crossing whenever it falls, and would have
 to be rerun at every crossing.
+
+## The same at ff, 95 °C, 1.71 V, low R and C
+
+With the level detector's sink mirror on standard devices (commit 709199f), the locked rows
+gain_trip_hot and gain_hysteresis_hot, the same deck at ff, 95 °C, 1.71 V with low R and C,
+gave no value in the clean-clone CI run: the 1.5 × trip burst set g_low while td_f − hold was
+still below the 0.424 V read on the ramp, the crossing measure found nothing, and signoff then
+refused every figure of the deck. Since commit 84b6910 the deck prints the trip and hysteresis
+before the latch runs, measures the crossing only where td_f − hold reaches the trip, and
+otherwise says that there is no latch delay and prints none, so that only the latch delay's
+rows go unmeasured. There the rows read a trip of 0.424 V and 9.08 mV of hysteresis
+(`signoff sim signoff/ancor.toml gain_trip_hot --corner ff`). The latch delay itself is still
+not mended in the bench.

@@ -171,3 +171,7 @@ at tt, 0.9 mV at ss and 0.5 mV at ff (2 to 3 % of the swing), and 15 mV only at 
 1.89 V. Ringing therefore does not explain the hold's error at the locked corners. The error
 comes from the hold loop itself: it had no resting point, and its attack was timed to its own
 drifting value (`doc/notes/level_det-hold-resting-point.md`).
+
+The 2:1 lvt sink described under "Design now" was later replaced by a 2:1 sink mirror on
+standard-threshold devices of W 1.5 µm; see the level detector's note on the dark resting offset at hot
+crossings.

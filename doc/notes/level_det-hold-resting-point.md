@@ -106,3 +106,7 @@ The threshold error here is taken without calibration, so it carries the loop's 
 which the trim removes in use. Droop is met at every corner. The static error and attack stay
 in the pending list.
 
+
+The sink mirror M18, M19 was later changed from lvt devices to standard-threshold devices
+of W 1.5 µm, which moves the resting points above; see the level detector's note on the dark resting
+offset at hot crossings.
