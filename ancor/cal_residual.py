@@ -17,8 +17,7 @@ from ancor import lane, measure, offset
 from ancor.pattern import UI, Pattern, pwl_points, spice_pwl
 from ancor.waves import read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
-AFE = ROOT / "spice" / "afe.spice"
+AFE = offset.AFE
 
 # the lane's quiet burst: 32-bit 1010 preamble and 64 PRBS7 bits at 40 uApp
 PATTERN = Pattern(lead=8, tail=16)
@@ -64,12 +63,7 @@ def stimulus():
 
 def common(bench, title):
     return f"""* ANCOR calibration residual: {title}
-.include {bench.header}
-.include {bench.stdcells}
-.include {bench.netlist}
-.include {AFE}
-Vdd vdd 0 {bench.vdd}
-Vbench vbench 0 {bench.vdd}
+{offset.afe_header(bench)}
 {offset.driver("ck", "ck_e", "DC 0")}
 """
 

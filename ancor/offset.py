@@ -326,18 +326,24 @@ def code_drivers(vdd, edges):
     return "\n".join(lines)
 
 
+def afe_header(bench):
+    """The model header, the standard cells, the netlist and the front end's subcircuit, with
+    the supply and the bench logic's supply, for a deck around afe."""
+    return f""".include {bench.header}
+.include {bench.stdcells}
+.include {bench.netlist}
+.include {AFE}
+Vdd vdd 0 {bench.vdd}
+Vbench vbench 0 {bench.vdd}"""
+
+
 def deck(bench):
     vdd = bench.vdd
     points, _, edges, stop = schedule()
     probes = " ".join(PROBES)
     keepers = latch_keepers(Path(bench.netlist).read_text(), AFE.read_text(), edges["keeper_release"])
     return f"""* ANCOR offset: trim search, then the offset at the limiting-amplifier input
-.include {bench.header}
-.include {bench.stdcells}
-.include {bench.netlist}
-.include {AFE}
-Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
+{afe_header(bench)}
 
 * photodiode and bond wire, with the bench current of the ramps
 Vpd pd_k 0 DC {vdd}

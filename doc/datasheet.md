@@ -51,7 +51,7 @@ each. The code therefore trims the main-to-dummy, follower and hold-loop offsets
 Within a burst the hold sits above its dark resting point, and the threshold lies 6.5 and 9.1 mV
 from the trimmed null at tt and ss and 12.1 to 20.2 mV at the four 95 °C crossings, against
 the 6 mV residual offset; the lane still receives every bit at tt, ss, ff and at ff, 95 °C,
-1.71 V with low R and C (crossings, `cal_residual`; CI, `lane` and `lane_hot`).
+1.71 V with low R and C (extracted; crossings, `cal_residual`; CI, `lane` and `lane_hot`).
 
 ## Pins
 
