@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""TIA loop gain at both gains by Tian's method, opened at the gate of the input device."""
+"""TIA loop gain at both gains by Tian's method, opened at the gate of the input device.
+
+ta and td carry the front end as the afe instantiates it (level detector, gain detector on
+hold and td_f, limiting amplifier, offset DAC, bias and the afe's wire loads) and lo_p and
+lo_n the two slicers as the lane instantiates them; the bench sets the gain and hold_rst.
+"""
 
 import argparse
 import re
@@ -10,9 +15,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ancor import environment, lane, loopgain, ngspice  # noqa: E402
 
-# level detector followers and hold switch on ta, follower on td
-LOAD_TA = "50f"
-LOAD_TD = "50f"
+AFE = Path(__file__).resolve().parent.parent / "spice" / "afe.spice"
+
+# the cells the front end takes besides the TIA, from the folder that --schematics names
+OTHERS = ["rx_pad", "level_det", "gain_det", "lim_amp", "os_dac", "bias", "slicer"]
+
+# the gain detector's outputs, which the bench drives instead
+DRIVEN = ("g_low", "g_low_b", "hold_rst")
+
+# offset DAC code (os5 the sign, os4 to os0 the magnitude): a trim near those that calibration
+# takes at tt, ss and ff; it sets only the DAC's currents into the amplifier's first stage
+OS_CODE = 41
 
 GAINS = (("high", 0), ("low", 1))
 
@@ -61,6 +74,48 @@ def open_loop(tia_lines):
     return lines
 
 
+def front_end(afe_text):
+    """The afe subcircuit as afe_open: the TIA opened, the gain detector's outputs set apart.
+
+    afe_open's ports are the afe's with the TIA's input (core) and the input device's gate
+    (core_gate) after pad, and the nets in DRIVEN before vdd, for the bench to drive. The
+    gain detector's own outputs go to nets of their own, so it stays only a load on hold and
+    td_f.
+    """
+    lines = subcircuit(afe_text, "afe")
+    header = lines[0].split()
+    if header[2] != "pad" or header[-2:] != ["vdd", "vss"]:
+        raise BenchError(f"unexpected afe header: {lines[0]}")
+    ports = ["pad", "core", "core_gate"] + header[3:-2] + list(DRIVEN) + ["vdd", "vss"]
+    body = []
+    tia = gain = 0
+    for line in lines[1:-1]:
+        fields = line.split()
+        cell = fields[-1].lower() if fields and fields[0].upper().startswith("X") else None
+        if cell == "tia":
+            if fields[1] != "core":
+                raise BenchError(f"the afe's TIA input is not core: {line}")
+            line = " ".join([fields[0], "core", "core_gate"] + fields[2:-1] + ["tia_open"])
+            tia += 1
+        elif cell == "gain_det":
+            nodes = [f"gd_{node}" if node in DRIVEN else node for node in fields[1:-1]]
+            if nodes == fields[1:-1]:
+                raise BenchError(f"the afe's gain detector drives none of {', '.join(DRIVEN)}")
+            line = " ".join([fields[0]] + nodes + [fields[-1]])
+            gain += 1
+        body.append(line)
+    if tia != 1 or gain != 1:
+        raise BenchError(f"expected one tia and one gain_det in the afe, found {tia} and {gain}")
+    return [" ".join([".subckt", "afe_open"] + ports)] + body + [".ends afe_open"]
+
+
+def os_bits(code):
+    """The offset DAC's pins os5 to os0 for a code of 0 to 63."""
+    if not 0 <= code < 64:
+        raise BenchError(f"offset DAC code {code} is outside 0 to 63")
+    return [(f"os{bit}", (code >> bit) & 1) for bit in range(5, -1, -1)]
+
+
 def transistor_model(fields):
     """The kit model of a transistor instance line (drain, gate, source, bulk, model), else None."""
     if len(fields) < 6 or not fields[0].upper().startswith("X"):
@@ -71,26 +126,37 @@ def transistor_model(fields):
     return None
 
 
-def deck(header, netlist, open_file, vdd, pad=None):
-    pad_line = f".include {pad}\n" if pad is not None else ""
-    text = f"""ANCOR tia loop gain by Tian's method at both gains
+def deck(header, netlist, open_file, afe_file, vdd, others=()):
+    others_lines = "".join(f".include {path}\n" for path in others)
+    os_lines = "".join(f"V{pin} {pin} 0 {vdd if level else 0}\n" for pin, level in os_bits(OS_CODE))
+    text = f"""ANCOR tia loop gain by Tian's method at both gains, with the front end on ta and td
 .include {header}
 .include {netlist}
-{pad_line}.include {open_file}
+{others_lines}.include {open_file}
+.include {afe_file}
 
 Vdd vdd 0 {vdd}
 Vg g_low 0 0
 Vgb g_low_b 0 {vdd}
-
+* hold_rst low: the hold is let go, as within a burst
+Vhr hold_rst 0 0
+Vrst burst_rst 0 0
+Vck ck_e 0 0
+* offset DAC at code {OS_CODE}
+{os_lines}
 * photodiode, bond wire and pad
 Ipd 0 pd 0
 Cpd pd 0 0.8p
 Lbw pd pad 1n
-Xpad pad in vdd 0 rx_pad
+Xfe pad in in_gate burst_rst ck_e os5 os4 os3 os2 os1 os0 lo_p lo_n g_low g_low_b hold_rst vdd 0 afe_open
 
-Xtia in in_gate ta td g_low g_low_b vdd 0 tia_open
-Cta ta 0 {LOAD_TA}
-Ctd td 0 {LOAD_TD}
+* the two slicers and the lane's wire loads on lo_p and lo_n, one clock phase each
+Xslice_even lo_n lo_p ck_low q_even qb_even vdd 0 slicer
+Xslice_odd lo_n lo_p ck_high q_odd qb_odd vdd 0 slicer
+Vck_low ck_low 0 0
+Vck_high ck_high 0 {vdd}
+Cw_lop lo_p 0 15f
+Cw_lon lo_n 0 15f
 
 * probe: voltage source in the loop, current source into the amplifier side
 Vi in_gate in dc 0 ac 0
@@ -130,26 +196,36 @@ wrdata loop_{gain}.txt vv_re vv_im iv_re iv_im vc_re vc_im ic_re ic_im
     return text
 
 
-def pad_netlist(path):
-    """The pad's netlist, for a configuration that holds the TIA alone."""
-    pad = Path(path).resolve()
-    if not pad.is_file():
-        raise BenchError(f"pad netlist {path} is missing")
-    subcircuit(pad.read_text(), "rx_pad")
-    return pad
+def other_netlists(folder):
+    """The netlists of the cells besides the TIA, for a configuration that holds the TIA alone."""
+    folder = Path(folder).resolve()
+    paths = []
+    for cell in OTHERS:
+        path = folder / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"netlist {path} is missing")
+        subcircuit(path.read_text(), cell)
+        paths.append(path)
+    return paths
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--pad", help="the pad's netlist, where signoff's netlist holds the TIA alone")
+    parser.add_argument("--schematics", help="folder of the other cells' netlists, where "
+                        "signoff's netlist holds the TIA alone")
     args = parser.parse_args(argv)
-    pad = pad_netlist(args.pad) if args.pad else None
-    leaves = ["tia"] if pad else ["rx_pad", "tia"]
-    setup = environment.from_signoff(leaves, [pad] if pad else [])
+    others = other_netlists(args.schematics) if args.schematics else []
+    leaves = ["tia"] if others else ["tia"] + OTHERS
+    setup = environment.from_signoff(leaves, others + [AFE])
     header, netlist, folder, vdd = setup.header, setup.netlist, setup.folder, setup.vdd
     open_file = folder / "tia_open.spice"
     open_file.write_text("\n".join(open_loop(subcircuit(netlist.read_text(), "tia"))) + "\n")
-    ngspice.run(deck(header.resolve(), netlist.resolve(), open_file.name, vdd, pad), "loop", folder)
+    afe_file = folder / "afe_open.spice"
+    afe_file.write_text("\n".join(front_end(AFE.read_text())) + "\n")
+    # the gain detector's standard cells, which signoff's netlist of the TIA alone lacks
+    others = others + [setup.stdcells.resolve()] if others else []
+    ngspice.run(deck(header.resolve(), netlist.resolve(), open_file.name, afe_file.name, vdd, others),
+                "loop", folder)
 
     for gain, _ in GAINS:
         frequency, vectors = loopgain.read_probe(folder / f"loop_{gain}.txt")

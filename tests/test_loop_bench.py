@@ -71,19 +71,91 @@ def test_wrong_header_fails():
         opened(SCHEMATIC.replace(".subckt tia in ta", ".subckt tia ta in"))
 
 
-def test_missing_pad_fails(tmp_path):
-    with pytest.raises(loop.BenchError, match="missing"):
-        loop.pad_netlist(tmp_path / "rx_pad.spice")
+AFE = """* front end
+.subckt afe pad burst_rst ck_e os5 os4 os3 os2 os1 os0 lo_p lo_n vdd vss
+Xpad pad core vdd vss rx_pad
+Xtia core ta td g_low g_low_b vdd vss tia
+Xlevel ta td hold_rst la_p la_n hold td_f vdd vss nbias_ld level_det
+Xgain hold td_f burst_rst ck_e g_low g_low_b hold_rst vdd vss nbias_gd gain_det
+Cw_ta ta vss 10f
+.ends afe
+"""
 
 
-def test_pad_without_its_subcircuit_fails(tmp_path):
-    pad = tmp_path / "rx_pad.spice"
-    pad.write_text(".subckt other a b\n.ends\n")
-    with pytest.raises(loop.BenchError, match="expected one .subckt rx_pad"):
-        loop.pad_netlist(pad)
+def test_front_end_opens_the_tia_and_sets_the_gain_detector_apart():
+    lines = loop.front_end(AFE)
+    assert lines[0] == (".subckt afe_open pad core core_gate burst_rst ck_e os5 os4 os3 os2 os1 os0 "
+                        "lo_p lo_n g_low g_low_b hold_rst vdd vss")
+    assert "Xtia core core_gate ta td g_low g_low_b vdd vss tia_open" in lines
+    assert ("Xgain hold td_f burst_rst ck_e gd_g_low gd_g_low_b gd_hold_rst vdd vss nbias_gd gain_det"
+            in lines)
+    # the level detector and the wire loads stay as the afe has them
+    assert "Xlevel ta td hold_rst la_p la_n hold td_f vdd vss nbias_ld level_det" in lines
+    assert "Cw_ta ta vss 10f" in lines
+    assert lines[-1] == ".ends afe_open"
 
 
-def test_deck_includes_the_pad_after_the_netlist():
-    text = loop.deck(Path("/h.spice"), Path("/n.spice"), "tia_open.spice", 1.8, Path("/p.spice"))
+def test_front_end_of_the_project_matches_the_bench_instance():
+    lines = loop.front_end(loop.AFE.read_text())
+    ports = lines[0].split()[2:]
+    deck = loop.deck(Path("/h.spice"), Path("/n.spice"), "tia_open.spice", "afe_open.spice", 1.8)
+    instance = [line for line in deck.splitlines() if line.startswith("Xfe ")]
+    assert len(instance) == 1
+    assert len(instance[0].split()) - 2 == len(ports)
+
+
+def test_front_end_without_its_tia_fails():
+    with pytest.raises(loop.BenchError, match="found 0 and 1"):
+        loop.front_end(AFE.replace("vdd vss tia\n", "vdd vss amp\n"))
+
+
+def test_front_end_with_the_tia_off_core_fails():
+    with pytest.raises(loop.BenchError, match="not core"):
+        loop.front_end(AFE.replace("Xtia core ta", "Xtia in ta"))
+
+
+def test_gain_detector_driving_none_of_the_controls_fails():
+    text = AFE.replace("ck_e g_low g_low_b hold_rst vdd vss nbias_gd", "ck_e a b c vdd vss nbias_gd")
+    with pytest.raises(loop.BenchError, match="drives none"):
+        loop.front_end(text)
+
+
+def test_os_bits_sign_first():
+    assert loop.os_bits(41) == [("os5", 1), ("os4", 0), ("os3", 1), ("os2", 0), ("os1", 0), ("os0", 1)]
+    assert loop.os_bits(22) == [("os5", 0), ("os4", 1), ("os3", 0), ("os2", 1), ("os1", 1), ("os0", 0)]
+    with pytest.raises(loop.BenchError, match="outside"):
+        loop.os_bits(64)
+
+
+def test_deck_sets_the_dac_code_and_the_low_gain_after_the_high():
+    text = loop.deck(Path("/h.spice"), Path("/n.spice"), "tia_open.spice", "afe_open.spice", 1.8)
     lines = text.splitlines()
-    assert lines.index(".include /n.spice") < lines.index(".include /p.spice") < lines.index(".include tia_open.spice")
+    assert "Vos5 os5 0 1.8" in lines and "Vos4 os4 0 0" in lines and "Vos0 os0 0 1.8" in lines
+    assert lines.index("wrdata loop_high.txt vv_re vv_im iv_re iv_im vc_re vc_im ic_re ic_im") < \
+        lines.index("alter Vg dc = 1.8") < \
+        lines.index("wrdata loop_low.txt vv_re vv_im iv_re iv_im vc_re vc_im ic_re ic_im")
+    assert "Vhr hold_rst 0 0" in lines
+
+
+def test_missing_other_netlist_fails(tmp_path):
+    for cell in loop.OTHERS[:-1]:
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} a b\n.ends\n")
+    with pytest.raises(loop.BenchError, match="slicer.spice is missing"):
+        loop.other_netlists(tmp_path)
+
+
+def test_other_netlist_without_its_subcircuit_fails(tmp_path):
+    for cell in loop.OTHERS:
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} a b\n.ends\n")
+    (tmp_path / "bias.spice").write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(loop.BenchError, match="expected one .subckt bias"):
+        loop.other_netlists(tmp_path)
+
+
+def test_deck_includes_the_other_cells_after_the_netlist():
+    text = loop.deck(Path("/h.spice"), Path("/n.spice"), "tia_open.spice", "afe_open.spice", 1.8,
+                     [Path("/p.spice"), Path("/l.spice")])
+    lines = text.splitlines()
+    assert lines.index(".include /n.spice") < lines.index(".include /p.spice") < \
+        lines.index(".include /l.spice") < lines.index(".include tia_open.spice") < \
+        lines.index(".include afe_open.spice")
