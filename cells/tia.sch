@@ -285,12 +285,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1560 300 0 0 {name=l15 lab=g_low_b}
 C {devices/lab_pin.sym} 1710 300 0 1 {name=l16 lab=vss}
 T {lvt W 30 u: shorts RT2 at high gain} 1620 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 120 0 0 {name=CL2 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
-T {350 fF at x2 in low gain only:
-loop gain at 9 GHz below 0.5} 2030 95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 120 0 0 {name=CL2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {300 fF at x2 in low gain only:
+loop gain at 9 GHz below 0.5, and
+no less low-gain bandwidth when hot} 2030 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 280 0 0 {name=MSC2
 L=0.15
-W=5
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,9 +305,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1860 280 0 0 {name=l17 lab=g_low}
 C {devices/lab_pin.sym} 2010 280 0 1 {name=l18 lab=vss}
-T {W 5 u, ground side, full gate drive:
+T {W 3.5 u, ground side, full gate drive:
 its on-resistance in series with CL2
-sets the low-gain zero} 1920 325 0 0 0.2 0.2 {}
+sets the low-gain zero: 50 deg cold
+with the front end on ta} 1920 325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 -250 1 0 {name=RP3
 W=1
 L=12.7
@@ -399,7 +401,7 @@ T {520 ohm, with the switch about
 high-gain Zt} 2190 -985 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -950 0 0 {name=CSW model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
 T {180 fF across RSW: phase lead at the
-low-gain crossover, 52 deg at ss, -40 C} 2495 -985 0 0 0.2 0.2 {}
+low-gain crossover, 53 deg at ss, -40 C} 2495 -985 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -540 0 0 {name=MC
 L=0.15
 W=4
@@ -735,11 +737,11 @@ spiceprefix=X
 C {devices/lab_pin.sym} 5660 300 0 0 {name=l49 lab=g_low_b}
 C {devices/lab_pin.sym} 5810 300 0 1 {name=l50 lab=vss}
 T {same as MS2} 5720 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 120 0 0 {name=CDL2 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 120 0 0 {name=CDL2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 T {same as CL2} 6100 95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5980 280 0 0 {name=MDSC2
 L=0.15
-W=5
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -279,7 +279,7 @@ mos sky130_fd_pr__pfet_01v8 5 0.15 4 27.5 $y u1 g_low_b vdd 0.205
 vwire m1 [expr {27.5 - 4 * 0.48 / 2 - 1.0}] 2.35 [expr {$y - 5 / 4.0}]
 
 mos sky130_fd_pr__nfet_01v8 1 0.15 1 31.8 $y ng g_low_b vss
-mos sky130_fd_pr__nfet_01v8 5 0.15 1 34.0 $y c2 g_low vss
+mos sky130_fd_pr__nfet_01v8 3.5 0.15 1 34.0 $y c2 g_low vss
 mos sky130_fd_pr__nfet_01v8_lvt 7 0.15 2 37.5 $y x2 x1 s2
 mos sky130_fd_pr__nfet_01v8_lvt 7.5 0.15 4 41.5 $y d2 g_low_b vss
 mos sky130_fd_pr__nfet_01v8_lvt 7 0.15 4 45.5 $y ta x2 vss
@@ -308,7 +308,7 @@ res 2 3.0 48.3 ta vdd
 # CSW sits over RSW, which it bridges, and drops onto RSW's own columns; CL2 sits over the
 # degeneration resistors
 mim 9.3 9.3 14.9 47.0 fs 13.4 ta 14.4
-mim 13 13 37.5 52.0 c2 31.5 x2 37.5
+mim 12 12 37.5 52.0 c2 32.0 x2 37.5
 
 # supply rail along the top, fed to the channel's vdd track at the axis end
 rect m1 0 [expr {$rail_vdd - 0.6}] $half_width [expr {$rail_vdd + 0.6}]
