@@ -127,16 +127,13 @@ foreach burst 0 1
     let acquired = 1
     let attack_ui = 0
     if t_outside gt t_release
-      meas tran hold_outside find v(hold) at=$&t_outside
-      let bound = one - band
-      if hold_outside gt one
-        let bound = one + band
-      end
-      * the last sample outside the band is at t_outside, so start just ahead of it
-      let t_search = t_outside - 1p
+      * distance beyond the band's edge after the release, positive outside; its last fall
+      * through zero is the hold's last entry. No level passes through a printed number,
+      * whose rounding could put it on the wrong side of the last sample outside.
+      let beyond = (abs(v(hold) - one) - band)*released + band*(1 - released)
       let t_attack = -1
-      meas tran t_attack when v(hold)=$&bound cross=1 td=$&t_search
-      if t_attack lt t_search
+      meas tran t_attack when beyond=0 fall=last
+      if (t_attack lt t_release) or (t_attack gt tail_end)
         echo "level_det_tran: the hold's last entry into the band was not found"
         quit 1
       end
