@@ -6,8 +6,8 @@ worked concrete cases through it and reported only faults they could show. A
 second review of the plan and specification added cases 9 and 10. A review of the
 first transistor lane on its schematic added cases 11 to 20, each shown by a short
 run at a locked corner or at a crossing of the specification's ranges. A review
-of commit 8fe9487, with the TIA drawn, added cases 21 to 28, and a lane run at a hot
-crossing added case 29. Each row
+of commit 8fe9487, with the TIA drawn, added cases 21 to 28, a lane run at a hot
+crossing added case 29, and a loop run with the front end on ta case 30. Each row
 gives the failing case, what it blocks, the fix in the design, and the test or run
 that covers it. A run named for a later bench is not built yet and stands in the
 project's pending list.
@@ -157,8 +157,8 @@ project's pending list.
      - The ``loop`` bench at tt, ss and ff in ``signoff run`` (rows pm_high and
        pm_low), and at the crossings by ``make crossings``. On the extracted TIA
        the cold low-gain margin first fell to 47.0°; the compensation switch MSC2
-       was narrowed to 5 µm, and the kept row ``pm_low_cold`` reads 53.0° in the
-       clean-clone run of commit 77ca3ce.
+       was narrowed to 5 µm, and the kept row ``pm_low_cold`` read 53.0° in the
+       clean-clone run of commit 77ca3ce; row 30 changed it again.
    * - 12
      - Low gain set by device state: at ff, 95 °C, 1.71 V M2 sits in triode and
        Zt_low is 285 Ω; at ss, −40 °C, 1.71 V the feedback switch's body effect
@@ -350,3 +350,9 @@ project's pending list.
      - blocks prbs
      - Standard-threshold sink mirror; residual still up to 20 mV, pending.
      - ``lane_hot``; ``cal_residual`` at the crossings.
+   * - 30
+     - The loop bench put 50 fF on ta for the level detector; with the front end
+       there, the low-gain margin at ss, −40 °C, 1.89 V is 49.45°.
+     - blocks pm_low
+     - MSC2 at 3.5 µm, CL2 at 12 µm: 53.3° worst.
+     - ``loop`` and ``loop_cold``, front end on ta and td.

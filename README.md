@@ -554,7 +554,7 @@ model, and the acquire row fails.
 
 | Bench | What it does |
 |---|---|
-| `loop` | Copies the tia subcircuit from the netlist under test with the input device's gate on its own port, and runs Tian's method (voltage and current injection) there at both gains, photodiode, bond wire and pad in place, swept to 20 GHz. The margin is the worst over every unity crossing; the loop peak is the largest loop gain above the first crossover. |
+| `loop` | Copies the tia subcircuit from the netlist under test with the input device's gate on its own port, and runs Tian's method (voltage and current injection) there at both gains, photodiode, bond wire and pad in place, swept to 20 GHz. ta and td carry the front end as the afe instantiates it (level detector, gain detector on hold and td_f, limiting amplifier with the offset DAC at code 41, bias, the afe's wire loads) and lo_p and lo_n both slicers; the bench sets the gain and holds hold_rst low. The margin is the worst over every unity crossing; the loop peak is the largest loop gain above the first crossover. |
 | `ac` | Photodiode, bond wire, pad, TIA, level detector, limiting amplifier with its DAC at mid code and the slicers as load. The hold sits on a 1 F bench capacitor at its dark DC value, so that it carries no AC signal, and the reference gain is taken at 10 MHz in that state. |
 | `noise` | The same chain at high gain with the sparse solver. Output noise at the LA output integrated to 1.25 GHz over the midband transimpedance to that node; `benches/noise_post.py` turns the .noise results into a budget by block and device and the sensitivity estimate. |
 | `gainstep` | The front end fed through the bond wire: 1.6 mApp switched to low gain by the gain detector, a guard with burst_rst, then 40 µApp switched back; then 64 bits at 1.6 mApp, a guard and 150 µApp. Settling is the time from the gain switch until both levels of ta stay within 10 % of the final swing. |
