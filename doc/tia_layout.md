@@ -39,6 +39,8 @@ gave these, against the schematic with its former estimated wire loads:
 | Input-referred noise (µA rms) | 0.331 | 0.331 | ≤ 0.4 |
 | Settling to low / to high gain (UI) | 1.21 / 1.35 | 1.23 / 1.32 | ≤ 12 |
 
-The cold low-gain margin was missed on that drawing; `notes/tia-layout-cold-low-gain-margin.md`
-gives the cause and the circuit change that mended it (MSC2 and MDSC2 at 5 µm, 53.0° at that
-crossing).
+The cold low-gain margin was missed on that drawing; the note "tia-layout: low-gain margin in
+the cold, extracted" gives the cause and the circuit change that mended it (MSC2 and MDSC2 at
+5 µm, 53.0° at that crossing with 50 fF on ta). With the front end on ta the margin fell to
+49.45°, and MSC2 and MDSC2 are now 3.5 µm and CL2 and CDL2 12 µm a side (the note "tia:
+low-gain margin with the front end on ta").

@@ -77,3 +77,29 @@ Each was first run on copies of the extracted loop deck at ss, −40 °C, 1.89 V
 The level detector's load was not changed: its own follower bandwidth is within 1.4 % of its
 5 GHz row at two crossings (5.06 and 5.07 GHz, level_det_ac in the crossings' table of 84b6910), and a smaller
 follower or a resistor at its gate was not tried.
+
+## A row lost: offset_trimmed
+
+The clean-clone CI run of 14af078 missed offset_trimmed: 7.535 mV at tt, sample 14, and
+6.116 mV at sample 6, against 6 mV (5.9973 mV worst, sample 6, in the CI run of 84b6910).
+
+| offset bench, tt | os_code | dark residual (mV) | held bottom (mV) | held − dark (mV) |
+|---|---|---|---|---|
+| sample 14, CI run of 84b6910 | 35 | 0.27 | 5.94 | 5.67 |
+| sample 14, CI run of 14af078 | 34 | 1.87 | 7.54 | 5.67 |
+| sample 6, CI run of 84b6910 | 37 | 1.41 | 6.00 | 4.59 |
+| sample 6, CI run of 14af078 | 36 | 1.72 | 6.12 | 4.40 |
+
+Each sample's held-minus-dark difference stayed, and only the trim's last step moved. The
+untrimmed offsets moved by −2.8 to +2.3 mV from one run to the other, 0.11 mV on average and
+1.27 mV rms over the 30 samples, with no shift common to all. Magic numbers the extracted
+devices by place, and the redrawn MSC2 and CL2 changed that order (in the run folders'
+netlists, X18 and X21 swap their models), so each seed's random draws fall on other TIA
+devices. Checked with a second run of the offset bench on sample 14 alone: the extracted TIA of
+14af078 with its device lines put back in 84b6910's order gives os_code 35, 0.27 mV dark and
+5.90 mV held (5.94 mV on the old drawing), and the same netlist in its own order 7.54 mV.
+
+The worst over 30 samples is thus the largest held-minus-dark difference (−4.8 to +5.7 mV,
+standard deviation 2.5 mV in the run of 14af078) plus a dark residual of 0 to 3.1 mV that the
+six-step search leaves, and 84b6910's 5.9973 mV held no margin against another draw. The row
+stands in `signoff/pending`; no design attempt at it is recorded yet.
