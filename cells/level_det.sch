@@ -24,16 +24,17 @@ T {W 1 u} 1130 448 0 0 0.2 0.2 {}
 T {7 x 7 um MIM, about 0.1 pF:
 a loud burst trips the gain
 inside its window} 1275 640 0 0 0.2 0.2 {}
-T {2:1 sink: the pair's imbalance,
-nothing while ta is above held} 1590 690 0 1 0.2 0.2 {}
+T {9:5 sink, same L as M18: the pair's
+imbalance, nothing while ta is above held} 1590 690 0 1 0.2 0.2 {}
 T {parks the loop while
 the switch tracks ta} 1810 690 0 0 0.2 0.2 {}
 T {standard Vt: at the bleed's
 nanoamperes pull rests about
 0.1 V higher than on lvt, so M17
 is nearer saturation when hot;
-W 1.5 u keeps the held bottom
-within the trimmed offset} 2050 690 0 1 0.2 0.2 {}
+L 0.3 u: the sink ratio's
+mismatch moves the held bottom
+against the dark trim} 2050 690 0 1 0.2 0.2 {}
 T {1:1, so a balanced pair
 leaves M18 dark} 2270 690 0 1 0.2 0.2 {}
 T {L 1 u: output resistance, so the
@@ -565,7 +566,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2080 660 0 1 {name=M18
-L=0.15
+L=0.3
 W=1.5
 nf=1
 mult=1
@@ -579,10 +580,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1620 660 0 1 {name=M19
-L=0.15
-W=1.5
+L=0.3
+W=2.7
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -7,7 +7,8 @@ second review of the plan and specification added cases 9 and 10. A review of th
 first transistor lane on its schematic added cases 11 to 20, each shown by a short
 run at a locked corner or at a crossing of the specification's ranges. A review
 of commit 8fe9487, with the TIA drawn, added cases 21 to 28, a lane run at a hot
-crossing added case 29, and a loop run with the front end on ta case 30. Each row
+crossing added case 29, a loop run with the front end on ta case 30, and the
+offset bench's 30 samples case 31. Each row
 gives the failing case, what it blocks, the fix in the design, and the test or run
 that covers it. A run named for a later bench is not built yet and stands in the
 project's pending list.
@@ -356,3 +357,9 @@ project's pending list.
      - blocks pm_low
      - MSC2 at 3.5 µm, CL2 at 12 µm: 53.3° worst.
      - ``loop`` and ``loop_cold``, front end on ta and td.
+   * - 31
+     - The sink mirror's 0.15 µm devices set where a burst's hold lands: held
+       minus dark spread 2.5 mV sd, trimmed offset 7.54 mV.
+     - blocks offset_trimmed
+     - M18, M19 at L 0.3 µm, 9:5: 4.89 mV worst.
+     - ``offset``, 30 samples at tt.

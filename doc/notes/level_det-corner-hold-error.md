@@ -174,4 +174,4 @@ drifting value (`doc/notes/level_det-hold-resting-point.md`).
 
 The 2:1 lvt sink described under "Design now" was later replaced by a 2:1 sink mirror on
 standard-threshold devices of W 1.5 µm; see the level detector's note on the dark resting offset at hot
-crossings.
+crossings. Its sizes now are in the note on the sink ratio's mismatch.

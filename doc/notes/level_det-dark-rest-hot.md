@@ -40,8 +40,9 @@ of the swing) and −38.9 mV at ff_95_1v71_hi, against −5.9 mV at tt.
 
 ## Fix
 
-The sink mirror M18 and M19 is standard-threshold nfet_01v8 at L 0.15 µm, W 1.5 µm, 2:1, in
-place of lvt devices at W 1 µm. At the bleed's current the standard devices' Vgs is about
+The sink mirror M18 and M19 became standard-threshold nfet_01v8 at L 0.15 µm, W 1.5 µm, 2:1, in
+place of lvt devices at W 1 µm (its sizes now are in the level detector's note on the sink
+ratio's mismatch). At the bleed's current the standard devices' Vgs is about
 0.1 V higher at every corner, so pull rests higher and M17 is much nearer saturation when hot
 (table above). The pair, the mirror M16/M17 and the bleed are unchanged.
 
@@ -56,7 +57,7 @@ gain switch at fs, 95 °C, 1.71 V, high R and C (`signoff sim benches/crossings.
 | L 0.3 µm, W 2 µm, 2:1 | 9.04, 8 samples over | −12.9 | not run |
 | L 0.5 µm, W 3.35 µm, 2:1 | 15.29, all 30 over | | not run |
 | L 0.15 µm, W 1 µm, 2:1 | 6.75, 1 over | −15.9 | no |
-| L 0.15 µm, W 1.5 µm, 2:1 (committed) | 6.00 | −20.0 | yes |
+| L 0.15 µm, W 1.5 µm, 2:1 (commit 84b6910) | 6.00 | −20.0 | yes |
 | L 0.15 µm, W 2 µm, 2:1 | 7.52, 2 over | | not run |
 | L 0.15 µm, W 1 µm, 3:1 | 14.39, 11 over | | not run |
 | L 0.15 µm, W 1 µm, 5:3 | 6.75, 2 over | | yes |

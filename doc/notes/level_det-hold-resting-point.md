@@ -109,4 +109,4 @@ in the pending list.
 
 The sink mirror M18, M19 was later changed from lvt devices to standard-threshold devices
 of W 1.5 µm, which moves the resting points above; see the level detector's note on the dark resting
-offset at hot crossings.
+offset at hot crossings. Its sizes now are in the note on the sink ratio's mismatch.
