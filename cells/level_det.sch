@@ -32,7 +32,7 @@ T {standard Vt: at the bleed's
 nanoamperes pull rests about
 0.1 V higher than on lvt, so M17
 is nearer saturation when hot;
-L 0.3 u: the sink ratio's
+L 0.2 u: the sink ratio's
 mismatch moves the held bottom
 against the dark trim} 2050 690 0 1 0.2 0.2 {}
 T {1:1, so a balanced pair
@@ -566,7 +566,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2080 660 0 1 {name=M18
-L=0.3
+L=0.2
 W=1.5
 nf=1
 mult=1
@@ -580,7 +580,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1620 660 0 1 {name=M19
-L=0.3
+L=0.2
 W=2.7
 nf=1
 mult=1

@@ -361,5 +361,5 @@ project's pending list.
      - The sink mirror's 0.15 µm devices set where a burst's hold lands: held
        minus dark spread 2.5 mV sd, trimmed offset 7.54 mV.
      - blocks offset_trimmed
-     - M18, M19 at L 0.3 µm, 9:5: 4.89 mV worst.
+     - M18, M19 at L 0.2 µm, 9:5: 5.17 mV worst.
      - ``offset``, 30 samples at tt.

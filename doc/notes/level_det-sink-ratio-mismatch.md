@@ -40,35 +40,49 @@ The bench's other part, the search's truncation, leaves up to one LSB. It stays.
 
 ## Fix
 
-M18 is now W 1.5 µm at L 0.3 µm, and M19 W 2.7 µm at L 0.3 µm (9:5). σ(Vt) falls to 7.6 and
-5.1 mV. The same mismatch-off deck gives −1.05 and +0.71 mV per σ, 1.27 mV together. The
-nominal held − dark is +0.91 mV.
+M18 is now W 1.5 µm at L 0.2 µm, and M19 W 2.7 µm at L 0.2 µm (9:5). σ(Vt) falls to 10.8 and
+7.0 mV. The mismatch-off deck of run 1 gives −1.40 and +1.11 mV per σ, 1.79 mV together, and a
+nominal held − dark of −0.15 mV.
 
-Each row below is the offset bench's 30 samples at tt, on the sample netlists of the run on
-4823c19 with M18 and M19 resized and the same seeds. Beside it are threshold_drift at tt and ss
-on the decks of those rows' own run with M18 and M19 resized, and the gain latch on the loud
-burst of `level_char` at fs, 95 °C, 1.71 V, high R and C. Two rows come from `signoff run
-signoff/ancor.toml` on a tree with that sheet: the third row (4 / 0.3, 4.8 / 0.3) and the
-committed one.
+The sink's gate capacitance on pull shapes the loop's dynamics as much as its area sets its
+matching. So each sizing was run on every figure the sink moves. The offset bench's 30 samples
+at tt ran on the sample netlists of the run on 4823c19, with M18 and M19 resized and the same
+seeds. threshold_drift at tt and ss, and level_det_tran at the crossings where its rows held
+before, ran on the decks of signoff runs with M18 and M19 resized. The quiet threshold error
+(level_threshold_error, within ±2 %) held at tt, ss, ff_95_1v71_hi and fs_95_1v71_hi. The loud
+attack (level_attack, at most 3 UI) held at ff, fs_m40_1v89_lo and tt_27_1v8_lo. "n.a." means
+the loud preamble is not acquired. The committed row, and the L 0.3 µm sizing of commit
+fc96b76, are also the figures of `signoff run signoff/ancor.toml` and `make crossings`.
 
-| M18 W / L, M19 W / L (µm) | offset_trimmed, worst of 30 (mV) | held − dark mean, sd (mV) | threshold_drift tt / ss (%) | fs_95_1v71_hi latch (ns) |
-|---|---|---|---|---|
-| 1.5 / 0.15, 2 × 1.5 / 0.15 (before) | 7.54, 2 over | −0.44, 2.47 | 5.46 / 7.48 | 1.256 |
-| 4 / 0.3, 4 / 0.3 (1:1) | 2.57 | −1.70, 0.70 | 11.26 / | 1.220 |
-| 4 / 0.3, 4.8 / 0.3 | 4.83 | +0.71, 0.99 | 5.60 / 15.24 | 1.174 |
-| 3 / 0.5, 3 / 0.5 (1:1) | 2.89 | −1.00, 0.67 | 11.48 / | no rise, the loud burst does not switch |
-| 1.5 / 0.3, 2.5 / 0.3 | 3.47 | −0.31, 1.37 | 5.51 / 9.05 | 1.250 |
-| 1.5 / 0.3, 2.7 / 0.3 (committed) | 4.89 | +0.82, 1.53 | 5.38 / 6.88 | 1.234 |
-| 1.5 / 0.3, 3 / 0.3 | 6.98, 3 over | +2.56, 1.72 | 5.20 / 4.01 | 1.210 |
-| 1.5 / 0.15, 2 × 3 / 0.15 | 8.75, 5 over | +2.77, 2.28 | | |
-| 4 / 0.3, 6 / 0.3 | 9.26, 10 over | +4.61, 1.19 | 5.10 / 7.64 | 1.121 |
+| M18, M19 W / L (µm) | offset_trimmed, worst of 30 (mV) | held − dark mean, sd (mV) | threshold_drift tt / ss (%) | quiet threshold error tt / ss / ff_95_hi / fs_95_hi (%) | loud attack ff / fs_m40 / tt_27_lo (UI) |
+|---|---|---|---|---|---|
+| 1.5 / 0.15, 2 × 1.5 / 0.15 (before) | 7.54, 2 over | −0.44, 2.47 | 5.46 / 7.48 | +0.16 / +0.79 / −0.33 / −1.61 | 1.55 / 1.58 / 1.66 |
+| 1.5 / 0.15, 2.7 / 0.15 | 7.59, 2 over | −0.45, 2.45 | 5.35 / 7.51 | −0.45 / −0.08 / −0.68 / −3.60 | 1.55 / 1.53 / 1.64 |
+| 1.5 / 0.2, 2.7 / 0.2 (committed) | 5.17 | −0.11, 1.97 | 5.46 / 6.79 | +1.93 / +1.61 / +1.58 / −1.30 | 1.58 / 1.55 / 1.65 |
+| 2 / 0.2, 3.2 / 0.2 | 4.28 | −0.65, 1.62 | 5.53 / 9.61 | +2.58 / +2.86 / +1.81 / −0.55 | 1.62 / 1.59 / 1.71 |
+| 2 / 0.2, 3.6 / 0.2 | 7.12, 2 over | +1.29, 2.04 | 5.30 / 6.15 | +1.89 / +0.91 / +1.63 / −2.43 | n.a. / n.a. / 1.63 |
+| 1.5 / 0.3, 2.25 / 0.3 | 2.87 | −1.63, 1.13 | 5.64 / 11.93 | +3.39 / +4.40 / +3.03 / +1.12 | 1.66 / 1.64 / 2.79 |
+| 1.5 / 0.3, 2.7 / 0.3 (fc96b76) | 4.89 | +0.82, 1.53 | 5.38 / 6.88 | +3.09 / +2.87 / +2.87 / −0.27 | n.a. / n.a. / 1.69 |
+| 4 / 0.3, 4 / 0.3 | 2.57 | −1.70, 0.70 | 11.26 / not run | not run | not run |
+| 4 / 0.3, 4.8 / 0.3 | 4.83 | +0.71, 0.99 | 5.60 / 15.24 | not run | not run |
+| 3 / 0.5, 3 / 0.5 | 2.89 | −1.00, 0.67 | 11.48 / not run | not run | not run; the loud burst does not switch at fs_95_1v71_hi |
+| 4 / 0.3, 6 / 0.3 | 9.26, 10 over | +4.61, 1.19 | 5.10 / 7.64 | not run | not run |
 
-Area matches the ratio, but the sink's gate capacitance on pull slows the loop in two ways. A
-sink with less ratio leaves the hold above its resting point after the preamble at ss, so the
-threshold drifts more. A sink with more ratio carries the held bottom past the dark rest within
-the offset bench's 5 ns at tt. The committed sizing keeps the trimmed offset within 6 mV with
-1.1 mV to spare, and threshold_drift at tt, ss and ff is 5.38, 6.88 and 7.28 %, below the
-5.46, 7.48 and 7.41 % before. That row stays pending.
+A sink with less ratio leaves the hold above its resting point after the preamble at ss, so
+the threshold drifts more. A sink with more ratio, or more capacitance on pull, carries the held
+bottom past the dark rest within the offset bench's 5 ns at tt. Longer devices also move the
+quiet threshold error at tt and ss by 2 to 4 % of the swing. The sizing of fc96b76 met the
+offset with 1.1 mV to spare, but `make crossings` on it lost the quiet threshold error at tt,
+ss and ff_95_1v71_hi and the loud attack at ff and fs_m40_1v89_lo. The committed sizing keeps
+every one of those. threshold_drift is 5.46, 6.79 and 7.44 % at tt, ss and ff (5.46, 7.48 and
+7.41 % before), and that row stays pending.
 
-`signoff run signoff/ancor.toml` on the committed sheet: offset_trimmed 4.89 mV at sample 14;
-every other row passes except the pending threshold_drift; faults 3 of 3.
+The margin is smaller than the spread. Take the dark residual as spread evenly over one LSB
+(2.1 mV) and held − dark as normal, with the committed row's mean and sd. Then about 0.7 % of
+samples would lie beyond 6 mV (2.2 % before), and a 30-sample run on other seeds would miss
+the row about one time in five (one time in two before). The sizings that cut the sd below
+1.6 mV each lost a threshold error, a loud attack or the drift at ss. A smaller spread still
+needs a sink whose matching does not cost capacitance on pull.
+
+`signoff run signoff/ancor.toml` on the committed sheet: offset_trimmed 5.17 mV at sample 14.
+Every other row passes except the pending threshold_drift.
