@@ -50,7 +50,7 @@ marked extracted. A figure marked schematic comes from schematics alone, and one
 from the real-number model, with parameters from block runs of the same netlists at the same
 corner. Unless a row says otherwise, the figures come from the `signoff run` of
 `signoff/ancor.toml` and `signoff/ancor_tia.toml` that `.ci/run` made on a clean clone of
-commit 14af078 (2026-12-22), with burst_rst retimed in the front end and the logic through the
+commit cd0788f (2026-12-23), with burst_rst retimed in the front end and the logic through the
 flow. The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and
 ff (−40 °C, 1.89 V, low R and C).
 
@@ -59,11 +59,11 @@ ff (−40 °C, 1.89 V, low R and C).
 ngspice's devices are silent in transient, so 96 compared bits prove the lane works, not a bit
 error rate. The lane also runs at ff, 95 °C, 1.71 V with low R and C (bench `lane_hot`), where
 the hold rests furthest below ta in the dark. The logic's calibration on the model, in the
-dark with the hold loop closed, found os_code 39, 40 and 37 at tt, ss and ff and 44 at that
+dark with the hold loop closed, found os_code 39, 40 and 37 at tt, ss and ff and 41 at that
 crossing, and the transistor lane ran on that code. The transistors' own six-step search,
 taken with the hold tracking ta, found 33 at each; it does not see the hold loop's resting
 offset, which the logic's code absorbs. Within a burst the hold does not sit at that resting
-point, and the threshold lies 6.5 to 20.2 mV from the trimmed null at tt, ss and the 95 °C
+point, and the threshold lies 6.6 to 13.3 mV from the trimmed null at tt, ss and the 95 °C
 crossings (the calibration residual, under Not met); the lane still receives every bit at all
 four.
 
@@ -71,19 +71,19 @@ four.
 |---|---|---|---|---|---|
 | Payload errors (of 96 bits compared) | 0 | 0 | 0 | 0 | 0 (prbs, prbs_hot) |
 | Payload bits compared | 96 | 96 | 96 | 96 | at least 96 |
-| os_code from the logic's calibration on the model (model) | 39 | 40 | 37 | 44 | |
-| os_code from the transistors' own search with the hold tracking, difference (LSB) | 33, −6 | 33, −7 | 33, −4 | 33, −11 | |
-| Vertical eye at the LA input, quiet burst (mV) | 84.9 | 102.2 | 69.6 | 59.0 | |
-| The same eye in the model on the lane's stimulus, noise at its floor (mV, model) | 87.0 | 100.2 | 72.7 | 62.7 | |
-| Model against transistors, eye_error_pct (%) | 2.5 | 1.9 | 4.6 | 6.1 | model_eye: at most 20 |
+| os_code from the logic's calibration on the model (model) | 39 | 40 | 37 | 41 | |
+| os_code from the transistors' own search with the hold tracking, difference (LSB) | 33, −6 | 33, −7 | 33, −4 | 33, −8 | |
+| Vertical eye at the LA input, quiet burst (mV) | 84.3 | 102.0 | 69.2 | 58.5 | |
+| The same eye in the model on the lane's stimulus, noise at its floor (mV, model) | 86.9 | 100.3 | 72.6 | 63.4 | |
+| Model against transistors, eye_error_pct (%) | 3.1 | 1.7 | 5.0 | 8.4 | model_eye: at most 20 |
 | Energy per bit, bench clock excluded (pJ) | 24.8 | 19.8 | 31.3 | 26.6 | 40 at tt (stretch) |
-| Pad-to-lclk latency, loud burst's first bit (ns) | 10.86 | 11.15 | 10.70 | 10.87 | |
+| Pad-to-lclk latency, loud burst's first bit (ns) | 10.86 | 11.15 | 10.70 | 10.86 | |
 | The logic's lclk-to-burst_rst delay in the bench (ns) | 1.20 | 2.20 | 0.20 | 1.20 | 0.2 to 2.2 |
-| Retimer's setup and hold around the wclk fall that takes burst_rst (ns) | 1.92, 4.45 | 0.92, 5.44 | 2.90, 3.48 | 1.90, 4.48 | |
-| burst_rst at the front end, fall after the loud and the quiet burst's first bit (UI) | 1.87, 1.87 | 2.38, 2.38 | 1.54, 1.54 | 1.82, 1.82 | 0 to 4 |
+| Retimer's setup and hold around the wclk fall that takes burst_rst (ns) | 1.93, 4.45 | 0.92, 5.44 | 2.91, 3.48 | 1.90, 4.48 | |
+| burst_rst at the front end, fall after the loud and the quiet burst's first bit (UI) | 1.87, 1.87 | 2.38, 2.38 | 1.54, 1.54 | 1.81, 1.81 | 0 to 4 |
 | burst_rst at the front end, rise after the loud burst's last bit (UI) | 2.09 | 2.70 | 1.73 | 1.99 | at least 1 |
 | d[7:0] settled before and held after each lclk edge (ns) | 3.12, 2.40 | 3.10, 2.39 | 3.15, 2.41 | 3.14, 2.41 | flow's budget 1.6, 1.6 |
-| CPU of the eye-centre run and the main deck (s), main deck's CPU per simulated bit (s) | 46, 281, 1.4 | 44, 249, 1.2 | 65, 381, 1.9 | 39, 314, 1.5 | |
+| CPU of the eye-centre run and the main deck (s), main deck's CPU per simulated bit (s) | 83, 430, 2.1 | 75, 425, 2.1 | 95, 531, 2.6 | 79, 330, 1.6 | |
 
 ![Eye at the limiting-amplifier input on the quiet burst's payload, tt](doc/img/eye_la_quiet_tt.png)
 
@@ -106,19 +106,19 @@ of the model, not a bit error rate.
 
 | Model bench (model) | tt | ss | ff | Row, limit |
 |---|---|---|---|---|
-| Worst valid_ui over every burst (UI), at burst power (µApp) | 18 at 150.7 | 18 at 130.1 | 18 at 193.6 | acquire: at most 32 |
-| Random bursts at each end of the delay, of which switched to low gain | 1000, 623 | 1000, 669 | 1000, 582 | acquire_bursts: at least 1000 |
+| Worst valid_ui over every burst (UI), at burst power (µApp) | 18 at 151.2 | 18 at 130.2 | 18 at 193.6 | acquire: at most 32 |
+| Random bursts at each end of the delay, of which switched to low gain | 1000, 623 | 1000, 669 | 1000, 581 | acquire_bursts: at least 1000 |
 | Bursts whose results differ between the two ends of the delay | 0 | 0 | 0 | |
 | Payload errors, random bursts | 0 | 0 | 0 | |
-| Trip level without noise (µApp), noise σ at the comparison (µApp) | 150.7, 0.126 | 130.1, 0.113 | 183.0, 0.125 | |
+| Trip level without noise (µApp), noise σ at the comparison (µApp) | 151.2, 0.126 | 130.2, 0.114 | 184.6, 0.125 | |
 | valid_ui at the trip level × (1 + 1e-4) / × (1 − 1e-4) | 18 / 18 | 18 / 18 | 16 / 16 | |
 | valid_ui at 1, 2 and 3 σ below the trip level | 18, 18, 2 | 18, 18, 2 | 16, 2, 2 | |
-| burst_rst at the front end, rise into the guard and fall after the first bit, both ends of the delay (UI) | 1.52 | 1.61 | 1.46 | 1 to 4 |
+| burst_rst at the front end, rise into the guard and fall after the first bit, both ends of the delay (UI) | 1.52 | 1.64 | 1.46 | 1 to 4 |
 | Settling after a switch to low / to high gain, model and transistors (UI) | 1.77, 1.45 / 1.95, 1.70 | 1.61, 1.62 / 1.79, 1.66 | 1.83, 1.39 / 2.07, 1.81 | |
 | Larger settling error, model against transistors (UI) | 0.31 | 0.12 | 0.44 | model_settle_error_ui: at most 1 |
-| Hold's resting error on a steady 40 µA "1", model and transistors (mV) | −36.0, −36.0 | −38.4, −38.4 | −32.2, −32.2 | |
-| Threshold drift in the characterisation's resting run, model and transistors (mV) | 1.12, 1.12 | −2.40, −2.40 | 3.36, 3.36 | |
-| g_low rises inside the arming window, edges after it (testbench count, both ends) | 1276, 0 | 1367, 0 | 1192, 0 | |
+| Hold's resting error on a steady 40 µA "1", model and transistors (mV) | −35.9, −35.9 | −39.6, −39.6 | −29.7, −29.7 | |
+| Threshold drift in the characterisation's resting run, model and transistors (mV) | 2.05, 2.05 | −1.59, −1.59 | 3.69, 3.69 | |
+| g_low rises inside the arming window, edges after it (testbench count, both ends) | 1275, 0 | 1368, 0 | 1192, 0 | |
 
 Each fixed case runs twice, after a loud and after a quiet burst. Close to the trip level
 noise decides whether the burst switches to low gain, and it does so inside the arming window,
@@ -141,8 +141,8 @@ the threshold.
 | Outputs unknown after reset (Icarus) | 0 | logic_unknown: 0 |
 
 Four faults are planted, and in the same run each was caught: `lead_cap_on_input` failed
-pm_high (0.13° at ff), `offset_cal_kept_bit_sign` failed logic_failures (54 checks),
-`threshold_cap_oversized` failed acquire (36 UI at ss) and, in the TIA's configuration,
+pm_high (0.15° at ff), `offset_cal_kept_bit_sign` failed logic_failures (54 checks),
+`threshold_cap_oversized` failed acquire (37 UI at ss) and, in the TIA's configuration,
 `tia_switch_gate_on_g_low` failed LVS.
 
 ### Logic through the flow
@@ -178,28 +178,30 @@ itself has margin on the transistors.
 | Input-referred noise to 1.25 GHz, high gain (µA rms) | 0.267 | 0.331 | not measured | noise: ≤ 0.4 at ss | `noise` |
 | Sensitivity at 1e-12 with 10 ps rms jitter, estimate (µApp) | 3.77 | 4.68 | not measured | sensitivity: ≤ 12 at ss, stretch | `noise` |
 | Settling after a switch to low / to high gain (UI) | 2.24 / 1.44 | 1.18 / 1.33 | 1.24 / 1.72 | settle_to_low, settle_to_high: ≤ 12 at ss | `gainstep` |
-| Low-gain swing at 1.6 mApp / at the trip level (mV) | 758 / 89 | 808 / 92 | 647 / 82 | trip level ≥ 40 (architecture) | `gainstep` |
+| Low-gain swing at 1.6 mApp / at the trip level (mV) | 758 / 89 | 808 / 92 | 647 / 81 | trip level ≥ 40 (architecture) | `gainstep` |
 | hold_rst width (UI) | 11.2 | 11 | 11.3 | 12 (architecture) | `gainstep` |
-| Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | +0.1 / +1.9 | −0.9 / +1.8 | +0.1 / +0.3 | 2 (architecture) | `gainstep` |
+| Threshold error, 1.6 mApp / 150 µApp after a guard (% of swing) | +0.2 / +2.2 | −0.8 / +2.0 | +0.2 / +0.4 | 2 (architecture), 150 µApp not met at tt and ss | `gainstep` |
 | Low-gain DC transfer to 2 mA, rising steps | 0 | 0 | 0 | tia_low_gain_monotonic: 0 | `tia_dc` |
 | Low-gain swing at the trip level, DC (mV) | 49.3 | 50.1 | 48.3 | tia_swing_at_trip: ≥ 40 | `tia_dc` |
-| Offset at the LA input, untrimmed mean ± 3σ / trimmed worst, 30 samples (mV) | 16.6 ± 17.5 / 7.54 | | | offset_trimmed: ≤ 6, not met | `offset` |
-| Threshold movement from 32 UI to 13.1 µs into a 40 µApp burst (% of the quiet swing) | 5.5 | 7.5 | 7.4 | threshold_drift: ≤ 2, not met | `threshold_drift` |
+| Offset at the LA input, untrimmed mean ± 3σ / trimmed worst, 30 samples (mV) | 15.7 ± 17.5 / 5.17 | | | offset_trimmed: ≤ 6 | `offset` |
+| Threshold movement from 32 UI to 13.1 µs into a 40 µApp burst (% of the quiet swing) | 5.5 | 6.8 | 7.4 | threshold_drift: ≤ 2, not met | `threshold_drift` |
 
 The gainstep and noise rows hold at ss only, so CI runs those benches there; their tt and ff
 figures come from `signoff sim signoff/ancor.toml gainstep --corner tt` (and ff) on commit
-b860bb7, and `noise --corner tt` on commit b860bb7. At ff the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN
+cd0788f, and `noise --corner tt` on commit cd0788f. At ff the noise bench stops with no figure: the kit's nfet_01v8 model returns a NaN
 drain noise for the gain detector's hysteresis switch at −40 °C, and the budget refuses a NaN
 rather than dropping it. The 150 µApp burst stays at high gain at every corner, because
 gainstep's own trip search puts the trip between 159 and 206 µApp. The sensitivity is an estimate
 from the noise figure with Q 7.03, full extinction, a threshold where the two levels' error
 rates meet, shot noise on the "1" level and 10 ps rms jitter turned into a vertical penalty
 through the edge's slope. The offset bench trims in calibration's own state, with the hold loop
-closed in the dark, so the untrimmed figure holds the loop's resting offset of about 17 mV at
-the LA input. After trim the dark residual is at most 3.1 mV and the held 40 µApp bottom, released
-in the dark before the burst, at most 7.54 mV over the 30 samples (sample 14), over the limit
-(Not met). The threshold
-drift is the level detector's, listed under Not met.
+closed in the dark, so the untrimmed figure holds the loop's resting offset of about 16 mV at
+the LA input. After trim the dark residual is at most 2.6 mV and the held 40 µApp bottom, released
+in the dark before the burst, at most 5.17 mV over the 30 samples (sample 14), within the 6 mV.
+The held bottom sits off the dark state by −4.1 to +4.5 mV over the samples (sd 2.0 mV), set
+mostly by the mismatch of the hold's sink mirror; `doc/notes/level_det-sink-ratio-mismatch.md`
+gives the sizing and estimates that a run on other seeds would miss the row about one time in
+five. The threshold drift is the level detector's, listed under Not met.
 
 ### The TIA as drawn: schematic against extracted
 
@@ -236,8 +238,8 @@ the others schematic):
 |---|---|---|---|
 | pm_high_cold, pm_low_cold | ss, −40 °C, 1.89 V | 54.5° / 53.3° | ≥ 50° |
 | tia_low_gain_monotonic_cold | ss, −40 °C, 1.71 V | 0 rising steps | 0 |
-| gain_trip_cold | ss, −40 °C, 1.71 V | 0.381 V, hysteresis 11.1 mV | 0.34 to 0.46 V |
-| gain_trip_hot, gain_hysteresis_hot | ff, 95 °C, 1.71 V | 0.425 V, hysteresis 9.1 mV | 0.34 to 0.46 V, ≥ 5 mV |
+| gain_trip_cold | ss, −40 °C, 1.71 V | 0.382 V, hysteresis 11.1 mV | 0.34 to 0.46 V |
+| gain_trip_hot, gain_hysteresis_hot | ff, 95 °C, 1.71 V | 0.424 V, hysteresis 9.1 mV | 0.34 to 0.46 V, ≥ 5 mV |
 | slicer_resolve_cold | ss, −40 °C, 1.71 V | 315 ps | ≤ 350 ps |
 
 ### Blocks at the corners and crossings
@@ -247,13 +249,11 @@ the architecture (section Corners and crossings), a bench and corner at a time s
 and writes the table in `doc/crossings.md` with signoff's verdict on each of the
 architecture's block budgets, which are rows of `benches/crossings.toml`. The block supplies,
 which the architecture budgets at tt, run at tt alone. In the last sweep, on the design of
-commit b860bb7 with the TIA extracted (about 20 minutes on six jobs; level_det_tran and
-supply_level_det again on be924ad, whose deck mended a failed measurement), 165 runs passed every row
-they hold, 54 missed one and 1 failed to run (gain_det_trip at fs, 95 °C, 1.71 V, whose burst
-at 1.5 times the trip current set no g_low). Every block supply is met at tt, the threshold's
+commit bc67a7a with the TIA extracted (about 35 minutes on six jobs, beside a CI run), 166 runs
+passed every row they hold, 54 missed one and none failed to run. Every block supply is met at tt, the threshold's
 time constant at every corner (at most 1.17 ns at ff, 95 °C, 1.71 V, high R and C, against
 1.6 ns), and the misses are those listed below. The
-threshold_drift row of the specification misses at every corner, worst at 95 °C (31.6 % at ff,
+threshold_drift row of the specification misses at every corner, worst at 95 °C (22.0 % at ff,
 95 °C, 1.71 V, low R and C). The chain's bandwidth to the LA output, a row that the
 specification sets at ss, falls to 0.78 and 0.55 GHz at the two ff crossings at 95 °C, with the
 TIA's own bandwidth there.
@@ -261,23 +261,24 @@ TIA's own bandwidth there.
 ### Not met
 
 - threshold_drift (a row of the project's own): from 32 UI to 13.1 µs after the hold is
-  released into a 40 µApp burst, the threshold moves by 5.5 %, 7.5 % and 7.4 % of the quiet
+  released into a 40 µApp burst, the threshold moves by 5.5 %, 6.8 % and 7.4 % of the quiet
   swing at tt, ss and ff against 2 %. The hold has a resting point, but the 1010 preamble
   leaves it short of it, and a long run of ones then lets it go on to the resting point, which
   itself moves with the sink current. Three attempts are recorded
   (`doc/notes/level_det-hold-resting-point.md`).
-- The calibration residual: within a quiet burst the threshold lies −6.5 and −9.2 mV from the
-  dark state that calibration trims at tt and ss, −6.4 mV at tt, 27 °C, 1.8 V with high R and
-  C, and −12.2 to −20.2 mV at the four 95 °C crossings, against the 6 mV residual offset
+- The calibration residual: within a quiet burst the threshold lies −6.6 and −9.3 mV from the
+  dark state that calibration trims at tt and ss, −6.3 mV at tt, 27 °C, 1.8 V with high R and
+  C, and −11.2 to −13.3 mV at the four 95 °C crossings, against the 6 mV residual offset
   (`calibration_residual`, met at ff and four crossings). In the dark the hold rests 14 to
-  86 mV below ta, further when hot, while within a burst it ends near the bottom. The sink
+  62 mV below ta, further when hot, while within a burst it ends near the bottom. The sink
   mirror on standard-threshold devices halved the figure at the 95 °C crossings (it was −39.6
   mV at ff, 95 °C, 1.71 V with low R and C, where the lane's quiet burst failed); the lane now
   receives every bit at tt, ss, ff and there. Three attempts at a hold whose dark rest equals
   its place within a burst are recorded in the level detector's note on the dark resting offset
   at hot crossings.
-- The level detector's static threshold error without calibration (+0.2 % of swing at tt,
-  −13.6 % to +9.4 % over the crossings, against 2 %) and its attack on the loud preamble,
+- The level detector's static threshold error without calibration (+1.9 % of swing at tt,
+  −12.0 % to +9.9 % over the crossings, against 2 %; on gainstep's 150 µApp burst after a guard
+  +2.2 % at tt and +2.0 % at ss, +1.9 % and +1.8 % before the sink mirror's present sizing) and its attack on the loud preamble,
   counted until the hold stays within 5 % of the swing of la_p's settled "1" (within 3 UI at
   three of twelve corners, not within the preamble at eight). Calibration in the closed-loop
   state trims the dark state, which leaves the threshold within a burst off by the calibration
@@ -287,19 +288,10 @@ TIA's own bandwidth there.
   (`doc/notes/level_det-current-sources.md`): the one that kept every block budget, wider
   followers with the hold pair's tail on its own bias, raised the worst trimmed offset at tt
   above 6 mV, so none was kept.
-- The gain latch sets 1.26 UI after the trip at ss and 1.02 to 1.19 UI at five crossings,
-  against 1 UI (`doc/notes/gain_det-latch-delay.md`); the standard-threshold sink mirror added
-  0.02 to 0.05 UI. At ff, 95 °C, 1.71 V with low R and C the 1.5 × trip burst sets g_low before
-  td_f − hold reaches the trip read on the slow ramp, so the deck prints no latch delay there,
-  and at fs, 95 °C, 1.71 V g_low does not rise on that burst at all
-  (`doc/notes/gain_det-trip-fs-hot-no-figure.md`).
-- offset_trimmed: the worst residual after trim over the 30 mismatch samples at tt is 7.54 mV
-  (sample 14; 6.12 mV at sample 6), against 6 mV. Each sample's held bottom sits off its dark
-  state by −4.8 to +5.7 mV, and the six-step search leaves 0 to 3.1 mV of dark residual on top.
-  The CI run of 84b6910 gave 5.9973 mV; the redrawn TIA compensation renumbered the extracted
-  devices, so the same seeds draw other TIA mismatch, and sample 14's trim ends one code lower
-  (the note "tia: low-gain margin with the front end on ta", section A row lost). No design
-  attempt is recorded yet.
+- The gain latch sets 1.26 UI after the trip at ss and 1.01 to 1.18 UI at six crossings,
+  against 1 UI (`doc/notes/gain_det-latch-delay.md`); it is 0.99 UI at tt, and 0.92 and 1.02 UI
+  at the ff and fs crossings at 95 °C, 1.71 V, where the deck gave no figure before the sink
+  mirror's present sizing (`doc/notes/gain_det-trip-fs-hot-no-figure.md`).
 - The offset DAC's range is 46.5 to 51.8 mV at the three cold crossings, against 62 mV. Three
   attempts with a unit current from a replica of the first-stage pair hold 62 mV everywhere but
   raise the trimmed offset and the DAC's current (`doc/notes/os_dac-range-cold.md`).
@@ -342,31 +334,31 @@ CI runs `.ci/run`: it installs what it uses, builds everything, runs `make test`
 `signoff run` on every configuration in `signoff/`, prints the open items, and prints the wall
 and CPU time (user and system, of the step and its children) of each step and in total. That
 run ends SIGNOFF OPEN today, because the rows listed in `signoff/pending` are not built or not
-met yet. Its times on eight cores, from the run on a clean clone of 14af078 with an empty HOME
-(that run ended in exit 1: offset_trimmed missed, and it stands in `signoff/pending` since):
+met yet. Its times on eight cores, from the run on a clean clone of cd0788f with an empty HOME:
 
 | Step | Wall time | CPU, user / system |
 |---|---|---|
-| install | 1 s | 1.1 s / 0.2 s |
-| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 17 s | 46 s / 5 s |
-| unit tests (865, 386 s of wall time, niced) beside the signoff run of both configurations: the lane's (lane, model bench and characterisation at tt, ss and ff, the lane at ff, 95 °C, 1.71 V, logic bench, flow, front-end benches, threshold_drift, 30 offset samples, kept rows; 617 s, then three planted faults, 126 s) and the TIA's (DRC, LVS, extraction, loop, layout fault) | 743 s | 3937 s / 100 s |
+| install | 2 s | 1.9 s / 0.3 s |
+| build (netlists, corner headers, standard cells with junction areas, the TIA's GDS, the Verilator and Icarus builds, the logic's lint and Yosys read) | 24 s | 63 s / 7 s |
+| unit tests (865, 575 s of wall time, niced) beside the signoff run of both configurations: the lane's (lane, model bench and characterisation at tt, ss and ff, the lane at ff, 95 °C, 1.71 V, logic bench, flow, front-end benches, threshold_drift, 30 offset samples, kept rows; 810 s, then three planted faults, 136 s) and the TIA's (DRC, LVS, extraction, loop, layout fault) | 947 s | 5571 s / 114 s |
 | open items | under 1 s | 0 s / 0 s |
-| total | 761 s (12.7 min) | 3984 s / 105 s (68.2 CPU-minutes) |
+| total | 973 s (16.2 min) | 5636 s / 121 s (95.9 CPU-minutes) |
 
-The lane at ff sets the wall time: its characterisation, eye-centre run (65 s of CPU) and main
-deck (381 s, 1.9 s a simulated bit against 1.2 s at ss, 1.4 s at tt and 1.5 s at ff, 95 °C)
-take most of the 617 s, and the planted faults follow the rows. The model bench that
+The lane's decks take the largest share of the 810 s: at ff its eye-centre run took 95 s of CPU
+and its main deck 531 s (2.6 s a simulated bit, against 2.1 s at tt and ss and 1.6 s at ff,
+95 °C), and the planted faults follow the rows. The model bench that
 `threshold_cap_oversized` reruns at three corners runs its model runs side by side, the benches
 beside the lane run niced, and the model and logic testbenches are compiled at -O2, which takes
-17 % off a model run with the same results. The CPU time moves with the machine's load far more
-than with any of these: the run of 2bcfd48, one lane fewer on the same benches, took 1406 s and
-123.8 CPU-minutes, its lane decks 578, 531 and 832 s of CPU at tt, ss and ff against 281, 249
-and 381 s here.
+17 % off a model run with the same results. The CPU time moves with the machine and its load far
+more than with any of these: the run of 14af078, on the design before the level detector's sink
+mirror changed, took 761 s and 68.2 CPU-minutes, its lane decks 281, 249 and 381 s of CPU at tt,
+ss and ff against 430, 425 and 531 s here, and the run of 2bcfd48, one lane fewer, took 1406 s
+and 123.8 CPU-minutes.
 
 On two cores (`taskset -c 6,7 bash .ci/run` on a clean clone of c2a7efc, with other jobs on the
 machine sharing those cores), CI took 5311 s (88.5 min) and 161.0 CPU-minutes: install 4 s,
 build 62 s, unit tests beside signoff 5245 s (rows 4549 s, faults 695 s), inside the hard
-limit of 120 minutes. The lane at ff, 95 °C, added since, took 314 s of ngspice CPU in the
+limit of 120 minutes. The lane at ff, 95 °C, added since, took 330 s of ngspice CPU in the
 eight-core run above besides its characterisation. What each shortening of a run moved is in the design note "CI cost:
 shorter runs, and what each moved".
 

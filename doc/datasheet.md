@@ -22,12 +22,12 @@ and names its run. The runs are:
 
 | Run | What it is |
 |---|---|
-| CI | the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit 14af078 |
-| crossings | `make crossings` on the design of commit b860bb7 (level_det_tran and supply_level_det on be924ad), each block's shortest bench at tt, ss, ff and the nine crossings (`doc/crossings.md`) |
-| margin | `make margin-scan` on commit 14af078 (model bench at tt, then 23 burst powers of 32 bursts each) |
-| channel | `make channel-plot` on commit 14af078 (`benches/channel_loss.sp` at tt) |
+| CI | the `signoff run` of both configurations that `.ci/run` made on a clean clone of commit cd0788f |
+| crossings | `make crossings` on the design of commit bc67a7a, each block's shortest bench at tt, ss, ff and the nine crossings (`doc/crossings.md`) |
+| margin | `make margin-scan` on commit cd0788f (model bench at tt, then 23 burst powers of 32 bursts each) |
+| channel | `make channel-plot` on commit cd0788f (`benches/channel_loss.sp` at tt) |
 | flow | the `flow` bench in the CI run (stock OpenROAD flow scripts on sky130hd) |
-| blocks | `signoff sim signoff/ancor.toml BENCH --corner C`: noise at tt, gainstep at tt and ff, on commit b860bb7 |
+| blocks | `signoff sim signoff/ancor.toml BENCH --corner C`: noise at tt, gainstep at tt and ff, on commit cd0788f |
 
 The locked corners are tt (27 °C, 1.8 V), ss (95 °C, 1.71 V, high R and C) and ff (−40 °C,
 1.89 V, low R and C).
@@ -48,8 +48,8 @@ burst's first bit at every corner (model, CI run).
 At power-up, and on CAL_START, the logic holds burst_rst for 16 cycles, lets the hold loop
 close in the dark, waits 1.64 µs and searches the offset code in six steps of 64 decisions
 each. The code therefore trims the main-to-dummy, follower and hold-loop offsets together.
-Within a burst the hold sits above its dark resting point, and the threshold lies 6.5 and 9.2 mV
-from the trimmed null at tt and ss and 12.2 to 20.2 mV at the four 95 °C crossings, against
+Within a burst the hold sits above its dark resting point, and the threshold lies 6.6 and 9.3 mV
+from the trimmed null at tt and ss and 11.2 to 13.3 mV at the four 95 °C crossings, against
 the 6 mV residual offset; the lane still receives every bit at tt, ss, ff and at ff, 95 °C,
 1.71 V with low R and C (extracted; crossings, `cal_residual`; CI, `lane` and `lane_hot`).
 
@@ -117,8 +117,8 @@ The README's section on the logic gives each bit's behaviour in full.
 | Transimpedance at ta, low gain (Ω) | 413 | 482 | 341 | extracted; CI, `ac` |
 | Bandwidth at ta, high / low gain (GHz) | 1.70 / 1.62 | 1.32 / 1.10 | 1.77 / 2.16 | extracted; CI, `ac` |
 | Bandwidth to the LA output, high gain (GHz) | 1.17 | 1.07 | 1.03 | extracted; CI, `ac` |
-| Trip level, noise off (µApp) | 150.7 | 130.1 | 183.0 | model; CI, `model` |
-| Gain comparator trip, td_f − hold (V), and hysteresis (mV) | 0.407, 10.1 | 0.391, 10.0 | 0.421, 10.3 | extracted; crossings, `gain_det_trip` |
+| Trip level, noise off (µApp) | 151.2 | 130.2 | 184.6 | model; CI, `model` |
+| Gain comparator trip, td_f − hold (V), and hysteresis (mV) | 0.406, 10.1 | 0.391, 10.0 | 0.421, 10.3 | extracted; crossings, `gain_det_trip` |
 | Low-gain DC transfer to 2 mA, rising steps | 0 | 0 | 0 | extracted; CI, `tia_dc` |
 | Low-gain swing at ta for 1.6 mApp (mV) | 758 | 808 | 647 | extracted; blocks and CI, `gainstep` |
 | Input noise to 1.25 GHz, high gain (µA rms) | 0.267 | 0.331 | not measured | extracted; blocks and CI, `noise` |
@@ -138,7 +138,7 @@ above Nyquist. (extracted, channel run)
 | Payload valid after the burst's first bit, worst burst (UI) | 18 | 18 | 18 | model; CI, `model` (limit 32) |
 | Settling after a switch to low / to high gain (UI) | 2.24 / 1.44 | 1.18 / 1.33 | 1.24 / 1.72 | extracted; blocks and CI, `gainstep` |
 | hold_rst width after g_low rises (UI) | 11.2 | 11.0 | 11.3 | extracted; blocks and CI, `gainstep` |
-| Gain latch set after the trip (UI) | 0.993 | 1.26 | 0.80 | extracted; crossings, `gain_det_trip` (budget 1) |
+| Gain latch set after the trip (UI) | 0.991 | 1.26 | 0.81 | extracted; crossings, `gain_det_trip` (budget 1) |
 | Threshold time constant (ns) | 0.89 | 1.07 | 0.72 | extracted; crossings, `level_char` (budget 1.6) |
 | burst_rst at the front end: fall after a burst's first bit, rise after its last (UI) | 1.87, 2.09 | 2.38, 2.70 | 1.54, 1.73 | extracted; CI, `lane` (0 to 4, at least 1) |
 | Pad to the lclk edge that captures a burst's first bit (ns) | 10.86 | 11.15 | 10.70 | extracted; CI, `lane` |
@@ -192,8 +192,8 @@ ss, against 12 µApp. (extracted, blocks run at tt, CI run at ss)
 
 | Figure | Value | Mark, run |
 |---|---|---|
-| Offset at the LA input before trim, mean ± 3σ over 30 mismatch samples at tt | 16.6 ± 17.5 mV | extracted; CI run, `offset` |
-| Worst residual after the logic's trim, the held 40 µApp bottom or the dark, whichever is larger | 7.54 mV at sample 14 (limit 6, not met) | extracted; CI run, `offset` |
+| Offset at the LA input before trim, mean ± 3σ over 30 mismatch samples at tt | 15.7 ± 17.5 mV | extracted; CI run, `offset` |
+| Worst residual after the logic's trim, the held 40 µApp bottom or the dark, whichever is larger | 5.17 mV at sample 14 (limit 6) | extracted; CI run, `offset` |
 | DAC step at the LA input, tt / ss / ff | 2.15 / 2.19 / 2.17 mV | schematic; crossings, `os_dac_transfer` |
 | DAC range at the LA input, tt | +66.8 / −66.3 mV | schematic; crossings, `os_dac_transfer` |
 | DAC range at the three cold crossings | 46.5 to 51.8 mV (budget 62) | schematic; crossings, `os_dac_transfer` |
@@ -252,7 +252,7 @@ The scan runs the model and the logic at tt, with the model's noise and 10 ps rm
 jitter, over 23 burst powers from 20 µApp to 2 mApp, the highest photocurrent the TIA was
 characterised for, 32 bursts of each (margin run). No payload bit of the 47,104 was wrong. The
 eye at the LA input is 84.4 mV at 40 µApp and 41.1 mV at 20 µApp. It grows with power to
-319 mV at 148 µApp, just below the trip level of 150.7 µApp, drops to 47.2 mV when the gain
+320 mV at 148 µApp, just below the trip level of 151.2 µApp, drops to 47.3 mV when the gain
 switches at 154 µApp, and grows again to 575 mV at 2 mApp. Every burst was valid within 2 UI
 at high gain and within 12 to 18 UI at low gain. (model, margin run)
 
@@ -271,17 +271,15 @@ gives each with its design note.
 
 | Item | Figure | Requirement |
 |---|---|---|
-| Threshold movement from 32 UI to 13.1 µs into a 40 µApp burst (threshold_drift) | 5.5 / 7.5 / 7.4 % of the quiet swing at tt / ss / ff, up to 31.6 % at the crossings | 2 % |
-| Threshold within a quiet burst against the trimmed dark state (calibration residual) | −6.5 / −9.2 mV at tt / ss, −12.2 to −20.2 mV at the four 95 °C crossings | 6 mV |
-| Level detector's static threshold error on the quiet preamble, before calibration | +0.2 % at tt, −13.6 to +9.4 % over the twelve corners | 2 % of swing |
-| Level detector's attack on the loud preamble | 1.55 to 1.67 UI at three corners, 4.9 UI at one, not within the preamble at eight | 3 UI |
+| Threshold movement from 32 UI to 13.1 µs into a 40 µApp burst (threshold_drift) | 5.5 / 6.8 / 7.4 % of the quiet swing at tt / ss / ff, up to 22.0 % at the crossings | 2 % |
+| Threshold within a quiet burst against the trimmed dark state (calibration residual) | −6.6 / −9.3 mV at tt / ss, −11.2 to −13.3 mV at the four 95 °C crossings | 6 mV |
+| Level detector's static threshold error on the quiet preamble, before calibration | +1.9 % at tt, −12.0 to +9.9 % over the twelve corners | 2 % of swing |
+| Level detector's attack on the loud preamble | 1.55 to 1.65 UI at three corners, 4.9 UI at one, not within the preamble at eight | 3 UI |
 | Level detector's source M4 in saturation at ss, −40 °C, 1.71 V | 9.9 mV short | at least 0 |
-| Gain latch after the trip | 1.26 UI at ss, 1.02 to 1.19 UI at five crossings, no figure at two 95 °C crossings | 1 UI |
+| Gain latch after the trip | 1.26 UI at ss, 1.01 to 1.18 UI at six crossings | 1 UI |
 | Offset DAC's range at the cold crossings | 46.5 to 51.8 mV | 62 mV |
 | TIA's high-gain bandwidth at ff, 95 °C, 1.71 V | 1.01 GHz (high R and C), 0.83 GHz (low R and C) | 1.15 GHz |
-| Residual offset after trim, worst of 30 mismatch samples at tt (offset_trimmed) | 7.54 mV | 6 mV |
 
-Each but the residual offset has at least three recorded attempts in its design note; the
-residual offset's note records its cause and no attempt yet. The threshold drift, the
+Each has at least three recorded attempts in its design note. The threshold drift, the
 calibration residual and the level detector's hold error come from the same cause, the hold
 loop's resting point, and they matter most at 95 °C.

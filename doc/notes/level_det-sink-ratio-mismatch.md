@@ -75,7 +75,11 @@ quiet threshold error at tt and ss by 2 to 4 % of the swing. The sizing of fc96b
 offset with 1.1 mV to spare, but `make crossings` on it lost the quiet threshold error at tt,
 ss and ff_95_1v71_hi and the loud attack at ff and fs_m40_1v89_lo. The committed sizing keeps
 every one of those. threshold_drift is 5.46, 6.79 and 7.44 % at tt, ss and ff (5.46, 7.48 and
-7.41 % before), and that row stays pending.
+7.41 % before), and that row stays pending. One figure moved the other way. On gainstep's 150 µApp burst after a
+guard, the threshold error is +2.2 % at tt and +2.0 % at ss, up from +1.9 % and +1.8 %, against
+the architecture's 2 % (`signoff sim signoff/ancor.toml gainstep --corner tt` on cd0788f, and the
+CI run at ss). That error stands with the level detector's other static errors in the pending
+list.
 
 The margin is smaller than the spread. Take the dark residual as spread evenly over one LSB
 (2.1 mV) and held − dark as normal, with the committed row's mean and sd. Then about 0.7 % of
