@@ -73,7 +73,11 @@ the threshold drifts more. A sink with more ratio, or more capacitance on pull, 
 bottom past the dark rest within the offset bench's 5 ns at tt. Longer devices also move the
 quiet threshold error at tt and ss by 2 to 4 % of the swing. The sizing of fc96b76 met the
 offset with 1.1 mV to spare, but `make crossings` on it lost the quiet threshold error at tt,
-ss and ff_95_1v71_hi and the loud attack at ff and fs_m40_1v89_lo. The committed sizing keeps
+ss and ff_95_1v71_hi and the loud attack at ff and fs_m40_1v89_lo. At tt that threshold error went from
++0.16 % to +3.09 % of the quiet swing (about 103 mV), about 3.0 mV. The DC deck `level_det_rest` in the
+same sweep moved the dark rest by only 1.8 mV (−29.8 against −31.6 mV on b860bb7), which is
+0.9 mV at the threshold, so most of the shift arises within the preamble's transient, not at
+the DC resting point. The committed sizing keeps
 every one of those. threshold_drift is 5.46, 6.79 and 7.44 % at tt, ss and ff (5.46, 7.48 and
 7.41 % before), and that row stays pending. One figure moved the other way. On gainstep's 150 µApp burst after a
 guard, the threshold error is +2.2 % at tt and +2.0 % at ss, up from +1.9 % and +1.8 %, against
